@@ -1,0 +1,3 @@
+"""Sizing of current-steering DACs on SKY130."""
+
+__version__ = "0.1.0"
