@@ -1,0 +1,45 @@
+# tersize: build and check dac8.
+
+PYTHON ?= python3.11
+VENV := .venv
+BIN := $(VENV)/bin
+JOBS ?= $(shell nproc)
+DESIGN := designs/dac8
+PHASES := build/phases.txt
+
+# Run a recipe and append its wall time to $(PHASES)
+timed = @mkdir -p build; t0=$$(date +%s); $(2); rc=$$?; \
+	echo "phase $(1): $$(( $$(date +%s) - t0 )) s (exit $$rc)" | tee -a $(PHASES); exit $$rc
+
+.PHONY: all dac8 test venv build pytest signoff mc clean
+
+all: dac8
+
+$(BIN)/tersize: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --upgrade pip
+	$(BIN)/pip install --quiet -e '.[test,cace]'
+	touch $@
+
+venv: $(BIN)/tersize
+
+build: venv
+	$(call timed,build,$(BIN)/tersize build $(DESIGN))
+
+pytest: venv
+	$(call timed,tests,$(BIN)/pytest -q -p no:cacheprovider)
+
+signoff: venv
+	$(call timed,signoff,PATH=$(CURDIR)/$(BIN):$$PATH signoff run signoff/dac8.toml -j $(JOBS))
+
+dac8: build signoff
+
+test: build pytest signoff
+
+# More mismatch samples than CI runs, on seeds apart from signoff's
+N ?= 300
+mc: build
+	PATH=$(CURDIR)/$(BIN):$$PATH signoff sim signoff/dac8.toml unit --samples $(N) --seed 1 --out build/signoff/mc
+
+clean:
+	rm -rf build

@@ -1,0 +1,41 @@
+# tersize
+
+tersize sizes current-steering DACs on SKY130 from a CACE datasheet. Every sizing is proved by a block that is drawn by tersize's own Magic Tcl generator and checked with the machine's sign-off command. The first design is dac8, an 8-bit segmented DAC (4 thermometer bits and 4 binary bits, 1 uA LSB, 1.2 V supply).
+
+## Getting started
+
+Two commands do all the set-up on a fresh machine, because make creates the Python 3.11 environment in `.venv` and installs tersize with CACE into it:
+
+    make dac8    # build dac8 from designs/dac8/sizing.json and run its sign-off
+    make test    # the tests, the build and the sign-off, as CI runs them
+
+CI runs `bash .ci/run`, which installs the system packages that are missing, calls `make test`, prints the time of each phase and ends with the list of open items in signoff/pending.
+
+## Tools
+
+The project needs these tools on the machine, with the sky130A PDK in `$PDK_ROOT`:
+
+| Tool | Used for |
+|---|---|
+| signoff | the project's sign-off: DRC, LVS, extraction and every row of the specification at every corner |
+| xschem | netlists of the generated schematics and testbench templates |
+| Magic | layouts from the Tcl generator, extraction |
+| Netgen | LVS, through signoff |
+| ngspice | all simulations |
+| Python 3.11 | tersize, CACE 2.13 |
+
+The last line of `signoff run signoff/dac8.toml` is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, together with the rows and cells that are not built yet.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| src/tersize | the tool: build, schematic, layout, bench, datasheet |
+| designs/dac8 | sizing.json, the CACE datasheet and testbench templates (cace/) |
+| signoff | dac8.toml, the specification's limits (dac8.limits.toml, a locked copy) and pending |
+| docs | the review table of the plan's findings |
+| doc | the design review cases |
+| tests | pytest tests, cases/ (inputs we write) and fixtures/ (files from elsewhere) |
+| build | everything generated, ignored by git |
+
+`tersize build designs/dac8` writes the xschem schematics, their netlists, the testbench decks and the layouts into build/dac8/.
