@@ -1,0 +1,71 @@
+# dac8
+
+dac8_core is an 8-bit segmented current-steering DAC for a 1.2 V supply. The four MSBs select 15 thermometer segments of 16 units and the four LSBs select binary segments of 8, 4, 2 and 1 units, so full scale is 255 units of 1 uA. Each unit is an nfet_01v8_lvt current source below a cascode, and each segment steers its current to outp or outn through a switch pair.
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd | supply | 1.2 V nominal, 1.08 V to 1.32 V |
+| vss | ground | |
+| d[7:0] | input | code, d[7] is the MSB |
+| clk | input | latch enable, transparent while high |
+| iref | input | 1 uA reference current into the block |
+| outp | output | sinks code x 1 uA |
+| outn | output | sinks (255 - code) x 1 uA |
+
+## Built cells
+
+### dac8_unit
+
+One unit source (nfet_01v8_lvt), one cascode and a switch pair (nfet_01v8_lvt), at unit size. The cascode is the type that sizing.json chooses, nfet_01v8_lvt for now. dac8_unit_nvt holds the native nfet_03v3_nvt cascode instead, so that both types stay drawn and checked.
+
+| Port | Description |
+|---|---|
+| outp, outn | switch drains |
+| dp, dn | switch gates |
+| vbias | source gate, the iref line of dac8_bias |
+| vcas | cascode gate |
+| vss | ground and substrate |
+
+A conducting switch has its gate at vdd, so the cascode drain sits one VGS below vdd whatever outp does. The switches are therefore wide (5 um for 1 uA), and the unit testbench judges the cell at that condition with outp at vdd - 275 mV, the lowest level that the full-scale row allows.
+
+### dac8_bias
+
+A diode-connected copy of the unit source with its cascode takes the 1 uA that flows into iref, and its gate line is shared by every unit source. A second copy of the source draws the same current through a pfet_01v8_lvt mirror into a long diode-connected device, which makes the cascode gate voltage vcas. The mirror uses pfet_01v8_lvt because pfet_01v8 has a threshold near 1 V at the slow corners, which leaves no room at 1.08 V. dac8_bias_nvt uses the native type for both cascodes.
+
+| Port | Description |
+|---|---|
+| iref | reference current in, and the gate line of the unit sources |
+| vcas | cascode gate voltage out |
+| vdd, vss | supply |
+
+### Unit testbench
+
+The testbench feeds 1 uA from vdd into dac8_bias and holds two dac8_unit cells at the code-255 condition (dp at vdd, dn at vss, outn at vdd). outp of the first unit is swept from vdd - 275 mV to vdd - 325 mV and outp of the second is held at vdd - 275 mV. It prints three figures.
+
+| Figure | Definition | Own row |
+|---|---|---|
+| iout_ua | unit current at outp = vdd - 275 mV | 0.92 to 1.08 uA at every corner |
+| droop_pct | 100 (i1 - i1 at vdd - 325 mV) / i1 | at most 0.15 % at every corner |
+| mismatch_pct | 100 (i1 - i2) / mean of the two | sigma at most 1.34 % over 40 samples |
+
+The droop limit is the one that a 33 MOhm unit impedance gives, which is what 0.5 LSB of INL needs over the output swing. The mismatch limit is the plan's unit spread of 0.95 % times the square root of two, because the figure is the difference of two units.
+
+## Parts not built yet
+
+The rules below bind these parts when they are built. Each has an open row in signoff/pending.
+
+### dac8_latch
+
+A latch is transparent while clk is high and holds while clk is low, and it drives its switch pair with complementary levels. Holding must be shown by its own row at every corner: a code is latched, clk goes low, every d bit is inverted, and outp and outn must both stay within 0.5 LSB of the held level (todo:case:latch_hold). The dc testbench holds clk high and cannot see a latch that fails to hold.
+
+### dc testbench
+
+One .dc sweep of a code source over the 256 codes drives d[7:0] through bit-extraction sources. It records outp and outn. INL, DNL and full scale are computed for both outputs, and own rows hold outn to the same limits as outp at every corner, with outn full scale at code 0 (todo:case:outn_rows).
+
+### settle testbench
+
+The final level of each step comes from an operating point at the same corner and code. Each step gets a 30 ns window, and the measure gives no value unless the output ends within 0.5 LSB of that level and the step reached 90 % of its height. It also gives no value when outp leaves the old level before the clk edge, which a latch that does not hold would cause (todo:case:latch_hold).
+
+### glitch testbench
+
+The glitch area of the 127 to 128 step is the integral of the absolute value of the outp waveform minus a glitch-free 1 LSB step with the same switching delay and output time constant. Without the subtraction a clean step of 1 mV with a 1.9 ns time constant already gives about 1.9 pV*s, which hides or mimics a glitch (todo:case:glitch_step_subtraction).
