@@ -33,7 +33,7 @@ The last line of `signoff run signoff/dac8.toml` is the verdict. Only SIGNOFF PA
 | src/tersize | the tool: build, schematic, layout, bench, datasheet |
 | designs/dac8 | sizing.json, the CACE datasheet and testbench templates (cace/) |
 | signoff | dac8.toml, the specification's limits (dac8.limits.toml, a locked copy) and pending |
-| docs | the review table of the plan's findings |
+| docs | the design description (dac8.md) and the review table of the plan's findings (review.md) |
 | doc | the design review cases |
 | tests | pytest tests, cases/ (inputs we write) and fixtures/ (files from elsewhere) |
 | build | everything generated, ignored by git |
