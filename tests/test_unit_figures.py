@@ -1,4 +1,6 @@
+import json
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -100,3 +102,104 @@ def test_standin_deck_needs_two_units():
 def test_figures_ignore_garbled_lines():
     figures = read_figures("iout_ua = 1.0\niout_ua = nan\nmismatch_pct = \n")
     assert figures == {"iout_ua": 1.0}
+
+
+# Real cells at tt_27C_1v20 on the schematic, against hand calculations from the
+# small-signal parameters that tests/cases/unit_figures/hand.spice prints
+SIM_LINE = re.compile(r"^(\w+) (\S+): (.*)$")
+SIGMA = re.compile(r"(\w+)=\S+\(sigma ([-+0-9.eE]+)\)")
+
+
+def signoff_sim(config, bench, folder):
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on PATH")
+    command = ["signoff", "sim", str(config), bench, "--schematic", "--corner", "tt_27C_1v20", "--out", str(folder)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
+    if result.returncode != 0:
+        raise RuntimeError(f"signoff sim failed:\n{result.stdout}\n{result.stderr}")
+    return result.stdout
+
+
+def corner_figures(stdout, bench):
+    """Figures of the nominal run: 'BENCH CORNER: name=value, ...'."""
+    for line in stdout.splitlines():
+        match = SIM_LINE.match(line)
+        if match and match.group(1) == bench and match.group(2) == "tt_27C_1v20":
+            pairs = (item.split("=") for item in match.group(3).split(", "))
+            return {name: float(value) for name, value in pairs}
+    raise ValueError(f"no nominal line of bench {bench} in:\n{stdout}")
+
+
+def sample_sigmas(stdout, bench):
+    for line in stdout.splitlines():
+        if line.startswith(f"{bench} tt_27C_1v20 mismatch:"):
+            return {name: float(value) for name, value in SIGMA.findall(line)}
+    raise ValueError(f"no mismatch line of bench {bench} in:\n{stdout}")
+
+
+def kit_avt(device):
+    path = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.tech/combined/continuous/models_global.spice"
+    if not path.is_file():
+        pytest.fail(f"no kit model file {path}")
+    match = re.search(rf"sw_mm_vth0_sky130_fd_pr__{device}\s*=\s*([0-9.eE+-]+)", path.read_text())
+    if not match:
+        raise ValueError(f"no A_VT of {device} in {path}")
+    return float(match.group(1))
+
+
+@pytest.fixture(scope="module")
+def cell_runs(tmp_path_factory):
+    if not DECK.exists():
+        pytest.fail(f"{DECK} is missing: run tersize build designs/dac8 first")
+    folder = tmp_path_factory.mktemp("cells")
+    hand = corner_figures(signoff_sim(CASES / "hand.toml", "hand", folder / "hand"), "hand")
+    unit_out = signoff_sim(ROOT / "signoff/dac8.toml", "unit", folder / "unit")
+    return hand, corner_figures(unit_out, "unit"), sample_sigmas(unit_out, "unit")
+
+
+def stack_resistance(hand):
+    # source, then the cascode and the switch as common-gate stages with body effect
+    r_s = 1 / hand["gds_s"]
+    r_c = 1 / hand["gds_c"]
+    r_p = 1 / hand["gds_p"]
+    below_switch = r_c + r_s + (hand["gm_c"] + hand["gmb_c"]) * r_c * r_s
+    return r_p + below_switch + (hand["gm_p"] + hand["gmb_p"]) * r_p * below_switch
+
+
+def test_cell_current_is_hand_bias(cell_runs):
+    hand, unit, _ = cell_runs
+    assert unit["iout_ua"] == pytest.approx(hand["id_ua"], rel=2e-3)
+
+
+def test_cell_droop_against_output_resistance(cell_runs):
+    hand, unit, _ = cell_runs
+    droop = 100 * 0.05 / (stack_resistance(hand) * hand["id_ua"] * 1e-6)
+    assert unit["droop_pct"] > 0
+    assert 0.67 < unit["droop_pct"] / droop < 1.5
+
+
+def test_cell_mismatch_against_pelgrom(cell_runs):
+    hand, _, sigmas = cell_runs
+    sizing = json.loads((ROOT / "designs/dac8/sizing.json").read_text())
+    source = sizing["unit"]["source"]
+    sigma_vt = kit_avt(source["model"]) / math.sqrt(source["w"] * source["l"])
+
+    # two units differ by sqrt(2) times the spread of one
+    unit_spread = 100 * hand["gm_s"] / (hand["id_ua"] * 1e-6) * sigma_vt
+    assert 0.7 < sigmas["mismatch_pct"] / (math.sqrt(2) * unit_spread) < 1.4
+
+
+def test_stack_resistance_by_hand():
+    # 1 MOhm source under two stages of gm r = 10 and 20 with no body effect
+    hand = {"gds_s": 1e-6, "gds_c": 1e-6, "gm_c": 10e-6, "gmb_c": 0, "gds_p": 1e-6, "gm_p": 20e-6, "gmb_p": 0}
+    below = 1e6 + 1e6 + 10 * 1e6
+    assert stack_resistance(hand) == pytest.approx(1e6 + below + 20 * below)
+
+
+def test_sim_lines_garbled_or_missing():
+    with pytest.raises(ValueError):
+        corner_figures("unit ss_m40C_1v08: iout_ua=1\n", "unit")
+    with pytest.raises(ValueError):
+        corner_figures("unit tt_27C_1v20: iout_ua\n", "unit")
+    with pytest.raises(ValueError):
+        sample_sigmas("unit tt_27C_1v20: iout_ua=1\n", "unit")

@@ -7,7 +7,7 @@ Vdrop vdd outp 0.3
 Vn vdd outn 0
 .control
 op
-let id = i(vdrop)
+let id_ua = 1e6 * i(vdrop)
 let gm_s = @m.xunit.xms.msky130_fd_pr__nfet_01v8_lvt[gm]
 let gds_s = @m.xunit.xms.msky130_fd_pr__nfet_01v8_lvt[gds]
 let gm_c = @m.xunit.xmc.msky130_fd_pr__nfet_01v8_lvt[gm]
@@ -16,7 +16,7 @@ let gds_c = @m.xunit.xmc.msky130_fd_pr__nfet_01v8_lvt[gds]
 let gm_p = @m.xunit.xmp.msky130_fd_pr__nfet_01v8_lvt[gm]
 let gmb_p = @m.xunit.xmp.msky130_fd_pr__nfet_01v8_lvt[gmbs]
 let gds_p = @m.xunit.xmp.msky130_fd_pr__nfet_01v8_lvt[gds]
-echo "id_ua = $&id"
+echo "id_ua = $&id_ua"
 echo "gm_s = $&gm_s"
 echo "gds_s = $&gds_s"
 echo "gm_c = $&gm_c"

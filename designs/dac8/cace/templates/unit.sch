@@ -32,7 +32,7 @@ C {lab_pin.sym} 680 60 0 1 {name=l18 lab=0}
 C {vsource.sym} -300 300 0 0 {name=Vsupply value=\{vdd\} savecurrent=false}
 C {lab_pin.sym} -300 270 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} -300 330 0 0 {name=l20 lab=0}
-C {isource.sym} -150 300 0 0 {name=Iref value=CACE\{iref\}}
+C {isource.sym} -150 300 0 0 {name=Iref value=CACE\{iref\}u}
 C {lab_pin.sym} -150 270 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} -150 330 0 0 {name=l22 lab=iref}
 C {vsource.sym} 0 300 0 0 {name=Vdrop1 value=0.275 savecurrent=false}

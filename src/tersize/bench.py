@@ -1,0 +1,69 @@
+"""Plain ngspice decks for signoff from the CACE testbench templates."""
+
+import re
+from pathlib import Path
+
+import yaml
+
+from tersize.schematic import run_xschem, xschem_home
+
+PLACEHOLDER = re.compile(r"CACE\{([^}]*)\}")
+EXPRESSION = re.compile(r"CACE\[([^\]]*)\]")
+
+# signoff supplies models, temperature, supply and seed itself
+DROPPED = re.compile(r"^\s*(\.lib\s|\.temp\s|\.param\s+vdd\s*=|\.option\s+seed)", re.I)
+
+
+def typical_values(datasheet: Path) -> dict[str, str]:
+    if not datasheet.is_file():
+        raise FileNotFoundError(f"no datasheet {datasheet}")
+    data = yaml.safe_load(datasheet.read_text())
+    conditions = data.get("default_conditions") if isinstance(data, dict) else None
+    if not isinstance(conditions, dict) or not conditions:
+        raise ValueError(f"{datasheet} has no default_conditions")
+    values = {}
+    for name, condition in conditions.items():
+        if not isinstance(condition, dict) or "typical" not in condition:
+            raise ValueError(f"condition {name} in {datasheet} has no typical value")
+        values[name] = str(condition["typical"])
+    return values
+
+
+def plain_deck(netlist: str, values: dict[str, str], template: str) -> str:
+    lines = []
+    for line in netlist.splitlines():
+        if DROPPED.match(line):
+            continue
+        if EXPRESSION.search(line):
+            raise ValueError(f"{template}: CACE expression left in a deck for signoff: {line.strip()}")
+
+        def typical(match):
+            name = match.group(1)
+            if name not in values:
+                raise ValueError(f"{template}: CACE{{{name}}} has no typical value in the datasheet")
+            return values[name]
+
+        lines.append(PLACEHOLDER.sub(typical, line))
+    return "\n".join(lines) + "\n"
+
+
+def build_benches(design: Path, build_dir: Path) -> list[Path]:
+    """Netlists every template and writes its deck to build_dir/bench."""
+    design, build_dir = Path(design), Path(build_dir)
+    templates = sorted((design / "cace" / "templates").glob("*.sch"))
+    if not templates:
+        raise FileNotFoundError(f"no testbench templates in {design / 'cace' / 'templates'}")
+    values = typical_values(design / "cace" / f"{design.name}.yaml")
+    home = xschem_home(build_dir)
+    bench_dir = build_dir / "bench"
+    scratch = build_dir / "bench" / "xschem"
+
+    decks = []
+    for template in templates:
+        raw = scratch / f"{template.stem}.spice"
+        text = run_xschem(template, raw, [build_dir / "xschem"], home, subckt=False)
+        deck = plain_deck(text, values, template.as_posix())
+        path = bench_dir / f"{template.stem}.spice"
+        path.write_text(f"* {template.stem} testbench of {design.name}, written by tersize build from {template.as_posix()}\n{deck}")
+        decks.append(path)
+    return decks
