@@ -50,6 +50,8 @@ The testbench feeds 1 uA from vdd into dac8_bias and holds two dac8_unit cells a
 
 The droop limit is the one that a 33 MOhm unit impedance gives, which is what 0.5 LSB of INL needs over the output swing. The mismatch limit is the plan's unit spread of 0.95 % times the square root of two, because the figure is the difference of two units.
 
+A second testbench (unit_nvt) does the same with dac8_unit_nvt on dac8_bias_nvt, and its current and droop are held to the same own limits (rows unit_nvt_current and unit_nvt_droop). Its mismatch is not judged, because the source, which sets the spread, is the same device in both cells.
+
 ## Parts not built yet
 
 The rules below bind these parts when they are built. Each has an open row in signoff/pending.
