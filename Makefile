@@ -24,7 +24,7 @@ $(BIN)/tersize: pyproject.toml
 venv: $(BIN)/tersize
 
 build: venv
-	$(call timed,build,$(BIN)/tersize build $(DESIGN))
+	$(call timed,build,$(BIN)/tersize check $(DESIGN) && $(BIN)/tersize build $(DESIGN))
 
 pytest: venv
 	$(call timed,tests,$(BIN)/pytest -q -p no:cacheprovider)

@@ -3,6 +3,7 @@ from pathlib import Path
 import pytest
 
 from tersize.bench import plain_deck, typical_values
+from tersize.datasheet import DatasheetError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/bench"
@@ -43,13 +44,13 @@ def test_expression_fails():
 
 
 def test_missing_or_garbled_datasheet_fails(tmp_path):
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(DatasheetError, match="no datasheet"):
         typical_values(tmp_path / "none.yaml")
     garbled = tmp_path / "garbled.yaml"
     garbled.write_text("default_conditions: [1, 2\n")
-    with pytest.raises(Exception):
+    with pytest.raises(DatasheetError):
         typical_values(garbled)
     untyped = tmp_path / "untyped.yaml"
     untyped.write_text("default_conditions:\n  vdd:\n    unit: V\n")
-    with pytest.raises(ValueError, match="vdd"):
+    with pytest.raises(DatasheetError):
         typical_values(untyped)

@@ -3,8 +3,7 @@
 import re
 from pathlib import Path
 
-import yaml
-
+from tersize.datasheet import load, typical_conditions
 from tersize.schematic import run_xschem, xschem_home
 
 PLACEHOLDER = re.compile(r"CACE\{([^}]*)\}")
@@ -15,18 +14,7 @@ DROPPED = re.compile(r"^\s*(\.lib\s|\.temp\s|\.param\s+vdd\s*=|\.option\s+seed)"
 
 
 def typical_values(datasheet: Path) -> dict[str, str]:
-    if not datasheet.is_file():
-        raise FileNotFoundError(f"no datasheet {datasheet}")
-    data = yaml.safe_load(datasheet.read_text())
-    conditions = data.get("default_conditions") if isinstance(data, dict) else None
-    if not isinstance(conditions, dict) or not conditions:
-        raise ValueError(f"{datasheet} has no default_conditions")
-    values = {}
-    for name, condition in conditions.items():
-        if not isinstance(condition, dict) or "typical" not in condition:
-            raise ValueError(f"condition {name} in {datasheet} has no typical value")
-        values[name] = str(condition["typical"])
-    return values
+    return typical_conditions(load(datasheet))
 
 
 def plain_deck(netlist: str, values: dict[str, str], template: str) -> str:

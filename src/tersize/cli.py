@@ -12,12 +12,47 @@ def main(argv=None):
     build.add_argument("--only", choices=["schematic", "layout", "bench"], action="append")
     build.add_argument("--out", type=Path, default=Path("build"))
 
+    check = commands.add_parser("check", help="compare the CACE datasheet with the specification's limits file and "
+                                "read it with CACE (exit 1 on a disagreement, 2 on an unreadable file)")
+    check.add_argument("design", type=Path)
+    check.add_argument("--limits", type=Path, help="default: signoff/NAME.limits.toml beside designs/")
+
     args = parser.parse_args(argv)
+
+    if args.command == "check":
+        return check_design(args.design, args.limits)
 
     if args.command == "build":
         from tersize.build import build_design
         build_design(args.design, args.out, parts=args.only)
     return 0
+
+
+def check_design(design, limits=None):
+    from tersize.datasheet import DatasheetError, cace_problems, compare
+
+    design = Path(design)
+    datasheet = design / "cace" / f"{design.name}.yaml"
+    limits = limits or design.resolve().parents[1] / "signoff" / f"{design.name}.limits.toml"
+    try:
+        found = compare(datasheet, limits) + cace_problems(datasheet)
+    except DatasheetError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    for line in found:
+        print(line)
+    if found:
+        print(f"FAIL: {len(found)} problems in {shown(datasheet)} against {shown(limits)}")
+        return 1
+    print(f"OK: {shown(datasheet)} agrees with {shown(limits)}, and CACE reads it")
+    return 0
+
+
+def shown(path):
+    try:
+        return Path(path).resolve().relative_to(Path.cwd())
+    except ValueError:
+        return path
 
 
 if __name__ == "__main__":

@@ -80,32 +80,36 @@ default_conditions:
       name. A template that uses it reads all three from the corner file of
       that name that tersize writes into build/dac8/corners.
     typical: tt_27C_1v20
+  iterations:
+    display: Sample
+    description: Mismatch sample, and the seed of its run
+    typical: 1
+  # The templates write the prefix after the placeholder (CACE{iref}u). CACE scales a
+  # condition that has a prefixed unit before it substitutes it, so these three have none.
   iref:
-    display: Reference
-    description: Ideal current source from vdd into iref
-    unit: uA
+    display: Reference (uA)
+    description: Ideal current source from vdd into iref, in uA
     typical: 1
   rload:
-    display: Load resistance
-    description: Resistor from each output to vdd
-    unit: kOhm
+    display: Load resistance (kOhm)
+    description: Resistor from each output to vdd, in kOhm
     typical: 1
   cload:
-    display: Load capacitance
-    description: Capacitor from each output to vdd
-    unit: pF
+    display: Load capacitance (pF)
+    description: Capacitor from each output to vdd, in pF
     typical: 1
 
 # CACE scales a limit by its unit, so a testbench writes A, s and Ohm for the
-# rows in uA, ns and MOhm. LSB, pV*s and um2 are compared as written.
+# rows in uA, ns and MOhm, and magic_area gives m². LSB and pV*s are compared
+# as written. Only unit.sch exists so far, and the templates named below are
+# open rows in signoff/pending.
 parameters:
   inl:
     display: INL with mismatch
     description: >-
       Largest |INL| over all 256 codes, endpoint fit, in each of 40 mismatch
-      samples at the typical corner. The sample number is the seed, so the
-      samples are those of signoff (1 to 40). The dc.sch template is not
-      written yet.
+      samples at the typical corner. Sample N runs on seed N, so the seeds are
+      those of signoff (1 to 40).
     spec:
       inl:
         display: INL
@@ -117,7 +121,10 @@ parameters:
         template: dc.sch
         collate: iterations
         variables: [inl, dnl, full_scale]
-    conditions:
+    # tt_mm is the section of the kit's library that holds the mismatch models
+    conditions: &samples
+      corner:
+        enumerate: [tt_mm]
       iterations:
         minimum: 1
         maximum: 40
@@ -127,8 +134,7 @@ parameters:
     display: DNL with mismatch
     description: >-
       Largest |DNL| over the 255 code steps, in LSB of the endpoint fit, in
-      each of 40 mismatch samples at the typical corner (seeds 1 to 40). The
-      dc.sch template is not written yet.
+      each of 40 mismatch samples at the typical corner (seeds 1 to 40).
     spec:
       dnl:
         display: DNL
@@ -140,17 +146,13 @@ parameters:
         template: dc.sch
         collate: iterations
         variables: [inl, dnl, full_scale]
-    conditions:
-      iterations:
-        minimum: 1
-        maximum: 40
-        step: linear
+    conditions: *samples
 
   inl_corners:
     display: INL over corners
     description: >-
       Largest |INL| over all 256 codes without mismatch, at each of the 45
-      corners. The dc.sch template is not written yet.
+      corners.
     spec:
       inl:
         display: INL
@@ -173,7 +175,7 @@ parameters:
     display: DNL over corners
     description: >-
       Largest |DNL| over the 255 code steps without mismatch, at each of the
-      45 corners. The dc.sch template is not written yet.
+      45 corners.
     spec:
       dnl:
         display: DNL
@@ -190,8 +192,7 @@ parameters:
     display: Full scale
     description: >-
       Current into outp at code 255 with 1 uA into iref, which is 255 uA
-      within 8 %, at each of the 45 corners. The dc.sch template is not
-      written yet.
+      within 8 %, at each of the 45 corners.
     spec:
       full_scale:
         display: Full-scale current
@@ -211,8 +212,7 @@ parameters:
     description: >-
       Worse of the 0 to 128 and 128 to 0 steps, from the 50 % point of the clk
       edge to the last entry into 0.5 LSB of the level that an operating point
-      at the same corner and code gives, at each of the 45 corners. The
-      settle.sch template is not written yet.
+      at the same corner and code gives, at each of the 45 corners.
     spec:
       settling:
         display: Settling time
@@ -229,8 +229,7 @@ parameters:
     display: Supply current
     description: >-
       Static current from vdd into the block and both loads, the largest of
-      codes 0, 128 and 255, at each of the 45 corners. The supply.sch template
-      is not written yet.
+      codes 0, 128 and 255, at each of the 45 corners.
     spec:
       idd:
         display: Supply current
@@ -250,8 +249,7 @@ parameters:
     display: Glitch area
     description: >-
       Stretch row. Area of the major-carry glitch at outp for the step from
-      127 to 128, at the typical corner and the two process extremes. The
-      glitch.sch template is not written yet.
+      127 to 128, at the typical corner and the two process extremes.
     spec:
       glitch_area:
         display: Glitch area
@@ -272,7 +270,7 @@ parameters:
     description: >-
       Stretch row. Output impedance at outp at code 255 and DC, times 255, so
       that of one unit cell, at the typical corner and the two process
-      extremes. The zout.sch template is not written yet.
+      extremes.
     spec:
       zout:
         display: Unit-cell output impedance
@@ -294,7 +292,7 @@ parameters:
     spec:
       area:
         display: Area
-        unit: um2
+        unit: um²
         maximum:
           value: 20000
           fail: false

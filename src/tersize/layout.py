@@ -1,0 +1,165 @@
+"""Layouts of the dac8 cells, drawn by our Magic generator, and their pin labels."""
+
+import os
+import shutil
+import subprocess
+from importlib import resources
+from pathlib import Path
+
+from tersize.schematic import Cell, design_cells
+
+MAGIC_TIMEOUT = 300
+METAL_LAYERS = {68: "met1", 69: "met2", 70: "met3", 71: "met4", 72: "met5"}
+
+
+class LayoutError(RuntimeError):
+    pass
+
+
+def generator_tcl() -> Path:
+    path = Path(str(resources.files("tersize") / "tcl" / "tersize.tcl"))
+    if not path.is_file():
+        raise LayoutError(f"the generator {path} is missing from the package")
+    return path
+
+
+def magicrc() -> Path:
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise LayoutError("PDK_ROOT is not set")
+    pdk = os.environ.get("PDK", "sky130A")
+    path = Path(pdk_root) / pdk / "libs.tech" / "magic" / f"{pdk}.magicrc"
+    if not path.is_file():
+        raise LayoutError(f"no magicrc at {path}")
+    return path
+
+
+def tcl_word(value) -> str:
+    text = str(value)
+    if not text or any(char in text for char in ' \t\n{}[]$"\\;'):
+        raise LayoutError(f"{text!r} cannot stand as a plain Tcl word")
+    return text
+
+
+def cell_script(cell: Cell, work: Path, mag: Path, gds: Path) -> str:
+    lines = [
+        f"# written by tersize build: Magic script of {cell.name}",
+        "if {[catch {",
+        f"    source {tcl_word(generator_tcl())}",
+        f"    tersize::begin {tcl_word(cell.name)} {tcl_word(work.resolve())}",
+    ]
+    for part in cell.devices:
+        words = [part.name, part.model, f"{part.w:g}", f"{part.l:g}", part.nf,
+                 part.drain, part.gate, part.source, part.bulk]
+        lines.append("    tersize::device " + " ".join(tcl_word(word) for word in words))
+    ports = " ".join(tcl_word(port) for port, _ in cell.ports)
+    lines.append(f"    tersize::finish {{{ports}}} {tcl_word(mag.resolve())} {tcl_word(gds.resolve())}")
+    lines += [
+        "} message]} {",
+        '    puts stderr "tersize: error: $message"',
+        "    puts stderr $::errorInfo",
+        "    exit 1",
+        "}",
+        "exit 0",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run_magic(script: Path, work: Path, log: Path):
+    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script.resolve())]
+    try:
+        result = subprocess.run(command, cwd=work, stdin=subprocess.DEVNULL, capture_output=True,
+                                text=True, timeout=MAGIC_TIMEOUT)
+    except FileNotFoundError as error:
+        raise LayoutError("magic is not on PATH") from error
+    except subprocess.TimeoutExpired as error:
+        raise LayoutError(f"magic took more than {MAGIC_TIMEOUT} s on {script}") from error
+    text = f"{result.stdout}\n{result.stderr}"
+    log.write_text(text)
+    if result.returncode != 0:
+        raise LayoutError(f"magic exited with {result.returncode} on {script}, see {log}")
+    return text
+
+
+def build_layouts(sizing: dict, build_dir: Path) -> list[Path]:
+    """Draws every cell with Magic and writes build_dir/layout/{cell}.mag and .gds."""
+    build_dir = Path(build_dir)
+    layout_dir = build_dir / "layout"
+    layout_dir.mkdir(parents=True, exist_ok=True)
+    cells = design_cells(sizing, build_dir.name)
+
+    written = []
+    for cell in cells:
+        work = layout_dir / "work" / cell.name
+        shutil.rmtree(work, ignore_errors=True)
+        work.mkdir(parents=True)
+        mag = layout_dir / f"{cell.name}.mag"
+        gds = layout_dir / f"{cell.name}.gds"
+        for path in (mag, gds):
+            path.unlink(missing_ok=True)
+
+        script = work / f"{cell.name}.tcl"
+        script.write_text(cell_script(cell, work, mag, gds))
+        log = run_magic(script, work, work / f"{cell.name}.log")
+        if f"tersize: wrote {cell.name}" not in log:
+            raise LayoutError(f"magic did not finish {cell.name}, see {work / f'{cell.name}.log'}")
+        for path in (mag, gds):
+            if not path.is_file() or path.stat().st_size == 0:
+                raise LayoutError(f"magic wrote no {path}")
+        check_pins(gds, cell.name, [port for port, _ in cell.ports])
+        written.append(gds)
+    return written
+
+
+def read_top(gds_path: Path, cell: str):
+    import klayout.db as db
+
+    gds_path = Path(gds_path)
+    if not gds_path.is_file():
+        raise LayoutError(f"no layout {gds_path}")
+    layout = db.Layout()
+    try:
+        layout.read(str(gds_path))
+    except RuntimeError as error:
+        raise LayoutError(f"cannot read {gds_path}: {error}") from error
+    top = layout.cell(cell)
+    if top is None:
+        raise LayoutError(f"{gds_path} has no cell {cell}")
+    return layout, top
+
+
+def port_labels(gds_path: Path, cell: str) -> dict[str, str]:
+    """Text labels in the top cell, each as 'layer/purpose'; a metal layer wins when a text has several."""
+    layout, top = read_top(gds_path, cell)
+    labels: dict[str, str] = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        for shape in top.shapes(index).each():
+            if not shape.is_text():
+                continue
+            text = shape.text_string
+            place = f"{info.layer}/{info.datatype}"
+            if text not in labels or (info.layer in METAL_LAYERS and not is_metal(labels[text])):
+                labels[text] = place
+    return labels
+
+
+def is_metal(place: str) -> bool:
+    return int(place.split("/")[0]) in METAL_LAYERS
+
+
+def check_pins(gds_path: Path, cell: str, ports: list[str]):
+    """Raises unless every port has a text label on metal in the top cell and every label is a port."""
+    labels = port_labels(gds_path, cell)
+    missing = [port for port in ports if port not in labels]
+    off_metal = [f"{port} on {labels[port]}" for port in ports if port in labels and not is_metal(labels[port])]
+    extra = sorted(set(labels) - set(ports))
+    problems = []
+    if missing:
+        problems.append("no label for " + ", ".join(missing))
+    if off_metal:
+        problems.append("no metal label for " + ", ".join(off_metal))
+    if extra:
+        problems.append("labels that name no port: " + ", ".join(extra))
+    if problems:
+        raise LayoutError(f"{gds_path} ({cell}): " + "; ".join(problems))

@@ -1,0 +1,544 @@
+# Cell generator for Magic: kit devices in a row, our own taps, wiring and pins.
+#
+# Devices are drawn by the kit's generators into scratch cells, placed side by side and
+# flattened into the top cell. Every source and drain column goes up on met2 to a met1
+# track of its net above the row, or down to the tap strip when it is on the bulk net.
+# Gate contacts are joined by met1 bars that reach a met2 column left of the device.
+
+namespace eval tersize {
+    variable grid 0.005
+    variable scratch .
+    variable top ""
+    variable order {}
+    variable device
+    variable tracks
+    variable taps
+    variable regions {}
+
+    # met1/met2 wiring
+    variable via 0.26
+    variable via_overhang 0.05
+    variable wire 0.26
+    variable bar 0.32
+    variable track_height 0.32
+    variable track_pitch 0.9
+    variable track_overhang 0.3
+    variable channel_gap 1.0
+    variable gate_offset 0.7
+
+    # taps below the row
+    variable tap_height 0.5
+    variable tap_metal 0.4
+    variable tap_gap 1.2
+    variable well_margin 0.6
+
+    # space around a device, half of the gap to its neighbour
+    variable halo
+    array set halo {nfet_01v8_lvt 0.6 nfet_01v8 0.6 nfet_03v3_nvt 1.5 pfet_01v8_lvt 1.5 pfet_01v8 1.5}
+}
+
+proc tersize::on_grid {value} {
+    variable grid
+    return [format %.3f [expr {round($value / $grid) * $grid}]]
+}
+
+proc tersize::rect {layer x1 y1 x2 y2} {
+    set coords {}
+    foreach value [list $x1 $y1 $x2 $y2] {
+        lappend coords [on_grid $value]um
+    }
+    box values {*}$coords
+    paint $layer
+}
+
+proc tersize::fail {message} {
+    error "tersize: $message"
+}
+
+proc tersize::begin {cell folder} {
+    variable top $cell
+    variable scratch $folder
+    variable order {}
+    variable regions {}
+    variable device
+    variable tracks
+    variable taps
+    array unset device
+    array unset tracks
+    array unset taps
+    snap internal
+    cd $folder
+
+    # load would read an old copy instead of starting empty
+    if {[llength [glob -nocomplain -directory $folder *.mag]]} {
+        fail "$folder holds cells of an earlier run"
+    }
+    load $cell -silent
+}
+
+# Rectangles of a saved cell by layer, in um
+proc tersize::read_mag {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set layers [dict create]
+    set layer ""
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> name]} {
+            set layer $name
+        } elseif {$layer ne "" && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            set values {}
+            foreach value [list $x1 $y1 $x2 $y2] {
+                lappend values [magic::i2u $value]
+            }
+            dict lappend layers $layer $values
+        }
+    }
+    return $layers
+}
+
+# Contact columns of one diffusion contact layer, merged over split rectangles
+proc tersize::columns {rects} {
+    set merged [dict create]
+    foreach item $rects {
+        lassign $item x1 y1 x2 y2
+        set key [list $x1 $x2]
+        if {[dict exists $merged $key]} {
+            lassign [dict get $merged $key] low high
+            dict set merged $key [list [expr {min($low, $y1)}] [expr {max($high, $y2)}]]
+        } else {
+            dict set merged $key [list $y1 $y2]
+        }
+    }
+    set result {}
+    dict for {key span} $merged {
+        lassign $key x1 x2
+        lassign $span y1 y2
+        lappend result [list [expr {($x1 + $x2) / 2.0}] $y1 $y2]
+    }
+    return [lsort -real -index 0 $result]
+}
+
+# One transistor from the kit's generator; w is the total width over nf fingers
+proc tersize::device {name model w l nf drain gate source bulk} {
+    variable top
+    variable scratch
+    variable order
+    variable device
+
+    set cell ${top}__$name
+    set finger [format %.2f [expr {round(100.0 * $w / $nf) / 100.0}]]
+    set defaults [sky130::sky130_fd_pr__${model}_defaults]
+    set params [dict merge $defaults [dict create w $finger l $l nf $nf m 1 guard 0 \
+        topc 1 botc 0 full_metal 1 viasrc 100 viadrn 100 viagate 100]]
+
+    load $cell -silent
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__${model}_draw $params
+    save $cell
+    set shapes [read_mag [file join $scratch $cell.mag]]
+
+    # the kit draws no DRC error layer into a clean device
+    foreach layer [dict keys $shapes] {
+        if {[string match error* $layer]} {
+            fail "the kit's $model drew DRC errors for $name (w=$finger l=$l nf=$nf)"
+        }
+    }
+
+    set contacts {}
+    foreach layer {ndiffc pdiffc mvndiffc mvpdiffc} {
+        if {[dict exists $shapes $layer]} {
+            set contacts [concat $contacts [columns [dict get $shapes $layer]]]
+        }
+    }
+    set contacts [lsort -real -index 0 $contacts]
+    if {[llength $contacts] != $nf + 1} {
+        fail "$name: found [llength $contacts] diffusion contact columns, expected [expr {$nf + 1}]"
+    }
+    if {![dict exists $shapes polycont]} {
+        fail "$name: the kit drew no gate contact"
+    }
+
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    dict for {layer rects} $shapes {
+        if {$layer eq "checkpaint"} continue
+        foreach item $rects {
+            lassign $item a b c d
+            set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
+            set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
+        }
+    }
+
+    # gate contacts above or below the diffusion
+    set middle [expr {([lindex $contacts 0 1] + [lindex $contacts 0 2]) / 2.0}]
+    set upper {}
+    set lower {}
+    foreach item [dict get $shapes polycont] {
+        lassign $item a b c d
+        if {($b + $d) / 2.0 > $middle} {lappend upper $item} else {lappend lower $item}
+    }
+
+    lappend order $name
+    set device($name,cell) $cell
+    set device($name,model) $model
+    set device($name,nets) [list $drain $gate $source $bulk]
+    set device($name,contacts) $contacts
+    set device($name,upper) $upper
+    set device($name,lower) $lower
+    set device($name,bbox) [list $x1 $y1 $x2 $y2]
+    set device($name,well) [expr {[string match pfet* $model] ? "nsub" : "psub"}]
+}
+
+# Devices side by side, bottoms on y = 0, then flattened into the top cell
+proc tersize::place {} {
+    variable top
+    variable order
+    variable device
+    variable halo
+    variable gate_offset
+    variable via
+    variable via_overhang
+    variable regions
+
+    # nfets first, so that each bulk net gets one tap strip
+    set sorted {}
+    foreach well {psub nsub} {
+        foreach name $order {
+            if {$device($name,well) eq $well} {lappend sorted $name}
+        }
+    }
+    set order $sorted
+
+    set cursor 0.0
+    set region ""
+    foreach name $order {
+        lassign $device($name,bbox) x1 y1 x2 y2
+        set gate_x [expr {[lindex $device($name,contacts) 0 0] - $gate_offset}]
+        set left [expr {min($x1, $gate_x - $via / 2.0 - $via_overhang)}]
+        set space $halo($device($name,model))
+        set origin_x [on_grid [expr {$cursor + $space - $left}]]
+        set origin_y [on_grid [expr {-$y1}]]
+        set device($name,origin) [list $origin_x $origin_y]
+        set device($name,slot) [list [expr {$origin_x + $left}] [expr {$origin_x + $x2}]]
+        set device($name,top) [expr {$origin_y + $y2}]
+        set cursor [expr {$origin_x + $x2 + $space}]
+
+        # runs of devices on one well type share a tap strip
+        set well $device($name,well)
+        set bulk [lindex $device($name,nets) 3]
+        lassign $device($name,slot) left right
+        if {$region ne "" && [lindex $regions end 0] eq $well} {
+            lassign [lindex $regions end] kind net start stop
+            if {$net ne $bulk} {
+                fail "$name: bulk $bulk differs from $net of its neighbours"
+            }
+            lset regions end [list $kind $net $start $right]
+        } else {
+            lappend regions [list $well $bulk $left $right]
+        }
+        set region $well
+    }
+
+    load $top
+    foreach name $order {
+        lassign $device($name,origin) origin_x origin_y
+        box values 0 0 0 0
+        set use [getcell $device($name,cell) child 0 0 parent ${origin_x}um ${origin_y}um]
+        select clear
+        select cell $use
+        flatten -doinplace
+        select clear
+    }
+    # the scratch cells stay loaded: deleting them made the later DRC crash Magic 8.3
+}
+
+proc tersize::shift {name x y} {
+    variable device
+    lassign $device($name,origin) origin_x origin_y
+    return [list [expr {$origin_x + $x}] [expr {$origin_y + $y}]]
+}
+
+# Via1 centred on (x, y) with its met1 and met2 landing
+proc tersize::via1 {x y} {
+    variable via
+    variable via_overhang
+    set half [expr {$via / 2.0}]
+    set reach [expr {$half + $via_overhang}]
+    rect metal1 [expr {$x - $half}] [expr {$y - $reach}] [expr {$x + $half}] [expr {$y + $reach}]
+    rect metal2 [expr {$x - $half}] [expr {$y - $reach}] [expr {$x + $half}] [expr {$y + $reach}]
+    rect via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# A met2 column from a via at y_from to a track or tap at y_to
+proc tersize::column {x y_from y_to} {
+    variable wire
+    variable via
+    variable via_overhang
+    set half [expr {$wire / 2.0}]
+    set reach [expr {$via / 2.0 + $via_overhang}]
+    set low [expr {min($y_from, $y_to) - $reach}]
+    set high [expr {max($y_from, $y_to) + $reach}]
+    rect metal2 [expr {$x - $half}] $low [expr {$x + $half}] $high
+}
+
+proc tersize::tap_net {name} {
+    variable device
+    return [lindex $device($name,nets) 3]
+}
+
+# Records a met2 column that must reach the track of a net
+proc tersize::to_track {net x y} {
+    variable tracks
+    lappend tracks($net) [list $x $y]
+}
+
+proc tersize::to_tap {net x y} {
+    variable taps
+    lappend taps($net) [list $x $y]
+}
+
+# Local wiring of every device: contact columns and gate bars
+proc tersize::connect {} {
+    variable order
+    variable device
+    variable bar
+    variable via
+    variable via_overhang
+    variable gate_offset
+
+    foreach name $order {
+        lassign $device($name,nets) drain gate source bulk
+
+        # contact columns alternate drain and source, drain first
+        set index 0
+        foreach item $device($name,contacts) {
+            lassign $item cx cy1 cy2
+            lassign [shift $name $cx [expr {($cy1 + $cy2) / 2.0}]] x y
+            set net [expr {$index % 2 == 0 ? $drain : $source}]
+            via1 $x $y
+            if {$net eq $bulk} {
+                to_tap $net $x $y
+            } else {
+                to_track $net $x $y
+            }
+            incr index
+        }
+
+        # gate bars along the kit's contact pads, reaching out to the gate column
+        set gate_x [expr {[lindex $device($name,contacts) 0 0] - $gate_offset}]
+        set left [expr {$gate_x - $via / 2.0 - $via_overhang}]
+        set lowest ""
+        foreach side {upper lower} {
+            set pads $device($name,$side)
+            if {[llength $pads] == 0} continue
+            set right -1e9
+            set edge [expr {$side eq "upper" ? 1e9 : -1e9}]
+            foreach item $pads {
+                lassign $item a b c d
+                set right [expr {max($right, $c + 0.06)}]
+                if {$side eq "upper"} {
+                    set edge [expr {min($edge, $b - 0.03)}]
+                } else {
+                    set edge [expr {max($edge, $d + 0.03)}]
+                }
+            }
+            if {$side eq "upper"} {
+                set y1 $edge
+                set y2 [expr {$edge + $bar}]
+            } else {
+                set y1 [expr {$edge - $bar}]
+                set y2 $edge
+            }
+            lassign [shift $name $left $y1] bx1 by1
+            lassign [shift $name $right $y2] bx2 by2
+            rect metal1 $bx1 $by1 $bx2 $by2
+            lassign [shift $name $gate_x [expr {($y1 + $y2) / 2.0}]] x y
+            via1 $x $y
+            if {$lowest eq "" || $y < $lowest} {set lowest $y}
+            if {$side eq "upper"} {set upper_y $y}
+        }
+        if {$lowest eq ""} {
+            fail "$name has no gate pad"
+        }
+        if {[llength $device($name,upper)] && [llength $device($name,lower)]} {
+            column $x $lowest $upper_y
+        }
+        if {$gate eq $bulk} {
+            fail "$name: a gate on the bulk net is not supported"
+        }
+        to_track $gate $x $lowest
+    }
+}
+
+# Tap strips below the row: p+ on the substrate net, n+ in an nwell on the pfets' net
+proc tersize::draw_taps {} {
+    variable regions
+    variable taps
+    variable tap_height
+    variable tap_metal
+    variable tap_gap
+    variable well_margin
+    variable order
+    variable device
+    variable via
+
+    set centre [expr {-$tap_gap - $tap_height / 2.0}]
+    set half [expr {$tap_height / 2.0}]
+    set metal [expr {$tap_metal / 2.0}]
+    set row_top 0.0
+    foreach name $order {
+        set row_top [expr {max($row_top, $device($name,top))}]
+    }
+    set strips {}
+    foreach item $regions {
+        lassign $item kind net x1 x2
+        if {$kind eq "psub"} {
+            set diff psubdiff
+            set contact psubdiffcont
+        } else {
+            set diff nsubdiff
+            set contact nsubdiffcont
+            set top_of_pfets -1e9
+            foreach name $order {
+                lassign $device($name,slot) left right
+                if {$left >= $x1 && $right <= $x2} {
+                    set top_of_pfets [expr {max($top_of_pfets, $device($name,top))}]
+                }
+            }
+            rect nwell [expr {$x1 - $well_margin}] [expr {$centre - $half - $well_margin}] \
+                [expr {$x2 + $well_margin}] [expr {$top_of_pfets + $well_margin}]
+        }
+        rect $diff $x1 [expr {$centre - $half}] $x2 [expr {$centre + $half}]
+        rect $contact [expr {$x1 + 0.12}] [expr {$centre - 0.085}] [expr {$x2 - 0.12}] [expr {$centre + 0.085}]
+        rect locali [expr {$x1 + 0.04}] [expr {$centre - 0.085}] [expr {$x2 - 0.04}] [expr {$centre + 0.085}]
+        rect viali [expr {$x1 + 0.12}] [expr {$centre - 0.085}] [expr {$x2 - 0.12}] [expr {$centre + 0.085}]
+        rect metal1 $x1 [expr {$centre - $metal}] $x2 [expr {$centre + $metal}]
+        foreach strip $strips {
+            if {[lindex $strip 0] eq $net} {
+                fail "two tap strips on $net would be joined only through the substrate"
+            }
+        }
+        lappend strips [list $net $x1 $x2]
+    }
+
+    # columns down from the bulk contacts
+    foreach net [array names taps] {
+        foreach item $taps($net) {
+            lassign $item x y
+            set found 0
+            foreach strip $strips {
+                lassign $strip strip_net x1 x2
+                if {$strip_net eq $net && $x >= $x1 && $x <= $x2} {set found 1}
+            }
+            if {!$found} {
+                fail "no $net tap strip under x=$x"
+            }
+            via1 $x $centre
+            column $x $y $centre
+        }
+    }
+    return [list $centre $strips]
+}
+
+# One met1 track per net above the row, in the order the nets were met
+proc tersize::draw_tracks {} {
+    variable tracks
+    variable order
+    variable device
+    variable channel_gap
+    variable track_height
+    variable track_pitch
+    variable track_overhang
+    variable via
+    variable via_overhang
+
+    set row_top 0.0
+    foreach name $order {
+        set row_top [expr {max($row_top, $device($name,top)) + 0.0}]
+    }
+    set nets {}
+    foreach name $order {
+        foreach net [lrange $device($name,nets) 0 2] {
+            if {[info exists tracks($net)] && [lsearch -exact $nets $net] < 0} {
+                lappend nets $net
+            }
+        }
+    }
+
+    set placed [dict create]
+    set level [expr {$row_top + $channel_gap}]
+    foreach net $nets {
+        set xs {}
+        foreach item $tracks($net) {lappend xs [lindex $item 0]}
+        set xs [lsort -real $xs]
+        set x1 [expr {[lindex $xs 0] - $track_overhang}]
+        set x2 [expr {[lindex $xs end] + $track_overhang}]
+        set y1 $level
+        set y2 [expr {$level + $track_height}]
+        rect metal1 $x1 $y1 $x2 $y2
+        set centre [expr {($y1 + $y2) / 2.0}]
+        foreach item $tracks($net) {
+            lassign $item x y
+            via1 $x $centre
+            column $x $y $centre
+        }
+        dict set placed $net [list $x1 $y1 $x2 $y2]
+        set level [expr {$level + $track_pitch}]
+    }
+    return $placed
+}
+
+# Port labels on met1, numbered in the subcircuit's order
+proc tersize::pins {ports placed strips tap_centre} {
+    variable tap_metal
+    variable track_height
+    set index 0
+    foreach port $ports {
+        incr index
+        if {[dict exists $placed $port]} {
+            lassign [dict get $placed $port] x1 y1 x2 y2
+        } else {
+            set found 0
+            foreach strip $strips {
+                lassign $strip net strip_x1 strip_x2
+                if {$net eq $port && !$found} {
+                    set x1 $strip_x1
+                    set y1 [expr {$tap_centre - $tap_metal / 2.0}]
+                    set y2 [expr {$tap_centre + $tap_metal / 2.0}]
+                    set found 1
+                }
+            }
+            if {!$found} {
+                fail "port $port reaches no track and no tap"
+            }
+        }
+        set size [expr {$y2 - $y1}]
+        box values [on_grid $x1]um [on_grid $y1]um [on_grid [expr {$x1 + $size}]]um [on_grid $y2]um
+        label $port c metal1
+        port make $index
+    }
+}
+
+proc tersize::finish {ports mag gds} {
+    variable top
+    variable scratch
+    place
+    connect
+    lassign [draw_taps] tap_centre strips
+    set placed [draw_tracks]
+    pins $ports $placed $strips $tap_centre
+
+    select top cell
+    drc style drc(full)
+    drc check
+    drc catchup
+    puts "tersize: $top drc count [drc list count total]"
+    foreach {why boxes} [drc listall why] {
+        puts "tersize: $top drc: $why ([llength $boxes])"
+    }
+    # a save to another folder would rename the cell after the path
+    save $top
+    file copy -force [file join $scratch $top.mag] $mag
+    gds write $gds
+    puts "tersize: wrote $top"
+}
