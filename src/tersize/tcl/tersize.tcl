@@ -1,9 +1,4 @@
-# Cell generator for Magic: kit devices in a row, our own taps, wiring and pins.
-#
-# Devices are drawn by the kit's generators into scratch cells, placed side by side and
-# flattened into the top cell. Every source and drain column goes up on met2 to a met1
-# track of its net above the row, or down to the tap strip when it is on the bulk net.
-# Gate contacts are joined by met1 bars that reach a met2 column left of the device.
+# Magic generator of the dac8 cells: kit devices in a row, our own taps, wiring and pins
 
 namespace eval tersize {
     variable grid 0.005
@@ -21,8 +16,9 @@ namespace eval tersize {
     variable wire 0.26
     variable bar 0.32
     variable track_height 0.32
-    variable track_pitch 0.9
+    variable track_pitch 0.8
     variable track_overhang 0.3
+    variable track_space 0.5
     variable channel_gap 1.0
     variable gate_offset 0.7
 
@@ -138,7 +134,7 @@ proc tersize::device {name model w l nf drain gate source bulk} {
     save $cell
     set shapes [read_mag [file join $scratch $cell.mag]]
 
-    # the kit draws no DRC error layer into a clean device
+    # an error layer means the kit could not draw this size cleanly
     foreach layer [dict keys $shapes] {
         if {[string match error* $layer]} {
             fail "the kit's $model drew DRC errors for $name (w=$finger l=$l nf=$nf)"
@@ -281,12 +277,6 @@ proc tersize::column {x y_from y_to} {
     rect metal2 [expr {$x - $half}] $low [expr {$x + $half}] $high
 }
 
-proc tersize::tap_net {name} {
-    variable device
-    return [lindex $device($name,nets) 3]
-}
-
-# Records a met2 column that must reach the track of a net
 proc tersize::to_track {net x y} {
     variable tracks
     lappend tracks($net) [list $x $y]
@@ -297,7 +287,9 @@ proc tersize::to_tap {net x y} {
     lappend taps($net) [list $x $y]
 }
 
-# Local wiring of every device: contact columns and gate bars
+# Every source and drain column rises on met2 to a met1 track of its net above the row,
+# or drops to the tap strip when it is on the bulk net. Gate pads are joined by met1 bars
+# that reach out to a met2 column left of the device.
 proc tersize::connect {} {
     variable order
     variable device
@@ -327,6 +319,7 @@ proc tersize::connect {} {
         # gate bars along the kit's contact pads, reaching out to the gate column
         set gate_x [expr {[lindex $device($name,contacts) 0 0] - $gate_offset}]
         set left [expr {$gate_x - $via / 2.0 - $via_overhang}]
+        set column_x [lindex [shift $name $gate_x 0] 0]
         set lowest ""
         foreach side {upper lower} {
             set pads $device($name,$side)
@@ -360,17 +353,19 @@ proc tersize::connect {} {
         if {$lowest eq ""} {
             fail "$name has no gate pad"
         }
+
+        # the kit alternates pads above and below for short fingers
         if {[llength $device($name,upper)] && [llength $device($name,lower)]} {
-            column $x $lowest $upper_y
+            column $column_x $lowest $upper_y
         }
         if {$gate eq $bulk} {
             fail "$name: a gate on the bulk net is not supported"
         }
-        to_track $gate $x $lowest
+        to_track $gate $column_x $lowest
     }
 }
 
-# Tap strips below the row: p+ on the substrate net, n+ in an nwell on the pfets' net
+# Tap strips below the row, p+ for the nfets and n+ in an nwell for the pfets
 proc tersize::draw_taps {} {
     variable regions
     variable taps
@@ -380,15 +375,10 @@ proc tersize::draw_taps {} {
     variable well_margin
     variable order
     variable device
-    variable via
 
     set centre [expr {-$tap_gap - $tap_height / 2.0}]
     set half [expr {$tap_height / 2.0}]
     set metal [expr {$tap_metal / 2.0}]
-    set row_top 0.0
-    foreach name $order {
-        set row_top [expr {max($row_top, $device($name,top))}]
-    }
     set strips {}
     foreach item $regions {
         lassign $item kind net x1 x2
@@ -440,7 +430,7 @@ proc tersize::draw_taps {} {
     return [list $centre $strips]
 }
 
-# One met1 track per net above the row, in the order the nets were met
+# Met1 tracks above the row, one per net, packed left to right into as few rows as fit
 proc tersize::draw_tracks {} {
     variable tracks
     variable order
@@ -449,32 +439,42 @@ proc tersize::draw_tracks {} {
     variable track_height
     variable track_pitch
     variable track_overhang
-    variable via
-    variable via_overhang
+    variable track_space
 
     set row_top 0.0
     foreach name $order {
-        set row_top [expr {max($row_top, $device($name,top)) + 0.0}]
-    }
-    set nets {}
-    foreach name $order {
-        foreach net [lrange $device($name,nets) 0 2] {
-            if {[info exists tracks($net)] && [lsearch -exact $nets $net] < 0} {
-                lappend nets $net
-            }
-        }
+        set row_top [expr {max($row_top, $device($name,top))}]
     }
 
-    set placed [dict create]
-    set level [expr {$row_top + $channel_gap}]
-    foreach net $nets {
+    set spans {}
+    foreach net [array names tracks] {
         set xs {}
         foreach item $tracks($net) {lappend xs [lindex $item 0]}
         set xs [lsort -real $xs]
-        set x1 [expr {[lindex $xs 0] - $track_overhang}]
-        set x2 [expr {[lindex $xs end] + $track_overhang}]
-        set y1 $level
-        set y2 [expr {$level + $track_height}]
+        lappend spans [list $net [expr {[lindex $xs 0] - $track_overhang}] [expr {[lindex $xs end] + $track_overhang}]]
+    }
+    set spans [lsort -real -index 1 [lsort -index 0 $spans]]
+
+    set ends {}
+    set placed [dict create]
+    foreach span $spans {
+        lassign $span net x1 x2
+        set row -1
+        for {set index 0} {$index < [llength $ends]} {incr index} {
+            if {$x1 >= [lindex $ends $index] + $track_space} {
+                set row $index
+                break
+            }
+        }
+        if {$row < 0} {
+            set row [llength $ends]
+            lappend ends $x2
+        } else {
+            lset ends $row $x2
+        }
+
+        set y1 [expr {$row_top + $channel_gap + $row * $track_pitch}]
+        set y2 [expr {$y1 + $track_height}]
         rect metal1 $x1 $y1 $x2 $y2
         set centre [expr {($y1 + $y2) / 2.0}]
         foreach item $tracks($net) {
@@ -483,7 +483,6 @@ proc tersize::draw_tracks {} {
             column $x $y $centre
         }
         dict set placed $net [list $x1 $y1 $x2 $y2]
-        set level [expr {$level + $track_pitch}]
     }
     return $placed
 }
@@ -491,7 +490,6 @@ proc tersize::draw_tracks {} {
 # Port labels on met1, numbered in the subcircuit's order
 proc tersize::pins {ports placed strips tap_centre} {
     variable tap_metal
-    variable track_height
     set index 0
     foreach port $ports {
         incr index

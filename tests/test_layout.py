@@ -1,0 +1,150 @@
+import json
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from tersize import layout as layout_module
+from tersize.layout import LayoutError, build_layouts, check_pins, port_labels
+from tersize.schematic import NATIVE_CASCODE, design_cells
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "layout"
+SIZING = json.loads((ROOT / "designs" / "dac8" / "sizing.json").read_text())
+PROBE = json.loads((CASES / "probe_labels.json").read_text())
+CELLS = {cell.name: cell for cell in design_cells(SIZING, "dac8")}
+
+# layer/datatype pairs from the kit's Magic GDS output style
+DIFF = (65, 20)
+POLY = (66, 20)
+HVI = (75, 20)
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    build_dir = tmp_path_factory.mktemp("layout") / "dac8"
+    build_layouts(SIZING, build_dir)
+    return build_dir / "layout"
+
+
+def draw_probe(path: Path, labels):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(PROBE["cell"])
+    metal = layout.layer(68, 20)
+    top.shapes(metal).insert(db.Box(0, 0, 4000, 400))
+    for index, (text, layer, purpose) in enumerate(labels):
+        target = layout.layer(layer, purpose)
+        top.shapes(target).insert(db.Text(text, db.Trans(200 + 1000 * index, 200)))
+    layout.write(str(path))
+    return path
+
+
+def region(layout, top, pair):
+    return db.Region(top.begin_shapes_rec(layout.layer(*pair))).merged()
+
+
+# built cells
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_built_cell_has_every_port_on_metal(built, name):
+    ports = [port for port, _ in CELLS[name].ports]
+    gds = built / f"{name}.gds"
+    check_pins(gds, name, ports)
+    assert set(port_labels(gds, name)) == set(ports)
+    assert (built / f"{name}.mag").is_file()
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_thick_oxide_marker_covers_native_cascodes_only(built, name):
+    cell = CELLS[name]
+    layout = db.Layout()
+    layout.read(str(built / f"{name}.gds"))
+    top = layout.cell(name)
+    diff, poly, hvi = (region(layout, top, pair) for pair in (DIFF, POLY, HVI))
+    gates = (poly & diff).merged()
+    native = [part for part in cell.devices if part.model == NATIVE_CASCODE]
+
+    if not native:
+        assert hvi.is_empty()
+        return
+
+    inside = [gate for gate in gates.each() if (db.Region(gate) - hvi).is_empty()]
+    crossing = gates.interacting(hvi) - db.Region(inside)
+    assert crossing.is_empty(), "a thin gate touches the thick-oxide marker"
+    assert len(inside) == sum(part.nf for part in native)
+
+    # every native finger shows up under the marker with its own length and width
+    dbu = layout.dbu
+    found = sorted((round(gate.bbox().width() * dbu, 3), round(gate.bbox().height() * dbu, 3)) for gate in inside)
+    expected = sorted((part.l, round(part.w / part.nf, 3)) for part in native for _ in range(part.nf))
+    assert found == expected
+
+    # and their diffusion sits wholly inside it
+    native_diff = diff.interacting(db.Region(inside))
+    assert (native_diff - hvi).is_empty()
+
+
+# check_pins on small drawn layouts
+
+@pytest.mark.parametrize("case", [name for name, case in PROBE["cases"].items() if case["pass"]])
+def test_check_pins_accepts(tmp_path, case):
+    gds = draw_probe(tmp_path / f"{case}.gds", PROBE["cases"][case]["labels"])
+    check_pins(gds, PROBE["cell"], PROBE["ports"])
+
+
+@pytest.mark.parametrize("case", [name for name, case in PROBE["cases"].items() if not case["pass"]])
+def test_check_pins_refuses(tmp_path, case):
+    gds = draw_probe(tmp_path / f"{case}.gds", PROBE["cases"][case]["labels"])
+    with pytest.raises(LayoutError):
+        check_pins(gds, PROBE["cell"], PROBE["ports"])
+
+
+def test_metal_label_wins_in_either_order(tmp_path):
+    for case in ("metal_then_poly", "poly_then_metal"):
+        gds = draw_probe(tmp_path / f"{case}.gds", PROBE["cases"][case]["labels"])
+        assert port_labels(gds, PROBE["cell"])["vss"] == "68/5"
+
+
+def test_check_pins_refuses_wrong_top_cell(tmp_path):
+    gds = draw_probe(tmp_path / "complete.gds", PROBE["cases"]["complete"]["labels"])
+    with pytest.raises(LayoutError, match="no cell"):
+        check_pins(gds, "nocell", PROBE["ports"])
+
+
+def test_check_pins_refuses_missing_file(tmp_path):
+    with pytest.raises(LayoutError, match="no layout"):
+        check_pins(tmp_path / "absent.gds", PROBE["cell"], PROBE["ports"])
+
+
+def test_check_pins_refuses_garbled_file():
+    with pytest.raises(LayoutError, match="cannot read"):
+        check_pins(CASES / "garbled.txt", PROBE["cell"], PROBE["ports"])
+
+
+def test_check_pins_refuses_truncated_stream(tmp_path):
+    gds = draw_probe(tmp_path / "whole.gds", PROBE["cases"]["complete"]["labels"])
+    cut = tmp_path / "cut.gds"
+    cut.write_bytes(gds.read_bytes()[:100])
+    with pytest.raises(LayoutError):
+        check_pins(cut, PROBE["cell"], PROBE["ports"])
+
+
+# build failures
+
+def test_build_fails_when_the_generator_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(layout_module, "generator_tcl", lambda: CASES / "broken.tcl")
+    with pytest.raises(LayoutError, match="exited with 1"):
+        build_layouts(SIZING, tmp_path / "dac8")
+
+
+def test_build_fails_without_magic(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(LayoutError, match="not on PATH"):
+        build_layouts(SIZING, tmp_path / "dac8")
+
+
+def test_build_fails_without_kit(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(LayoutError, match="no magicrc"):
+        build_layouts(SIZING, tmp_path / "dac8")
