@@ -52,6 +52,21 @@ The droop limit is the one that a 33 MOhm unit impedance gives, which is what 0.
 
 A second testbench (unit_nvt) does the same with dac8_unit_nvt on dac8_bias_nvt, and its current and droop are held to the same own limits (rows unit_nvt_current and unit_nvt_droop). Its mismatch is not judged, because the source, which sets the spread, is the same device in both cells.
 
+## Layout
+
+The four cells are drawn by our Magic generator (src/tersize/tcl/tersize.tcl), which `tersize build designs/dac8 --only layout` runs in batch. Every transistor comes from the kit's device generator at the sizes of sizing.json, and the devices are placed in one row, nfets first and then pfets, and flattened into the cell.
+
+Source and drain contacts rise on met2 to met1 tracks above the row, one track per net, packed into as few rows as fit. Contacts on the bulk net drop instead to a p+ tap strip on vss below the nfets, and in dac8_bias to an n+ tap strip on vdd inside the nwell of the pfets. Gate pads are joined by met1 bars that reach a met2 column left of each device.
+
+Every port is labelled on met1 in the top cell, in the port order of the subcircuit. The native cascodes of the _nvt cells carry the thick-oxide marker (hvi, GDS 75/20), and each device keeps at least 3 um to its neighbours, so the edge of the marker stays clear of thin devices. The cells are not packed for area yet. Each is a single row, and the width of dac8_unit comes mostly from its 15 um source.
+
+| Cell | Size (um) |
+|---|---|
+| dac8_unit | 26.48 x 9.335 |
+| dac8_unit_nvt | 27.78 x 9.335 |
+| dac8_bias | 60.675 x 9.81 |
+| dac8_bias_nvt | 54.575 x 9.81 |
+
 ## Parts not built yet
 
 The rules below bind these parts when they are built. Each has an open row in signoff/pending.
