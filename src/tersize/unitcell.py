@@ -1,0 +1,568 @@
+"""The unit-cell stage: source area from the INL yield, headroom from the operating point."""
+
+import copy
+import json
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+from statistics import NormalDist
+
+from tersize.schematic import bias_cell, unit_cell
+
+SOURCE = "nfet_01v8_lvt"
+SWITCH = "nfet_01v8_lvt"
+MIRROR = "pfet_01v8_lvt"
+CASCODES = ("nfet_01v8_lvt", "nfet_03v3_nvt")
+GRID = 0.01
+FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
+
+
+class SizingError(RuntimeError):
+    pass
+
+
+# Spread and area
+
+def sigma_bound(bits: int, inl_yield: float) -> float:
+    """Largest sigma(I)/I of one unit that keeps |INL| within 0.5 LSB with the given yield."""
+    if not 0 < inl_yield < 1:
+        raise ValueError(f"INL yield must lie between 0 and 1, not {inl_yield}")
+    if bits < 1:
+        raise ValueError(f"a DAC needs at least one bit, not {bits}")
+    spread = NormalDist().inv_cdf((1 + inl_yield) / 2)
+    return 1 / (2 * spread * math.sqrt(2**bits))
+
+
+def pelgrom_area(gm_id: float, avt: float, sigma: float) -> float:
+    """Gate area in um^2 that gives sigma(I)/I = sigma at this gm/ID, with A_VT in V um."""
+    if gm_id <= 0 or avt <= 0 or sigma <= 0:
+        raise ValueError("gm/ID, A_VT and sigma must be positive")
+    return (gm_id * avt / sigma) ** 2
+
+
+def pelgrom_sigma(gm_id: float, avt: float, w: float, l: float) -> float:
+    return gm_id * avt / math.sqrt(w * l)
+
+
+def spread_failure(gm_id: float, avt: float, w: float, l: float, bound: float) -> str | None:
+    """Why a source of this size misses the spread bound, or None when it meets it."""
+    sigma = pelgrom_sigma(gm_id, avt, w, l)
+    if not math.isfinite(sigma):
+        return f"the spread of a {w:g} x {l:g} um source at gm/ID {gm_id} is not a number"
+    if sigma > bound:
+        return (f"a {w:g} x {l:g} um source at gm/ID {gm_id:.3f} /V spreads by {100 * sigma:.4f} %, "
+                f"above the bound of {100 * bound:.4f} %")
+    return None
+
+
+def up(value: float) -> float:
+    return math.ceil(round(value / GRID, 6)) * GRID
+
+
+# Headroom rule
+
+@dataclass
+class Headroom:
+    corner: str
+    source: float
+    cascode: float
+    vdsat_source: float
+    vdsat_cascode: float
+    ns: float
+    nc: float
+    current_ua: float
+    gm_id_source: float = math.nan
+
+    @property
+    def worst(self) -> float:
+        return min(self.source, self.cascode)
+
+
+def headroom_failures(points: list[Headroom], margin: float) -> list[str]:
+    """Every corner where the source or the cascode keeps less than margin of VDS - VDSAT."""
+    if not points:
+        raise SizingError("no operating points to judge")
+    failures = []
+    for point in points:
+        for device, value in (("source", point.source), ("cascode", point.cascode)):
+            if not math.isfinite(value):
+                failures.append(f"{point.corner}: {device} margin is not a number")
+            elif value < margin:
+                failures.append(f"{point.corner}: {device} keeps {1e3 * value:.1f} mV, "
+                                f"below {1e3 * margin:.0f} mV")
+    return failures
+
+
+def worst_point(points: list[Headroom]) -> Headroom:
+    """The point with the least margin; ties go to the corner listed first."""
+    if not points:
+        raise SizingError("no operating points to judge")
+    worst = points[0]
+    for point in points[1:]:
+        if point.worst < worst.worst:
+            worst = point
+    return worst
+
+
+# Operating-point decks
+
+def corner_conditions(name: str) -> tuple[str, int, float]:
+    from tersize.datasheet import CORNER_NAME
+
+    match = CORNER_NAME.match(name)
+    if not match:
+        raise SizingError(f"corner name {name!r} is not of the form tt_m40C_1v08")
+    process, minus, degrees, volts, centivolts = match.groups()
+    return process, -int(degrees) if minus else int(degrees), int(volts) + int(centivolts) / 100
+
+
+def spice_line(device, nodes: dict[str, str]) -> str:
+    terminals = [nodes.get(net, net) for net in (device.drain, device.gate, device.source, device.bulk)]
+    return (f"X{device.name} {' '.join(terminals)} sky130_fd_pr__{device.model} "
+            f"w={device.w:.6g} l={device.l:.6g} nf={device.nf} mult=1")
+
+
+def headroom_deck(sizing: dict, cascode: str, corner: str, process: str, temp: float, vdd: float,
+                  outp_drop: float, model_lines: list[str]) -> str:
+    """Unit and bias at code 255: switch gate at vdd, outp at vdd - outp_drop, 1 uA into iref."""
+    unit = unit_cell("unit", sizing, cascode)
+    bias = bias_cell("bias", sizing, cascode)
+    current = sizing["unit_current_ua"]
+
+    lines = [f"* headroom of the unit cell with cascode {cascode} at {corner}, written by tersize size"]
+    lines += model_lines
+    lines += [f".temp {temp:g}", f".param vdd={vdd:g}", ""]
+
+    # unit nodes keep their names, bias inner nodes get a prefix
+    lines += [spice_line(part, {"vbias": "iref"}) for part in unit.devices]
+    lines += [spice_line(part, {"nr": "bias_nr", "pg": "bias_pg"}) for part in bias.devices]
+    lines += [
+        "Vsupply vdd 0 {vdd}",
+        "vvss vss 0 0",
+        f"Iref vdd iref {current:g}u",
+        f"Vdrop vdd outp {outp_drop:g}",
+        f"Vdropn vdd outn {outp_drop:g}",
+        "Vdp dp 0 {vdd}",
+        "Vdn dn 0 0",
+        "",
+        ".control",
+        "op",
+        f"let vdsat_source = @m.xms.msky130_fd_pr__{SOURCE}[vdsat]",
+        f"let vdsat_cascode = @m.xmc.msky130_fd_pr__{cascode}[vdsat]",
+        "let ns = v(ns)",
+        "let nc = v(nc)",
+        "let current_ua = 1e6 * i(vdrop)",
+        f"let gm_id_source = @m.xms.msky130_fd_pr__{SOURCE}[gm] / @m.xms.msky130_fd_pr__{SOURCE}[id]",
+        "print vdsat_source vdsat_cascode ns nc current_ua gm_id_source",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def read_point(corner: str, output: str) -> Headroom:
+    names = ("vdsat_source", "vdsat_cascode", "ns", "nc", "current_ua", "gm_id_source")
+    values = {}
+    for line in output.splitlines():
+        match = FIGURE.match(line.strip())
+        if match and match.group(1) in names:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise SizingError(f"{corner}: garbled value in {line.strip()!r}") from None
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise SizingError(f"{corner}: the operating point printed no {', '.join(missing)}")
+    source = values["ns"] - values["vdsat_source"]
+    cascode = values["nc"] - values["ns"] - values["vdsat_cascode"]
+    return Headroom(corner, source, cascode, values["vdsat_source"], values["vdsat_cascode"],
+                    values["ns"], values["nc"], values["current_ua"], values["gm_id_source"])
+
+
+def operating_points(sizing: dict, cascode: str, corners: list[str], outp_drop: float, folder: Path,
+                     workers: int) -> list[Headroom]:
+    """ngspice operating points of the unit at every corner, side by side."""
+    from tersize.spice import model_lines, run_decks
+
+    jobs = []
+    for corner in corners:
+        process, temp, vdd = corner_conditions(corner)
+        deck = headroom_deck(sizing, cascode, corner, process, temp, vdd, outp_drop, model_lines(process))
+        jobs.append((deck, Path(folder) / cascode / corner))
+    outputs = run_decks(jobs, workers)
+    return [read_point(corner, output) for corner, output in zip(corners, outputs)]
+
+
+# Estimates from the gm/ID tables
+
+class Tables:
+    def __init__(self, folder: Path):
+        self.folder = Path(folder)
+        self.loaded = {}
+
+    def __call__(self, device: str, process: str, temp: int):
+        from tersize.tables import Table, table_path
+
+        key = (device, process, temp)
+        if key not in self.loaded:
+            path = table_path(self.folder, device, process, temp)
+            if not path.is_file():
+                raise SizingError(f"no table of {device} at {process}, {temp} C in {self.folder}")
+            self.loaded[key] = Table.load(path)
+        return self.loaded[key]
+
+
+def width_for(table, gm_id: float, current: float, l: float, vds: float, vsb: float) -> float:
+    """Gate width in um that carries current (A) at this gm/ID."""
+    return current / table.at_gm_id(gm_id, vds, vsb, l)["id_per_w"]
+
+
+def source_size(table, gm_id: float, area: float, current: float, bounds: tuple[float, float],
+                vds: float = 0.2) -> tuple[float, float] | None:
+    """W and L of the source whose gate area is area at this gm/ID, or None where L runs out."""
+    low, high = max(bounds[0], min(table.l)), min(bounds[1], max(table.l))
+
+    def excess(l):
+        return l * width_for(table, gm_id, current, l, vds, 0.0) - area
+
+    if excess(high) < 0:
+        return None
+    if excess(low) >= 0:
+        return area / low, low
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        if excess(middle) < 0:
+            low = middle
+        else:
+            high = middle
+    return area / high, high
+
+
+def settle(update, start: float, steps: int = 40, tolerance: float = 1e-5) -> float:
+    value = start
+    for _ in range(steps):
+        new = update(value)
+        if abs(new - value) < tolerance:
+            return new
+        value = 0.5 * (value + new)
+    raise SizingError("a node voltage of the table estimate did not settle")
+
+
+def estimate(tables: Tables, sizes: dict, cascode: str, corner: str, current: float,
+             outp_drop: float) -> Headroom:
+    """Headroom at one corner from the tables: the switch sets nc, the diode and the cascode set ns."""
+    process, temp, vdd = corner_conditions(corner)
+    source, switch = sizes["source"], sizes["switch"]
+    cas, diode = sizes["cascode"], sizes["diode"]
+    t_source, t_switch = tables(SOURCE, process, temp), tables(SWITCH, process, temp)
+    t_cascode = tables(cascode, process, temp)
+    outp = vdd - outp_drop
+    grid = max(t_switch.vsb)
+
+    def switch_node(nc):
+        vsb = min(max(nc, 0.0), grid)
+        return vdd - t_switch.vgs_for(current / switch["w"], max(outp - nc, 0.0), vsb, switch["l"])
+
+    nc = settle(switch_node, 0.4)
+    vcas = settle(lambda v: t_cascode.vgs_for(current / diode["w"], v, 0.0, diode["l"]), 0.5)
+
+    def cascode_node(ns):
+        vsb = min(max(ns, 0.0), max(t_cascode.vsb))
+        return vcas - t_cascode.vgs_for(current / cas["w"], max(nc - ns, 0.0), vsb, cas["l"])
+
+    ns = settle(cascode_node, 0.2)
+    vsb = min(max(ns, 0.0), max(t_cascode.vsb))
+    vgs_cascode = vcas - ns
+    vdsat_cascode = float(t_cascode.at("vdsat", vgs_cascode, max(nc - ns, 0.0), vsb, cas["l"]))
+    vgs_source = t_source.vgs_for(current / source["w"], ns, 0.0, source["l"])
+    vdsat_source = float(t_source.at("vdsat", vgs_source, ns, 0.0, source["l"]))
+    return Headroom(corner, ns - vdsat_source, nc - ns - vdsat_cascode, vdsat_source, vdsat_cascode,
+                    ns, nc, 1e6 * current)
+
+
+# Search
+
+@dataclass
+class Rules:
+    bits: int
+    inl_yield: float
+    current: float
+    sigma_margin: float
+    outp_drop: float
+    margin: float
+    gm_ids: list[float]
+    switch_gm_id: float
+    cascode_gm_id: float
+    attempts: int
+    cascode_l: dict
+    mirror: dict
+    bounds: dict
+
+    @classmethod
+    def from_settings(cls, settings) -> "Rules":
+        dac, cell = settings.dac, settings.unitcell
+        low, high = cell.source_gm_id
+        steps = int(round((high - low) / cell.gm_id_step))
+        return cls(
+            bits=dac.bits,
+            inl_yield=dac.inl_yield,
+            current=1e-6 * dac.unit_current_ua,
+            sigma_margin=cell.sigma_margin,
+            outp_drop=1e-3 * cell.outp_below_vdd_mv,
+            margin=1e-3 * cell.headroom_margin_mv,
+            gm_ids=[round(low + step * cell.gm_id_step, 6) for step in range(steps + 1)],
+            switch_gm_id=cell.switch_gm_id,
+            cascode_gm_id=cell.cascode_gm_id,
+            attempts=cell.attempts,
+            cascode_l=dict(cell.cascode_l),
+            mirror={"model": cell.mirror.model, "w": cell.mirror.w, "l": cell.mirror.l},
+            bounds={model: (tuple(bound.l), tuple(bound.w)) for model, bound in settings.devices.items()},
+        )
+
+
+def entry(model: str, w: float, l: float, finger: float = 6.0) -> dict:
+    """A sizing entry on the 0.01 um grid, split into fingers of at most finger um."""
+    fingers = max(1, math.ceil(w / finger - 1e-9))
+    return {"model": model, "w": round(fingers * up(w / fingers), 4), "l": round(up(l), 4), "nf": fingers}
+
+
+def sizing_of(rules: Rules, source: dict, cascodes: dict, switch: dict, diodes: dict) -> dict:
+    return {
+        "origin": "written by tersize size (unit-cell stage) from designs/dac8/tersize.toml, the gm/ID "
+                  "tables and operating points at the datasheet's corners; the screen stage is not built, "
+                  "so the cascode type stays nfet_01v8_lvt",
+        "units": "w and l in um; w is the total gate width, split over nf fingers",
+        "unit_current_ua": round(1e6 * rules.current, 6),
+        "cascode": CASCODES[0],
+        "unit": {"source": source, "cascode": cascodes, "switch": switch},
+        "bias": {
+            "mirror": entry(rules.mirror["model"], rules.mirror["w"], rules.mirror["l"]),
+            "copy": dict(source),
+            "cascode_diode": diodes,
+        },
+    }
+
+
+def diode_options(rules: Rules, table, model: str) -> list[tuple[float, float]]:
+    (l_low, l_high), (w_low, w_high) = rules.bounds[model]
+    lengths = [l for l in table.l if l_low <= l <= l_high]
+    widths = [w for w in (w_low * 2**step for step in range(4)) if w <= w_high]
+    return [(w, l) for l in lengths for w in widths]
+
+
+def sized_devices(rules: Rules, tables: Tables, gm_id: float, avt: float) -> dict | None:
+    """Source, switch and both cascodes at this gm/ID, from the typical tables."""
+    typical = tables(SOURCE, "tt", 27)
+    target = sigma_bound(rules.bits, rules.inl_yield) * rules.sigma_margin
+    area = pelgrom_area(gm_id, avt, target)
+    found = source_size(typical, gm_id, area, rules.current, rules.bounds[SOURCE][0])
+    if found is None:
+        return None
+    w, l = found
+    if w < rules.bounds[SOURCE][1][0]:
+        return None
+
+    switch_l = rules.bounds[SWITCH][0][0]
+    switch_w = width_for(tables(SWITCH, "tt", 27), rules.switch_gm_id, rules.current, switch_l, 0.3, 0.5)
+    devices = {
+        "source": entry(SOURCE, w, l),
+        "switch": {"model": SWITCH, "w": round(2 * up(max(switch_w, 2 * rules.bounds[SWITCH][1][0]) / 2), 4),
+                   "l": switch_l, "nf": 2},
+        "cascode": {},
+    }
+    for model in CASCODES:
+        cascode_l = rules.cascode_l[model]
+        cascode_w = width_for(tables(model, "tt", 27), rules.cascode_gm_id, rules.current, cascode_l, 0.2, 0.25)
+        devices["cascode"][model] = entry(model, max(cascode_w, rules.bounds[model][1][0]), cascode_l)
+    devices["area"] = area
+    return devices
+
+
+def choose_diode(rules: Rules, tables: Tables, devices: dict, model: str, corners: list[str]):
+    """The cascode diode with the largest worst margin by the tables; ties go to the smaller gate."""
+    best = None
+    for w, l in diode_options(rules, tables(model, "tt", 27), model):
+        sizes = {"source": devices["source"], "switch": devices["switch"],
+                 "cascode": devices["cascode"][model], "diode": {"w": w, "l": l}}
+        try:
+            points = [estimate(tables, sizes, model, corner, rules.current, rules.outp_drop)
+                      for corner in corners]
+        except (ValueError, SizingError):
+            continue
+        worst = worst_point(points)
+        key = (round(worst.worst, 4), -w * l)
+        if best is None or key > best[0]:
+            best = (key, (w, l), worst)
+    if best is None:
+        raise SizingError(f"no cascode diode of {model} gives a table estimate at every corner")
+    return best[1], best[2]
+
+
+def search(rules: Rules, tables: Tables, corners: list[str], folder: Path, workers: int, avt: float):
+    """The smallest source whose unit keeps the headroom margin at every corner, by operating point."""
+    tried = []
+    confirmations = 0
+    for gm_id in rules.gm_ids:
+        devices = sized_devices(rules, tables, gm_id, avt)
+        if devices is None:
+            tried.append({"gm_id": gm_id, "outcome": "no source within the L bounds"})
+            continue
+
+        diodes, estimates = {}, {}
+        for model in CASCODES:
+            (w, l), worst = choose_diode(rules, tables, devices, model, corners)
+            diodes[model] = entry(model, w, l)
+            estimates[model] = worst
+        record = {"gm_id": gm_id, "area": devices["area"], "source": devices["source"],
+                  "table_worst": {model: estimates[model].worst for model in CASCODES}}
+        if min(point.worst for point in estimates.values()) < rules.margin:
+            tried.append(record | {"outcome": "tables give less than the margin"})
+            continue
+
+        sizing = sizing_of(rules, devices["source"], devices["cascode"], devices["switch"], diodes)
+        confirmations += 1
+        points = {model: operating_points(sizing, model, corners, rules.outp_drop,
+                                          Path(folder) / f"gm_id_{gm_id:g}", workers)
+                  for model in CASCODES}
+        failures = [f"{model} {line}" for model in CASCODES
+                    for line in headroom_failures(points[model], rules.margin)]
+        spread = spread_failure(typical_point(points[CASCODES[0]]).gm_id_source, avt,
+                                devices["source"]["w"], devices["source"]["l"],
+                                sigma_bound(rules.bits, rules.inl_yield))
+        if spread:
+            failures.append(spread)
+        record["op_worst"] = {model: worst_point(points[model]).worst for model in CASCODES}
+        if not failures:
+            tried.append(record | {"outcome": "chosen"})
+            return sizing, points, tried
+        tried.append(record | {"outcome": f"operating points fail at {len(failures)} corners",
+                               "failures": failures[:3]})
+        if confirmations >= rules.attempts:
+            break
+    raise SizingError(f"no unit cell keeps {1e3 * rules.margin:.0f} mV at every corner after "
+                      f"{confirmations} confirmed candidates: " + json.dumps(tried[-1], default=str))
+
+
+# Stage entry and report
+
+def run(settings, corners: list[str], tables_folder: Path, out: Path, workers: int) -> dict:
+    """Sizes the unit and bias cells; writes sizing.json, report.md and the gm/ID plot into out."""
+    import time
+
+    from tersize import kit
+
+    started = time.monotonic()
+    out = Path(out)
+    rules = Rules.from_settings(settings)
+    if not corners:
+        raise SizingError("the datasheet gives no corners")
+    avt = kit.avt(SOURCE)
+    tables = Tables(tables_folder)
+    sizing, points, tried = search(rules, tables, list(corners), out / "runs", workers, avt)
+    seconds = time.monotonic() - started
+
+    (out / "sizing.json").write_text(json.dumps(sizing, indent=2) + "\n")
+    plot_gm_id(tables, sizing, rules, out / "unitcell_gm_id.svg")
+    (out / "report.md").write_text(report(rules, sizing, points, tried, avt, corners, seconds))
+    return {"sizing": sizing, "seconds": seconds, "tried": tried}
+
+
+def typical_point(points: list[Headroom]) -> Headroom:
+    for point in points:
+        if point.corner == "tt_27C_1v20":
+            return point
+    raise SizingError("the corners hold no tt_27C_1v20")
+
+
+def report(rules: Rules, sizing: dict, points: dict, tried: list, avt: float, corners, seconds: float) -> str:
+    bound = sigma_bound(rules.bits, rules.inl_yield)
+    spread = NormalDist().inv_cdf((1 + rules.inl_yield) / 2)
+    source = sizing["unit"]["source"]
+    typical = typical_point(points[CASCODES[0]])
+    estimate_sigma = pelgrom_sigma(typical.gm_id_source, avt, source["w"], source["l"])
+
+    lines = [
+        "## Unit cell",
+        "",
+        "This part is written by the unit-cell stage of `tersize size designs/dac8`, together with "
+        f"sizing.json and unitcell_gm_id.svg. The stage ran for {seconds:.0f} s, tables excluded.",
+        "",
+        f"The unit spread that keeps |INL| within 0.5 LSB with a yield of {100 * rules.inl_yield:g} % "
+        f"is sigma(I)/I <= 1 / (2 C sqrt(2^{rules.bits})) = {100 * bound:.3f} %, with "
+        f"C = {spread:.4f}. The source is sized for {rules.sigma_margin:g} of it "
+        f"({100 * bound * rules.sigma_margin:.3f} %), with A_VT = {1e3 * avt:.3f} mV um read from the kit's "
+        f"models for {SOURCE}. At the typical operating point the source runs at "
+        f"gm/ID = {typical.gm_id_source:.2f} /V, so its Pelgrom spread is {100 * estimate_sigma:.3f} %.",
+        "",
+        "| Device | Model | W (um) | L (um) | nf |",
+        "|---|---|---|---|---|",
+    ]
+    rows = [("source", sizing["unit"]["source"]), ("switch (each)", sizing["unit"]["switch"])]
+    rows += [(f"cascode", sizing["unit"]["cascode"][model]) for model in CASCODES]
+    rows += [("bias mirror", sizing["bias"]["mirror"]), ("bias copy", sizing["bias"]["copy"])]
+    rows += [("cascode diode", sizing["bias"]["cascode_diode"][model]) for model in CASCODES]
+    lines += [f"| {name} | {size['model']} | {size['w']:g} | {size['l']:g} | {size['nf']} |" for name, size in rows]
+
+    lines += [
+        "",
+        f"Headroom is judged at code 255, with the switch gate at vdd and outp at vdd - "
+        f"{1e3 * rules.outp_drop:.0f} mV. The source and the cascode must each keep VDS - VDSAT of at least "
+        f"{1e3 * rules.margin:.0f} mV at every one of the {len(corners)} corners, by ngspice operating point.",
+        "",
+        "| Cascode | Worst corner | Source margin (mV) | Cascode margin (mV) | ns (V) | nc (V) | Unit current (uA) |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for model in CASCODES:
+        worst = worst_point(points[model])
+        currents = [point.current_ua for point in points[model]]
+        lines.append(f"| {model} | {worst.corner} | {1e3 * worst.source:.1f} | {1e3 * worst.cascode:.1f} | "
+                     f"{worst.ns:.3f} | {worst.nc:.3f} | {min(currents):.4f} to {max(currents):.4f} |")
+
+    lines += [
+        "",
+        "The candidates were taken in rising source gm/ID, so in falling gate area. A candidate goes to "
+        "the operating points only when the tables give it the margin at every corner.",
+        "",
+        "| Source gm/ID (/V) | Gate area (um^2) | Worst margin, tables (mV) | Worst margin, ngspice (mV) | Outcome |",
+        "|---|---|---|---|---|",
+    ]
+    for record in tried:
+        table = record.get("table_worst")
+        table = "" if table is None else f"{1e3 * min(table.values()):.1f}"
+        measured = record.get("op_worst")
+        measured = "" if measured is None else f"{1e3 * min(measured.values()):.1f}"
+        area = record.get("area")
+        area = "" if area is None else f"{area:.2f}"
+        lines.append(f"| {record['gm_id']:g} | {area} | {table} | {measured} | {record['outcome']} |")
+    lines += ["", "![gm/ID of the source](unitcell_gm_id.svg)", ""]
+    return "\n".join(lines)
+
+
+def plot_gm_id(tables: Tables, sizing: dict, rules: Rules, path: Path):
+    import matplotlib
+
+    matplotlib.use("svg")
+    matplotlib.rcParams["svg.hashsalt"] = "tersize"
+    import matplotlib.pyplot as plt
+    import numpy
+
+    source = sizing["unit"]["source"]
+    figure, axis = plt.subplots(figsize=(6, 4))
+    for process, temp in (("tt", 27), ("ss", -40), ("ff", 125)):
+        table = tables(SOURCE, process, temp)
+        gates = numpy.array([v for v in table.vgs if v > 0.05])
+        density = numpy.array([float(table.at("id", v, 0.3, 0.0, source["l"])) for v in gates])
+        ratio = numpy.array([float(table.gm_id(v, 0.3, 0.0, source["l"])) for v in gates])
+        keep = density > 0
+        axis.semilogx(density[keep] * 1e6, ratio[keep], label=f"{process}, {temp} C")
+    chosen = rules.current / source["w"] * 1e6
+    axis.axvline(chosen, color="grey", linestyle="--", label=f"unit source, {chosen:.3g} uA/um")
+    axis.set_xlabel("ID/W (uA/um)")
+    axis.set_ylabel("gm/ID (1/V)")
+    axis.set_title(f"{SOURCE}, L = {source['l']:g} um, VDS = 0.3 V")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend()
+    figure.tight_layout()
+    figure.savefig(path, metadata={"Date": None, "Creator": "tersize size (unit-cell stage)"})
+    plt.close(figure)
