@@ -12,6 +12,13 @@ def main(argv=None):
     build.add_argument("--only", choices=["schematic", "layout", "bench"], action="append")
     build.add_argument("--out", type=Path, default=Path("build"))
 
+    size = commands.add_parser("size", help="size the design from its datasheet and tersize.toml, reusing every "
+                               "stage output whose inputs are unchanged")
+    size.add_argument("design", type=Path)
+    size.add_argument("--until", default="unitcell", help="last stage to run (tables or unitcell)")
+    size.add_argument("--out", type=Path, default=Path("build"))
+    size.add_argument("--jobs", type=int, help="ngspice runs side by side (default: the cores this process may use)")
+
     check = commands.add_parser("check", help="compare the CACE datasheet with the specification's limits file and "
                                 "read it with CACE (exit 1 on a disagreement, 2 on an unreadable file)")
     check.add_argument("design", type=Path)
@@ -22,9 +29,25 @@ def main(argv=None):
     if args.command == "check":
         return check_design(args.design, args.limits)
 
+    if args.command == "size":
+        return size_design(args.design, args.until, args.out, args.jobs)
+
     if args.command == "build":
         from tersize.build import build_design
         build_design(args.design, args.out, parts=args.only)
+    return 0
+
+
+def size_design(design, until, out, jobs):
+    from tersize.datasheet import DatasheetError
+    from tersize.flow import FlowError, size
+    from tersize.kit import KitError
+
+    try:
+        size(design, until=until, out=out, workers=jobs)
+    except (DatasheetError, KitError, FlowError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
     return 0
 
 
