@@ -1,7 +1,14 @@
-"""Reading SPICE netlists."""
+"""Reading SPICE netlists and running ngspice."""
 
+import os
 import re
+import shutil
+import subprocess
+import threading
+import time
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass, field
+from pathlib import Path
 
 # a word may hold quoted or braced expressions with spaces, as in ad='W/nf * 0.29'
 WORD = re.compile(r"""(?:[^\s'"{]+|'[^']*'|"[^"]*"|\{[^}]*\})+""")
@@ -81,3 +88,163 @@ def read_subckts(text: str) -> dict[str, Subckt]:
     if current is not None:
         raise ValueError(f".subckt {current.name} has no .ends")
     return cells
+
+
+# Running ngspice
+
+class SpiceError(RuntimeError):
+    pass
+
+
+COMBINED = "sky130A/libs.tech/combined/sky130.lib.spice"
+
+# the kit's own ngspice settings, plus one thread and no reference-value chatter
+SPICEINIT = """set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
+set norefvalue
+"""
+
+ERROR_LINE = re.compile(
+    r"^\s*(error|fatal)\b(?!\s*=)|error:|could not find a valid modelname|no such vector"
+    r"|not available or has zero length|timestep too small|singular matrix|simulation\(s\) aborted"
+    r"|interrupted due to error|no such command|dc solution failed|gmin stepping failed"
+    r"|source stepping failed|not a valid .* line|unknown (sub)?circuit|unknown model"
+    r"|unknown parameter|unrecognized parameter|can't find|cannot open",
+    re.IGNORECASE,
+)
+
+
+def model_lines(process: str, mismatch: bool = False) -> list[str]:
+    """The .param and .include lines of one section of the kit's combined library, with absolute paths."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set, so the kit's models can't be found")
+    library = Path(root) / COMBINED
+    if not library.is_file():
+        raise SpiceError(f"the kit's combined library {library} is missing")
+    section = f"{process}_mm" if mismatch else process
+
+    lines = None
+    for line in logical_lines(library.read_text()):
+        words = line.split()
+        keyword = words[0].lower()
+        if lines is None:
+            if keyword == ".lib" and len(words) == 2 and words[1] == section:
+                lines = []
+            continue
+        if keyword == ".endl":
+            break
+        if keyword == ".param":
+            lines.append(line)
+        elif keyword == ".include" and len(words) == 2:
+            path = Path(os.path.normpath(library.parent / words[1].strip("'\"")))
+            if not path.is_file():
+                raise SpiceError(f"section {section} of {library} includes {path}, which is missing")
+            lines.append(f".include {path}")
+        else:
+            raise SpiceError(f"section {section} of {library} holds a line tersize can't pass on: {line!r}")
+    else:
+        if lines is None:
+            raise SpiceError(f"the kit's combined library {library} has no section {section!r}")
+        raise SpiceError(f"section {section} of {library} has no .endl")
+    if not any(line.lower().startswith(".include") for line in lines):
+        raise SpiceError(f"section {section} of {library} includes no model files")
+    return lines
+
+
+def error_lines(output: str) -> list[str]:
+    return [line.strip() for line in output.splitlines() if ERROR_LINE.search(line)]
+
+
+def failure(folder: Path, reason: str, output: str = "") -> SpiceError:
+    errors = error_lines(output)
+    detail = "\n".join(errors[:10]) if errors else "\n".join(output.strip().splitlines()[-10:])
+    return SpiceError(f"ngspice in {folder}: {reason}" + (f"\n{detail}" if detail else ""))
+
+
+def _run(deck: str, folder: Path, timeout: float, stop: threading.Event | None) -> str:
+    folder = Path(folder)
+    program = shutil.which("ngspice")
+    if program is None:
+        raise SpiceError(f"ngspice in {folder}: ngspice is not on PATH")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "deck.spice").write_text(deck)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+
+    process = subprocess.Popen([program, "-b", "deck.spice"], cwd=folder, env=environment,
+                               stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    deadline = time.monotonic() + timeout
+    while True:
+        try:
+            raw, _ = process.communicate(timeout=0.2)
+            break
+        except subprocess.TimeoutExpired:
+            stopped = stop is not None and stop.is_set()
+            if stopped or time.monotonic() > deadline:
+                process.kill()
+                raw, _ = process.communicate()
+                output = raw.decode(errors="replace")
+                (folder / "deck.log").write_text(output)
+                if stopped:
+                    raise failure(folder, "stopped because another run failed") from None
+                raise failure(folder, f"no result after {timeout:g} s", output) from None
+
+    output = raw.decode(errors="replace")
+    (folder / "deck.log").write_text(output)
+    if process.returncode != 0:
+        raise failure(folder, f"exit status {process.returncode}", output)
+    if error_lines(output):
+        raise failure(folder, "the output reports an error", output)
+    return output
+
+
+def run_deck(deck: str, folder: Path, timeout: float = 900) -> str:
+    """Runs deck as folder/deck.spice with one thread and returns what ngspice printed."""
+    return _run(deck, folder, timeout, None)
+
+
+def run_decks(jobs: list[tuple[str, Path]], workers: int, timeout: float = 900) -> list[str]:
+    """Runs (deck, folder) jobs side by side and returns their outputs in job order."""
+    if workers < 1:
+        raise ValueError(f"workers must be at least 1, not {workers}")
+    folders = [Path(folder).resolve() for _, folder in jobs]
+    if len(set(folders)) != len(folders):
+        raise ValueError("two jobs share a run folder")
+    if not jobs:
+        return []
+
+    # the first failure stops the running decks and cancels the rest
+    stop = threading.Event()
+    first: list[BaseException] = []
+    lock = threading.Lock()
+
+    def job(deck, folder):
+        try:
+            return _run(deck, folder, timeout, stop)
+        except BaseException as error:
+            with lock:
+                if not stop.is_set():
+                    first.append(error)
+                    stop.set()
+            raise
+
+    with ThreadPoolExecutor(max_workers=min(workers, len(jobs))) as pool:
+        futures = [pool.submit(job, deck, folder) for deck, folder in jobs]
+        try:
+            wait(futures, return_when=FIRST_EXCEPTION)
+        except BaseException:
+            stop.set()
+            raise
+        finally:
+            if stop.is_set():
+                for future in futures:
+                    future.cancel()
+        wait(futures)
+    if first:
+        error = first[0]
+        if isinstance(error, SpiceError):
+            raise error
+        raise SpiceError(f"a run failed: {error}") from error
+    return [future.result() for future in futures]
