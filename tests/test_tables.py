@@ -28,7 +28,8 @@ def built(tmp_path_factory):
     out = tmp_path_factory.mktemp("tables")
     paths = {}
     for device, lengths in SHORT.items():
-        paths[device] = build_tables(device, lengths, SETTINGS["w"], VGS, VDS, VSB, ["tt"], [27], out, 2)
+        paths[device] = build_tables(device, lengths, SETTINGS["w"], VGS, VDS, VSB, ["tt"], [27], out, 2,
+                                       keep_raw=True)
     return out, paths
 
 
@@ -85,6 +86,17 @@ def test_tables_are_written_on_the_requested_grid(built):
     assert list(table.vds) == pytest.approx([0.2, 0.4, 0.6, 0.8, 1.0], abs=1e-12)
     assert table.data["id"].shape == (3, 2, 5, 13)
     assert (out / "runs/nfet_03v3_nvt_tt_27/deck.spice").is_file()
+
+
+def test_native_sweep_below_zero_volts(tmp_path):
+    paths = build_tables("nfet_03v3_nvt", [0.5], 2.0, [-0.4, 0.4, 0.1], [0.2, 0.6, 0.4], [0.0], ["tt"], [27],
+                         tmp_path, 1)
+    table = Table.load(paths[0])
+    assert table.vgs[0] == pytest.approx(-0.4, abs=1e-12)
+    assert not (tmp_path / "runs/nfet_03v3_nvt_tt_27/sweep.raw").exists()
+    current = table.at("id", -0.1, 0.6, 0.0, 0.5)
+    assert 0 < current < table.at("id", 0.0, 0.6, 0.0, 0.5)
+    assert table.vgs_for(current, 0.6, 0.0, 0.5) == pytest.approx(-0.1, abs=1e-9)
 
 
 def test_length_outside_the_bins_stops_the_tables(tmp_path):
@@ -240,7 +252,7 @@ def test_at_gm_id_round_trip(lvt, target, vds, vsb, l):
 
 def test_at_gm_id_out_of_range(lvt):
     ratios = lvt.curve("gm", 0.6, 0.0, 1.0) / lvt.curve("id", 0.6, 0.0, 1.0)
-    with pytest.raises(ValueError, match="above the peak"):
+    with pytest.raises(ValueError, match="above the lowest VGS"):
         lvt.at_gm_id(ratios.max() * 1.001, 0.6, 0.0, 1.0)
     with pytest.raises(ValueError, match="below the range"):
         lvt.at_gm_id(ratios[-1] * 0.999, 0.6, 0.0, 1.0)

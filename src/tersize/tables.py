@@ -285,8 +285,10 @@ class Table:
         ratio = np.where(conducting, gm / np.where(conducting, current, 1.0), -np.inf)
         peak = int(np.argmax(ratio))
         if gm_id > ratio[peak]:
-            raise ValueError(f"gm/ID = {gm_id:g} /V lies above the peak of {self.device} "
-                             f"({ratio[peak]:.3g} /V at VDS = {vds:g} V, L = {l:g} um)")
+            where = "the lowest VGS of the table" if peak == 0 else "the peak"
+            raise ValueError(f"gm/ID = {gm_id:g} /V lies above {where} for {self.device} "
+                             f"({ratio[peak]:.3g} /V at VGS = {self.vgs[peak]:g} V, VDS = {vds:g} V, "
+                             f"VSB = {vsb:g} V, L = {l:g} um)")
 
         # gm/ID between grid points is a ratio of two linear functions, so it is monotonic in each interval
         crossing = None
@@ -315,8 +317,11 @@ class Table:
 # Stage
 
 def build_tables(device: str, lengths, w: float, vgs, vds, vsb, processes, temperatures, out: Path,
-                 workers: int) -> list[Path]:
-    """Sweeps one device at every process and temperature and writes out/DEVICE/PROCESS_TEMP.npz."""
+                 workers: int, keep_raw: bool = False) -> list[Path]:
+    """Sweeps one device at every process and temperature and writes out/DEVICE/PROCESS_TEMP.npz.
+
+    The sweep results are removed once their table is written, unless keep_raw is set, because they
+    take as much room again as the tables."""
     if not device.startswith("nfet_"):
         raise ValueError(f"the tables sweep n-channel devices only, not {device}")
     if not w > 0:
@@ -334,7 +339,9 @@ def build_tables(device: str, lengths, w: float, vgs, vds, vsb, processes, tempe
     jobs = []
     for process, temperature in corners:
         deck = sweep_deck(device, lengths, w, gate, drain, body, process, temperature, model_lines(process))
-        jobs.append((deck, out / "runs" / f"{device}_{process}_{temperature:g}"))
+        folder = out / "runs" / f"{device}_{process}_{temperature:g}"
+        (folder / "sweep.raw").unlink(missing_ok=True)
+        jobs.append((deck, folder))
     run_decks(jobs, workers)
 
     paths = []
@@ -352,5 +359,7 @@ def build_tables(device: str, lengths, w: float, vgs, vds, vsb, processes, tempe
             data[quantity] = values / w if quantity in PER_WIDTH else values
         path = table_path(out, device, process, temperature)
         Table(device, process, temperature, w, lengths, body, drain, gate, data).save(path)
+        if not keep_raw:
+            result.unlink()
         paths.append(path)
     return paths
