@@ -158,6 +158,11 @@ def test_table_file_without_a_quantity(lvt, tmp_path):
         Table.load(path)
 
 
+def test_table_axis_out_of_order():
+    with pytest.raises(ValueError, match="must rise"):
+        synthetic(lambda l, vsb, vds, vgs: vgs, l=(2.0, 1.0, 4.0))
+
+
 def test_uneven_sweep_is_refused():
     with pytest.raises(ValueError, match="whole number of steps"):
         sweep_points([0.0, 1.3, 0.04])

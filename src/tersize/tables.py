@@ -38,11 +38,11 @@ def sweep_points(sweep) -> np.ndarray:
 
 
 def axis(values, name: str) -> np.ndarray:
-    array = np.array(sorted(float(value) for value in values))
-    if array.size == 0 or not np.all(np.isfinite(array)):
+    array = np.array([float(value) for value in values])
+    if array.ndim != 1 or array.size == 0 or not np.all(np.isfinite(array)):
         raise ValueError(f"{name} needs at least one finite value")
     if np.any(np.diff(array) <= 0):
-        raise ValueError(f"{name} holds a value twice: {list(values)}")
+        raise ValueError(f"{name} must rise from value to value: {list(values)}")
     return array
 
 
@@ -326,11 +326,11 @@ def build_tables(device: str, lengths, w: float, vgs, vds, vsb, processes, tempe
         raise ValueError(f"the tables sweep n-channel devices only, not {device}")
     if not w > 0:
         raise ValueError(f"the swept width must be positive, not {w}")
-    lengths = axis(lengths, f"lengths of {device}")
+    lengths = axis(sorted(lengths), f"lengths of {device}")
     if np.any(lengths <= 0):
         raise ValueError(f"lengths of {device} must be positive")
     gate, drain = sweep_points(vgs), sweep_points(vds)
-    body = axis(vsb, "vsb")
+    body = axis(sorted(vsb), "vsb")
     if not processes or not temperatures:
         raise ValueError("the tables need at least one process and one temperature")
     out = Path(out)
