@@ -17,7 +17,7 @@ TABLE_DEVICES = ("nfet_01v8_lvt", "nfet_03v3_nvt")
 CORNER_PARAMETER = "full_scale"
 STAGE_FILE = "stage.json"
 STAGE_NAME = re.compile(r"^[a-z][a-z0-9_]*$")
-INCLUDE = re.compile(r"^\s*\.include\s+(\"[^\"]+\"|'[^']+'|\S+)", re.IGNORECASE)
+INCLUDE = re.compile(r"^[ \t]*\.include[ \t]+(\"[^\"\n]+\"|'[^'\n]+'|\S+)", re.IGNORECASE | re.MULTILINE)
 UNITCELL_OUTPUTS = ("sizing.json", "report.md")
 
 
@@ -160,20 +160,20 @@ def run_stage(name: str, inputs, work, root: Path) -> Path:
 
 def included_files(lines, base):
     """The files that .include lines name, and the files those include in turn."""
-    found, pending = [], [(line, Path(base)) for line in lines]
-    while pending:
-        line, folder = pending.pop(0)
-        match = INCLUDE.match(line)
-        if not match:
-            continue
-        path = Path(match.group(1).strip("\"'"))
-        path = (path if path.is_absolute() else folder / path).resolve()
-        if path in found:
-            continue
-        if not path.is_file():
-            raise FlowError(f"the kit's models include {path}, which is missing")
-        found.append(path)
-        pending += [(text, path.parent) for text in path.read_text(errors="replace").splitlines()]
+    found = []
+
+    def follow(text, folder):
+        for name in INCLUDE.findall(text):
+            path = Path(name.strip("\"'"))
+            path = (path if path.is_absolute() else folder / path).resolve()
+            if path in found:
+                continue
+            if not path.is_file():
+                raise FlowError(f"the kit's models include {path}, which is missing")
+            found.append(path)
+            follow(path.read_text(errors="replace"), path.parent)
+
+    follow("\n".join(lines), Path(base))
     return found
 
 
