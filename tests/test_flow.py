@@ -171,6 +171,19 @@ def test_partial_folder_of_a_live_process_is_neither_reused_nor_removed(tmp_path
     assert partial.is_dir()
 
 
+def test_output_finished_meanwhile_by_another_run_is_kept(tmp_path):
+    key = flow.stage_key("tables", {"w": 2.0})
+    final = tmp_path / f"tables-{key[:16]}"
+
+    def work(folder):
+        final.mkdir()
+        (final / "stage.json").write_text(json.dumps({"key": key}))
+        (folder / "result.txt").write_text("ours\n")
+
+    assert flow.run_stage("tables", {"w": 2.0}, work, tmp_path) == final
+    assert folders(tmp_path) == [final.name] and not (final / "result.txt").exists()
+
+
 @pytest.mark.parametrize("record", [None, "{not json", json.dumps({"key": "0" * 64}), json.dumps(["key"])])
 def test_final_folder_without_a_matching_stage_file_is_rebuilt(tmp_path, record):
     key = flow.stage_key("tables", {"w": 2.0})

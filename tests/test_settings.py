@@ -201,7 +201,7 @@ def test_missing_key_fails(tmp_path):
 def test_missing_section_fails(tmp_path):
     text = SETTINGS.read_text()
     start = text.index("[tables]")
-    with pytest.raises(SettingsError, match="the file has no tables"):
+    with pytest.raises(SettingsError, match=r"no section \[tables\]"):
         load_settings(written(tmp_path, text=text[:start]))
 
 

@@ -455,7 +455,7 @@ SETTINGS_SECTIONS = {
 }
 DEVICE_KEYS = ("l", "w")
 MIRROR_KEYS = ("model", "w", "l")
-# Bounds and bins are compared to 1 pm, because the kit writes 0.908 um as 9.079999999999999E-7
+# A bound may sit exactly on a bin edge, so the comparison allows 1 pm for rounding
 BIN_TOLERANCE_UM = 1e-6
 
 
@@ -540,9 +540,11 @@ def read_settings(path, data):
     if unknown:
         raise SettingsError(f"unknown {'sections' if len(unknown) > 1 else 'section'} "
                             + ", ".join(f"[{name}]" for name in unknown))
-    sections = section(data, "the file", SETTINGS_SECTIONS)
+    missing = [name for name in SETTINGS_SECTIONS if name not in data]
+    if missing:
+        raise SettingsError("no section " + ", ".join(f"[{name}]" for name in missing))
 
-    dac = section(sections["dac"], "[dac]", SETTINGS_SECTIONS["dac"])
+    dac = section(data["dac"], "[dac]", SETTINGS_SECTIONS["dac"])
     bits = whole(dac["bits"], "dac.bits")
     thermometer_bits = whole(dac["thermometer_bits"], "dac.thermometer_bits", low=0)
     if thermometer_bits > bits:
@@ -550,7 +552,7 @@ def read_settings(path, data):
     dac = DacSettings(bits, thermometer_bits, positive(dac["unit_current_ua"], "dac.unit_current_ua"),
                       fraction(dac["inl_yield"], "dac.inl_yield"))
 
-    cell = section(sections["unitcell"], "[unitcell]", SETTINGS_SECTIONS["unitcell"])
+    cell = section(data["unitcell"], "[unitcell]", SETTINGS_SECTIONS["unitcell"])
     margin = real(cell["sigma_margin"], "unitcell.sigma_margin")
     if not 0 < margin <= 1:
         raise SettingsError(f"unitcell.sigma_margin is {margin}, not in (0, 1]")
@@ -573,7 +575,7 @@ def read_settings(path, data):
         mirror=Mirror(mirror["model"], positive(mirror["w"], "unitcell.mirror.w"),
                       positive(mirror["l"], "unitcell.mirror.l")))
 
-    given = sections["devices"]
+    given = data["devices"]
     if not isinstance(given, dict) or not given:
         raise SettingsError("[devices] names no device")
     kit.combined()
@@ -584,7 +586,7 @@ def read_settings(path, data):
                                       interval(bounds["w"], f"devices.{model}.w"))
         check_bins(model, devices[model])
 
-    table = section(sections["tables"], "[tables]", SETTINGS_SECTIONS["tables"])
+    table = section(data["tables"], "[tables]", SETTINGS_SECTIONS["tables"])
     lengths = table["lengths"]
     if not isinstance(lengths, dict) or not lengths:
         raise SettingsError("[tables.lengths] names no device")

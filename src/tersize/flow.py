@@ -11,6 +11,7 @@ import time
 from pathlib import Path
 
 import tersize
+from tersize import datasheet, kit
 
 STAGES = ("tables", "unitcell")
 TABLE_DEVICES = ("nfet_01v8_lvt", "nfet_03v3_nvt")
@@ -107,7 +108,7 @@ def remove_stale_partials(root, name):
     """Partial folders of this stage whose process is gone. Live ones belong to another run and are left."""
     for folder in root.glob(f".{name}-*.partial-*"):
         pid = folder.name.rpartition("-")[2]
-        if not pid.isdigit() or int(pid) == os.getpid() or not alive(int(pid)):
+        if not pid.isdigit() or not alive(int(pid)):
             shutil.rmtree(folder, ignore_errors=True)
 
 
@@ -133,15 +134,13 @@ def run(name, inputs, work, root):
         record = {"stage": name, "key": key, "version": tersize.__version__, "seconds": round(seconds, 3),
                   "inputs": json.loads(text)["inputs"]}
         (temporary / STAGE_FILE).write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
-        if final.exists():
-            shutil.rmtree(final)
-        try:
+        if complete(final, key):
+            # Another run finished the same stage meanwhile, and its output is as good as ours
+            shutil.rmtree(temporary)
+        else:
+            if final.exists():
+                shutil.rmtree(final)
             os.rename(temporary, final)
-        except OSError:
-            # Another run may have finished the same stage meanwhile, and its output is as good
-            if not complete(final, key):
-                raise
-            shutil.rmtree(temporary, ignore_errors=True)
     except BaseException:
         shutil.rmtree(temporary, ignore_errors=True)
         raise
@@ -178,7 +177,6 @@ def included_files(lines, base):
 
 
 def model_inputs(process):
-    from tersize import kit
     from tersize.spice import model_lines
 
     lines = model_lines(process)
@@ -223,8 +221,6 @@ def copy_into(source, folder):
 
 def size(design: Path, until: str = "unitcell", out: Path = Path("build"), workers: int | None = None) -> dict:
     """Run the stages of a design up to until. Stage name -> Outcome(folder, reused, seconds, key)."""
-    from tersize import datasheet, kit
-
     if until not in STAGES:
         raise FlowError(f"unknown stage {until!r}; the stages are {', '.join(STAGES)}")
     if workers is None:
