@@ -233,7 +233,7 @@ def design(tmp_path, monkeypatch):
     calls = {"tables": [], "unitcell": []}
 
     def build_tables(device, lengths, w, vgs, vds, vsb, processes, temperatures, out, workers):
-        calls["tables"].append((device, workers))
+        calls["tables"].append((device, w, workers))
         (Path(out) / f"{device}.txt").write_text(f"{device} {lengths}\n")
 
     def run(settings, corners, tables_folder, out, workers):
@@ -254,7 +254,8 @@ def test_size_runs_the_stages_and_reuses_them(design, tmp_path, capsys):
     first = flow.size(folder, out=out, workers=2)
     assert list(first) == ["tables", "unitcell"]
     assert not first["tables"].reused and not first["unitcell"].reused
-    assert calls["tables"] == [("nfet_01v8_lvt", 2), ("nfet_03v3_nvt", 2)]
+    assert calls["tables"] == [(device, width, 2) for width in (0.42, 1.0, 2.0)
+                               for device in ("nfet_01v8_lvt", "nfet_03v3_nvt")]
     assert calls["unitcell"] == [(45, first["tables"].folder.name)]
     assert first["unitcell"].folder.parent == out / "dac8" / "stages"
     assert json.loads((folder / "sizing.json").read_text()) == {"corners": 45}
@@ -264,7 +265,7 @@ def test_size_runs_the_stages_and_reuses_them(design, tmp_path, capsys):
     second = flow.size(folder, out=out, workers=2)
     assert all(outcome.reused for outcome in second.values())
     assert [outcome.folder for outcome in second.values()] == [outcome.folder for outcome in first.values()]
-    assert len(calls["tables"]) == 2 and len(calls["unitcell"]) == 1
+    assert len(calls["tables"]) == 6 and len(calls["unitcell"]) == 1
     assert capsys.readouterr().out.splitlines() == [f"tables: reused {first['tables'].folder}",
                                                     f"unitcell: reused {first['unitcell'].folder}"]
 
@@ -279,10 +280,10 @@ def test_size_rebuilds_only_the_stage_whose_settings_changed(design, tmp_path):
     assert second["tables"].reused and not second["unitcell"].reused
     assert second["unitcell"].folder != first["unitcell"].folder
 
-    path.write_text(path.read_text().replace("w = 2.0\nvgs", "w = 2.5\nvgs"))
+    path.write_text(path.read_text().replace("widths = [0.42, 1.0, 2.0]", "widths = [0.42, 1.0, 2.5]"))
     third = flow.size(folder, out=out, workers=1)
     assert not third["tables"].reused and not third["unitcell"].reused
-    assert len(calls["tables"]) == 4 and len(calls["unitcell"]) == 3
+    assert len(calls["tables"]) == 12 and len(calls["unitcell"]) == 3
 
 
 def test_size_until_tables_stops_there(design, tmp_path):

@@ -123,7 +123,7 @@ def test_table_length_past_the_device_bounds_fails(tmp_path):
 
 def test_table_width_past_the_device_bounds_fails(tmp_path):
     path = written(tmp_path, ("devices.nfet_01v8_lvt", "w", "[2.5, 100.0]"))
-    with pytest.raises(SettingsError, match="nfet_01v8_lvt: table width 2.0 um lies outside the w bounds"):
+    with pytest.raises(SettingsError, match="nfet_01v8_lvt: table width 0.42 um lies outside the w bounds"):
         load_settings(path)
 
 

@@ -28,7 +28,7 @@ def built(tmp_path_factory):
     out = tmp_path_factory.mktemp("tables")
     paths = {}
     for device, lengths in SHORT.items():
-        paths[device] = build_tables(device, lengths, SETTINGS["w"], VGS, VDS, VSB, ["tt"], [27], out, 2,
+        paths[device] = build_tables(device, lengths, SETTINGS["widths"][-1], VGS, VDS, VSB, ["tt"], [27], out, 2,
                                        keep_raw=True)
     return out, paths
 
@@ -70,7 +70,7 @@ def curve_table(current, gm, vgs):
 @pytest.mark.parametrize("device, l", [("nfet_01v8_lvt", 1.0), ("nfet_03v3_nvt", 0.7)])
 def test_table_point_matches_an_operating_point(built, tmp_path, device, l):
     table = Table.load(built[1][device][0])
-    current, gm = operating_point(device, l, 0.6, 0.6, 0.0, SETTINGS["w"], tmp_path / "op")
+    current, gm = operating_point(device, l, 0.6, 0.6, 0.0, SETTINGS["widths"][-1], tmp_path / "op")
     assert table.at("id", 0.6, 0.6, 0.0, l) * table.w == pytest.approx(current, rel=0.01)
     assert table.at("gm", 0.6, 0.6, 0.0, l) * table.w == pytest.approx(gm, rel=0.01)
 

@@ -449,9 +449,9 @@ def cace_problems(path):
 SETTINGS_SECTIONS = {
     "dac": ("bits", "thermometer_bits", "unit_current_ua", "inl_yield"),
     "unitcell": ("sigma_margin", "outp_below_vdd_mv", "headroom_margin_mv", "source_gm_id", "gm_id_step",
-                 "switch_gm_id", "cascode_gm_id", "attempts", "cascode_l", "mirror"),
+                 "switch_ua_per_um", "cascode_gm_id", "attempts", "cascode_l", "mirror"),
     "devices": None,
-    "tables": ("w", "vgs", "vds", "vsb", "processes", "temperatures", "lengths"),
+    "tables": ("widths", "vgs", "vds", "vsb", "processes", "temperatures", "lengths"),
 }
 DEVICE_KEYS = ("l", "w")
 MIRROR_KEYS = ("model", "w", "l")
@@ -478,7 +478,7 @@ class UnitcellSettings:
     headroom_margin_mv: float
     source_gm_id: tuple[float, float]
     gm_id_step: float
-    switch_gm_id: float
+    switch_ua_per_um: float
     cascode_gm_id: float
     attempts: int
     cascode_l: dict[str, float]
@@ -500,7 +500,7 @@ class DeviceBounds:
 
 @dataclass(frozen=True)
 class TableSettings:
-    w: float
+    widths: tuple[float, ...]
     vgs: tuple[float, float, float]
     vds: tuple[float, float, float]
     vsb: tuple[float, ...]
@@ -568,7 +568,7 @@ def read_settings(path, data):
         headroom_margin_mv=positive(cell["headroom_margin_mv"], "unitcell.headroom_margin_mv"),
         source_gm_id=interval(cell["source_gm_id"], "unitcell.source_gm_id"),
         gm_id_step=positive(cell["gm_id_step"], "unitcell.gm_id_step"),
-        switch_gm_id=positive(cell["switch_gm_id"], "unitcell.switch_gm_id"),
+        switch_ua_per_um=positive(cell["switch_ua_per_um"], "unitcell.switch_ua_per_um"),
         cascode_gm_id=positive(cell["cascode_gm_id"], "unitcell.cascode_gm_id"),
         attempts=whole(cell["attempts"], "unitcell.attempts"),
         cascode_l={model: positive(length, f"unitcell.cascode_l.{model}") for model, length in lengths.items()},
@@ -591,7 +591,7 @@ def read_settings(path, data):
     if not isinstance(lengths, dict) or not lengths:
         raise SettingsError("[tables.lengths] names no device")
     tables = TableSettings(
-        w=positive(table["w"], "tables.w"),
+        widths=values(table["widths"], "tables.widths", positive),
         vgs=sweep(table["vgs"], "tables.vgs"),
         vds=sweep(table["vds"], "tables.vds"),
         vsb=values(table["vsb"], "tables.vsb", real),
@@ -606,8 +606,9 @@ def read_settings(path, data):
             if not low <= size <= high:
                 raise SettingsError(f"{model}: table length {size} um lies outside the l bounds ({low} to {high} um)")
         low, high = devices[model].w
-        if not low <= tables.w <= high:
-            raise SettingsError(f"{model}: table width {tables.w} um lies outside the w bounds ({low} to {high} um)")
+        for width in tables.widths:
+            if not low <= width <= high:
+                raise SettingsError(f"{model}: table width {width} um lies outside the w bounds ({low} to {high} um)")
 
     for model, length in unitcell.cascode_l.items():
         within(devices, model, "l", length, f"unitcell.cascode_l.{model}")

@@ -271,9 +271,12 @@ def size(design: Path, until: str = "unitcell", out: Path = Path("build"), worke
     def build_tables(folder):
         from tersize.tables import build_tables
 
-        for device in TABLE_DEVICES:
-            build_tables(device, tables.lengths[device], tables.w, tables.vgs, tables.vds, tables.vsb,
-                         tables.processes, tables.temperatures, out=folder, workers=workers)
+        # one set of tables at each width, because narrow devices fall into other model bins
+        for width in tables.widths:
+            (folder / f"w{width:g}").mkdir(parents=True, exist_ok=True)
+            for device in TABLE_DEVICES:
+                build_tables(device, tables.lengths[device], width, tables.vgs, tables.vds, tables.vsb,
+                             tables.processes, tables.temperatures, out=folder / f"w{width:g}", workers=workers)
 
     table_inputs = {"tables": tables, "models": models(tables.processes), "ngspice": ngspice_version()}
     table_stage = stage("tables", table_inputs, build_tables)

@@ -15,6 +15,9 @@ SWITCH = "nfet_01v8_lvt"
 MIRROR = "pfet_01v8_lvt"
 CASCODES = ("nfet_01v8_lvt", "nfet_03v3_nvt")
 GRID = 0.01
+# The source is sized at about its typical VDS, because a long device near the triode edge
+# has a lower gm/ID than in saturation.
+SOURCE_VDS = 0.3
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
 
@@ -197,18 +200,28 @@ def operating_points(sizing: dict, cascode: str, corners: list[str], outp_drop: 
 # Estimates from the gm/ID tables
 
 class Tables:
+    """gm/ID tables by device, process and temperature, at each swept width (folders w0.42, w2, ...)."""
+
     def __init__(self, folder: Path):
         self.folder = Path(folder)
+        self.widths = sorted(float(path.name[1:]) for path in self.folder.glob("w*") if path.is_dir())
+        if not self.widths:
+            raise SizingError(f"no gm/ID tables in {self.folder}")
         self.loaded = {}
+        self.switch_nodes = {}
 
-    def __call__(self, device: str, process: str, temp: int):
+    def nearest(self, w: float) -> float:
+        return min(self.widths, key=lambda width: (abs(math.log(w / width)), width))
+
+    def __call__(self, device: str, process: str, temp: int, w: float | None = None):
         from tersize.tables import Table, table_path
 
-        key = (device, process, temp)
+        width = self.nearest(w) if w else max(self.widths)
+        key = (device, process, temp, width)
         if key not in self.loaded:
-            path = table_path(self.folder, device, process, temp)
+            path = table_path(self.folder / f"w{width:g}", device, process, temp)
             if not path.is_file():
-                raise SizingError(f"no table of {device} at {process}, {temp} C in {self.folder}")
+                raise SizingError(f"no table of {device} at {process}, {temp} C, W = {width:g} um in {self.folder}")
             self.loaded[key] = Table.load(path)
         return self.loaded[key]
 
@@ -239,14 +252,34 @@ def source_size(table, gm_id: float, area: float, current: float, bounds: tuple[
     return area / high, high
 
 
-def settle(update, start: float, steps: int = 40, tolerance: float = 1e-5) -> float:
-    value = start
+def solve(balance, low: float, high: float, steps: int = 16) -> float:
+    """The root of a rising balance(v) on [low, high] by bisection.
+
+    balance may raise ValueError where a device can't carry the current at that bias; the side
+    given by sign_on_error tells bisection which way to go."""
+    def sign(value):
+        try:
+            return balance(value) > 0
+        except ValueError:
+            return balance.sign_on_error
+
+    if not sign(high) or sign(low):
+        raise SizingError("a node voltage of the table estimate has no solution in its range")
     for _ in range(steps):
-        new = update(value)
-        if abs(new - value) < tolerance:
-            return new
-        value = 0.5 * (value + new)
-    raise SizingError("a node voltage of the table estimate did not settle")
+        middle = 0.5 * (low + high)
+        if sign(middle):
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high)
+
+
+class Balance:
+    def __init__(self, function, sign_on_error: bool):
+        self.function, self.sign_on_error = function, sign_on_error
+
+    def __call__(self, value):
+        return self.function(value)
 
 
 def estimate(tables: Tables, sizes: dict, cascode: str, corner: str, current: float,
@@ -255,23 +288,27 @@ def estimate(tables: Tables, sizes: dict, cascode: str, corner: str, current: fl
     process, temp, vdd = corner_conditions(corner)
     source, switch = sizes["source"], sizes["switch"]
     cas, diode = sizes["cascode"], sizes["diode"]
-    t_source, t_switch = tables(SOURCE, process, temp), tables(SWITCH, process, temp)
-    t_cascode = tables(cascode, process, temp)
+    t_source = tables(SOURCE, process, temp, source["w"] / source.get("nf", 1))
+    t_switch = tables(SWITCH, process, temp, switch["w"] / switch.get("nf", 1))
+    t_cascode = tables(cascode, process, temp, cas["w"] / cas.get("nf", 1))
+    t_diode = tables(cascode, process, temp, diode["w"] / diode.get("nf", 1))
     outp = vdd - outp_drop
-    grid = max(t_switch.vsb)
+    tiny = 1e-3
 
-    def switch_node(nc):
-        vsb = min(max(nc, 0.0), grid)
-        return vdd - t_switch.vgs_for(current / switch["w"], max(outp - nc, 0.0), vsb, switch["l"])
+    def body(table, value):
+        return min(max(value, 0.0), max(table.vsb))
 
-    nc = settle(switch_node, 0.4)
-    vcas = settle(lambda v: t_cascode.vgs_for(current / diode["w"], v, 0.0, diode["l"]), 0.5)
-
-    def cascode_node(ns):
-        vsb = min(max(ns, 0.0), max(t_cascode.vsb))
-        return vcas - t_cascode.vgs_for(current / cas["w"], max(nc - ns, 0.0), vsb, cas["l"])
-
-    ns = settle(cascode_node, 0.2)
+    # a device that can't carry the current at this bias needs more gate voltage than any
+    key = (corner, switch["w"], switch["l"], current, outp_drop)
+    if key not in tables.switch_nodes:
+        tables.switch_nodes[key] = solve(Balance(
+            lambda v: v - vdd + t_switch.vgs_for(current / switch["w"], outp - v, body(t_switch, v), switch["l"]),
+            True), 0.0, outp - tiny)
+    nc = tables.switch_nodes[key]
+    vcas = solve(Balance(lambda v: v - t_diode.vgs_for(current / diode["w"], v, 0.0, diode["l"]), False),
+                 tiny, vdd)
+    ns = solve(Balance(lambda v: v - vcas + t_cascode.vgs_for(current / cas["w"], nc - v, body(t_cascode, v),
+                                                              cas["l"]), True), tiny, nc - tiny)
     vsb = min(max(ns, 0.0), max(t_cascode.vsb))
     vgs_cascode = vcas - ns
     vdsat_cascode = float(t_cascode.at("vdsat", vgs_cascode, max(nc - ns, 0.0), vsb, cas["l"]))
@@ -292,7 +329,7 @@ class Rules:
     outp_drop: float
     margin: float
     gm_ids: list[float]
-    switch_gm_id: float
+    switch_ua_per_um: float
     cascode_gm_id: float
     attempts: int
     cascode_l: dict
@@ -312,7 +349,7 @@ class Rules:
             outp_drop=1e-3 * cell.outp_below_vdd_mv,
             margin=1e-3 * cell.headroom_margin_mv,
             gm_ids=[round(low + step * cell.gm_id_step, 6) for step in range(steps + 1)],
-            switch_gm_id=cell.switch_gm_id,
+            switch_ua_per_um=cell.switch_ua_per_um,
             cascode_gm_id=cell.cascode_gm_id,
             attempts=cell.attempts,
             cascode_l=dict(cell.cascode_l),
@@ -344,11 +381,10 @@ def sizing_of(rules: Rules, source: dict, cascodes: dict, switch: dict, diodes: 
     }
 
 
-def diode_options(rules: Rules, table, model: str) -> list[tuple[float, float]]:
-    (l_low, l_high), (w_low, w_high) = rules.bounds[model]
-    lengths = [l for l in table.l if l_low <= l <= l_high]
-    widths = [w for w in (w_low * 2**step for step in range(4)) if w <= w_high]
-    return [(w, l) for l in lengths for w in widths]
+def diode_widths(rules: Rules, model: str, tables_widths) -> list[float]:
+    # diode widths are the tables' own, so that no estimate crosses a model bin
+    (_, _), (w_low, w_high) = rules.bounds[model]
+    return [w for w in tables_widths if w_low <= w <= w_high]
 
 
 def sized_devices(rules: Rules, tables: Tables, gm_id: float, avt: float) -> dict | None:
@@ -356,7 +392,7 @@ def sized_devices(rules: Rules, tables: Tables, gm_id: float, avt: float) -> dic
     typical = tables(SOURCE, "tt", 27)
     target = sigma_bound(rules.bits, rules.inl_yield) * rules.sigma_margin
     area = pelgrom_area(gm_id, avt, target)
-    found = source_size(typical, gm_id, area, rules.current, rules.bounds[SOURCE][0])
+    found = source_size(typical, gm_id, area, rules.current, rules.bounds[SOURCE][0], SOURCE_VDS)
     if found is None:
         return None
     w, l = found
@@ -364,7 +400,7 @@ def sized_devices(rules: Rules, tables: Tables, gm_id: float, avt: float) -> dic
         return None
 
     switch_l = rules.bounds[SWITCH][0][0]
-    switch_w = width_for(tables(SWITCH, "tt", 27), rules.switch_gm_id, rules.current, switch_l, 0.3, 0.5)
+    switch_w = 1e6 * rules.current / rules.switch_ua_per_um
     devices = {
         "source": entry(SOURCE, w, l),
         "switch": {"model": SWITCH, "w": round(2 * up(max(switch_w, 2 * rules.bounds[SWITCH][1][0]) / 2), 4),
@@ -380,47 +416,101 @@ def sized_devices(rules: Rules, tables: Tables, gm_id: float, avt: float) -> dic
 
 
 def choose_diode(rules: Rules, tables: Tables, devices: dict, model: str, corners: list[str]):
-    """The cascode diode with the largest worst margin by the tables; ties go to the smaller gate."""
-    best = None
-    for w, l in diode_options(rules, tables(model, "tt", 27), model):
+    """The cascode diode with the largest worst margin by the tables.
+
+    For each table width, the diode's L is found by golden-section search in log L, because a longer
+    diode lifts ns, which gives the source margin and takes it from the cascode."""
+    table = tables(model, "tt", 27)
+    (l_low, l_high), _ = rules.bounds[model]
+    l_low, l_high = max(l_low, min(table.l)), min(l_high, max(table.l))
+
+    def worst(w, l):
         sizes = {"source": devices["source"], "switch": devices["switch"],
                  "cascode": devices["cascode"][model], "diode": {"w": w, "l": l}}
         try:
-            points = [estimate(tables, sizes, model, corner, rules.current, rules.outp_drop)
-                      for corner in corners]
+            return worst_point([estimate(tables, sizes, model, corner, rules.current, rules.outp_drop)
+                                for corner in corners])
         except (ValueError, SizingError):
-            continue
-        worst = worst_point(points)
-        key = (round(worst.worst, 4), -w * l)
-        if best is None or key > best[0]:
-            best = (key, (w, l), worst)
+            return None
+
+    def score(found):
+        return -math.inf if found is None else found.worst
+
+    best = None
+    ratio = (math.sqrt(5) - 1) / 2
+    for w in diode_widths(rules, model, tables.widths):
+        low, high = math.log(l_low), math.log(l_high)
+        inner = [high - ratio * (high - low), low + ratio * (high - low)]
+        found = [worst(w, math.exp(value)) for value in inner]
+        for _ in range(12):
+            if score(found[0]) >= score(found[1]):
+                high = inner[1]
+                inner, found = [high - ratio * (high - low), inner[0]], [None, found[0]]
+                found[0] = worst(w, math.exp(inner[0]))
+            else:
+                low = inner[0]
+                inner, found = [inner[1], low + ratio * (high - low)], [found[1], None]
+                found[1] = worst(w, math.exp(inner[1]))
+        l = up(math.exp(0.5 * (low + high)))
+        point = worst(w, min(l, l_high))
+        if point is not None and (best is None or point.worst > best[2].worst):
+            best = (w, min(l, l_high), point)
     if best is None:
         raise SizingError(f"no cascode diode of {model} gives a table estimate at every corner")
-    return best[1], best[2]
+    return (best[0], best[1]), best[2]
 
 
 def search(rules: Rules, tables: Tables, corners: list[str], folder: Path, workers: int, avt: float):
-    """The smallest source whose unit keeps the headroom margin at every corner, by operating point."""
-    tried = []
-    confirmations = 0
-    for gm_id in rules.gm_ids:
+    """The smallest source whose unit keeps the headroom margin at every corner, by operating point.
+
+    The tables' worst margin rises with the source's gm/ID, so the first gm/ID that the tables pass
+    is found by bisection. From there the candidates go to the operating points in rising gm/ID."""
+    records = {}
+
+    def by_tables(index):
+        if index in records:
+            return records[index]
+        gm_id = rules.gm_ids[index]
         devices = sized_devices(rules, tables, gm_id, avt)
         if devices is None:
-            tried.append({"gm_id": gm_id, "outcome": "no source within the L bounds"})
-            continue
-
-        diodes, estimates = {}, {}
+            records[index] = {"gm_id": gm_id, "outcome": "no source within the L bounds"}
+            return records[index]
+        diodes, worst = {}, {}
         for model in CASCODES:
-            (w, l), worst = choose_diode(rules, tables, devices, model, corners)
+            (w, l), point = choose_diode(rules, tables, devices, model, corners)
             diodes[model] = entry(model, w, l)
-            estimates[model] = worst
-        record = {"gm_id": gm_id, "area": devices["area"], "source": devices["source"],
-                  "table_worst": {model: estimates[model].worst for model in CASCODES}}
-        if min(point.worst for point in estimates.values()) < rules.margin:
-            tried.append(record | {"outcome": "tables give less than the margin"})
-            continue
+            worst[model] = point.worst
+        passed = min(worst.values()) >= rules.margin
+        records[index] = {"gm_id": gm_id, "area": devices["area"], "source": devices["source"],
+                          "table_worst": worst, "devices": devices, "diodes": diodes,
+                          "outcome": "tables pass" if passed else "tables give less than the margin"}
+        return records[index]
 
-        sizing = sizing_of(rules, devices["source"], devices["cascode"], devices["switch"], diodes)
+    def passes(index):
+        return by_tables(index)["outcome"] == "tables pass"
+
+    low, high = 0, len(rules.gm_ids) - 1
+    if not passes(high):
+        raise SizingError(f"the tables give less than {1e3 * rules.margin:.0f} mV even at gm/ID "
+                          f"{rules.gm_ids[high]:g}: " + json.dumps(summary(records[high]), default=str))
+    if passes(low):
+        high = low
+    # not passes(low) and passes(high) from here on
+    while high - low > 1:
+        middle = (low + high) // 2
+        if passes(middle):
+            high = middle
+        else:
+            low = middle
+
+    confirmations = 0
+    for index in range(high, len(rules.gm_ids)):
+        record = by_tables(index)
+        if record["outcome"] != "tables pass":
+            continue
+        gm_id = record["gm_id"]
+        sizing = sizing_of(rules, record["source"], record["devices"]["cascode"], record["devices"]["switch"],
+                           record["diodes"])
         confirmations += 1
         points = {model: operating_points(sizing, model, corners, rules.outp_drop,
                                           Path(folder) / f"gm_id_{gm_id:g}", workers)
@@ -428,20 +518,25 @@ def search(rules: Rules, tables: Tables, corners: list[str], folder: Path, worke
         failures = [f"{model} {line}" for model in CASCODES
                     for line in headroom_failures(points[model], rules.margin)]
         spread = spread_failure(typical_point(points[CASCODES[0]]).gm_id_source, avt,
-                                devices["source"]["w"], devices["source"]["l"],
+                                record["source"]["w"], record["source"]["l"],
                                 sigma_bound(rules.bits, rules.inl_yield))
         if spread:
             failures.append(spread)
         record["op_worst"] = {model: worst_point(points[model]).worst for model in CASCODES}
         if not failures:
-            tried.append(record | {"outcome": "chosen"})
-            return sizing, points, tried
-        tried.append(record | {"outcome": f"operating points fail at {len(failures)} corners",
-                               "failures": failures[:3]})
+            record["outcome"] = "chosen"
+            return sizing, points, [summary(records[key]) for key in sorted(records)]
+        record["outcome"] = f"operating points fail at {len(failures)} corners"
+        record["failures"] = failures[:3]
         if confirmations >= rules.attempts:
             break
     raise SizingError(f"no unit cell keeps {1e3 * rules.margin:.0f} mV at every corner after "
-                      f"{confirmations} confirmed candidates: " + json.dumps(tried[-1], default=str))
+                      f"{confirmations} confirmed candidates: "
+                      + json.dumps(summary(records[max(records)]), default=str))
+
+
+def summary(record: dict) -> dict:
+    return {key: value for key, value in record.items() if key not in ("devices", "diodes")}
 
 
 # Stage entry and report
