@@ -11,7 +11,7 @@ PHASES := build/phases.txt
 timed = @mkdir -p build; t0=$$(date +%s); $(2); rc=$$?; \
 	echo "phase $(1): $$(( $$(date +%s) - t0 )) s (exit $$rc)" | tee -a $(PHASES); exit $$rc
 
-.PHONY: all dac8 test venv build pytest signoff mc clean
+.PHONY: all dac8 test venv size size-check build pytest signoff mc clean
 
 all: dac8
 
@@ -22,6 +22,14 @@ $(BIN)/tersize: pyproject.toml
 	touch $@
 
 venv: $(BIN)/tersize
+
+# The unit-cell stage writes sizing.json, report.md and the gm/ID plot into $(DESIGN)
+size: venv
+	$(call timed,size,$(BIN)/tersize size $(DESIGN) --until unitcell --jobs $(JOBS))
+
+# The committed sizes must be exactly what the stage makes from the committed settings
+size-check: size
+	git diff --exit-code -- $(DESIGN)/sizing.json
 
 build: venv
 	$(call timed,build,$(BIN)/tersize check $(DESIGN) && $(BIN)/tersize build $(DESIGN))
@@ -34,7 +42,7 @@ signoff: venv
 
 dac8: build signoff
 
-test: build pytest signoff
+test: size-check build pytest signoff
 
 # More mismatch samples than CI runs, on seeds apart from signoff's
 N ?= 300

@@ -53,6 +53,17 @@ def test_key_follows_the_version(monkeypatch):
     assert flow.stage_key("tables", {"w": 2.0}) != key
 
 
+def test_key_follows_the_source_of_the_tool(monkeypatch):
+    before = flow.stage_key("tables", {"w": 2.0})
+    monkeypatch.setattr(flow, "package_hash", lambda: "0" * 64)
+    assert flow.stage_key("tables", {"w": 2.0}) != before
+
+
+def test_source_hash_covers_the_stage_modules():
+    assert len(flow.package_hash()) == 64
+    assert flow.package_hash() == flow.package_hash()
+
+
 def test_key_follows_file_content_and_not_its_time(tmp_path):
     model = tmp_path / "models.spice"
     model.write_text("* first\n")
@@ -275,7 +286,9 @@ def test_size_rebuilds_only_the_stage_whose_settings_changed(design, tmp_path):
     out = tmp_path / "build"
     first = flow.size(folder, out=out, workers=1)
     path = folder / "tersize.toml"
-    path.write_text(path.read_text().replace("sigma_margin = 0.8", "sigma_margin = 0.7"))
+    text = path.read_text()
+    assert "sigma_margin = 0.7\n" in text
+    path.write_text(text.replace("sigma_margin = 0.7\n", "sigma_margin = 0.6\n"))
     second = flow.size(folder, out=out, workers=1)
     assert second["tables"].reused and not second["unitcell"].reused
     assert second["unitcell"].folder != first["unitcell"].folder

@@ -148,3 +148,29 @@ def test_build_fails_without_kit(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(LayoutError, match="no magicrc"):
         build_layouts(SIZING, tmp_path / "dac8")
+
+
+# Magic saves a cell on the coarsest grid that holds it: a 2.07 um device has no magscale line
+# in its file, a 2.0 um one has magscale 1 2, and both must read back at their true size.
+@pytest.mark.parametrize("width", [2.0, 2.07])
+def test_device_outline_is_read_at_its_true_size(tmp_path, width):
+    import subprocess
+
+    script = tmp_path / "probe.tcl"
+    script.write_text(
+        f"source {layout_module.generator_tcl()}\n"
+        f"tersize::begin probe {tmp_path / 'cells'}\n"
+        f"tersize::device MC nfet_01v8_lvt {width} 1 1 nc vcas ns vss\n"
+        'puts "BBOX $tersize::device(MC,bbox)"\n'
+        'puts "CONTACTS $tersize::device(MC,contacts)"\n'
+        "quit -noprompt\n")
+    (tmp_path / "cells").mkdir()
+    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(layout_module.magicrc()), str(script)],
+                         capture_output=True, text=True, timeout=120)
+    lines = dict(line.split(" ", 1) for line in run.stdout.splitlines() if line.startswith(("BBOX ", "CONTACTS ")))
+    x1, y1, x2, y2 = (float(value) for value in lines["BBOX"].split())
+    # the diffusion is W tall, with the kit's gate contact and poly end above and below it
+    assert y2 - y1 == pytest.approx(width + 0.57, abs=0.01)
+    # the two contact columns of a 1 um gate lie 1.29 um apart
+    first, second = (float(word) for word in lines["CONTACTS"].replace("{", "").split()[0::3])
+    assert second - first == pytest.approx(1.29, abs=0.01)

@@ -42,7 +42,9 @@ def test_generator_line_first():
 
 def test_wrong_size_fails():
     cell = unit_cell("dac8_unit", SIZING, "nfet_01v8_lvt")
-    text = built("dac8_unit").replace("XMS ns vbias vss vss sky130_fd_pr__nfet_01v8_lvt L=15 W=2 ", "XMS ns vbias vss vss sky130_fd_pr__nfet_01v8_lvt L=15 W=2.1 ")
+    source = SIZING["unit"]["source"]
+    line = f"XMS ns vbias vss vss sky130_fd_pr__nfet_01v8_lvt L={source['l']:.10g} W="
+    text = built("dac8_unit").replace(f"{line}{source['w']:.10g} ", f"{line}{source['w'] + 0.1:.10g} ")
     assert text != built("dac8_unit")
     with pytest.raises(RuntimeError, match="XMS"):
         check_netlist(cell, text, Path("altered"))

@@ -127,3 +127,99 @@ def test_squeezed_cascode_fails_the_rule(tmp_path):
     assert failures and all("cascode" in line for line in failures)
     # the switch, with its gate at vdd, leaves the cascode drain near 0.4 V
     assert 0.3 < found.nc < 0.45
+
+
+# The table estimate against the operating point
+
+@pytest.fixture(scope="module")
+def cold_tables(tmp_path_factory):
+    from tersize.tables import build_tables
+
+    folder = tmp_path_factory.mktemp("tables")
+    for width in (1.0, 2.0):
+        build_tables("nfet_01v8_lvt", [0.15, 1.0, 12.0, 16.0, 20.0], width, [-0.2, 1.32, 0.02], [0.0, 1.32, 0.04],
+                     [0.0, 0.25, 0.5], ["ss"], [-40], folder / f"w{width:g}", 2)
+    return unitcell.Tables(folder)
+
+
+def test_table_estimate_against_operating_point(cold_tables, tmp_path):
+    sizing = json.loads((CASES / "stage_choice.json").read_text())
+    model, corner = "nfet_01v8_lvt", "ss_m40C_1v08"
+    sizes = {"source": sizing["unit"]["source"], "switch": sizing["unit"]["switch"],
+             "cascode": sizing["unit"]["cascode"][model], "diode": sizing["bias"]["cascode_diode"][model]}
+    estimated = unitcell.estimate(cold_tables, sizes, model, corner, 1e-6, 0.275)
+    [simulated] = unitcell.operating_points(sizing, model, [corner], 0.275, tmp_path, 1)
+
+    # the bias mirror's output, which the tables leave out, accounts for most of the difference
+    for name in ("ns", "nc", "source", "cascode"):
+        assert getattr(estimated, name) == pytest.approx(getattr(simulated, name), abs=0.012), name
+    for name in ("vdsat_source", "vdsat_cascode"):
+        assert getattr(estimated, name) == pytest.approx(getattr(simulated, name), rel=0.05), name
+
+
+# The search, on stand-in tables and operating points
+
+def stand_in_rules(attempts=6):
+    return unitcell.Rules(bits=8, inl_yield=0.999, current=1e-6, sigma_margin=0.8, outp_drop=0.275, margin=0.05,
+                          gm_ids=[4.0, 5.0, 6.0, 7.0, 8.0, 9.0, 10.0], switch_ua_per_um=0.2, cascode_gm_id=20.0,
+                          attempts=attempts, cascode_l={}, mirror={"model": "pfet_01v8_lvt", "w": 8.0, "l": 4.0},
+                          bounds={})
+
+
+def stand_in(monkeypatch, table_margins, op_margins):
+    """Stand-ins for sizing and the tables; each test brings its own operating points."""
+    asked = {"tables": [], "op": []}
+
+    def sized_devices(rules, tables, gm_id, avt):
+        asked["tables"].append(gm_id)
+        size = {"model": "nfet_01v8_lvt", "w": 2.0, "l": 20.0, "nf": 1}
+        return {"source": size, "switch": size, "cascode": {model: size for model in unitcell.CASCODES},
+                "area": gm_id}
+
+    def choose_diode(rules, tables, devices, model, corners):
+        return (1.0, 10.0), point("ss_m40C_1v08", table_margins[devices["area"]], 0.2)
+
+    monkeypatch.setattr(unitcell, "sized_devices", sized_devices)
+    monkeypatch.setattr(unitcell, "choose_diode", choose_diode)
+    return asked
+
+
+def test_search_takes_the_first_candidate_that_the_operating_points_pass(monkeypatch, tmp_path):
+    table = {4.0: -0.1, 5.0: 0.01, 6.0: 0.06, 7.0: 0.07, 8.0: 0.08, 9.0: 0.09, 10.0: 0.1}
+    op = {6.0: 0.04, 7.0: 0.055, 8.0: 0.07, 9.0: 0.08, 10.0: 0.09}
+    asked = stand_in(monkeypatch, table, op)
+
+    # candidates go to the operating points one by one from the first that the tables pass
+    def operating_points(sizing, model, corners, outp_drop, folder, workers):
+        gm_id = float(Path(folder).name.removeprefix("gm_id_"))
+        asked["op"].append(gm_id)
+        return [Headroom("tt_27C_1v20", op[gm_id], 0.2, 0.2, 0.05, 0.3, 0.5, 1.0, 1.0)]
+
+    monkeypatch.setattr(unitcell, "operating_points", operating_points)
+    sizing, points, tried = unitcell.search(stand_in_rules(), None, ["tt_27C_1v20"], tmp_path, 1, AVT_LVT)
+    chosen = [record for record in tried if record["outcome"] == "chosen"]
+    assert [record["gm_id"] for record in chosen] == [7.0]
+    assert sorted(set(asked["op"])) == [6.0, 7.0]
+    # the bisection never sized every candidate
+    assert len(set(asked["tables"])) < 7
+
+
+def test_search_stops_after_its_attempts(monkeypatch, tmp_path):
+    table = {gm_id: 0.06 for gm_id in (4.0, 5.0, 6.0, 7.0, 8.0, 9.0, 10.0)}
+    asked = stand_in(monkeypatch, table, {})
+
+    def operating_points(sizing, model, corners, outp_drop, folder, workers):
+        asked["op"].append(folder)
+        return [Headroom("tt_27C_1v20", 0.01, 0.2, 0.2, 0.05, 0.3, 0.5, 1.0, 1.0)]
+
+    monkeypatch.setattr(unitcell, "operating_points", operating_points)
+    with pytest.raises(SizingError, match="after 2 confirmed candidates"):
+        unitcell.search(stand_in_rules(attempts=2), None, ["tt_27C_1v20"], tmp_path, 1, AVT_LVT)
+    assert len(set(asked["op"])) == 2
+
+
+def test_search_fails_when_no_candidate_passes_the_tables(monkeypatch, tmp_path):
+    table = {gm_id: 0.049 for gm_id in (4.0, 5.0, 6.0, 7.0, 8.0, 9.0, 10.0)}
+    stand_in(monkeypatch, table, {})
+    with pytest.raises(SizingError, match="even at gm/ID 10"):
+        unitcell.search(stand_in_rules(), None, ["tt_27C_1v20"], tmp_path, 1, AVT_LVT)

@@ -1,6 +1,7 @@
 """The sizing stages of a design, run in order, each output kept under a hash of its inputs."""
 
 import dataclasses
+import functools
 import hashlib
 import json
 import os
@@ -72,8 +73,20 @@ def canonical(value):
     raise FlowError(f"stage inputs hold a {type(value).__name__}, which has no canonical form")
 
 
+@functools.cache
+def package_hash() -> str:
+    """Hash of tersize's own source, so that a code change between releases is a new tool version."""
+    root = Path(tersize.__file__).parent
+    digest = hashlib.sha256()
+    for path in sorted(root.rglob("*")):
+        if path.suffix in (".py", ".tcl") and path.is_file():
+            digest.update(path.relative_to(root).as_posix().encode() + b"\0" + path.read_bytes() + b"\0")
+    return digest.hexdigest()
+
+
 def canonical_text(name, inputs):
-    document = {"stage": name, "version": tersize.__version__, "inputs": canonical(inputs)}
+    document = {"stage": name, "version": tersize.__version__, "source": package_hash(),
+                "inputs": canonical(inputs)}
     try:
         return json.dumps(document, sort_keys=True, separators=(",", ":"), ensure_ascii=True, allow_nan=False)
     except ValueError as error:

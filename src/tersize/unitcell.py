@@ -581,7 +581,7 @@ def report(rules: Rules, sizing: dict, points: dict, tried: list, avt: float, co
         "## Unit cell",
         "",
         "This part is written by the unit-cell stage of `tersize size designs/dac8`, together with "
-        f"sizing.json and unitcell_gm_id.svg. The stage ran for {seconds:.0f} s, tables excluded.",
+        "sizing.json and unitcell_gm_id.svg.",
         "",
         f"The unit spread that keeps |INL| within 0.5 LSB with a yield of {100 * rules.inl_yield:g} % "
         f"is sigma(I)/I <= 1 / (2 C sqrt(2^{rules.bits})) = {100 * bound:.3f} %, with "

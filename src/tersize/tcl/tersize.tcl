@@ -2,6 +2,8 @@
 
 namespace eval tersize {
     variable grid 0.005
+    # the tech file's scalefactor of 10 nm per lambda
+    variable lambda 0.01
     variable scratch .
     variable top ""
     variable order {}
@@ -72,20 +74,25 @@ proc tersize::begin {cell folder} {
     load $cell -silent
 }
 
-# Rectangles of a saved cell by layer, in um
+# Rectangles of a saved cell by layer, in um. Magic saves a cell on the coarsest grid that
+# holds it, so the file's own magscale line gives its unit, not the session's internal grid.
 proc tersize::read_mag {path} {
+    variable lambda
     set handle [open $path r]
     set text [read $handle]
     close $handle
     set layers [dict create]
     set layer ""
+    set unit $lambda
     foreach line [split $text \n] {
-        if {[regexp {^<< (\S+) >>} $line -> name]} {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> numerator denominator]} {
+            set unit [expr {$lambda * $numerator / double($denominator)}]
+        } elseif {[regexp {^<< (\S+) >>} $line -> name]} {
             set layer $name
         } elseif {$layer ne "" && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
             set values {}
             foreach value [list $x1 $y1 $x2 $y2] {
-                lappend values [magic::i2u $value]
+                lappend values [expr {$value * $unit}]
             }
             dict lappend layers $layer $values
         }
