@@ -7,7 +7,7 @@ tersize sizes current-steering DACs on SKY130 from a CACE datasheet. Every sizin
 Two commands do all the set-up on a fresh machine, because make creates the Python 3.11 environment in `.venv` and installs tersize with CACE into it:
 
     make dac8    # build dac8 from designs/dac8/sizing.json and run its sign-off
-    make test    # the tests, the build and the sign-off, as CI runs them
+    make test    # the size check, the tests, the build and the sign-off, as CI runs them
 
 CI runs `bash .ci/run`, which installs the system packages that are missing, calls `make test`, prints the time of each phase and ends with the list of open items in signoff/pending.
 
@@ -30,8 +30,8 @@ The last line of `signoff run signoff/dac8.toml` is the verdict. Only SIGNOFF PA
 
 | Path | Contents |
 |---|---|
-| src/tersize | the tool: build, schematic, layout, bench, datasheet |
-| designs/dac8 | sizing.json, the CACE datasheet and testbench templates (cace/) |
+| src/tersize | the tool: the sizing stages (flow, tables, unitcell), build, schematic, layout, bench, datasheet, kit, spice |
+| designs/dac8 | tersize.toml (the tool's settings), sizing.json and report.md (written by `tersize size`), the CACE datasheet and testbench templates (cace/) |
 | signoff | dac8.toml, the specification's limits (dac8.limits.toml, a locked copy) and pending |
 | docs | the design description (dac8.md) and the review table of the plan's findings (review.md) |
 | doc | the design review cases |
@@ -39,3 +39,5 @@ The last line of `signoff run signoff/dac8.toml` is the verdict. Only SIGNOFF PA
 | build | everything generated, ignored by git |
 
 `tersize build designs/dac8` writes the xschem schematics, their netlists, the testbench decks and the layouts into build/dac8/.
+
+`tersize size designs/dac8 --until unitcell` runs the sizing stages that are built so far, the gm/ID tables and the unit cell, and writes sizing.json, report.md and the gm/ID plot into designs/dac8. Stage outputs are kept under build/dac8/stages and reused while their inputs repeat. `make size` runs it with the machine's cores.

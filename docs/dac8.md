@@ -26,11 +26,11 @@ One unit source (nfet_01v8_lvt), one cascode and a switch pair (nfet_01v8_lvt), 
 | vcas | cascode gate |
 | vss | ground and substrate |
 
-A conducting switch has its gate at vdd, so the cascode drain sits one VGS below vdd whatever outp does. The switches are therefore wide (5 um for 1 uA), and the unit testbench judges the cell at that condition with outp at vdd - 275 mV, the lowest level that the full-scale row allows.
+A conducting switch has its gate at vdd, so the cascode drain sits one VGS below vdd whatever outp does. The switches are therefore wide (5 um for 1 uA, a current density of 0.2 uA/um set in tersize.toml), and the unit testbench judges the cell at that condition with outp at vdd - 275 mV, the lowest level that the full-scale row allows.
 
 ### dac8_bias
 
-A diode-connected copy of the unit source with its cascode takes the 1 uA that flows into iref, and its gate line is shared by every unit source. A second copy of the source draws the same current through a pfet_01v8_lvt mirror into a long diode-connected device, which makes the cascode gate voltage vcas. The mirror uses pfet_01v8_lvt because pfet_01v8 has a threshold near 1 V at the slow corners, which leaves no room at 1.08 V. dac8_bias_nvt uses the native type for both cascodes.
+A diode-connected copy of the unit source with its cascode takes the 1 uA that flows into iref, and its gate line is shared by every unit source. A second copy of the source draws the same current through a pfet_01v8_lvt mirror into a long diode-connected device, which makes the cascode gate voltage vcas. The mirror uses pfet_01v8_lvt because pfet_01v8 has a threshold near 1 V at the slow corners, which leaves no room at 1.08 V. Its output device keeps only about 0.22 V at ss, -40 C, 1.08 V, so the mirror is long (8/4 um), which keeps its output within 5 % of its input there, where a 2/1 um mirror lost 14 %. dac8_bias_nvt uses the native type for both cascodes.
 
 | Port | Description |
 |---|---|
@@ -52,20 +52,40 @@ The droop limit is the one that a 33 MOhm unit impedance gives, which is what 0.
 
 A second testbench (unit_nvt) does the same with dac8_unit_nvt on dac8_bias_nvt, and its current and droop are held to the same own limits (rows unit_nvt_current and unit_nvt_droop). Its mismatch is not judged, because the source, which sets the spread, is the same device in both cells.
 
+## Sizing
+
+`tersize size designs/dac8 --until unitcell` writes sizing.json and designs/dac8/report.md, and `make size-check`, which `make test` runs, fails when the committed sizing.json differs from what the stage makes. The tables stage sweeps nfet_01v8_lvt and nfet_03v3_nvt at the five processes and three temperatures and stores id, gm, gds, vth, vdsat and cgg per unit width. It does so at three widths (0.42, 1 and 2 um), because a narrow device falls into another model bin. With 2 um tables alone, the ns of the first hand-sized native cascode (diode 0.42 x 0.8 um) came out up to 37 mV below its operating point, and with the 0.42 um tables added, up to 15 mV.
+
+The unit-cell stage takes the candidates in rising source gm/ID. For each, the source gets the gate area at which its Pelgrom spread is 0.7 of the 0.95 % bound, at a VDS of 0.3 V near its operating point, because at 0.2 V, near its triode edge, a long source has a gm/ID about 12 % lower. The switch and the cascodes follow the rules of tersize.toml, and the cascode diode of each type is chosen from the tables by a golden-section search over its L, which sets the split of the headroom between source and cascode. A candidate that the tables give 50 mV at every corner then goes to ngspice operating points of the unit and the bias at the 45 corners, and the first that holds there is taken. The report lists every candidate with its margin from the tables and from ngspice.
+
+| Device | W (um) | L (um) | nf |
+|---|---|---|---|
+| source | 2.27 | 16.75 | 1 |
+| switch, each | 5 | 0.15 | 2 |
+| cascode, nfet_01v8_lvt | 2.07 | 1 | 1 |
+| cascode, nfet_03v3_nvt | 1.83 | 0.5 | 1 |
+| bias mirror, pfet_01v8_lvt | 8 | 4 | 2 |
+| cascode diode, nfet_01v8_lvt | 1 | 19.67 | 1 |
+| cascode diode, nfet_03v3_nvt | 0.42 | 0.87 | 1 |
+
+These are the sizes of the committed sizing.json. The source runs at gm/ID = 7.55 /V at the typical corner, so its Pelgrom spread is 0.668 %. The least headroom margin is 57.0 mV, on the source at fs_m40C_1v08, with the nfet_01v8_lvt cascode (designs/dac8/report.md).
+
 ## Layout
 
 The four cells are drawn by our Magic generator (src/tersize/tcl/tersize.tcl), which `tersize build designs/dac8 --only layout` runs in batch. Every transistor comes from the kit's device generator at the sizes of sizing.json, and the devices are placed in one row, nfets first and then pfets, and flattened into the cell.
 
 Source and drain contacts rise on met2 to met1 tracks above the row, one track per net, packed into as few rows as fit. Contacts on the bulk net drop instead to a p+ tap strip on vss below the nfets, and in dac8_bias to an n+ tap strip on vdd inside the nwell of the pfets. Gate pads are joined by met1 bars that reach a met2 column left of each device.
 
-Every port is labelled on met1 in the top cell, in the port order of the subcircuit. The native cascodes of the _nvt cells carry the thick-oxide marker (hvi, GDS 75/20), and each device keeps at least 3 um to its neighbours, so the edge of the marker stays clear of thin devices. The cells are not packed for area yet. Each is a single row, and the width of dac8_unit comes mostly from its 15 um source.
+Every port is labelled on met1 in the top cell, in the port order of the subcircuit. The native cascodes of the _nvt cells carry the thick-oxide marker (hvi, GDS 75/20), and each device keeps at least 3 um to its neighbours, so the edge of the marker stays clear of thin devices. The cells are not packed for area yet. Each is a single row, and the width of dac8_unit comes mostly from its 16.75 um source.
 
 | Cell | Size (um) |
 |---|---|
-| dac8_unit | 26.48 x 9.335 |
-| dac8_unit_nvt | 27.78 x 9.335 |
-| dac8_bias | 60.675 x 9.81 |
-| dac8_bias_nvt | 54.575 x 9.81 |
+| dac8_unit | 28.23 x 8.145 |
+| dac8_unit_nvt | 29.53 x 8.145 |
+| dac8_bias | 88.425 x 10.05 |
+| dac8_bias_nvt | 72.725 x 10.05 |
+
+The sizes are the bounding boxes of the GDS files that `tersize build designs/dac8` wrote from the committed sizing.json.
 
 ## Parts not built yet
 

@@ -5,16 +5,16 @@ The plan's design review found twelve faults, R1 to R12. Each is covered by a te
 | ID | Fault | Covered by | State |
 |---|---|---|---|
 | R1 | CI does not fit in 60 minutes on 2 cores | .ci/run prints the time of each phase; the timed 2-core run is recorded below | first cells only; the caps of the core testbenches are measured with the core schematic and dynamic testbench issues |
-| R2 | headroom ignores the switch gate at vdd | own rows unit_current and unit_droop at every corner after extraction, with the switch gate at vdd and outp at vdd - 275 mV (unit testbench); tests/test_unit_figures.py compares the droop of the real cells at tt_27C_1v20 with the output resistance of the stack worked out from the operating point | hand sizes; the 50 mV VDS - VDSAT rule of the sizing stage is built with the unit-cell sizing issue |
-| R3 | INL yield from 20 samples | own row unit_mismatch (sigma over 40 samples at most 1.34 %, the plan's 0.95 % unit spread times the square root of two); tests/test_unit_figures.py compares it with the Pelgrom estimate from the kit's A_VT and the source's gm/ID | the 200-copy constraint and the DAC-level yield estimate are not built yet (cell front and DAC front) |
+| R2 | headroom ignores the switch gate at vdd | The unit-cell stage confirms each candidate that its tables pass by ngspice operating points at the 45 corners with the switch gate at vdd and outp at vdd - 275 mV, and the source and the cascode must each keep VDS - VDSAT of at least 50 mV (unitcell.headroom_failures). tests/test_unitcell.py holds the R2 case test_squeezed_cascode_fails_the_rule (at ss, -40 C, 1.08 V the saturation voltages add up to far less than vdd - 275 mV, but the cascode keeps less than 50 mV), cases 0.1 mV on each side of the rule, and test_table_estimate_against_operating_point. After extraction the own rows unit_current and unit_droop hold at every corner, and tests/test_unit_figures.py compares the droop with the output resistance of the stack | built; the worst margin of the committed sizes is 57.0 mV at fs_m40C_1v08 (designs/dac8/report.md) |
+| R3 | INL yield from 20 samples | The unit-cell stage sizes the source from the spread bound 1 / (2 C sqrt(2^8)) = 0.95 % (tests/test_unitcell.py::test_sigma_bound_by_hand, with cases just past the bound) and A_VT read from the kit (tests/test_kit.py::test_lvt_avt). Own row unit_mismatch holds the sigma of 40 samples of two units to 1.34 %, the bound times the square root of two, and tests/test_unit_figures.py compares it with the Pelgrom estimate. Sizes made for 0.8 of the bound read 1.40 % in that row after extraction, against 1.115 % over 300 samples (`signoff sim signoff/dac8.toml unit --samples 300 --seed 1`), so the stage now sizes for 0.7 of the bound, which covers the scatter of a 40-sample sigma with 99.9 % confidence. The committed sizes read 0.94 % in `signoff run signoff/dac8.toml -j 5` on 2026-12-25 | the 200-copy constraint and the DAC-level yield estimate are not built yet (cell front and DAC front) |
 | R4 | a model with swapped edges passes | not built yet | behavioural model stage, with the swapped-edges fault |
 | R5 | merge takes yield's sense from the INL row | not built yet | DAC front and merge, with the swapped min and max fault |
 | R6 | a failed point with NaN survives the merge | not built yet | cell front and DAC front |
 | R7 | settling can never read above its limit | not built yet | dynamic testbench issue (settle testbench and its measure) |
-| R8 | the native cascode's model bins | sizing.json keeps the native cascode at L = 0.5 um and its diode at 0.8 um, inside the kit's bin. Both _nvt cells pass drc, lvs and pex in signoff, and the own rows unit_nvt_current and unit_nvt_droop simulate them after extraction at every corner. The bound check of tersize.toml is not built yet | unit-cell sizing issue |
+| R8 | the native cascode's model bins | tersize.toml gives search bounds for each device, and datasheet.load_settings checks them against the bins that kit.bins reads from the kit's models, before any simulation. tests/test_settings.py::test_native_cascode_of_1um_stops_size_before_any_simulation runs `tersize size` with a native L bound of 1 um, and test_bounds_on_the_bin_edges_pass and test_bounds_past_the_bins_fail hold the bounds just inside and just past each bin edge. Both _nvt cells pass drc, lvs and pex, and the own rows unit_nvt_current and unit_nvt_droop simulate them after extraction at every corner | built |
 | R9 | one ngspice process per generation | not built yet | cell front |
 | R10 | DAC front and corner loop cost | not built yet | DAC front and corner loop |
-| R11 | a partial stage output is reused | not built yet | unit-cell sizing issue (stage outputs under a temporary name, keyed by a hash) |
+| R11 | a partial stage output is reused | Each stage builds into a temporary folder and renames it when complete, keyed by a hash of its inputs, the kit's model files, ngspice's version, tersize's version and tersize's own source (flow.run_stage). tests/test_flow.py::test_interrupted_stage_leaves_nothing_to_reuse interrupts a stage halfway and test_killed_stage_leaves_only_a_partial_folder_that_is_not_reused kills the process, and both find nothing to reuse | built |
 | R12 | the CACE fallback hides failed simulations | not built yet | dynamic testbench issue (own batch driver) |
 
 ## R1 phase times
