@@ -223,3 +223,52 @@ def test_search_fails_when_no_candidate_passes_the_tables(monkeypatch, tmp_path)
     stand_in(monkeypatch, table, {})
     with pytest.raises(SizingError, match="even at gm/ID 10"):
         unitcell.search(stand_in_rules(), None, ["tt_27C_1v20"], tmp_path, 1, AVT_LVT)
+
+
+# Picking the diode and the table width
+
+class StandInTable:
+    l = [0.5, 1.0, 20.0]
+
+
+class StandInTables:
+    def __init__(self, widths):
+        self.widths = widths
+
+    def __call__(self, device, process, temp, w=None):
+        return StandInTable()
+
+
+@pytest.mark.parametrize("widths", [[0.42, 1.0, 2.0], [2.0, 1.0, 0.42]])
+def test_diode_with_the_greatest_worst_margin_wins(monkeypatch, widths):
+    # each width has its best L, and 1 um has the highest peak
+    peaks = {0.42: (0.06, 3.0), 1.0: (0.09, 8.0), 2.0: (0.07, 12.0)}
+
+    def estimate(tables, sizes, cascode, corner, current, outp_drop):
+        peak, best_l = peaks[sizes["diode"]["w"]]
+        margin = peak - 0.01 * math.log(sizes["diode"]["l"] / best_l) ** 2
+        return point(corner, margin, margin + 0.05)
+
+    monkeypatch.setattr(unitcell, "estimate", estimate)
+    rules = stand_in_rules()
+    rules.bounds = {"nfet_01v8_lvt": ((0.15, 20.0), (0.42, 100.0))}
+    size = {"model": "nfet_01v8_lvt", "w": 2.0, "l": 1.0, "nf": 1}
+    devices = {"source": size, "switch": size, "cascode": {"nfet_01v8_lvt": size}}
+    (w, l), worst = unitcell.choose_diode(rules, StandInTables(widths), devices, "nfet_01v8_lvt", ["tt_27C_1v20"])
+    assert w == 1.0
+    assert l == pytest.approx(8.0, rel=0.02)
+    assert worst.worst == pytest.approx(0.09, abs=1e-4)
+
+
+def test_nearest_table_width(tmp_path):
+    for width in ("w0.42", "w1", "w2"):
+        (tmp_path / width).mkdir()
+    tables = unitcell.Tables(tmp_path)
+    assert tables.widths == [0.42, 1.0, 2.0]
+    assert tables.nearest(0.5) == 0.42
+    assert tables.nearest(0.84) == 1.0
+    assert tables.nearest(2.27) == 2.0
+    # a tie in log width goes to the narrower table
+    assert tables.nearest(math.sqrt(2.0)) == 1.0
+    with pytest.raises(SizingError):
+        unitcell.Tables(tmp_path / "w1")

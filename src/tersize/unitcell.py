@@ -211,7 +211,7 @@ class Tables:
         self.switch_nodes = {}
 
     def nearest(self, w: float) -> float:
-        return min(self.widths, key=lambda width: (abs(math.log(w / width)), width))
+        return min(self.widths, key=lambda width: (round(abs(math.log(w / width)), 9), width))
 
     def __call__(self, device: str, process: str, temp: int, w: float | None = None):
         from tersize.tables import Table, table_path
