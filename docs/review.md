@@ -19,15 +19,16 @@ The plan's design review found twelve faults, R1 to R12. Each is covered by a te
 
 ## R1 phase times
 
-A clean clone of main at commit a4b6ed4 was run with `env -i ... HOME=$(mktemp -d) CI=true JOBS=2 taskset -c 0,1 bash .ci/run` on 2026-12-25. It ended SIGNOFF OPEN with exit 0.
+A clean clone of main at commit b4b0c7e was run with `env -i ... HOME=$(mktemp -d) CI=true JOBS=2 taskset -c 0,1 bash .ci/run` on 2026-12-25. It ended SIGNOFF OPEN with exit 0.
 
 | Phase | Wall time (s) |
 |---|---|
 | apt | 0 |
-| venv | 16 |
+| venv | 19 |
+| size (tables and unit cell, `--jobs 2`) | 146 |
 | build | 4 |
-| tests (112 passed) | 13 |
-| signoff (`-j 2`) | 21 |
-| total | 54 |
+| tests (289 passed) | 23 |
+| signoff (`-j 2`) | 19 |
+| total | 211 |
 
 Only the four first cells are built, so these times say nothing yet about the caps of the core testbenches.
