@@ -54,3 +54,14 @@ def test_missing_or_garbled_datasheet_fails(tmp_path):
     untyped.write_text("default_conditions:\n  vdd:\n    unit: V\n")
     with pytest.raises(DatasheetError):
         typical_values(untyped)
+
+
+def test_cace_builtins_point_into_the_run_folder():
+    from tersize.bench import builtin_values
+
+    line = "wrdata CACE{simpath}/CACE{filename}_CACE{N}.data code ioutp ioutn\n"
+    deck = plain_deck(line + ".include CACE{DUT_path}\n", {"vdd": "1.2"} | builtin_values("dc.sch"), "dc")
+    assert deck.splitlines() == ["wrdata ./dc_0.data code ioutp ioutn"]
+    # without the built-in values the same line is refused
+    with pytest.raises(ValueError, match="simpath"):
+        plain_deck(line, {"vdd": "1.2"}, "dc")

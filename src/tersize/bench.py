@@ -9,8 +9,14 @@ from tersize.schematic import run_xschem, xschem_home
 PLACEHOLDER = re.compile(r"CACE\{([^}]*)\}")
 EXPRESSION = re.compile(r"CACE\[([^\]]*)\]")
 
-# signoff supplies models, temperature, supply and seed itself
-DROPPED = re.compile(r"^\s*(\.lib\s|\.temp\s|\.param\s+vdd\s*=|\.option\s+seed)", re.I)
+# signoff supplies models, temperature, supply, seed and the cells under test itself
+DROPPED = re.compile(r"^\s*(\.lib\s|\.temp\s|\.param\s+vdd\s*=|\.option\s+seed|\.include\s+CACE\{DUT_path\})",
+                     re.I)
+
+
+def builtin_values(template: str) -> dict[str, str]:
+    """CACE's own placeholders: a deck for signoff writes its data file into its run folder."""
+    return {"simpath": ".", "filename": Path(template).stem, "N": "0"}
 
 
 def typical_values(datasheet: Path) -> dict[str, str]:
@@ -50,7 +56,7 @@ def build_benches(design: Path, build_dir: Path) -> list[Path]:
     for template in templates:
         raw = scratch / f"{template.stem}.spice"
         text = run_xschem(template, raw, [build_dir / "xschem"], home, subckt=False)
-        deck = plain_deck(text, values, template.as_posix())
+        deck = plain_deck(text, values | builtin_values(template.name), template.as_posix())
         path = bench_dir / f"{template.stem}.spice"
         path.write_text(f"* {template.stem} testbench of {design.name}, written by tersize build from {template.as_posix()}\n{deck}")
         decks.append(path)
