@@ -405,8 +405,10 @@ def compare_tool(name, datasheet, figure, result):
         return [f"{name}: the figure {figure} comes from bench {bench}, and the parameter runs no ngspice template"]
     if Path(str(template)).stem != bench:
         found.append(f"{name}: the figure {figure} comes from bench {bench}, and the template is {template}")
-    if result not in (settings.get("variables") or []):
-        found.append(f"{name}: the spec reads {result}, which is not among the variables of {template}")
+    # a CACE postprocess script adds its own results to those of the data file
+    results = list(settings.get("variables") or []) + list(settings.get("script_variables") or [])
+    if result not in results:
+        found.append(f"{name}: the spec reads {result}, which is not among the results of {template}")
     return found
 
 

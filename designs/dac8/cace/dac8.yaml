@@ -20,6 +20,7 @@ paths:
   layout: ../../build/dac8/layout
   netlist: ../../build/dac8/cace/netlist
   templates: cace/templates
+  scripts: cace/scripts
   runs: ../../build/dac8/cace/runs
 
 pins:
@@ -120,7 +121,9 @@ parameters:
       ngspice:
         template: dc.sch
         collate: iterations
-        variables: [inl, dnl, full_scale]
+        variables: [null, code, ioutp, ioutn]
+        script: dc.py
+        script_variables: [inl, dnl, full_scale]
     # tt_mm is the section of the kit's library that holds the mismatch models
     conditions: &samples
       corner:
@@ -145,7 +148,9 @@ parameters:
       ngspice:
         template: dc.sch
         collate: iterations
-        variables: [inl, dnl, full_scale]
+        variables: [null, code, ioutp, ioutn]
+        script: dc.py
+        script_variables: [inl, dnl, full_scale]
     conditions: *samples
 
   inl_corners:
@@ -162,7 +167,9 @@ parameters:
     tool:
       ngspice:
         template: dc.sch
-        variables: [inl, dnl, full_scale]
+        variables: [null, code, ioutp, ioutn]
+        script: dc.py
+        script_variables: [inl, dnl, full_scale]
     conditions: &every_corner
       corner:
         enumerate: [tt, ss, ff, sf, fs]
@@ -185,7 +192,9 @@ parameters:
     tool:
       ngspice:
         template: dc.sch
-        variables: [inl, dnl, full_scale]
+        variables: [null, code, ioutp, ioutn]
+        script: dc.py
+        script_variables: [inl, dnl, full_scale]
     conditions: *every_corner
 
   full_scale:
@@ -204,7 +213,9 @@ parameters:
     tool:
       ngspice:
         template: dc.sch
-        variables: [inl, dnl, full_scale]
+        variables: [null, code, ioutp, ioutn]
+        script: dc.py
+        script_variables: [inl, dnl, full_scale]
     conditions: *every_corner
 
   settling:
@@ -239,7 +250,9 @@ parameters:
     tool:
       ngspice:
         template: supply.sch
-        variables: [idd]
+        variables: [null, code, isupply]
+        script: supply.py
+        script_variables: [idd]
     conditions: *every_corner
 
   # Stretch rows are reported and gate nothing, so their limits do not fail.

@@ -137,9 +137,9 @@
   set: dc.sch
   expect: "settling: the figure settle.settling_ns comes from bench settle, and the template is dc.sch"
 - case: supply_current_result_not_written
-  at: [parameters, supply_current, tool, ngspice, variables]
+  at: [parameters, supply_current, tool, ngspice, script_variables]
   set: [isupply]
-  expect: "supply_current: the spec reads idd, which is not among the variables"
+  expect: "supply_current: the spec reads idd, which is not among the results"
 - case: core_area_simulated
   at: [parameters, core_area, tool]
   set: {ngspice: {template: dc.sch, variables: [area]}}
