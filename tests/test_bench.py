@@ -65,3 +65,8 @@ def test_cace_builtins_point_into_the_run_folder():
     # without the built-in values the same line is refused
     with pytest.raises(ValueError, match="simpath"):
         plain_deck(line, {"vdd": "1.2"}, "dc")
+
+
+def test_signoff_decks_name_their_columns():
+    deck = plain_deck("set wr_singlescale\nwrdata x.data code\n", {}, "dc")
+    assert deck.splitlines() == ["set wr_singlescale", "set wr_vecnames", "wrdata x.data code"]

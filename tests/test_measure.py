@@ -362,7 +362,8 @@ def test_dc_script_on_two_collated_runs():
 
 
 def test_supply_script():
-    results = {"code": [0, 128, 255, 0, 128, 255], "idd": [250e-6, 260e-6, 255e-6, 270e-6, 260e-6, 255e-6]}
+    # the datasheet names the raw column isupply, because the script's own result is idd
+    results = {"code": [0, 128, 255, 0, 128, 255], "isupply": [250e-6, 260e-6, 255e-6, 270e-6, 260e-6, 255e-6]}
     assert load_script("supply").postprocess(results, {}) == {"idd": pytest.approx([260e-6, 270e-6], rel=1e-12)}
 
 

@@ -38,6 +38,10 @@ def plain_deck(netlist: str, values: dict[str, str], template: str) -> str:
             return values[name]
 
         lines.append(PLACEHOLDER.sub(typical, line))
+
+        # CACE reads data files without a header, tersize.measure by the column names
+        if line.strip().lower() == "set wr_singlescale":
+            lines.append("set wr_vecnames")
     return "\n".join(lines) + "\n"
 
 
