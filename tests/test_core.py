@@ -1,0 +1,449 @@
+import json
+import math
+import re
+import time
+from fractions import Fraction
+from pathlib import Path
+
+import pytest
+
+from tersize import rules
+from tersize.schematic import (check_netlist, conducts, core_cells, design_cells, device_count, evaluate,
+                               greater_than, literals, network, parse_expression, series_depth, share_orbits,
+                               slot_segments)
+from tersize.spice import model_lines, read_subckts, run_deck
+
+ROOT = Path(__file__).resolve().parents[1]
+SIZING = json.loads((ROOT / "designs/dac8/sizing.json").read_text())
+NETLISTS = ROOT / "build/dac8/netlist"
+CASES = ROOT / "tests/cases/core"
+CELLS = {cell.name: cell for cell in design_cells(SIZING, "dac8") + core_cells(SIZING, "dac8")}
+NEW_CELLS = [cell.name for cell in core_cells(SIZING, "dac8")]
+CORNERS = {"tt_27C_1v20": ("tt", 27, 1.2), "ss_m40C_1v08": ("ss", -40, 1.08)}
+SPICE_GUARD = 300
+
+
+def built(cell):
+    path = NETLISTS / f"{cell}.spice"
+    if not path.exists():
+        pytest.fail(f"{path} is missing: run tersize build designs/dac8 first")
+    return path.read_text()
+
+
+def subckt_line(cell):
+    return next(line for line in built(cell).splitlines() if line.startswith(".subckt"))
+
+
+def deck(corner, cells, body, control):
+    process, temperature, vdd = CORNERS[corner]
+    lines = [f"* {corner}"] + model_lines(process) + [f".temp {temperature}"]
+    lines += [f".include {NETLISTS.resolve() / f'{cell}.spice'}" for cell in cells]
+    lines += [f"vdd vdd 0 {vdd}"] + body + [".control"] + control + [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def values(output):
+    """Every 'name = number' line that ngspice printed, in order."""
+    found = []
+    for line in output.splitlines():
+        match = re.match(r"^\s*(\S+)\s*=\s*(\S+)\s*$", line)
+        if match:
+            try:
+                found.append((match.group(1).lower(), float(match.group(2))))
+            except ValueError:
+                continue
+    return found
+
+
+def measured(output, names):
+    found = dict(values(output))
+    missing = [name for name in names if name not in found]
+    if missing:
+        pytest.fail(f"ngspice printed no {missing}")
+    return {name: found[name] for name in names}
+
+
+# Netlists
+
+@pytest.mark.parametrize("name", NEW_CELLS)
+def test_built_netlists_match_cells(name):
+    check_netlist(CELLS[name], built(name), NETLISTS / f"{name}.spice", CELLS)
+
+
+def test_design_cells_stay_the_four_drawn():
+    assert [cell.name for cell in design_cells(SIZING, "dac8")] == [
+        "dac8_unit", "dac8_bias", "dac8_unit_nvt", "dac8_bias_nvt"]
+
+
+def test_ports_in_order():
+    assert subckt_line("dac8_core") == (
+        ".subckt dac8_core vdd vss d[7] d[6] d[5] d[4] d[3] d[2] d[1] d[0] clk iref outp outn")
+    assert subckt_line("dac8_latch") == ".subckt dac8_latch d clk dp dn vdd vss"
+    assert subckt_line("dac8_switch16") == ".subckt dac8_switch16 src vcas dp dn outp outn vss"
+    outputs = " ".join(f"t{k}" for k in range(14, -1, -1))
+    assert subckt_line("dac8_decoder") == f".subckt dac8_decoder b3 b2 b1 b0 {outputs} vdd vss"
+    segments = " ".join(f"s{k}" for k in range(14, -1, -1))
+    assert subckt_line("dac8_array") == f".subckt dac8_array vbias vss {segments} b3 b2 b1 b0"
+
+
+def test_counts():
+    cells = read_subckts(built("dac8_core"))
+    counts = {name: len(cells[name].instances) for name in NEW_CELLS}
+    assert counts["dac8_array"] == 324
+    assert counts["dac8_decoder"] == 128
+    assert counts["dac8_latch"] == 24
+    assert all(counts[f"dac8_switch{weight}"] == 3 for weight in (1, 2, 4, 8, 16))
+    instances = cells["dac8_core"].instances.values()
+    by_cell = {}
+    for instance in instances:
+        by_cell[instance.model] = by_cell.get(instance.model, 0) + 1
+    assert by_cell == {"dac8_bias": 1, "dac8_array": 1, "dac8_decoder": 1, "dac8_latch": 19, "dac8_switch16": 15,
+                       "dac8_switch8": 1, "dac8_switch4": 1, "dac8_switch2": 1, "dac8_switch1": 1}
+
+    # the whole block, every kit device counted once per use
+    total = device_count(CELLS["dac8_core"], CELLS)
+    print(f"dac8_core holds {total} devices")
+    assert total == 971
+    assert total < 1000
+
+
+def test_array_slots_and_dummies():
+    cell = read_subckts(built("dac8_array"))["dac8_array"]
+    dummies = [name for name in cell.instances if name.startswith("XD_")]
+    units = [name for name in cell.instances if name.startswith("XU_")]
+    assert len(units) == 255 and len(dummies) == 69
+    ring = [name for name in dummies if re.search(r"_(m1|16)(_|$)", name)]
+    assert len(ring) == 68
+    assert {"XU_5_11", "XD_m1_3", "XD_16_16", "XD_m1_m1"} <= set(cell.instances)
+    for name in dummies:
+        assert cell.instances[name].nodes == ["vss"] * 4
+    for name in units:
+        assert cell.instances[name].nodes[1:] == ["vbias", "vss", "vss"]
+    drains = [cell.instances[name].nodes[0] for name in units]
+    assert {net: drains.count(net) for net in ("s0", "s14", "b3", "b2", "b1", "b0")} == {
+        "s0": 16, "s14": 16, "b3": 8, "b2": 4, "b1": 2, "b0": 1}
+
+
+@pytest.mark.parametrize("weight", [1, 2, 4, 8, 16])
+def test_switch_sizes_scale_with_weight(weight):
+    cell = read_subckts(built(f"dac8_switch{weight}"))[f"dac8_switch{weight}"]
+    cascode = SIZING["unit"]["cascode"][SIZING["cascode"]]
+    switch = SIZING["unit"]["switch"]
+
+    def size(name):
+        params = cell.instances[name].params
+        return float(params["w"]), float(params["l"]), int(params["nf"])
+
+    assert size("XMC") == pytest.approx((weight * cascode["w"], cascode["l"], weight * cascode["nf"]))
+    for name in ("XMP", "XMN"):
+        assert size(name) == pytest.approx((weight * switch["w"], switch["l"], weight * switch["nf"]))
+    assert cell.instances["XMC"].model == f"sky130_fd_pr__{SIZING['cascode']}"
+
+
+def test_logic_uses_plain_devices_at_the_short_length():
+    for name in ("dac8_latch", "dac8_decoder"):
+        for part in CELLS[name].devices:
+            assert part.model in ("nfet_01v8", "pfet_01v8") and part.l == rules.LENGTH
+
+
+def test_drivers_follow_the_largest_switch():
+    drivers = {part.name: part for part in CELLS["dac8_latch"].devices if part.name.startswith("MD")}
+    switch_width = 16 * SIZING["unit"]["switch"]["w"]
+    assert drivers["MDPP"].w == pytest.approx(rules.DRIVER_P_PER_SWITCH * switch_width)
+    assert drivers["MDPN"].w == pytest.approx(drivers["MDPP"].w / rules.DRIVER_N_RATIO)
+
+
+# Faults the checker must catch
+
+CASE_CELLS = {cell.name: cell for cell in core_cells(json.loads((CASES / "sizing.json").read_text()), "dac8")}
+FAULTS = {
+    "switch4_wrong_cascode": ("dac8_switch4", "XMC", "sky130_fd_pr__nfet_01v8 ", f"sky130_fd_pr__{SIZING['cascode']} "),
+    "latch_crossed_driver": ("dac8_latch", "XMDPN", "XMDPN dp x ", "XMDPN dp xb "),
+}
+
+
+@pytest.mark.parametrize("case", list(FAULTS))
+def test_faulty_case_fails(case):
+    cell, device, _, _ = FAULTS[case]
+    path = CASES / f"{case}.spice"
+    with pytest.raises(RuntimeError, match=device):
+        check_netlist(CASE_CELLS[cell], path.read_text(), path, CASE_CELLS)
+
+
+@pytest.mark.parametrize("case", list(FAULTS))
+def test_case_passes_once_repaired(case):
+    # the fault is the only difference from a correct netlist
+    cell, device, wrong, right = FAULTS[case]
+    lines = (CASES / f"{case}.spice").read_text().splitlines()
+    repaired = [line.replace(wrong, right) if line.startswith(f"{device} ") else line for line in lines]
+    assert repaired != lines
+    check_netlist(CASE_CELLS[cell], "\n".join(repaired), Path(case), CASE_CELLS)
+
+
+def test_wrong_instance_fails():
+    text = built("dac8_core")
+    wrong_cell = re.sub(r"^(XS_t3 .*) dac8_switch16$", r"\1 dac8_switch8", text, flags=re.M)
+    wrong_node = re.sub(r"^XL_b2 d\[2\] clk", "XL_b2 d[3] clk", text, flags=re.M)
+    assert wrong_cell != text and wrong_node != text
+    with pytest.raises(RuntimeError, match="XS_t3"):
+        check_netlist(CELLS["dac8_core"], wrong_cell, Path("altered"), CELLS)
+    with pytest.raises(RuntimeError, match="XL_b2"):
+        check_netlist(CELLS["dac8_core"], wrong_node, Path("altered"), CELLS)
+
+
+def test_wrong_child_definition_fails():
+    text = built("dac8_core")
+    altered = re.sub(r"^(XMDNP dn) x ", r"\1 xb ", text, flags=re.M)
+    assert altered != text
+    with pytest.raises(RuntimeError, match="XMDNP"):
+        check_netlist(CELLS["dac8_core"], altered, Path("altered"), CELLS)
+    missing = text.replace(".subckt dac8_decoder", ".subckt dac8_other")
+    with pytest.raises(RuntimeError, match="no .subckt dac8_decoder"):
+        check_netlist(CELLS["dac8_core"], missing, Path("altered"), CELLS)
+    with pytest.raises(RuntimeError, match="no cell"):
+        check_netlist(CELLS["dac8_core"], text, Path("altered"))
+
+
+def test_stray_element_fails():
+    text = built("dac8_switch1").replace(".ends", "R1 outp outn 1k\n.ends")
+    with pytest.raises(RuntimeError, match="no instance"):
+        check_netlist(CELLS["dac8_switch1"], text, Path("altered"), CELLS)
+
+
+def test_bus_ports_out_of_order_fail():
+    text = built("dac8_core").replace("d[7] d[6]", "d[6] d[7]", 1)
+    with pytest.raises(RuntimeError, match="ports"):
+        check_netlist(CELLS["dac8_core"], text, Path("altered"), CELLS)
+
+
+# Slot assignment
+
+SLOTS = slot_segments()
+
+
+def doubled_offset(row, column):
+    # offsets from the centre of the 16 x 16 matrix in half slots
+    return 2 * column - 15, 2 * row - 15
+
+
+def test_every_slot_once():
+    assert sorted(SLOTS) == [(row, column) for row in range(16) for column in range(16)]
+
+
+def test_units_per_segment():
+    counts = {}
+    for segment in SLOTS.values():
+        counts[segment] = counts.get(segment, 0) + 1
+    expected = {f"s{k}": 16 for k in range(15)} | {"b3": 8, "b2": 4, "b1": 2, "b0": 1, "dummy": 1}
+    assert counts == expected
+
+
+def centroid(segment):
+    points = [doubled_offset(*slot) for slot, owner in SLOTS.items() if owner == segment]
+    return (Fraction(sum(x for x, _ in points), 2 * len(points)), Fraction(sum(y for _, y in points), 2 * len(points)))
+
+
+@pytest.mark.parametrize("segment", [f"s{k}" for k in range(15)] + ["b3", "b2"])
+def test_large_segments_centred(segment):
+    assert centroid(segment) == (0, 0)
+    points = {doubled_offset(*slot) for slot, owner in SLOTS.items() if owner == segment}
+    assert {(-y, x) for x, y in points} == points
+
+
+def test_two_unit_segment_point_symmetric():
+    points = [doubled_offset(*slot) for slot, owner in SLOTS.items() if owner == "b1"]
+    assert len(points) == 2 and points[0] == (-points[1][0], -points[1][1])
+
+
+def test_one_unit_segment_and_spare_take_central_slots():
+    central = {(7, 7), (7, 8), (8, 7), (8, 8)}
+    assert {slot for slot, owner in SLOTS.items() if owner in ("b0", "b1", "dummy")} == central
+    x, y = centroid("b0")
+    offset = math.hypot(x, y)
+    print(f"offset of the 1-unit segment from the centre: {offset:.4f} slot pitch")
+    assert offset == pytest.approx(math.sqrt(0.5))
+
+
+def test_squared_radii_shared_by_weight():
+    # what a gradient leaves to second order is the sum of squared radii of each segment
+    sums = {}
+    for slot, owner in SLOTS.items():
+        x, y = doubled_offset(*slot)
+        sums[owner] = sums.get(owner, 0) + Fraction(x * x + y * y, 4)
+    per_unit = sum(sums[f"s{k}"] for k in range(15)) / 240
+    for segment, units in [(f"s{k}", 16) for k in range(15)] + [("b3", 8), ("b2", 4)]:
+        assert abs(sums[segment] / (units * per_unit) - 1) < 0.02, segment
+
+
+def test_orbit_sharing_is_exact_where_it_can_be():
+    assert share_orbits([1, 2, 3, 4], {"a": 2, "b": 2}) in (["a", "b", "b", "a"], ["b", "a", "a", "b"])
+    with pytest.raises(ValueError):
+        share_orbits([1, 2, 3], {"a": 2, "b": 2})
+
+
+def test_slot_errors():
+    with pytest.raises(ValueError):
+        slot_segments(3, 4)
+    with pytest.raises(ValueError):
+        slot_segments(4, 1)
+
+
+# Expressions and networks
+
+def test_parse_expression():
+    assert parse_expression("b3 | b2 & (b1 | b0)") == ("or", "b3", ("and", "b2", ("or", "b1", "b0")))
+    assert parse_expression("a&b&c") == ("and", "a", "b", "c")
+    for garbled in ("", "a &", "(a | b", "a | b)", "a + b", "& a"):
+        with pytest.raises(ValueError):
+            parse_expression(garbled)
+
+
+def test_series_depth():
+    tree = parse_expression("b3 & (b2 | b1 & b0)")
+    assert series_depth(tree, "n") == 3
+    assert series_depth(tree, "p") == 2
+
+
+@pytest.mark.parametrize("text", ["a", "a & b", "a | b", "a & (b | c)", "(a | b) & (c | d & e)", "a | b & c | d"])
+def test_networks_are_duals(text):
+    tree = parse_expression(text)
+    names = sorted(set(literals(tree)))
+    counter = iter(range(1000))
+    pull_down = network(tree, "out", "vss", "n", lambda: f"n{next(counter)}")
+    pull_up = network(tree, "vdd", "out", "p", lambda: f"p{next(counter)}")
+    assert len(pull_down) == len(pull_up) == len(literals(tree))
+    for code in range(2 ** len(names)):
+        high = {name: bool(code >> index & 1) for index, name in enumerate(names)}
+        down = conducts(pull_down, "out", "vss", lambda gate: high[gate])
+        up = conducts(pull_up, "vdd", "out", lambda gate: not high[gate])
+        assert down == evaluate(tree, high) and up != down
+
+
+def test_greater_than_for_every_word():
+    bits = ["b3", "b2", "b1", "b0"]
+    for k in range(15):
+        tree = greater_than(k, bits)
+        for value in range(16):
+            high = {bit: bool(value >> (3 - index) & 1) for index, bit in enumerate(bits)}
+            assert evaluate(tree, high) == (value > k)
+    assert greater_than(7, bits) == "b3"
+    assert greater_than(15, bits) is False
+
+
+def test_decoder_gates_are_monotone_compound_gates():
+    cell = CELLS["dac8_decoder"]
+    buffer = [part.name for part in cell.devices if part.name.startswith("M7")]
+    assert sorted(buffer) == ["M7BN", "M7BP", "M7ON", "M7OP"]
+    assert {part.gate for part in cell.devices if part.name.endswith(("N1", "P1"))} <= {"b3", "b2", "b1", "b0"}
+
+
+# Simulations
+
+def decoder_deck(corner):
+    vdd = CORNERS[corner][2]
+    outputs = [f"t{k}" for k in range(14, -1, -1)]
+    body = [f"XDEC b3 b2 b1 b0 {' '.join(outputs)} vdd 0 dac8_decoder"]
+    body += [f"vb{bit} b{bit} 0 0" for bit in range(4)]
+    control = []
+    for code in range(16):
+        control += [f"alter vb{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(4)]
+        control += ["op", f"echo code {code} >> levels.txt",
+                    "print " + " ".join(f"v({out})" for out in outputs) + " >> levels.txt"]
+    return deck(corner, ["dac8_decoder"], body, control)
+
+
+def by_code(folder, codes):
+    """Values printed into folder/levels.txt after each 'code N' line, as one dict per code."""
+    # a file, because ngspice's notes on stderr can land inside the printed lines
+    path = folder / "levels.txt"
+    if not path.is_file():
+        pytest.fail(f"ngspice wrote no {path}")
+    blocks, current = {}, None
+    for line in path.read_text().splitlines():
+        match = re.match(r"^code (\d+)$", line.strip())
+        if match:
+            current = blocks.setdefault(int(match.group(1)), {})
+        elif current is not None:
+            current.update(values(line))
+    if sorted(blocks) != sorted(codes):
+        pytest.fail(f"ngspice printed codes {sorted(blocks)}, expected {sorted(codes)}")
+    return blocks
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_decoder_levels(corner, tmp_path):
+    vdd = CORNERS[corner][2]
+    run_deck(decoder_deck(corner), tmp_path, timeout=SPICE_GUARD)
+    levels = by_code(tmp_path, range(16))
+    for code, found in levels.items():
+        for k in range(15):
+            level = found.get(f"v(t{k})")
+            if level is None:
+                pytest.fail(f"no v(t{k}) at code {code}")
+            expected = vdd if code > k else 0.0
+            assert abs(level - expected) <= 0.1 * vdd, f"t{k} = {level} V at code {code}"
+
+
+def latch_deck(corner):
+    vdd = CORNERS[corner][2]
+    # clk high, d rises at 1 ns; clk falls at 5 ns and d falls at 6 ns; clk high from 10 ns
+    # while d is low, clk falls at 15 ns and d rises at 16 ns
+    body = [
+        "iref vdd iref 1u",
+        "XBIAS iref vcas vdd 0 dac8_bias",
+        f"vclk clk 0 pwl(0 {vdd} 5n {vdd} 5.05n 0 10n 0 10.05n {vdd} 15n {vdd} 15.05n 0)",
+        f"vd d 0 pwl(0 0 1n 0 1.05n {vdd} 6n {vdd} 6.05n 0 16n 0 16.05n {vdd})",
+        "XL d clk dp dn vdd 0 dac8_latch",
+        "XS src vcas dp dn outp outn 0 dac8_switch16",
+        "isrc src 0 16u",
+        "voutp vdd outp 0.275",
+        "voutn vdd outn 0.275",
+    ]
+    control = ["tran 10p 20n"]
+    for name, at in (("open", 4.5), ("held_high", 9.5), ("low", 14.5), ("held_low", 19.5)):
+        control += [f"meas tran dp_{name} find v(dp) at={at}n", f"meas tran dn_{name} find v(dn) at={at}n"]
+    return deck(corner, ["dac8_latch", "dac8_switch16", "dac8_bias"], body, control)
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_latch_follows_and_holds(corner, tmp_path):
+    vdd = CORNERS[corner][2]
+    output = run_deck(latch_deck(corner), tmp_path, timeout=SPICE_GUARD)
+    names = [f"{pin}_{name}" for name in ("open", "held_high", "low", "held_low") for pin in ("dp", "dn")]
+    found = measured(output, names)
+    expected = {"open": 1, "held_high": 1, "low": 0, "held_low": 0}
+    for name, high in expected.items():
+        assert abs(found[f"dp_{name}"] - high * vdd) <= 0.1 * vdd, f"dp {name} {found[f'dp_{name}']} V"
+        assert abs(found[f"dn_{name}"] - (1 - high) * vdd) <= 0.1 * vdd, f"dn {name} {found[f'dn_{name}']} V"
+
+
+def core_deck(codes):
+    vdd = CORNERS["tt_27C_1v20"][2]
+    pins = " ".join(f"d{bit}" for bit in range(7, -1, -1))
+    body = [
+        # bit nodes are plain names here, because ngspice reads v(d[7]) as an index
+        f"XDAC vdd 0 {pins} clk iref outp outn dac8_core",
+        f"vclk clk 0 {vdd}",
+        "iref vdd iref 1u",
+        "rp vdd outp 1k",
+        "rn vdd outn 1k",
+    ] + [f"vd{bit} d{bit} 0 0" for bit in range(8)]
+    control = []
+    for code in codes:
+        control += [f"alter vd{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(8)]
+        control += ["op", f"echo code {code} >> levels.txt", "print v(outp) v(outn) >> levels.txt"]
+    return deck("tt_27C_1v20", ["dac8_core"], body, control)
+
+
+def test_core_currents(tmp_path):
+    vdd = CORNERS["tt_27C_1v20"][2]
+    codes = [0, 1, 128, 255]
+    start = time.monotonic()
+    run_deck(core_deck(codes), tmp_path, timeout=SPICE_GUARD)
+    print(f"dac8_core operating points at {len(codes)} codes: {time.monotonic() - start:.1f} s")
+    levels = by_code(tmp_path, codes)
+    for code in codes:
+        sinks = {pin: (vdd - levels[code][f"v({pin})"]) / 1e3 * 1e6 for pin in ("outp", "outn")}
+        for pin, expected in (("outp", code), ("outn", 255 - code)):
+            # 2 % of the expected current, and of one unit where none is expected
+            assert abs(sinks[pin] - expected) <= 0.02 * max(expected, 1), f"{pin} {sinks[pin]:.4f} uA at {code}"
