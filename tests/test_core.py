@@ -8,9 +8,9 @@ from pathlib import Path
 import pytest
 
 from tersize import rules
-from tersize.schematic import (check_netlist, conducts, core_cells, design_cells, device_count, evaluate,
-                               greater_than, literals, network, parse_expression, series_depth, share_orbits,
-                               slot_segments)
+from tersize.schematic import (Block, Cell, check_netlist, conducts, core_cells, design_cells, device_count,
+                               evaluate, expand, greater_than, kit_xschem, literals, network, parse_expression,
+                               schematic_text, series_depth, share_orbits, slot_segments)
 from tersize.spice import model_lines, read_subckts, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -275,8 +275,15 @@ def test_squared_radii_shared_by_weight():
         assert abs(sums[segment] / (units * per_unit) - 1) < 0.02, segment
 
 
-def test_orbit_sharing_is_exact_where_it_can_be():
-    assert share_orbits([1, 2, 3, 4], {"a": 2, "b": 2}) in (["a", "b", "b", "a"], ["b", "a", "a", "b"])
+@pytest.mark.parametrize("radii", [[1, 2, 3, 4], [4, 3, 2, 1], [9, 1, 5, 5, 3, 7]])
+def test_orbit_sharing_balances_in_any_order(radii):
+    half = len(radii) // 2
+    owners = share_orbits(radii, {"a": half, "b": half})
+    sums = [sum(radius for radius, owner in zip(radii, owners) if owner == name) for name in "ab"]
+    assert sums[0] == sums[1] and owners.count("a") == half
+
+
+def test_orbit_sharing_errors():
     with pytest.raises(ValueError):
         share_orbits([1, 2, 3], {"a": 2, "b": 2})
 
@@ -286,6 +293,38 @@ def test_slot_errors():
         slot_segments(3, 4)
     with pytest.raises(ValueError):
         slot_segments(4, 1)
+
+
+# Rules, buses and schematics
+
+def test_logic_rules():
+    assert rules.logic(rules.PFET, 9.0) == {"model": "pfet_01v8", "w": 9.0, "l": 0.15, "nf": 3}
+    assert rules.logic(rules.NFET, 4.0)["nf"] == 1 and rules.logic(rules.NFET, 4.01)["nf"] == 2
+    assert rules.logic(rules.NFET, 0.1)["w"] == rules.N_BASE
+    with pytest.raises(ValueError):
+        rules.logic("nfet_01v8_lvt", 1.0)
+    n, p = rules.gate_sizes(3, 2)
+    assert (n["w"], p["w"]) == pytest.approx((3 * rules.N_BASE, 2 * rules.P_BASE))
+    with pytest.raises(ValueError):
+        rules.gate_sizes(0, 1)
+    with pytest.raises(ValueError):
+        rules.driver_sizes({"w": 0})
+
+
+def test_bus_expansion():
+    assert expand("d[7:0]") == [f"d[{bit}]" for bit in range(7, -1, -1)]
+    assert expand("q[0:2]") == ["q[0]", "q[1]", "q[2]"]
+    assert expand("clk") == ["clk"]
+
+
+def test_schematic_refuses_unknown_or_misfit_instances():
+    kit = kit_xschem()
+    core = CELLS["dac8_core"]
+    with pytest.raises(ValueError, match="no cell"):
+        schematic_text(core, kit, "test")
+    short = Cell("short", core.ports, [], [Block("XL", "dac8_latch", ["d", "clk"])])
+    with pytest.raises(ValueError, match="2 nodes"):
+        schematic_text(short, kit, "test", CELLS)
 
 
 # Expressions and networks

@@ -11,30 +11,32 @@ LENGTH = 0.15
 # Fingers of at most 4 um keep the latch row low.
 FINGER = 4.0
 
-# At ss, -40 C and 1.08 V pfet_01v8 gives about 7 uA/um at full gate drive against about
-# 60 uA/um for nfet_01v8, because its threshold rises to about 0.8 V there. Pull-ups are
-# therefore three times as wide as the pull-downs they oppose.
+# At ss, -40 C and 1.08 V a 1 um pfet_01v8 gives about 7 uA at full gate drive and an nfet_01v8
+# about 60 uA, because the pfet threshold rises to about 0.8 V there. Pull-ups are therefore three
+# times as wide as the pull-downs they oppose, which balances them at tt, and the slow corners are
+# met by speed margin rather than by ratio. No gate is ratioed, so its levels hold at any ratio.
 P_RATIO = 3.0
 
-# Smallest logic nfet, and the pfet beside it
+# Smallest logic nfet (the narrowest model bin), and the pfet beside it
 N_BASE = 0.42
-P_BASE = 1.26
+P_BASE = P_RATIO * N_BASE
 
 # Latch
 # Both storage nodes are written at once by clocked inverters, from d and from its inverse, so
-# that dp and dn switch together when clk rises. The writing stacks are doubled, so that they
-# pull like one inverter of LATCH_N and LATCH_P, and the keepers are small because they only
-# hold a level against leakage.
+# dp and dn switch together when clk rises. The writing stacks are doubled to pull like one
+# inverter of LATCH_N and LATCH_P, and the keepers are base size because they only hold a level
+# against leakage.
 LATCH_N = 1.0
-LATCH_P = 3.0
+LATCH_P = P_RATIO * LATCH_N
 
 # Switch drivers
-# The driver pfet is 0.15 of the switch gate width of the largest segment, which gives dp and dn
-# edges of about 1 ns at ss, -40 C, 1.08 V into the weight-16 switch gate.
+# The driver pfet is 0.15 of the switch gate width of the weight-16 segment. Into that gate dp
+# rises from 10 to 90 % in 0.94 ns at ss, -40 C, 1.08 V and in 1.27 ns at sf, -40 C, 1.08 V.
 DRIVER_P_PER_SWITCH = 0.15
-# The driver nfet is an eighth of its pfet, so that its edges fall about as fast as they rise at
-# ss, -40 C and slower at the other corners. One switch of the pair is then still on while the
-# other turns off, and the cascode drain is not pulled down between the two.
+# The driver nfet is an eighth of its pfet. Because the storage nodes fall through nfets before
+# they rise through pfets, dp and dn then cross above 94 % of vdd at tt, at ss, sf and fs at
+# -40 C and 1.08 V, and at ff and ss at 125 C. One switch of a pair is on before the other turns
+# off, so the segment current always has a path to an output.
 DRIVER_N_RATIO = 8.0
 
 
