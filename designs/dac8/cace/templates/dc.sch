@@ -1,0 +1,94 @@
+v {xschem version=3.4.7 file_version=1.2
+* dc testbench of dac8_core: one sweep of the code with clk high, outp and outn into 1 kohm and 1 pF
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+
+T {clk is held high, so every latch is transparent. Vcode sweeps the code from 0 to 255 in one .dc run,
+and the bit sources put its bits on d[7:0]. The load currents go to the data file for tersize.measure.} -600 -200 0 0 0.3 0.3 {}
+C {dac8_core.sym} 0 0 0 0 {name=xdac}
+C {lab_pin.sym} -80 20 0 0 {name=l3 lab=d[7:0]}
+C {lab_pin.sym} -80 40 0 0 {name=l4 lab=clk}
+C {lab_pin.sym} -80 60 0 0 {name=l5 lab=iref}
+C {lab_pin.sym} 80 20 0 1 {name=l6 lab=vdd}
+C {lab_pin.sym} 80 40 0 1 {name=l7 lab=0}
+C {lab_pin.sym} 80 60 0 1 {name=l8 lab=outp}
+C {lab_pin.sym} 80 80 0 1 {name=l9 lab=outn}
+C {vsource.sym} -600 300 0 0 {name=Vsupply value=\{vdd\} savecurrent=false}
+C {lab_pin.sym} -600 270 0 0 {name=l10 lab=vdd}
+C {lab_pin.sym} -600 330 0 0 {name=l11 lab=0}
+C {isource.sym} -450 300 0 0 {name=Iref value=CACE\{iref\}u}
+C {lab_pin.sym} -450 270 0 0 {name=l12 lab=vdd}
+C {lab_pin.sym} -450 330 0 0 {name=l13 lab=iref}
+C {vsource.sym} -300 300 0 0 {name=Vclk value=\{vdd\} savecurrent=false}
+C {lab_pin.sym} -300 270 0 0 {name=l14 lab=clk}
+C {lab_pin.sym} -300 330 0 0 {name=l15 lab=0}
+C {vsource.sym} -150 300 0 0 {name=Vcode value=0 savecurrent=false}
+C {lab_pin.sym} -150 270 0 0 {name=l1 lab=code}
+C {lab_pin.sym} -150 330 0 0 {name=l2 lab=0}
+C {vsource.sym} 150 300 0 0 {name=Vmeasp value=0 savecurrent=false}
+C {lab_pin.sym} 150 270 0 0 {name=l16 lab=vdd}
+C {lab_pin.sym} 150 330 0 0 {name=l17 lab=loadp}
+C {res.sym} 300 300 0 0 {name=Rloadp value=1k m=1}
+C {lab_pin.sym} 300 270 0 0 {name=l18 lab=loadp}
+C {lab_pin.sym} 300 330 0 0 {name=l19 lab=outp}
+C {capa.sym} 450 300 0 0 {name=Cloadp value=1p m=1}
+C {lab_pin.sym} 450 270 0 0 {name=l20 lab=vdd}
+C {lab_pin.sym} 450 330 0 0 {name=l21 lab=outp}
+C {vsource.sym} 600 300 0 0 {name=Vmeasn value=0 savecurrent=false}
+C {lab_pin.sym} 600 270 0 0 {name=l22 lab=vdd}
+C {lab_pin.sym} 600 330 0 0 {name=l23 lab=loadn}
+C {res.sym} 750 300 0 0 {name=Rloadn value=1k m=1}
+C {lab_pin.sym} 750 270 0 0 {name=l24 lab=loadn}
+C {lab_pin.sym} 750 330 0 0 {name=l25 lab=outn}
+C {capa.sym} 900 300 0 0 {name=Cloadn value=1p m=1}
+C {lab_pin.sym} 900 270 0 0 {name=l26 lab=vdd}
+C {lab_pin.sym} 900 330 0 0 {name=l27 lab=outn}
+T {Bit k of the code on d[k]. The half-code offset keeps every level clear of a step.} -600 450 0 0 0.3 0.3 {}
+C {bsource.sym} -600 550 0 0 {name=Bd0 VAR=V FUNC="\{vdd\} * (floor((v(code) + 0.5) / 1) - 2 * floor((v(code) + 0.5) / 2))" m=1}
+C {lab_pin.sym} -600 520 0 0 {name=l28 lab=d[0]}
+C {lab_pin.sym} -600 580 0 0 {name=l29 lab=0}
+C {bsource.sym} -450 550 0 0 {name=Bd1 VAR=V FUNC="\{vdd\} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))" m=1}
+C {lab_pin.sym} -450 520 0 0 {name=l30 lab=d[1]}
+C {lab_pin.sym} -450 580 0 0 {name=l31 lab=0}
+C {bsource.sym} -300 550 0 0 {name=Bd2 VAR=V FUNC="\{vdd\} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))" m=1}
+C {lab_pin.sym} -300 520 0 0 {name=l32 lab=d[2]}
+C {lab_pin.sym} -300 580 0 0 {name=l33 lab=0}
+C {bsource.sym} -150 550 0 0 {name=Bd3 VAR=V FUNC="\{vdd\} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))" m=1}
+C {lab_pin.sym} -150 520 0 0 {name=l34 lab=d[3]}
+C {lab_pin.sym} -150 580 0 0 {name=l35 lab=0}
+C {bsource.sym} 0 550 0 0 {name=Bd4 VAR=V FUNC="\{vdd\} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))" m=1}
+C {lab_pin.sym} 0 520 0 0 {name=l36 lab=d[4]}
+C {lab_pin.sym} 0 580 0 0 {name=l37 lab=0}
+C {bsource.sym} 150 550 0 0 {name=Bd5 VAR=V FUNC="\{vdd\} * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 64))" m=1}
+C {lab_pin.sym} 150 520 0 0 {name=l38 lab=d[5]}
+C {lab_pin.sym} 150 580 0 0 {name=l39 lab=0}
+C {bsource.sym} 300 550 0 0 {name=Bd6 VAR=V FUNC="\{vdd\} * (floor((v(code) + 0.5) / 64) - 2 * floor((v(code) + 0.5) / 128))" m=1}
+C {lab_pin.sym} 300 520 0 0 {name=l40 lab=d[6]}
+C {lab_pin.sym} 300 580 0 0 {name=l41 lab=0}
+C {bsource.sym} 450 550 0 0 {name=Bd7 VAR=V FUNC="\{vdd\} * (floor((v(code) + 0.5) / 128) - 2 * floor((v(code) + 0.5) / 256))" m=1}
+C {lab_pin.sym} 450 520 0 0 {name=l42 lab=d[7]}
+C {lab_pin.sym} 450 580 0 0 {name=l43 lab=0}
+C {code_shown.sym} 700 700 0 0 {name=MODELS only_toplevel=false value="
+.lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}
+.temp CACE\{temperature\}
+.param vdd=CACE\{vdd\}
+.option seed=CACE[int(CACE\{iterations\})]
+"}
+C {code_shown.sym} 700 900 0 0 {name=CONTROL only_toplevel=false value="
+.control
+* one LSB moves a load node by only 1 mV, which the default reltol can leave unresolved
+option reltol=1e-5
+set wr_singlescale
+dc vcode 0 255 1
+
+* each load current flows from vdd through its 0 V source into the output
+let code = v(code)
+let ioutp = i(vmeasp)
+let ioutn = i(vmeasn)
+wrdata CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data code ioutp ioutn
+.endc
+"}

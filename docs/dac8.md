@@ -38,6 +38,20 @@ A diode-connected copy of the unit source with its cascode takes the 1 uA that f
 | vcas | cascode gate voltage out |
 | vdd, vss | supply |
 
+### Core cells (schematic only)
+
+dac8_core and the cells below it are written by `tersize build` as schematics and netlisted by xschem. None of them is drawn yet. The hand rules that size the logic are in src/tersize/rules.py, each with its reason.
+
+| Cell | Contents |
+|---|---|
+| dac8_switch1, 2, 4, 8, 16 | the cascode and the switch pair of one segment, each one multi-finger device with the width and fingers of the unit times the weight, so the width per uA and with it the cascode drain voltage stay those of the unit |
+| dac8_latch | dual-rail latch of nfet_01v8 and pfet_01v8 with its own clk inverter. Clocked inverters write both storage nodes from d and from its inverse while clk is high, and a cross-coupled pair of clocked inverters holds them while clk is low. The output inverters drive dp and dn, sized for the gates of the weight-16 switches |
+| dac8_decoder | 4-to-15 thermometer decoder, one compound CMOS gate and an inverter per output, each t_k high when d[7:4] exceeds k |
+| dac8_array | the 16 x 16 source matrix with 255 unit sources, one spare dummy and a ring of 68 dummies, every dummy terminal on vss. Devices are named by slot (XU_row_col, XD_row_col) |
+| dac8_core | dac8_bias, dac8_array, dac8_decoder, 19 latches and 19 switch cells, 971 devices |
+
+The segments of four or more units take whole quarter-turn orbits of slots about the matrix centre, so their centroids lie at the centre. The 2-unit segment takes one diagonal of the four central slots, and the 1-unit segment and the spare dummy take the other, which leaves the 1-unit segment 0.71 slot pitch from the centre.
+
 ### Unit testbench
 
 The testbench feeds 1 uA from vdd into dac8_bias and holds two dac8_unit cells at the code-255 condition (dp at vdd, dn at vss, outn at vdd). outp of the first unit is swept from vdd - 275 mV to vdd - 325 mV and outp of the second is held at vdd - 275 mV. It prints three figures.
@@ -87,6 +101,24 @@ Every port is labelled on met1 in the top cell, in the port order of the subcirc
 
 The sizes are the bounding boxes of the GDS files that `tersize build designs/dac8` wrote from the committed sizing.json.
 
+## Static testbenches
+
+The dc and supply testbenches are xschem templates in designs/dac8/cace/templates, in the form CACE 2.13 runs. `tersize build` turns each into a plain deck for signoff, with CACE's placeholders at their typical values and without the model, temperature, supply and seed lines, which signoff supplies. Both feed dac8_core from one supply with 1 uA from vdd into iref, hold clk at vdd so that every latch is transparent, and load each output with 1 kohm and 1 pF to vdd. Each load current is taken through a 0 V source in series with its resistor.
+
+The dc testbench sweeps one code source from 0 to 255 in a single .dc run, and eight behavioural sources put the bits of the code on d[7:0]. The half-code offset in their expressions keeps every bit level clear of a step. A step of one LSB moves a load node by only 1 mV, so the run uses reltol = 1e-5. The deck writes the code and both load currents to a data file, and tersize.measure computes the figures from it, both as signoff's post script (`.venv/bin/python -m tersize.measure dc`) and in CACE's postprocess script (designs/dac8/cace/scripts).
+
+| Figure | Definition |
+|---|---|
+| inl_lsb | largest INL of outp over the 256 codes, in LSB of the endpoint fit |
+| dnl_lsb | largest DNL of outp over the 255 steps, in LSB of the endpoint fit |
+| full_scale_ua | outp current at code 255 |
+| inl_outn_lsb, dnl_outn_lsb | the same of outn, whose transfer falls with the code |
+| full_scale_outn_ua | outn current at code 0 |
+
+Own rows hold outn to the limits of outp at every corner (inl_outn, dnl_outn and full_scale_outn), so a segment whose outn switch never conducts cannot pass. They cost no run of their own. The own row dnl_typical is the DNL row at tt_27C_1v20 alone, and the short-MSB fault will be judged on it.
+
+The supply testbench steps a source through 0, 1 and 2 in one .dc run, and a behavioural source turns the steps into the codes 0, 128 and 255. It writes the supply current at each, which holds the block, its bias and both loads, and idd_ua is the largest of the three.
+
 ## Parts not built yet
 
 The rules below bind these parts when they are built. Each has an open row in signoff/pending.
@@ -94,10 +126,6 @@ The rules below bind these parts when they are built. Each has an open row in si
 ### dac8_latch
 
 A latch is transparent while clk is high and holds while clk is low, and it drives its switch pair with complementary levels. Holding must be shown by its own row at every corner: a code is latched, clk goes low, every d bit is inverted, and outp and outn must both stay within 0.5 LSB of the held level (todo:case:latch_hold). The dc testbench holds clk high and cannot see a latch that fails to hold.
-
-### dc testbench
-
-One .dc sweep of a code source over the 256 codes drives d[7:0] through bit-extraction sources. It records outp and outn. INL, DNL and full scale are computed for both outputs, and own rows hold outn to the same limits as outp at every corner, with outn full scale at code 0 (todo:case:outn_rows).
 
 ### settle testbench
 

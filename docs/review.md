@@ -4,7 +4,7 @@ The plan's design review found twelve faults, R1 to R12. Each is covered by a te
 
 | ID | Fault | Covered by | State |
 |---|---|---|---|
-| R1 | CI does not fit in 60 minutes on 2 cores | .ci/run prints the time of each phase; the timed 2-core run is recorded below | first cells only; the caps of the core testbenches are measured with the core schematic and dynamic testbench issues |
+| R1 | CI does not fit in 60 minutes on 2 cores | .ci/run prints the time of each phase; the timed 2-core run and the bench times on the schematic core are recorded below | open: the dc bench takes 229 s a run against its 20 s cap, so it is not run in CI yet |
 | R2 | headroom ignores the switch gate at vdd | The unit-cell stage confirms each candidate that its tables pass by ngspice operating points at the 45 corners with the switch gate at vdd and outp at vdd - 275 mV, and the source and the cascode must each keep VDS - VDSAT of at least 50 mV (unitcell.headroom_failures). tests/test_unitcell.py holds the R2 case test_squeezed_cascode_fails_the_rule (at ss, -40 C, 1.08 V the saturation voltages add up to far less than vdd - 275 mV, but the cascode keeps less than 50 mV), cases 0.1 mV on each side of the rule, and test_table_estimate_against_operating_point. After extraction the own rows unit_current and unit_droop hold at every corner, and tests/test_unit_figures.py compares the droop with the output resistance of the stack | built; the worst margin of the committed sizes is 57.0 mV at fs_m40C_1v08 (designs/dac8/report.md) |
 | R3 | INL yield from 20 samples | The unit-cell stage sizes the source from the spread bound 1 / (2 C sqrt(2^8)) = 0.95 % (tests/test_unitcell.py::test_sigma_bound_by_hand, with cases just past the bound) and A_VT read from the kit (tests/test_kit.py::test_lvt_avt). Own row unit_mismatch holds the sigma of 40 samples of two units to 1.34 %, the bound times the square root of two, and tests/test_unit_figures.py compares it with the Pelgrom estimate. Sizes made for 0.8 of the bound read 1.40 % in that row after extraction, against 1.115 % over 300 samples (`signoff sim signoff/dac8.toml unit --samples 300 --seed 1`), so the stage now sizes for 0.7 of the bound, which covers the scatter of a 40-sample sigma with 99.9 % confidence. The committed sizes read 0.94 % in `signoff run signoff/dac8.toml -j 5` on 2026-12-25 | the 200-copy constraint and the DAC-level yield estimate are not built yet (cell front and DAC front) |
 | R4 | a model with swapped edges passes | not built yet | behavioural model stage, with the swapped-edges fault |
@@ -32,3 +32,14 @@ A clean clone of main at commit b4b0c7e was run with `env -i ... HOME=$(mktemp -
 | total | 211 |
 
 Only the four first cells are built, so these times say nothing yet about the caps of the core testbenches.
+
+## Bench times on the schematic core
+
+Each figure is the wall time of one `signoff sim signoff/dac8.toml BENCH --schematic --corner CORNER --samples 0` on one core, on 2026-12-25, with the dc bench listed in a working copy of signoff/dac8.toml.
+
+| Bench | tt_27C_1v20 | ss_m40C_1v08 | Cap of the plan (extracted core) |
+|---|---|---|---|
+| dc (256 codes in one .dc) | 229 s | 195 s | 20 s |
+| supply (three codes) | 5.4 s | not run alone | 10 s |
+
+The dc bench misses its cap by a factor of ten. In ngspice's hsa compatibility mode, which the kit needs, every point of the sweep falls back to dynamic gmin stepping, even where nothing in the circuit changes between points. A deck with only the bias, the array and the switch cells does the same, while the latch and the decoder alone, and the unit testbench, converge without it. With ngbehavior=ps the same sweep took 47 s but gave other figures (INL 0.150 against 0.059 LSB in one mismatch sample), so that mode is not a way out. Tighter or looser reltol, larger itl2, gmin, rshunt (short of 1 MOhm, which upsets the bias) and pivoting options did not remove the fallback. Until the cause is found, the dc bench is built but not listed in signoff/dac8.toml, and its rows stay on signoff/pending.
