@@ -19,19 +19,19 @@ The plan's design review found twelve faults, R1 to R12. Each is covered by a te
 
 ## R1 phase times
 
-A clean clone of main at commit b4b0c7e was run with `env -i ... HOME=$(mktemp -d) CI=true JOBS=2 taskset -c 0,1 bash .ci/run` on 2026-12-25. It ended SIGNOFF OPEN with exit 0.
+A clean clone of main at commit 8f4dacb was run with `env -i ... HOME=$(mktemp -d) CI=true JOBS=2 taskset -c 0,1 bash .ci/run` on 2026-12-25. It ended SIGNOFF OPEN with exit 0.
 
 | Phase | Wall time (s) |
 |---|---|
 | apt | 0 |
-| venv | 19 |
-| size (tables and unit cell, `--jobs 2`) | 146 |
-| build | 4 |
-| tests (289 passed) | 23 |
-| signoff (`-j 2`) | 19 |
-| total | 211 |
+| venv | 25 |
+| size (tables and unit cell, `--jobs 2`) | 177 |
+| build | 8 |
+| tests (448 passed) | 38 |
+| signoff (`-j 2`, with the supply bench on the schematic core at 45 corners) | 126 |
+| total | 374 |
 
-Only the four first cells are built, so these times say nothing yet about the caps of the core testbenches.
+The dc bench is not in this run (see below), so the total says nothing yet about the 60-minute budget with the core's static and dynamic rows.
 
 ## Bench times on the schematic core
 
