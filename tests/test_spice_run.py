@@ -141,3 +141,11 @@ def test_run_decks_refuses_a_shared_folder(tmp_path):
 def test_run_decks_needs_a_worker(tmp_path):
     with pytest.raises(ValueError, match="at least 1"):
         run_decks([(divider(1), tmp_path / "one")], 0)
+
+
+def test_transient_fallback_of_an_operating_point_is_an_error():
+    from tersize.spice import error_lines
+
+    output = "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Transient op started\n"
+    assert "Note: Transient op started" in error_lines(output)
+    assert error_lines("Note: Dynamic gmin stepping completed\n") == []

@@ -110,7 +110,9 @@ ERROR_LINE = re.compile(
     r"|not available or has zero length|timestep too small|singular matrix|simulation\(s\) aborted"
     r"|interrupted due to error|no such command|dc solution failed|gmin stepping failed"
     r"|source stepping failed|not a valid .* line|unknown (sub)?circuit|unknown model"
-    r"|unknown parameter|unrecognized parameter|can't find|cannot open",
+    r"|unknown parameter|unrecognized parameter|can't find|cannot open"
+    # the last fallback of an operating point, which can settle on a wrong state
+    r"|transient op started",
     re.IGNORECASE,
 )
 

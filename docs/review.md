@@ -42,4 +42,4 @@ Each figure is the wall time of one `signoff sim signoff/dac8.toml BENCH --schem
 | dc (256 codes in one .dc) | 229 s | 195 s | 20 s |
 | supply (three codes) | 5.4 s | not run alone | 10 s |
 
-The dc bench misses its cap by a factor of ten. In ngspice's hsa compatibility mode, which the kit needs, every point of the sweep falls back to dynamic gmin stepping, even where nothing in the circuit changes between points. A deck with only the bias, the array and the switch cells does the same, while the latch and the decoder alone, and the unit testbench, converge without it. With ngbehavior=ps the same sweep took 47 s but gave other figures (INL 0.150 against 0.059 LSB in one mismatch sample), so that mode is not a way out. Tighter or looser reltol, larger itl2, gmin, rshunt (short of 1 MOhm, which upsets the bias) and pivoting options did not remove the fallback. Until the cause is found, the dc bench is built but not listed in signoff/dac8.toml, and its rows stay on signoff/pending.
+The dc bench misses its cap by a factor of ten. In ngspice's hsa compatibility mode, which the kit needs, every point of the sweep falls back to dynamic gmin stepping, even where nothing in the circuit changes between points. A deck with only the bias, the array and the switch cells does the same, while the latch and the decoder alone, and the unit testbench, converge without it. With ngbehavior=ps the same sweep took 47 s but gave other figures (INL 0.150 against 0.059 LSB in one mismatch sample), so that mode is not a way out. Tighter or looser reltol, larger itl2, gmin, rshunt (short of 1 MOhm, which upsets the bias) and pivoting options did not remove the fallback. A later probe found the main cause. In HSPICE compatibility mode ngspice-45 solves every point of a .dc sweep as a new operating point from the junction start instead of continuing from the previous point, and from a cold start this core needs gmin stepping, because the cascode drain of each segment is fed by a near-ideal current and set only by the exponential characteristic of its conducting switch. Leaving hs mode after the deck is read (`unset ngbehavior`, then sourcing a script file whose first line is `*ng_script`, in the control block before the sweep) kept the figures of the reference run within 0.00001 LSB and 0.0001 uA, and cut the run from 229 s to 149 to 180 s, or to 100 s with `option noopiter`. Leaving hs mode before the deck is read changes the mismatch draw, so it cannot go into signoff's init lines. Even with no fallback at all the core needs about 25 to 30 Newton iterations at each step that flips latches, which is about 30 s a run. The dc bench therefore stays out of signoff/dac8.toml until a run fits its cap, and its rows stay on signoff/pending.
