@@ -219,11 +219,11 @@ def test_bad_stage_name_fails(tmp_path):
 
 def test_included_files_follow_nested_includes(tmp_path):
     (tmp_path / "corners").mkdir()
-    (tmp_path / "corners/tt.spice").write_text('.include "../shared.spice"\n')
-    (tmp_path / "shared.spice").write_text("* shared\n.include corners/tt.spice\n")
+    (tmp_path / "corners/tt.spice").write_text('.include "../common.spice"\n')
+    (tmp_path / "common.spice").write_text("* shared\n.include corners/tt.spice\n")
     lines = [".param mismatch_factor=1", f".include {tmp_path / 'corners/tt.spice'}"]
-    assert flow.included_files(lines, tmp_path) == [tmp_path / "corners/tt.spice", tmp_path / "shared.spice"]
-    (tmp_path / "shared.spice").write_text(".include gone.spice\n")
+    assert flow.included_files(lines, tmp_path) == [tmp_path / "corners/tt.spice", tmp_path / "common.spice"]
+    (tmp_path / "common.spice").write_text(".include gone.spice\n")
     with pytest.raises(flow.FlowError, match="gone.spice, which is missing"):
         flow.included_files(lines, tmp_path)
 

@@ -218,7 +218,7 @@ def test_supply_refuses(codes, currents):
 def test_real_dc_file():
     table = read_table(FIXTURES / "wrdata_sample.data", ["ioutp", "ioutn"])
     assert set(table) == {"scale", "ioutp", "ioutn"}
-    table = read_table(FIXTURES / "wrdata_sample.data", ["ioutp", "ioutn"], optional=["code", "idd"])
+    table = read_table(FIXTURES / "wrdata_sample.data", ["code", "ioutp", "ioutn"])
     assert set(table) == {"scale", "code", "ioutp", "ioutn"}
     assert np.array_equal(table["scale"], CODES) and np.array_equal(table["code"], CODES)
 
@@ -240,12 +240,10 @@ def test_real_supply_file():
     assert supply_figures(FIXTURES / "supply_sample.data") == {"idd_ua": pytest.approx(257.255, abs=1e-6)}
 
 
-def test_codes_from_the_scale_alone():
-    # 1.01 uA a unit over 2 nA of leakage, without a code column
-    figures = dc_figures(CASES / "scale_only.data")
-    assert figures["inl_lsb"] < 1e-6 and figures["dnl_outn_lsb"] < 1e-6
-    assert figures["full_scale_ua"] == pytest.approx(257.552, abs=1e-6)
-    assert figures["full_scale_outn_ua"] == pytest.approx(257.552, abs=1e-6)
+def test_dc_file_without_its_code_column_fails():
+    # the dc bench writes the code next to the currents, and the sweep scale does not stand in for it
+    with pytest.raises(MeasureError, match="no column code"):
+        dc_figures(CASES / "scale_only.data")
 
 
 def test_repeated_scale_column():

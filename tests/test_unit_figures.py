@@ -1,12 +1,14 @@
 import json
 import math
-import os
 import re
 import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
+
+from tersize.kit import avt
+from tersize.spice import run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "build/dac8/bench/unit.spice"
@@ -51,12 +53,7 @@ def standin_deck(deck_text):
 
 
 def run_ngspice(deck, folder):
-    path = folder / "deck.spice"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, timeout=120)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice failed:\n{result.stdout}\n{result.stderr}")
-    return read_figures(result.stdout)
+    return read_figures(run_deck(deck, folder, timeout=120))
 
 
 @pytest.fixture(scope="module")
@@ -137,16 +134,6 @@ def sample_sigmas(stdout, bench):
     raise ValueError(f"no mismatch line of bench {bench} in:\n{stdout}")
 
 
-def kit_avt(device):
-    path = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.tech/combined/continuous/models_global.spice"
-    if not path.is_file():
-        pytest.fail(f"no kit model file {path}")
-    match = re.search(rf"sw_mm_vth0_sky130_fd_pr__{device}\s*=\s*([0-9.eE+-]+)", path.read_text())
-    if not match:
-        raise ValueError(f"no A_VT of {device} in {path}")
-    return float(match.group(1))
-
-
 @pytest.fixture(scope="module")
 def cell_runs(tmp_path_factory):
     if not DECK.exists():
@@ -182,7 +169,7 @@ def test_cell_mismatch_against_pelgrom(cell_runs):
     hand, _, sigmas = cell_runs
     sizing = json.loads((ROOT / "designs/dac8/sizing.json").read_text())
     source = sizing["unit"]["source"]
-    sigma_vt = kit_avt(source["model"]) / math.sqrt(source["w"] * source["l"])
+    sigma_vt = avt(source["model"]) / math.sqrt(source["w"] * source["l"])
 
     # two units differ by sqrt(2) times the spread of one
     unit_spread = 100 * hand["gm_s"] / (hand["id_ua"] * 1e-6) * sigma_vt

@@ -56,13 +56,17 @@ def corner_name(process, temp, vdd):
     return f"{process}_{sign}{abs(int(temp))}C_{millivolts // 1000}v{(millivolts % 1000) // 10:02d}"
 
 
-def parse_corner_name(name):
+def corner_values(name):
+    """Process, temperature and supply of a corner name such as tt_m40C_1v08."""
     match = CORNER_NAME.match(str(name))
     if not match:
         raise DatasheetError(f"corner name {name!r} is not of the form tt_m40C_1v08")
     process, minus, degrees, volts, centivolts = match.groups()
-    temp = -int(degrees) if minus else int(degrees)
-    return corner_name(process, temp, int(volts) + int(centivolts) / 100)
+    return process, -int(degrees) if minus else int(degrees), int(volts) + int(centivolts) / 100
+
+
+def parse_corner_name(name):
+    return corner_name(*corner_values(name))
 
 
 def normal_unit(unit):

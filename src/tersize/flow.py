@@ -193,9 +193,6 @@ def model_inputs(process):
     from tersize.spice import model_lines
 
     lines = model_lines(process)
-    if isinstance(lines, str):
-        lines = lines.splitlines()
-    lines = list(lines)
     files = included_files(lines, kit.combined())
     if not files:
         raise FlowError(f"the model lines of {process} include no file")
@@ -309,7 +306,7 @@ def size(design: Path, until: str = "unitcell", out: Path = Path("build"), worke
 
     unit_inputs = {"tables": table_stage.key, "dac": settings.dac,
                    "unitcell": settings.unitcell, "devices": settings.devices, "corners": corners,
-                   "models": models(processes), "models_global": File(kit.kit_file("models_global.spice"))}
+                   "models": models(processes)}
     unit_stage = stage("unitcell", unit_inputs, size_unit)
     for output in UNITCELL_OUTPUTS:
         copy_into(unit_stage.folder / output, design)

@@ -17,8 +17,8 @@ class MeasureError(ValueError):
 
 # wrdata tables
 
-def read_table(path, columns, optional=()) -> dict[str, np.ndarray]:
-    """The scale (first column, as "scale"), the named columns and those optional ones that the header holds.
+def read_table(path, columns) -> dict[str, np.ndarray]:
+    """The scale (first column, as "scale") and the named columns.
 
     The file is one that ngspice writes by wrdata with wr_singlescale and wr_vecnames set.
     """
@@ -61,7 +61,7 @@ def read_table(path, columns, optional=()) -> dict[str, np.ndarray]:
 
     data = np.array(rows)
     table = {"scale": data[:, 0]}
-    for column in [*columns, *(name for name in optional if name in names)]:
+    for column in columns:
         places = [index for index, name in enumerate(names) if name == column]
         # wrdata repeats the scale when it is named as a vector too, which is harmless
         if any(not np.array_equal(data[:, places[0]], data[:, place]) for place in places[1:]):
@@ -188,10 +188,10 @@ def supply_ua(codes, currents) -> float:
 # Files and collated runs
 
 def dc_figures(path) -> dict[str, float]:
-    """Figures of a dc file, whose codes are its code column or else its sweep scale."""
-    table = read_table(path, ["ioutp", "ioutn"], optional=["code"])
+    """Figures of a dc file with its code, ioutp and ioutn columns."""
+    table = read_table(path, ["code", "ioutp", "ioutn"])
     try:
-        return transfer_figures(table.get("code", table["scale"]), table["ioutp"], table["ioutn"])
+        return transfer_figures(table["code"], table["ioutp"], table["ioutn"])
     except MeasureError as error:
         raise MeasureError(f"{path}: {error}") from None
 

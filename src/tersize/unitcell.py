@@ -1,6 +1,5 @@
 """The unit-cell stage: source area from the INL yield, headroom from the operating point."""
 
-import copy
 import json
 import math
 import re
@@ -12,7 +11,6 @@ from tersize.schematic import bias_cell, unit_cell
 
 SOURCE = "nfet_01v8_lvt"
 SWITCH = "nfet_01v8_lvt"
-MIRROR = "pfet_01v8_lvt"
 CASCODES = ("nfet_01v8_lvt", "nfet_03v3_nvt")
 GRID = 0.01
 # The source is sized at about its typical VDS, because a long device near the triode edge
@@ -111,13 +109,12 @@ def worst_point(points: list[Headroom]) -> Headroom:
 # Operating-point decks
 
 def corner_conditions(name: str) -> tuple[str, int, float]:
-    from tersize.datasheet import CORNER_NAME
+    from tersize.datasheet import DatasheetError, corner_values
 
-    match = CORNER_NAME.match(name)
-    if not match:
-        raise SizingError(f"corner name {name!r} is not of the form tt_m40C_1v08")
-    process, minus, degrees, volts, centivolts = match.groups()
-    return process, -int(degrees) if minus else int(degrees), int(volts) + int(centivolts) / 100
+    try:
+        return corner_values(name)
+    except DatasheetError as error:
+        raise SizingError(str(error)) from None
 
 
 def spice_line(device, nodes: dict[str, str]) -> str:
@@ -232,7 +229,7 @@ def width_for(table, gm_id: float, current: float, l: float, vds: float, vsb: fl
 
 
 def source_size(table, gm_id: float, area: float, current: float, bounds: tuple[float, float],
-                vds: float = 0.2) -> tuple[float, float] | None:
+                vds: float) -> tuple[float, float] | None:
     """W and L of the source whose gate area is area at this gm/ID, or None where L runs out."""
     low, high = max(bounds[0], min(table.l)), min(bounds[1], max(table.l))
 
@@ -252,16 +249,16 @@ def source_size(table, gm_id: float, area: float, current: float, bounds: tuple[
     return area / high, high
 
 
-def solve(balance, low: float, high: float, steps: int = 16) -> float:
+def solve(balance, low: float, high: float, sign_on_error: bool, steps: int = 16) -> float:
     """The root of a rising balance(v) on [low, high] by bisection.
 
-    balance may raise ValueError where a device can't carry the current at that bias; the side
-    given by sign_on_error tells bisection which way to go."""
+    balance raises ValueError where a device can't carry the current at that bias, and
+    sign_on_error tells bisection which side of the root such a point lies on."""
     def sign(value):
         try:
             return balance(value) > 0
         except ValueError:
-            return balance.sign_on_error
+            return sign_on_error
 
     if not sign(high) or sign(low):
         raise SizingError("a node voltage of the table estimate has no solution in its range")
@@ -272,14 +269,6 @@ def solve(balance, low: float, high: float, steps: int = 16) -> float:
         else:
             low = middle
     return 0.5 * (low + high)
-
-
-class Balance:
-    def __init__(self, function, sign_on_error: bool):
-        self.function, self.sign_on_error = function, sign_on_error
-
-    def __call__(self, value):
-        return self.function(value)
 
 
 def estimate(tables: Tables, sizes: dict, cascode: str, corner: str, current: float,
@@ -301,14 +290,13 @@ def estimate(tables: Tables, sizes: dict, cascode: str, corner: str, current: fl
     # a device that can't carry the current at this bias needs more gate voltage than any
     key = (corner, switch["w"], switch["l"], current, outp_drop)
     if key not in tables.switch_nodes:
-        tables.switch_nodes[key] = solve(Balance(
+        tables.switch_nodes[key] = solve(
             lambda v: v - vdd + t_switch.vgs_for(current / switch["w"], outp - v, body(t_switch, v), switch["l"]),
-            True), 0.0, outp - tiny)
+            0.0, outp - tiny, True)
     nc = tables.switch_nodes[key]
-    vcas = solve(Balance(lambda v: v - t_diode.vgs_for(current / diode["w"], v, 0.0, diode["l"]), False),
-                 tiny, vdd)
-    ns = solve(Balance(lambda v: v - vcas + t_cascode.vgs_for(current / cas["w"], nc - v, body(t_cascode, v),
-                                                              cas["l"]), True), tiny, nc - tiny)
+    vcas = solve(lambda v: v - t_diode.vgs_for(current / diode["w"], v, 0.0, diode["l"]), tiny, vdd, False)
+    ns = solve(lambda v: v - vcas + t_cascode.vgs_for(current / cas["w"], nc - v, body(t_cascode, v), cas["l"]),
+               tiny, nc - tiny, True)
     vsb = min(max(ns, 0.0), max(t_cascode.vsb))
     vgs_cascode = vcas - ns
     vdsat_cascode = float(t_cascode.at("vdsat", vgs_cascode, max(nc - ns, 0.0), vsb, cas["l"]))
@@ -559,7 +547,7 @@ def run(settings, corners: list[str], tables_folder: Path, out: Path, workers: i
 
     (out / "sizing.json").write_text(json.dumps(sizing, indent=2) + "\n")
     plot_gm_id(tables, sizing, rules, out / "unitcell_gm_id.svg")
-    (out / "report.md").write_text(report(rules, sizing, points, tried, avt, corners, seconds))
+    (out / "report.md").write_text(report(rules, sizing, points, tried, avt, corners))
     return {"sizing": sizing, "seconds": seconds, "tried": tried}
 
 
@@ -570,7 +558,7 @@ def typical_point(points: list[Headroom]) -> Headroom:
     raise SizingError("the corners hold no tt_27C_1v20")
 
 
-def report(rules: Rules, sizing: dict, points: dict, tried: list, avt: float, corners, seconds: float) -> str:
+def report(rules: Rules, sizing: dict, points: dict, tried: list, avt: float, corners) -> str:
     bound = sigma_bound(rules.bits, rules.inl_yield)
     spread = NormalDist().inv_cdf((1 + rules.inl_yield) / 2)
     source = sizing["unit"]["source"]
@@ -594,7 +582,7 @@ def report(rules: Rules, sizing: dict, points: dict, tried: list, avt: float, co
         "|---|---|---|---|---|",
     ]
     rows = [("source", sizing["unit"]["source"]), ("switch (each)", sizing["unit"]["switch"])]
-    rows += [(f"cascode", sizing["unit"]["cascode"][model]) for model in CASCODES]
+    rows += [("cascode", sizing["unit"]["cascode"][model]) for model in CASCODES]
     rows += [("bias mirror", sizing["bias"]["mirror"]), ("bias copy", sizing["bias"]["copy"])]
     rows += [("cascode diode", sizing["bias"]["cascode_diode"][model]) for model in CASCODES]
     lines += [f"| {name} | {size['model']} | {size['w']:g} | {size['l']:g} | {size['nf']} |" for name, size in rows]
@@ -644,18 +632,18 @@ def plot_gm_id(tables: Tables, sizing: dict, rules: Rules, path: Path):
 
     source = sizing["unit"]["source"]
     figure, axis = plt.subplots(figsize=(6, 4))
+    finger = source["w"] / source["nf"]
     for process, temp in (("tt", 27), ("ss", -40), ("ff", 125)):
-        table = tables(SOURCE, process, temp)
-        gates = numpy.array([v for v in table.vgs if v > 0.05])
-        density = numpy.array([float(table.at("id", v, 0.3, 0.0, source["l"])) for v in gates])
-        ratio = numpy.array([float(table.gm_id(v, 0.3, 0.0, source["l"])) for v in gates])
-        keep = density > 0
+        table = tables(SOURCE, process, temp, finger)
+        density = table.curve("id", SOURCE_VDS, 0.0, source["l"])
+        ratio = table.curve("gm", SOURCE_VDS, 0.0, source["l"]) / numpy.where(density > 0, density, numpy.inf)
+        keep = (table.vgs > 0.05) & (density > 0)
         axis.semilogx(density[keep] * 1e6, ratio[keep], label=f"{process}, {temp} C")
     chosen = rules.current / source["w"] * 1e6
     axis.axvline(chosen, color="grey", linestyle="--", label=f"unit source, {chosen:.3g} uA/um")
     axis.set_xlabel("ID/W (uA/um)")
     axis.set_ylabel("gm/ID (1/V)")
-    axis.set_title(f"{SOURCE}, L = {source['l']:g} um, VDS = 0.3 V")
+    axis.set_title(f"{SOURCE}, L = {source['l']:g} um, VDS = {SOURCE_VDS:g} V")
     axis.grid(True, which="both", alpha=0.3)
     axis.legend()
     figure.tight_layout()

@@ -123,14 +123,14 @@ The supply testbench steps a source through 0, 1 and 2 in one .dc run, and a beh
 
 The rules below bind these parts when they are built. Each has an open row in signoff/pending.
 
-### dac8_latch
+### Latch hold row
 
-A latch is transparent while clk is high and holds while clk is low, and it drives its switch pair with complementary levels. Holding must be shown by its own row at every corner: a code is latched, clk goes low, every d bit is inverted, and outp and outn must both stay within 0.5 LSB of the held level (todo:case:latch_hold). The dc testbench holds clk high and cannot see a latch that fails to hold.
+dac8_latch is built as a schematic, and its own tests show it transparent and holding at tt and ss_m40C_1v08, but no signoff row checks that it holds. That row must run at every corner: a code is latched, clk goes low, every d bit is inverted, and outp and outn must both stay within 0.5 LSB of the held level (todo:case:latch_hold). The dc testbench holds clk high and cannot see a latch that fails to hold.
 
 ### settle testbench
 
-The final level of each step comes from an operating point at the same corner and code. Each step gets a 30 ns window, and the measure gives no value unless the output ends within 0.5 LSB of that level and the step reached 90 % of its height. It also gives no value when outp leaves the old level before the clk edge, which a latch that does not hold would cause (todo:case:latch_hold).
+The final level of each step must come from an operating point at the same corner and code. Each step gets a 30 ns window, and the measure must give no value unless the output ends within 0.5 LSB of that level and the step reached 90 % of its height. It must also give no value when outp leaves the old level before the clk edge, which a latch that does not hold would cause (todo:case:latch_hold).
 
 ### glitch testbench
 
-The glitch area of the 127 to 128 step is the integral of the absolute value of the outp waveform minus a glitch-free 1 LSB step with the same switching delay and output time constant. Without the subtraction a clean step of 1 mV with a 1.9 ns time constant already gives about 1.9 pV*s, which hides or mimics a glitch (todo:case:glitch_step_subtraction).
+The glitch area of the 127 to 128 step must be the integral of the absolute value of the outp waveform minus a glitch-free 1 LSB step with the same switching delay and output time constant. Without the subtraction a clean step of 1 mV with a 1.9 ns time constant already gives about 1.9 pV*s, by hand, which hides or mimics a glitch (todo:case:glitch_step_subtraction).
