@@ -1,5 +1,7 @@
+import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from tersize.bench import plain_deck, typical_values
@@ -70,3 +72,68 @@ def test_cace_builtins_point_into_the_run_folder():
 def test_signoff_decks_name_their_columns():
     deck = plain_deck("set wr_singlescale\nwrdata x.data code\n", {}, "dc")
     assert deck.splitlines() == ["set wr_singlescale", "set wr_vecnames", "wrdata x.data code"]
+
+
+# dc deck on a behavioural stand-in for the core
+
+# Each bit steers a weight a little off its binary value, so a swapped bit or a point
+# written to the wrong code shows up in the transfer.
+STAND_IN_WEIGHTS = [2 ** bit * (1 + 0.01 * (bit + 1)) for bit in range(8)]
+
+
+def stand_in_deck():
+    deck = ROOT / "build/dac8/bench/dc.spice"
+    if not deck.exists():
+        pytest.fail(f"{deck} is missing: run tersize build designs/dac8 first")
+    lines = deck.read_text().splitlines()
+    top = lines[:next(number for number, line in enumerate(lines) if line.lower().startswith(".subckt"))]
+    pins = " ".join(f"d{bit}" for bit in range(7, -1, -1))
+    units = " + ".join(f"{weight:.4f} * (v(d{bit}) > v(vdd) / 2 ? 1 : 0)" for bit, weight in enumerate(STAND_IN_WEIGHTS))
+    core = [
+        f".subckt dac8_core vdd vss {pins} clk iref outp outn",
+        f"bp outp vss i = 1u * ({units})",
+        f"bn outn vss i = 1u * ({sum(STAND_IN_WEIGHTS):.4f} - ({units}))",
+        "rref iref vss 100k",
+        ".ends",
+    ]
+    return ["* dc deck with a stand-in core", ".param vdd=1.2"] + top[1:] + core + [".end"]
+
+
+def run_stand_in(tmp_path, lines):
+    from tersize.spice import run_deck
+
+    run_deck("\n".join(lines) + "\n", tmp_path, timeout=60)
+    return tmp_path / "dc_0.data"
+
+
+def expected_units(code):
+    return sum(weight for bit, weight in enumerate(STAND_IN_WEIGHTS) if code >> bit & 1)
+
+
+def test_dc_deck_writes_each_point_at_its_code(tmp_path):
+    from tersize.measure import read_table
+
+    lines = stand_in_deck()
+    # the order in which the points were applied, written beside the deck's own file
+    place = next(number for number, line in enumerate(lines) if line.startswith("wrdata"))
+    lines.insert(place, "wrdata applied.data applied")
+    table = read_table(run_stand_in(tmp_path, lines), ["code", "ioutp", "ioutn"])
+    codes = np.arange(256)
+    assert np.array_equal(table["code"], codes)
+    wanted = np.array([expected_units(code) for code in codes]) * 1e-6
+    assert np.allclose(table["ioutp"], wanted, rtol=0, atol=1e-10)
+    assert np.allclose(table["ioutn"], sum(STAND_IN_WEIGHTS) * 1e-6 - wanted, rtol=0, atol=1e-10)
+
+    applied = read_table(tmp_path / "applied.data", ["applied"])["applied"].astype(int)
+    assert np.array_equal(applied, codes ^ (codes >> 1))
+    flips = [bin(int(a) ^ int(b)).count("1") for a, b in zip(applied[:-1], applied[1:])]
+    assert set(flips) == {1}
+
+
+def test_dc_deck_with_a_stuck_bit_leaves_codes_unwritten(tmp_path):
+    from tersize.measure import MeasureError, dc_figures
+
+    lines = [re.sub(r"^(Bd3 bit3 0 V = ).*$", r"\g<1>0", line) for line in stand_in_deck()]
+    assert any(line == "Bd3 bit3 0 V = 0" for line in lines)
+    with pytest.raises(MeasureError, match="code -1 in place"):
+        dc_figures(run_stand_in(tmp_path, lines))

@@ -8,9 +8,9 @@ S {}
 E {}
 
 T {clk is held high, so every latch is transparent. Vcode sweeps the code from 0 to 255 in one .dc run,
-and the bit sources put its bits on d[7:0]. The load currents go to the data file for tersize.measure.} -600 -200 0 0 0.3 0.3 {}
+and the bit sources put its bits on d[7:0] through the nets bit0 to bit7. The load currents go to the data file for tersize.measure.} -600 -200 0 0 0.3 0.3 {}
 C {dac8_core.sym} 0 0 0 0 {name=xdac}
-C {lab_pin.sym} -80 20 0 0 {name=l3 lab=d[7:0]}
+C {lab_pin.sym} -80 20 0 0 {name=l3 lab=bit7,bit6,bit5,bit4,bit3,bit2,bit1,bit0}
 C {lab_pin.sym} -80 40 0 0 {name=l4 lab=clk}
 C {lab_pin.sym} -80 60 0 0 {name=l5 lab=iref}
 C {lab_pin.sym} 80 20 0 1 {name=l6 lab=vdd}
@@ -47,30 +47,31 @@ C {lab_pin.sym} 750 330 0 0 {name=l25 lab=outn}
 C {capa.sym} 900 300 0 0 {name=Cloadn value=1p m=1}
 C {lab_pin.sym} 900 270 0 0 {name=l26 lab=vdd}
 C {lab_pin.sym} 900 330 0 0 {name=l27 lab=outn}
-T {Bit k of the code on d[k]. The half-code offset keeps every level clear of a step.} -600 450 0 0 0.3 0.3 {}
-C {bsource.sym} -600 550 0 0 {name=Bd0 VAR=V FUNC="\{vdd\} * (floor((v(code) + 0.5) / 1) - 2 * floor((v(code) + 0.5) / 2))" m=1}
-C {lab_pin.sym} -600 520 0 0 {name=l28 lab=d[0]}
+T {Point n of the sweep applies code n XOR (n >> 1), so exactly one bit flips at each step.
+The half-code offset keeps every level clear of a step.} -600 450 0 0 0.3 0.3 {}
+C {bsource.sym} -600 550 0 0 {name=Bd0 VAR=V FUNC="\{vdd\} * (floor((v(code) + 1.5) / 2) - 2 * floor((v(code) + 1.5) / 4))" m=1}
+C {lab_pin.sym} -600 520 0 0 {name=l28 lab=bit0}
 C {lab_pin.sym} -600 580 0 0 {name=l29 lab=0}
-C {bsource.sym} -450 550 0 0 {name=Bd1 VAR=V FUNC="\{vdd\} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))" m=1}
-C {lab_pin.sym} -450 520 0 0 {name=l30 lab=d[1]}
+C {bsource.sym} -450 550 0 0 {name=Bd1 VAR=V FUNC="\{vdd\} * (floor((v(code) + 2.5) / 4) - 2 * floor((v(code) + 2.5) / 8))" m=1}
+C {lab_pin.sym} -450 520 0 0 {name=l30 lab=bit1}
 C {lab_pin.sym} -450 580 0 0 {name=l31 lab=0}
-C {bsource.sym} -300 550 0 0 {name=Bd2 VAR=V FUNC="\{vdd\} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))" m=1}
-C {lab_pin.sym} -300 520 0 0 {name=l32 lab=d[2]}
+C {bsource.sym} -300 550 0 0 {name=Bd2 VAR=V FUNC="\{vdd\} * (floor((v(code) + 4.5) / 8) - 2 * floor((v(code) + 4.5) / 16))" m=1}
+C {lab_pin.sym} -300 520 0 0 {name=l32 lab=bit2}
 C {lab_pin.sym} -300 580 0 0 {name=l33 lab=0}
-C {bsource.sym} -150 550 0 0 {name=Bd3 VAR=V FUNC="\{vdd\} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))" m=1}
-C {lab_pin.sym} -150 520 0 0 {name=l34 lab=d[3]}
+C {bsource.sym} -150 550 0 0 {name=Bd3 VAR=V FUNC="\{vdd\} * (floor((v(code) + 8.5) / 16) - 2 * floor((v(code) + 8.5) / 32))" m=1}
+C {lab_pin.sym} -150 520 0 0 {name=l34 lab=bit3}
 C {lab_pin.sym} -150 580 0 0 {name=l35 lab=0}
-C {bsource.sym} 0 550 0 0 {name=Bd4 VAR=V FUNC="\{vdd\} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))" m=1}
-C {lab_pin.sym} 0 520 0 0 {name=l36 lab=d[4]}
+C {bsource.sym} 0 550 0 0 {name=Bd4 VAR=V FUNC="\{vdd\} * (floor((v(code) + 16.5) / 32) - 2 * floor((v(code) + 16.5) / 64))" m=1}
+C {lab_pin.sym} 0 520 0 0 {name=l36 lab=bit4}
 C {lab_pin.sym} 0 580 0 0 {name=l37 lab=0}
-C {bsource.sym} 150 550 0 0 {name=Bd5 VAR=V FUNC="\{vdd\} * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 64))" m=1}
-C {lab_pin.sym} 150 520 0 0 {name=l38 lab=d[5]}
+C {bsource.sym} 150 550 0 0 {name=Bd5 VAR=V FUNC="\{vdd\} * (floor((v(code) + 32.5) / 64) - 2 * floor((v(code) + 32.5) / 128))" m=1}
+C {lab_pin.sym} 150 520 0 0 {name=l38 lab=bit5}
 C {lab_pin.sym} 150 580 0 0 {name=l39 lab=0}
-C {bsource.sym} 300 550 0 0 {name=Bd6 VAR=V FUNC="\{vdd\} * (floor((v(code) + 0.5) / 64) - 2 * floor((v(code) + 0.5) / 128))" m=1}
-C {lab_pin.sym} 300 520 0 0 {name=l40 lab=d[6]}
+C {bsource.sym} 300 550 0 0 {name=Bd6 VAR=V FUNC="\{vdd\} * (floor((v(code) + 64.5) / 128) - 2 * floor((v(code) + 64.5) / 256))" m=1}
+C {lab_pin.sym} 300 520 0 0 {name=l40 lab=bit6}
 C {lab_pin.sym} 300 580 0 0 {name=l41 lab=0}
-C {bsource.sym} 450 550 0 0 {name=Bd7 VAR=V FUNC="\{vdd\} * (floor((v(code) + 0.5) / 128) - 2 * floor((v(code) + 0.5) / 256))" m=1}
-C {lab_pin.sym} 450 520 0 0 {name=l42 lab=d[7]}
+C {bsource.sym} 450 550 0 0 {name=Bd7 VAR=V FUNC="\{vdd\} * (floor((v(code) + 128.5) / 256) - 2 * floor((v(code) + 128.5) / 512))" m=1}
+C {lab_pin.sym} 450 520 0 0 {name=l42 lab=bit7}
 C {lab_pin.sym} 450 580 0 0 {name=l43 lab=0}
 C {code_shown.sym} 700 700 0 0 {name=MODELS only_toplevel=false value="
 .lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}
@@ -80,15 +81,40 @@ C {code_shown.sym} 700 700 0 0 {name=MODELS only_toplevel=false value="
 "}
 C {code_shown.sym} 700 900 0 0 {name=CONTROL only_toplevel=false value="
 .control
+* The kit's compatible mode solves every point of a .dc sweep from a cold start, where this core
+* needs gmin stepping. We leave it once the deck and its mismatch draw are read. The unset alone
+* does nothing until ngspice sources a script.
+unset ngbehavior
+echo \"*ng_script\" > leave_compat.sp
+source leave_compat.sp
+
 * one LSB moves a load node by only 1 mV, which the default reltol can leave unresolved
 option reltol=1e-5
+option bypass=1
+option klu
+save vmeasp#branch vmeasn#branch vdd bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7
 set wr_singlescale
 dc vcode 0 255 1
 
-* each load current flows from vdd through its 0 V source into the output
-let code = v(code)
-let ioutp = i(vmeasp)
-let ioutn = i(vmeasn)
+* the code that each point applied, read back from the bit nodes
+let half = v(vdd) / 2
+let applied = (v(bit0) gt half) + 2 * (v(bit1) gt half) + 4 * (v(bit2) gt half) + 8 * (v(bit3) gt half)
+let applied = applied + 16 * (v(bit4) gt half) + 32 * (v(bit5) gt half) + 64 * (v(bit6) gt half) + 128 * (v(bit7) gt half)
+
+* back to code order; each load current flows from vdd through its 0 V source into the output
+let gray_ioutp = i(vmeasp)
+let gray_ioutn = i(vmeasn)
+let code = vector(256) * 0 - 1
+let ioutp = vector(256) * 0
+let ioutn = vector(256) * 0
+let point = 0
+repeat 256
+  let place = applied[point]
+  let code[place] = place
+  let ioutp[place] = gray_ioutp[point]
+  let ioutn[place] = gray_ioutn[point]
+  let point = point + 1
+end
 wrdata CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data code ioutp ioutn
 .endc
 "}
