@@ -1,9 +1,9 @@
 Design review cases
 ===================
 
-These cases came from a second reading of the plan and the specification. None of the
-parts they concern is built yet, so each one is entered as a rule in the description of
-its part (docs/dac8.md) and as an open row in signoff/pending until that part lands.
+These cases came from a second reading of the plan and the specification. Each one is
+entered as a rule in the description of its part (docs/dac8.md), and the cases whose part
+is not built yet stay open rows in signoff/pending until that part lands.
 
 Latch that never holds
 ----------------------
@@ -26,7 +26,13 @@ its bit is 0, so the 8-unit case gives an outn error of 8 LSB with every row pas
 dc sweep must record outn as well, and own rows must hold its INL, DNL and full scale
 ((255 - code) x 1 uA) to the same limits as outp, at every corner. This costs no extra run.
 
-Open as ``todo:case:outn_rows``, to be built with the dc testbench.
+Built with the dc testbench. The deck writes ioutn beside ioutp, and the own rows
+inl_outn, dnl_outn and full_scale_outn of signoff/dac8.toml hold outn to the limits of
+outp at every corner. They run in ``signoff run signoff/dac8.toml`` on the schematic core
+until dac8_core has a layout. In tests/test_measure.py,
+test_dead_outn_switch_fails_only_the_outn_rows is the 8-unit case above, and
+test_complementary_outn_has_the_same_worst and test_rising_outn_fails cover the rest of
+the outn measure.
 
 Glitch area holds the 1 LSB step
 --------------------------------

@@ -137,3 +137,12 @@ def test_dc_deck_with_a_stuck_bit_leaves_codes_unwritten(tmp_path):
     assert any(line == "Bd3 bit3 0 V = 0" for line in lines)
     with pytest.raises(MeasureError, match="code -1 in place"):
         dc_figures(run_stand_in(tmp_path, lines))
+
+
+def test_core_templates_include_the_cell_under_test():
+    # CACE netlists the cell apart from the testbench and includes it by this line
+    templates = sorted((ROOT / "designs/dac8/cace/templates").glob("*.sch"))
+    core = [template for template in templates if "C {dac8_core.sym}" in template.read_text()]
+    assert [template.stem for template in core] == ["dc", "supply"]
+    for template in core:
+        assert ".include CACE\\{DUT_path\\}" in template.read_text(), template.name

@@ -150,6 +150,16 @@ def test_complementary_outn_has_the_same_worst():
     assert figures["dnl_outn_lsb"] == pytest.approx(figures["dnl_lsb"], abs=1e-9)
 
 
+def test_dead_outn_switch_fails_only_the_outn_rows():
+    # the outn switch of the 8-unit segment never conducts, so outn lacks 8 uA wherever bit 3 is 0
+    outp = ideal()
+    outn = ideal(255 - CODES) - 8 * UNIT * ((CODES >> 3) & 1 == 0)
+    figures = transfer_figures(CODES, outp, outn)
+    assert figures["inl_lsb"] < 1e-9 and figures["dnl_lsb"] < 1e-9
+    assert figures["dnl_outn_lsb"] > spec_max("dnl") and figures["inl_outn_lsb"] > spec_max("inl")
+    assert figures["full_scale_outn_ua"] == pytest.approx(247 + LEAKAGE * 1e6, abs=1e-6)
+
+
 def test_rising_outn_fails():
     with pytest.raises(MeasureError, match="outn"):
         transfer_figures(CODES, ideal(), ideal())

@@ -102,8 +102,8 @@ default_conditions:
 
 # CACE scales a limit by its unit, so a testbench writes A, s and Ohm for the
 # rows in uA, ns and MOhm, and magic_area gives m². LSB and pV*s are compared
-# as written. Only unit.sch exists so far, and the templates named below are
-# open rows in signoff/pending.
+# as written. settle.sch, glitch.sch and zout.sch, named below, are not built
+# yet, and their rows are open in signoff/pending.
 parameters:
   inl:
     display: INL with mismatch

@@ -80,7 +80,8 @@ C {code_shown.sym} 700 700 0 0 {name=MODELS only_toplevel=false value="
 .lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}
 .temp CACE\{temperature\}
 .param vdd=CACE\{vdd\}
-.option seed=CACE[int(CACE\{iterations\})]
+.option seed=CACE\{iterations\}
+.include CACE\{DUT_path\}
 "}
 C {code_shown.sym} 700 900 0 0 {name=CONTROL only_toplevel=false value="
 .control

@@ -109,7 +109,7 @@ The dc testbench sweeps one code source from 0 to 255 in a single .dc run, and e
 
 The kit's ngspice init selects the HSPICE compatible mode (ngbehavior=hsa), which the kit's model files need while they are read. In that mode ngspice solves every point of a .dc sweep from a cold start, and from a cold start this core needs gmin stepping, because the cascode drain of each segment is fed by a near-ideal current and set only by the exponential characteristic of its conducting switch. The control block therefore leaves the mode once the deck and its mismatch draw are read. `unset ngbehavior` alone changed nothing in the probes, while sourcing a script after it left the mode, so the deck writes a script file whose only line is `*ng_script` and sources it. The sweep also saves only the two load currents and the bit nodes and uses bypass and the KLU solver. A step of one LSB moves a load node by only 1 mV, so the run uses reltol = 1e-5.
 
-The deck writes the code and both load currents to a data file, and tersize.measure computes the figures from it, both as signoff's post script (`.venv/bin/python -m tersize.measure dc`) and in CACE's postprocess script (designs/dac8/cace/scripts). tests/test_bench.py runs the built deck on a behavioural stand-in for the core, checks the Gray order and the place of every code, and checks that a bit stuck at 0 fails the measure.
+Under CACE each template includes the cell under test by `.include CACE{DUT_path}` and takes its seed from the sample number, and `tersize build` drops both lines from the decks for signoff, which supplies the cells and the seed itself. The deck writes the code and both load currents to a data file, and tersize.measure computes the figures from it, both as signoff's post script (`.venv/bin/python -m tersize.measure dc`) and in CACE's postprocess script (designs/dac8/cace/scripts). tests/test_bench.py runs the built deck on a behavioural stand-in for the core, checks the Gray order and the place of every code, and checks that a bit stuck at 0 fails the measure.
 
 | Figure | Definition |
 |---|---|

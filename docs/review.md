@@ -4,7 +4,7 @@ The plan's design review found twelve faults, R1 to R12. Each is covered by a te
 
 | ID | Fault | Covered by | State |
 |---|---|---|---|
-| R1 | CI does not fit in 60 minutes on 2 cores | .ci/run prints the time of each phase; the timed 2-core run and the bench times on the schematic core are recorded below | open: the dc bench takes 229 s a run against its 20 s cap, so it is not run in CI yet |
+| R1 | CI does not fit in 60 minutes on 2 cores | .ci/run prints the time of each phase; the timed 2-core run and the bench times on the schematic core are recorded below | open: the dc bench now runs in CI at 45 corners and 40 samples on the schematic core, 11 to 24 s a run alone against its 20 s cap on the extracted core, and the whole 2-core CI run took 995 s; the dynamic benches and the extracted core are not in it yet |
 | R2 | headroom ignores the switch gate at vdd | The unit-cell stage confirms each candidate that its tables pass by ngspice operating points at the 45 corners with the switch gate at vdd and outp at vdd - 275 mV, and the source and the cascode must each keep VDS - VDSAT of at least 50 mV (unitcell.headroom_failures). tests/test_unitcell.py holds the R2 case test_squeezed_cascode_fails_the_rule (at ss, -40 C, 1.08 V the saturation voltages add up to far less than vdd - 275 mV, but the cascode keeps less than 50 mV), cases 0.1 mV on each side of the rule, and test_table_estimate_against_operating_point. After extraction the own rows unit_current and unit_droop hold at every corner, and tests/test_unit_figures.py compares the droop with the output resistance of the stack | built; the worst margin of the committed sizes is 57.0 mV at fs_m40C_1v08 (designs/dac8/report.md) |
 | R3 | INL yield from 20 samples | The unit-cell stage sizes the source from the spread bound 1 / (2 C sqrt(2^8)) = 0.95 % (tests/test_unitcell.py::test_sigma_bound_by_hand, with cases just past the bound) and A_VT read from the kit (tests/test_kit.py::test_lvt_avt). Own row unit_mismatch holds the sigma of 40 samples of two units to 1.34 %, the bound times the square root of two, and tests/test_unit_figures.py compares it with the Pelgrom estimate. Sizes made for 0.8 of the bound read 1.40 % in that row after extraction, against 1.115 % over 300 samples (`signoff sim signoff/dac8.toml unit --samples 300 --seed 1`), so the stage now sizes for 0.7 of the bound, which covers the scatter of a 40-sample sigma with 99.9 % confidence. The committed sizes read 0.94 % in `signoff run signoff/dac8.toml -j 5` on 2026-12-25 | the 200-copy constraint and the DAC-level yield estimate are not built yet (cell front and DAC front) |
 | R4 | a model with swapped edges passes | not built yet | behavioural model stage, with the swapped-edges fault |
@@ -19,27 +19,40 @@ The plan's design review found twelve faults, R1 to R12. Each is covered by a te
 
 ## R1 phase times
 
-A clean clone of main at commit 8f4dacb was run with `env -i ... HOME=$(mktemp -d) CI=true JOBS=2 taskset -c 0,1 bash .ci/run` on 2026-12-25. It ended SIGNOFF OPEN with exit 0.
+A clean clone of main at commit fa3a94b was run with `env -i PATH=... PDK_ROOT=... HOME=$(mktemp -d) CI=true JOBS=2 taskset -c 0,1 bash .ci/run` on 2026-12-25. It ended SIGNOFF OPEN with exit 0. The clone had no ../shared beside it, so signoff reported its lock check as not applicable.
 
 | Phase | Wall time (s) |
 |---|---|
 | apt | 0 |
-| venv | 25 |
-| size (tables and unit cell, `--jobs 2`) | 177 |
-| build | 8 |
-| tests (448 passed) | 38 |
-| signoff (`-j 2`, with the supply bench on the schematic core at 45 corners) | 126 |
-| total | 374 |
+| venv | 18 |
+| size (tables and unit cell, `--jobs 2`) | 162 |
+| build | 7 |
+| tests (451 passed) | 38 |
+| signoff (`-j 2`, dc at 45 corners and 40 samples and supply at 45 corners, both on the schematic core) | 770 |
+| total | 995 |
 
-The dc bench is not in this run (see below), so the total says nothing yet about the 60-minute budget with the core's static and dynamic rows.
+The 85 dc runs took 677 s of the signoff phase, two at a time, so 15.9 s a run. The settle, glitch and zout benches and the extracted core are not in this run, so the total is not yet the figure that the 60-minute budget is judged on.
 
 ## Bench times on the schematic core
 
-Each figure is the wall time of one `signoff sim signoff/dac8.toml BENCH --schematic --corner CORNER --samples 0` on one core, on 2026-12-25, with the dc bench listed in a working copy of signoff/dac8.toml.
+Each figure is the ngspice time of one run of `signoff sim signoff/dac8.toml BENCH --schematic -j 1` pinned to one core with taskset, on 2026-12-25 at commit fa3a94b, read from the times at which the runs wrote their data files. The runs of one command follow each other, so a run's time is the gap to the one before it.
 
-| Bench | tt_27C_1v20 | ss_m40C_1v08 | Cap of the plan (extracted core) |
-|---|---|---|---|
-| dc (256 codes in one .dc) | 229 s | 195 s | 20 s |
-| supply (three codes) | 5.4 s | not run alone | 10 s |
+| Bench | tt_27C_1v20 | ss_m40C_1v08 | one mismatch sample at tt_27C_1v20 | Cap of the plan (extracted core) |
+|---|---|---|---|---|
+| dc (256 codes in one .dc) | 11.8 s | 10.5 s | 10.9 s (sample 2), 24.1 s (sample 1) | 20 s |
+| supply (three codes) | 4.8 s | 4.6 s | not run | 10 s |
 
-The dc bench misses its cap by a factor of ten. In ngspice's hsa compatibility mode, which the kit needs, every point of the sweep falls back to dynamic gmin stepping, even where nothing in the circuit changes between points. A deck with only the bias, the array and the switch cells does the same, while the latch and the decoder alone, and the unit testbench, converge without it. With ngbehavior=ps the same sweep took 47 s but gave other figures (INL 0.150 against 0.059 LSB in one mismatch sample), so that mode is not a way out. Tighter or looser reltol, larger itl2, gmin, rshunt (short of 1 MOhm, which upsets the bias) and pivoting options did not remove the fallback. A later probe found the main cause. In HSPICE compatibility mode ngspice-45 solves every point of a .dc sweep as a new operating point from the junction start instead of continuing from the previous point, and from a cold start this core needs gmin stepping, because the cascode drain of each segment is fed by a near-ideal current and set only by the exponential characteristic of its conducting switch. Leaving hs mode after the deck is read (`unset ngbehavior`, then sourcing a script file whose first line is `*ng_script`, in the control block before the sweep) kept the figures of the reference run within 0.00001 LSB and 0.0001 uA, and cut the run from 229 s to 149 to 180 s, or to 100 s with `option noopiter`. Leaving hs mode before the deck is read changes the mismatch draw, so it cannot go into signoff's init lines. Even with no fallback at all the core needs about 25 to 30 Newton iterations at each step that flips latches, which is about 30 s a run. The dc bench therefore stays out of signoff/dac8.toml until a run fits its cap, and its rows stay on signoff/pending.
+The supply figures are the wall times of the whole command, post script included.
+
+The dc bench as first built (binary code order in HSPICE compatible mode) took 229 s at tt_27C_1v20 and 195 s at ss_m40C_1v08. In ngspice's hsa compatibility mode, which the kit's init selects, every point of the sweep is solved from a cold start, and from a cold start this core needs dynamic gmin stepping, because the cascode drain of each segment is fed by a near-ideal current and set only by the exponential characteristic of its conducting switch. With ngbehavior=ps the same sweep took 47 s but gave other figures (INL 0.150 against 0.059 LSB in one mismatch sample), and leaving the mode before the deck is read changes the mismatch draw, so neither can go into signoff's init lines. The deck now leaves the mode in its control block after the deck is read, applies the codes in Gray order, saves only the load currents and the bit nodes, and uses bypass and KLU (docs/dac8.md, "Static testbenches"). The variants that led there are timed in the kit notes ("The dc sweep of the whole core").
+
+Newton still falls back to gmin stepping at 8 to 46 of the 256 points of a run, and raising itl2 from 50 to 200 or 1,000 did not remove the fallback (46, 42 and 36 fallbacks at ff_27C_1v20, 34, 37 and 35 at tt_m40C_1v20), while each failed Newton attempt took longer. Sample 1 has 32 fallbacks and is the slowest run seen alone. An order that changes one segment at each point (binary upper nibble, Gray lower nibble) gave 40, 36 and 15 fallbacks at ff_27C_1v20, tt_m40C_1v20 and tt_27C_1v20, against 46, 34 and 10, so it was not taken.
+
+### Figures against the deck as first built
+
+The deck as first built and the present deck were run side by side at tt_27C_1v20 and on samples 1 and 2 (`signoff sim ... dc --schematic --corner tt_27C_1v20 --samples 2`, the first deck from a scratch work tree of commit 570e98e). The largest difference of any load current at any code was 27 pA at tt_27C_1v20 and 0.23 pA in the samples, which is 0.00003 LSB. INL, DNL and full scale of both outputs agree to the printed digits (INL 0.058508 and 0.096375 LSB, DNL 0.0523 and 0.081777 LSB, full scale 251.90 and 251.73 uA in samples 1 and 2, INL 0.0024545 LSB and full scale 254.97 uA at tt_27C_1v20), except the DNL of outp at tt_27C_1v20, 0.0000532 LSB against 0.0000415 LSB, a difference of 12 pA at one step.
+
+### The dc template under CACE
+
+Until commit fa3a94b the dc and supply templates lacked `.include CACE{DUT_path}`, and their seed line held an expression, `int(...)`, that CACE 2.13 cannot evaluate, so no CACE run of them could start. Both are mended, and tests/test_bench.py::test_core_templates_include_the_cell_under_test checks the include. `cace designs/dac8/cace/dac8.yaml -s schematic -p full_scale -j 4` (absolute path of the datasheet) then ran the template with the kit's `.lib` section. Its first run, at tt, 27 C and 1.2 V, wrote load currents within 0.5 pA of those of signoff's tt_27C_1v20 run, with INL 0.0024544 LSB and full scale 254.968 uA. The other runs were stopped, because CACE started ngspice with its default threads, four at a time, and a run took 91 s. One thread per ngspice run under CACE belongs to the own batch driver (dynamic testbench issue).
+
