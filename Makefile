@@ -15,7 +15,14 @@ timed = @mkdir -p build; t0=$$(date +%s); $(2); rc=$$?; \
 
 all: dac8
 
+# CACE imports tkinter, which Debian's python3.11 lacks and no Debian 13 package adds
 $(BIN)/tersize: pyproject.toml
+	@$(PYTHON) -c 'import sys; assert sys.version_info[:2] == (3, 11)' 2>/dev/null || \
+		{ echo "make venv: $(PYTHON) is not a Python 3.11; give one as make PYTHON=/path/to/python3.11" >&2; exit 1; }
+	@$(PYTHON) -c 'import tkinter' 2>/dev/null || \
+		{ echo "make venv: $(PYTHON) ($$(command -v $(PYTHON))) has no tkinter, which CACE 2.13 imports." >&2; \
+		  echo "Use a Python 3.11 built with Tk (for example pyenv install 3.11 after apt-get install tk-dev)" >&2; \
+		  echo "and give it as make PYTHON=/path/to/python3.11." >&2; exit 1; }
 	$(PYTHON) -m venv $(VENV)
 	$(BIN)/pip install --quiet --upgrade pip
 	$(BIN)/pip install --quiet -e '.[test,cace]'

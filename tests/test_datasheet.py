@@ -1,5 +1,7 @@
 import json
 import re
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -300,3 +302,16 @@ def test_garbled_corner_name_fails(tmp_path):
 def test_check_command_fails_on_missing_datasheet(tmp_path, capsys):
     assert main(["check", str(tmp_path / "designs/dac8"), "--limits", str(LIMITS)]) == 2
     assert "no datasheet" in capsys.readouterr().err
+
+
+def test_python_without_tkinter_is_named_as_the_cause():
+    # a fresh interpreter in which tkinter cannot be imported, as in Debian's python3.11
+    script = ("import sys; sys.modules['tkinter'] = None; sys.modules['_tkinter'] = None\n"
+              "from tersize.datasheet import DatasheetError, cace_problems\n"
+              "try:\n"
+              f"    cace_problems({str(DATASHEET)!r})\n"
+              "except DatasheetError as error:\n"
+              "    print(error)\n")
+    result = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    assert "has no tkinter" in result.stdout and "PYTHON=" in result.stdout

@@ -14,7 +14,6 @@ from tersize.measure import (MeasureError, dc_figures, full_scale_outn_ua, full_
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/measure"
-FIXTURES = ROOT / "tests/fixtures/measure"
 SCRIPTS = ROOT / "designs/dac8/cace/scripts"
 CODES = np.arange(256)
 UNIT = 1e-6
@@ -226,14 +225,14 @@ def test_supply_refuses(codes, currents):
 # wrdata files
 
 def test_real_dc_file():
-    table = read_table(FIXTURES / "wrdata_sample.data", ["ioutp", "ioutn"])
+    table = read_table(CASES / "wrdata_sample.data", ["ioutp", "ioutn"])
     assert set(table) == {"scale", "ioutp", "ioutn"}
-    table = read_table(FIXTURES / "wrdata_sample.data", ["code", "ioutp", "ioutn"])
+    table = read_table(CASES / "wrdata_sample.data", ["code", "ioutp", "ioutn"])
     assert set(table) == {"scale", "code", "ioutp", "ioutn"}
     assert np.array_equal(table["scale"], CODES) and np.array_equal(table["code"], CODES)
 
     # the MSB segment carries 128.3 uA, so LSB = 255.3 / 255 uA and both outputs read alike
-    figures = dc_figures(FIXTURES / "wrdata_sample.data")
+    figures = dc_figures(CASES / "wrdata_sample.data")
     assert figures["inl_lsb"] == pytest.approx(128.3 * 255 / 255.3 - 128, abs=1e-7)
     assert figures["dnl_lsb"] == pytest.approx(1.3 * 255 / 255.3 - 1, abs=1e-7)
     assert figures["full_scale_ua"] == pytest.approx(255.3, abs=1e-6)
@@ -244,10 +243,10 @@ def test_real_dc_file():
 
 def test_real_supply_file():
     # 255 uA through the loads, 2 uA of bias and 1 nA a code of leakage
-    table = read_table(FIXTURES / "supply_sample.data", ["code", "idd"])
+    table = read_table(CASES / "supply_sample.data", ["code", "idd"])
     assert np.array_equal(table["scale"], [0, 1, 2])
     assert np.array_equal(table["code"], [0, 128, 255])
-    assert supply_figures(FIXTURES / "supply_sample.data") == {"idd_ua": pytest.approx(257.255, abs=1e-6)}
+    assert supply_figures(CASES / "supply_sample.data") == {"idd_ua": pytest.approx(257.255, abs=1e-6)}
 
 
 def test_dc_file_without_its_code_column_fails():
@@ -262,13 +261,13 @@ def test_repeated_scale_column():
 
 @pytest.mark.parametrize("deck, data", [("dc_sample.spice", "wrdata_sample.data"),
                                         ("supply_sample.spice", "supply_sample.data")])
-def test_fixture_decks_write_the_fixtures(deck, data, tmp_path):
+def test_case_decks_write_their_data(deck, data, tmp_path):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
     result = subprocess.run(["ngspice", "-b", str(CASES / deck)], cwd=tmp_path, capture_output=True, text=True,
                             timeout=60, env={**os.environ, "OMP_NUM_THREADS": "1"})
     assert result.returncode == 0, result.stdout + result.stderr
-    assert (tmp_path / data).read_text() == (FIXTURES / data).read_text()
+    assert (tmp_path / data).read_text() == (CASES / data).read_text()
 
 
 @pytest.mark.parametrize("name, where", [
@@ -286,37 +285,41 @@ def test_garbled_files(name, where):
     assert name in str(error.value)
 
 
-@pytest.mark.parametrize("name", ["flat.data", "swapped_codes.data", "short_row.data"])
-def test_garbled_dc_transfer(name):
-    with pytest.raises(MeasureError, match=name):
+@pytest.mark.parametrize("name, check", [
+    ("flat.data", "does not rise"),
+    ("swapped_codes.data", "code 101 in place 100"),
+    ("short_row.data", "line 3"),
+])
+def test_garbled_dc_transfer(name, check):
+    with pytest.raises(MeasureError, match=check) as error:
         dc_figures(CASES / name)
+    assert name in str(error.value)
 
 
 @pytest.mark.parametrize("name", ["supply_codes.data", "supply_negative.data", "supply_no_code.data",
                                   "wrdata_sample.data"])
 def test_garbled_supply(name):
-    folder = FIXTURES if name == "wrdata_sample.data" else CASES
     with pytest.raises(MeasureError, match=name):
-        supply_figures(folder / name)
+        supply_figures(CASES / name)
 
 
 # Command line
 
 def test_command_line_figures(capsys, monkeypatch):
-    assert main(["dc", str(FIXTURES / "wrdata_sample.data")]) == 0
+    assert main(["dc", str(CASES / "wrdata_sample.data")]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert lines == ["inl_lsb = 0.1492361927", "dnl_lsb = 0.2984723854", "full_scale_ua = 255.3",
                      "inl_outn_lsb = 0.1492361927", "dnl_outn_lsb = 0.2984723854", "full_scale_outn_ua = 255.3"]
 
     # a FILE given wins over the run folder, which holds no supply_0.data here
     monkeypatch.setenv("SIGNOFF_DIR", str(CASES))
-    assert main(["supply", str(FIXTURES / "supply_sample.data")]) == 0
+    assert main(["supply", str(CASES / "supply_sample.data")]) == 0
     assert capsys.readouterr().out == "idd_ua = 257.255\n"
 
 
 def test_command_line_reads_the_run_folder(tmp_path, monkeypatch, capsys):
-    shutil.copy(FIXTURES / "wrdata_sample.data", tmp_path / "dc_0.data")
-    shutil.copy(FIXTURES / "supply_sample.data", tmp_path / "supply_0.data")
+    shutil.copy(CASES / "wrdata_sample.data", tmp_path / "dc_0.data")
+    shutil.copy(CASES / "supply_sample.data", tmp_path / "supply_0.data")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert main(["dc"]) == 0
     assert capsys.readouterr().out.startswith("inl_lsb = 0.1492361927\n")
@@ -330,7 +333,7 @@ def test_command_line_reads_the_run_folder(tmp_path, monkeypatch, capsys):
     ["dc", str(CASES / "absent.data")],
     ["supply", str(CASES / "supply_codes.data")],
     ["supply"],
-    ["settle", str(FIXTURES / "wrdata_sample.data")],
+    ["settle", str(CASES / "wrdata_sample.data")],
     [],
 ])
 def test_command_line_errors(arguments, capsys, monkeypatch):
@@ -343,7 +346,7 @@ def test_command_line_errors(arguments, capsys, monkeypatch):
 
 def test_command_line_as_a_process():
     command = [sys.executable, "-m", "tersize.measure"]
-    good = subprocess.run(command + ["supply", str(FIXTURES / "supply_sample.data")], capture_output=True, text=True,
+    good = subprocess.run(command + ["supply", str(CASES / "supply_sample.data")], capture_output=True, text=True,
                           timeout=60, cwd=ROOT)
     assert (good.returncode, good.stdout) == (0, "idd_ua = 257.255\n")
     bad = subprocess.run(command + ["dc", str(CASES / "swapped_codes.data")], capture_output=True, text=True,

@@ -4,6 +4,7 @@ import itertools
 import logging
 import math
 import re
+import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -422,6 +423,9 @@ def cace_problems(path):
         import cace.parameter  # noqa: F401, registers the tools that the reader looks up
         from cace.common.cace_read import cace_read_yaml
     except ImportError as error:
+        if error.name in ("tkinter", "_tkinter"):
+            raise DatasheetError(f"CACE cannot be imported ({error}): {sys.executable} has no tkinter, which CACE "
+                                 "imports; make the venv from a Python 3.11 built with Tk (make venv PYTHON=...)") from None
         raise DatasheetError(f"CACE cannot be imported ({error}); run make venv") from None
 
     path = Path(path)

@@ -22,7 +22,7 @@ The project needs these tools on the machine, with the sky130A PDK in `$PDK_ROOT
 | Magic | layouts from the Tcl generator, extraction |
 | Netgen | LVS, through signoff |
 | ngspice | all simulations |
-| Python 3.11 | tersize, CACE 2.13 |
+| Python 3.11 with tkinter | tersize and CACE 2.13, which imports tkinter. Debian's python3.11 has no tkinter and Debian 13 has no package that adds it, so `make venv` refuses it: give a Python 3.11 built with Tk as `make PYTHON=/path/to/python3.11` |
 
 The last line of `signoff run signoff/dac8.toml` is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, together with the rows and cells that are not built yet.
 

@@ -54,5 +54,5 @@ The deck as first built and the present deck were run side by side at tt_27C_1v2
 
 ### The dc template under CACE
 
-Until commit fa3a94b the dc and supply templates lacked `.include CACE{DUT_path}`, and their seed line held an expression, `int(...)`, that CACE 2.13 cannot evaluate, so no CACE run of them could start. Both are mended, and tests/test_bench.py::test_core_templates_include_the_cell_under_test checks the include. `cace designs/dac8/cace/dac8.yaml -s schematic -p full_scale -j 4` (absolute path of the datasheet) then ran the template with the kit's `.lib` section. Its first run, at tt, 27 C and 1.2 V, wrote load currents within 0.5 pA of those of signoff's tt_27C_1v20 run, with INL 0.0024544 LSB and full scale 254.968 uA. The other runs were stopped, because CACE started ngspice with its default threads, four at a time, and a run took 91 s. One thread per ngspice run under CACE belongs to the own batch driver (dynamic testbench issue).
+Up to commit fa3a94b the dc and supply templates lacked `.include CACE{DUT_path}`, and their seed line held an expression, `int(...)`, that CACE 2.13 cannot evaluate, so no CACE run of them could start. Both are mended, and tests/test_bench.py::test_core_templates_include_the_cell_under_test checks the include. `cace designs/dac8/cace/dac8.yaml -s schematic -p full_scale -j 4` (absolute path of the datasheet) then ran the template with the kit's `.lib` section. Its first run, at tt, 27 C and 1.2 V, wrote load currents within 0.5 pA of those of signoff's tt_27C_1v20 run, with INL 0.0024544 LSB and full scale 254.968 uA. The other runs were stopped, because CACE started ngspice with its default threads, four at a time, and a run took 91 s. One thread per ngspice run under CACE belongs to the own batch driver (dynamic testbench issue).
 
