@@ -34,10 +34,10 @@ def subckt_line(cell):
     return next(line for line in built(cell).splitlines() if line.startswith(".subckt"))
 
 
-def deck(corner, cells, body, control):
+def deck(corner, cells, body, control, netlists=NETLISTS):
     process, temperature, vdd = CORNERS[corner]
     lines = [f"* {corner}"] + model_lines(process) + [f".temp {temperature}"]
-    lines += [f".include {NETLISTS.resolve() / f'{cell}.spice'}" for cell in cells]
+    lines += [f".include {netlists.resolve() / f'{cell}.spice'}" for cell in cells]
     lines += [f"vdd vdd 0 {vdd}"] + body + [".control"] + control + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -456,7 +456,7 @@ def test_latch_follows_and_holds(corner, tmp_path):
         assert abs(found[f"dn_{name}"] - (1 - high) * vdd) <= 0.1 * vdd, f"dn {name} {found[f'dn_{name}']} V"
 
 
-def core_deck(codes):
+def core_deck(codes, netlists=NETLISTS):
     vdd = CORNERS["tt_27C_1v20"][2]
     pins = " ".join(f"d{bit}" for bit in range(7, -1, -1))
     body = [
@@ -471,18 +471,51 @@ def core_deck(codes):
     for code in codes:
         control += [f"alter vd{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(8)]
         control += ["op", f"echo code {code} >> levels.txt", "print v(outp) v(outn) >> levels.txt"]
-    return deck("tt_27C_1v20", ["dac8_core"], body, control)
+    return deck("tt_27C_1v20", ["dac8_core"], body, control, netlists)
+
+
+def weight_misses(folder, codes):
+    """(code, pin, uA) wherever outp does not sink the code in units or outn the rest of full scale."""
+    vdd = CORNERS["tt_27C_1v20"][2]
+    levels = by_code(folder, codes)
+    misses = []
+    for code in codes:
+        for pin, expected in (("outp", code), ("outn", 255 - code)):
+            sink = (vdd - levels[code][f"v({pin})"]) / 1e3 * 1e6
+            # 2 % of the expected current, and of one unit where none is expected
+            if abs(sink - expected) > 0.02 * max(expected, 1):
+                misses.append((code, pin, round(sink, 4)))
+    return misses
+
+
+# every bit alone, so that two swapped bits put the wrong weight on both codes
+CORE_CODES = [0] + [1 << bit for bit in range(8)] + [255]
 
 
 def test_core_currents(tmp_path):
-    vdd = CORNERS["tt_27C_1v20"][2]
-    codes = [0, 1, 128, 255]
     start = time.monotonic()
-    run_deck(core_deck(codes), tmp_path, timeout=SPICE_GUARD)
-    print(f"dac8_core operating points at {len(codes)} codes: {time.monotonic() - start:.1f} s")
-    levels = by_code(tmp_path, codes)
-    for code in codes:
-        sinks = {pin: (vdd - levels[code][f"v({pin})"]) / 1e3 * 1e6 for pin in ("outp", "outn")}
-        for pin, expected in (("outp", code), ("outn", 255 - code)):
-            # 2 % of the expected current, and of one unit where none is expected
-            assert abs(sinks[pin] - expected) <= 0.02 * max(expected, 1), f"{pin} {sinks[pin]:.4f} uA at {code}"
+    run_deck(core_deck(CORE_CODES), tmp_path, timeout=SPICE_GUARD)
+    print(f"dac8_core operating points at {len(CORE_CODES)} codes: {time.monotonic() - start:.1f} s")
+    assert weight_misses(tmp_path, CORE_CODES) == []
+
+
+# two bits swapped on a copy of the built core, and the codes of those bits
+SWAPS = {
+    "binary_latches": ({"XL_b3 d[3] ": "XL_b3 d[1] ", "XL_b1 d[1] ": "XL_b1 d[3] "}, [2, 8]),
+    "decoder_inputs": ({"XDEC d[7] d[6] d[5] d[4] ": "XDEC d[7] d[5] d[6] d[4] "}, [32, 64]),
+}
+
+
+@pytest.mark.parametrize("swap", list(SWAPS))
+def test_swapped_bits_miss_their_weights(swap, tmp_path):
+    edits, codes = SWAPS[swap]
+    text = built("dac8_core")
+    for old, new in edits.items():
+        assert text.count(old) == 1
+        text = text.replace(old, new)
+    netlists = tmp_path / "netlist"
+    netlists.mkdir()
+    (netlists / "dac8_core.spice").write_text(text)
+    run_deck(core_deck(codes, netlists), tmp_path, timeout=SPICE_GUARD)
+    misses = weight_misses(tmp_path, codes)
+    assert [(code, pin) for code, pin, _ in misses] == [(code, pin) for code in codes for pin in ("outp", "outn")]
