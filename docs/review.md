@@ -33,6 +33,21 @@ A clean clone of main at commit fa3a94b was run with `env -i PATH=... PDK_ROOT=.
 
 The 85 dc runs took 677 s of the signoff phase, two at a time, so 15.9 s a run. The settle, glitch and zout benches and the extracted core are not in this run, so the total is not yet the figure that the 60-minute budget is judged on.
 
+## Surviving mutants
+
+A seeded draw of 16 one-line source mutants (seed 20261225, over measure, schematic, layout, unitcell, tables and rules) was run through the size, size-check, build and test steps of CI, not through signoff. Nine were killed, six survived and one was not run. The survivors are listed below with the case that now kills each, or the reason it cannot change a result.
+
+| Mutant | Killed by, or why it is equivalent |
+|---|---|
+| `binary_bits < 2` made `< 4` in slot_segments | tests/test_schematic.py::test_slots_with_two_or_three_binary_bits |
+| `0 < inl_yield < 1` made `< 2` in sigma_bound | SIGMA_BOUND_CASE |
+| the symbol box height `+ 1` made `- 1` | tests/test_schematic.py::test_symbol_pins_lie_within_the_box |
+| the switch width rounded to 8 digits instead of 4 | equivalent: the width is twice a whole number of 0.01 um grid steps, so rounding to 4 or 8 decimals gives the same float, and a check of every such width up to 20,000 um found no difference |
+| the fill value under the inner masked np.where of Table.at_gm_id | equivalent: the fill is used only where the current is not above zero, and the outer np.where puts -inf at exactly those points |
+| MAGIC_TIMEOUT 300 made 600 | equivalent for every Magic run that ends, because each Magic run of the build takes about 1 s, so the time-out only decides when a hung Magic fails the build |
+
+The wiring of the core's data bits had no such case either. tests/test_core.py::test_core_currents holds codes 0, 255 and every single-bit code to their weights, and test_swapped_bits_miss_their_weights swaps XL_b1 with XL_b3, and two decoder inputs, on a copy of the built core and expects both codes of the swapped bits to miss on outp and outn.
+
 ## Bench times on the schematic core
 
 Each figure is the ngspice time of one run of `signoff sim signoff/dac8.toml BENCH --schematic -j 1` pinned to one core with taskset, on 2026-12-25 at commit fa3a94b, read from the times at which the runs wrote their data files. The runs of one command follow each other, so a run's time is the gap to the one before it.
