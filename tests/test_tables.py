@@ -271,3 +271,15 @@ def test_at_gm_id_out_of_range(lvt):
 def test_at_gm_id_takes_the_strong_inversion_side(gm, expected):
     table = curve_table([1e-6, 2e-6, 4e-6, 8e-6, 16e-6], gm, [0.5, 0.6, 0.7, 0.8, 0.9])
     assert table.at_gm_id(22.0, 0.5, 0.0, 1.0)["vgs"] == pytest.approx(expected, rel=1e-12)
+
+
+def test_lookups_that_are_not_a_number_fail():
+    table = curve_table([1e-6, 2e-6, 4e-6, 8e-6, 16e-6], [2.5e-5, 4e-5, 6e-5, 8e-5, 8e-5], [0.5, 0.6, 0.7, 0.8, 0.9])
+    with pytest.raises(ValueError, match="outside the range"):
+        table.vgs_for(math.nan, 0.5, 0.0, 1.0)
+    for gm_id in (math.nan, math.inf, 0.0, -10.0):
+        with pytest.raises(ValueError, match="gm/ID must be a positive number"):
+            table.at_gm_id(gm_id, 0.5, 0.0, 1.0)
+    for args in ((math.nan, 0.5, 0.0, 1.0), (0.7, math.nan, 0.0, 1.0), (0.7, 0.5, 0.0, math.nan)):
+        with pytest.raises(ValueError, match="outside the table"):
+            table.at("id", *args)

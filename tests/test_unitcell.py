@@ -1,7 +1,9 @@
 import json
 import math
 from pathlib import Path
+from xml.etree import ElementTree
 
+import numpy as np
 import pytest
 
 from tersize import unitcell
@@ -29,10 +31,22 @@ def test_sigma_bound_follows_bits_and_yield():
     assert unitcell.sigma_bound(8, 0.99) > unitcell.sigma_bound(8, 0.999)
 
 
-@pytest.mark.parametrize("bits, inl_yield", [(8, 0.0), (8, 1.0), (8, 1.2), (0, 0.999)])
-def test_sigma_bound_refuses_nonsense(bits, inl_yield):
-    with pytest.raises(ValueError):
-        unitcell.sigma_bound(bits, inl_yield)
+@pytest.mark.parametrize("inl_yield", [1.0, 1.0 + 1e-9, 1.5, 2.0, 0.0, -1e-9, -0.5, math.nan])
+def test_sigma_bound_refuses_a_yield_outside_0_to_1(inl_yield):
+    # the inverse normal CDF refuses some of these by itself, so the message is matched
+    with pytest.raises(ValueError, match="INL yield must lie between 0 and 1"):
+        unitcell.sigma_bound(8, inl_yield)
+
+
+def test_sigma_bound_takes_a_yield_just_inside_0_to_1():
+    assert 0 < unitcell.sigma_bound(8, 1 - 1e-9) < unitcell.sigma_bound(8, 0.999)
+    assert unitcell.sigma_bound(8, 1e-9) > unitcell.sigma_bound(8, 0.999)
+
+
+@pytest.mark.parametrize("bits", [0, -1])
+def test_sigma_bound_refuses_fewer_than_one_bit(bits):
+    with pytest.raises(ValueError, match="at least one bit"):
+        unitcell.sigma_bound(bits, 0.999)
 
 
 def test_pelgrom_area_by_hand():
@@ -46,7 +60,7 @@ def test_spread_just_past_the_bound():
     bound = unitcell.sigma_bound(8, 0.999)
     area = unitcell.pelgrom_area(7.0, AVT_LVT, bound)
     assert unitcell.spread_failure(7.0, AVT_LVT, 2.0, area / 2.0 * 1.002, bound) is None
-    assert "above the bound" in unitcell.spread_failure(7.0, AVT_LVT, 2.0, area / 2.0 * 0.998, bound)
+    assert "above the target" in unitcell.spread_failure(7.0, AVT_LVT, 2.0, area / 2.0 * 0.998, bound)
     assert unitcell.spread_failure(math.nan, AVT_LVT, 2.0, area / 2.0, bound) is not None
 
 
@@ -166,13 +180,13 @@ def stand_in_rules(attempts=6):
                           bounds={})
 
 
-def stand_in(monkeypatch, table_margins, op_margins):
+def stand_in(monkeypatch, table_margins, op_margins, l=20.0):
     """Stand-ins for sizing and the tables; each test brings its own operating points."""
     asked = {"tables": [], "op": []}
 
     def sized_devices(rules, tables, gm_id, avt):
         asked["tables"].append(gm_id)
-        size = {"model": "nfet_01v8_lvt", "w": 2.0, "l": 20.0, "nf": 1}
+        size = {"model": "nfet_01v8_lvt", "w": 2.0, "l": l, "nf": 1}
         return {"source": size, "switch": size, "cascode": {model: size for model in unitcell.CASCODES},
                 "area": gm_id}
 
@@ -213,7 +227,7 @@ def test_search_stops_after_its_attempts(monkeypatch, tmp_path):
         return [Headroom("tt_27C_1v20", 0.01, 0.2, 0.2, 0.05, 0.3, 0.5, 1.0, 1.0)]
 
     monkeypatch.setattr(unitcell, "operating_points", operating_points)
-    with pytest.raises(SizingError, match="after 2 confirmed candidates"):
+    with pytest.raises(SizingError, match="after 2 confirmations"):
         unitcell.search(stand_in_rules(attempts=2), None, ["tt_27C_1v20"], tmp_path, 1, AVT_LVT)
     assert len(set(asked["op"])) == 2
 
@@ -272,3 +286,273 @@ def test_nearest_table_width(tmp_path):
     assert tables.nearest(math.sqrt(2.0)) == 1.0
     with pytest.raises(SizingError):
         unitcell.Tables(tmp_path / "w1")
+
+
+# Spread at the operating point
+
+def gm_id_for(sigma, w=2.0, l=10.0):
+    """The source gm/ID at which a w x l um source spreads by sigma."""
+    return sigma * math.sqrt(w * l) / AVT_LVT
+
+
+def spread_search(monkeypatch, tmp_path, gm_ids, attempts=1, l=10.0):
+    """The search on stand-ins whose operating points pass the headroom rule, with the source gm/ID of
+    each cascode given by gm_ids(model, source). Returns the search and the sources that went to ngspice."""
+    rules = stand_in_rules(attempts)
+    rules.bounds = {unitcell.SOURCE: ((0.15, 20.0), (0.42, 100.0))}
+    stand_in(monkeypatch, {gm_id: 0.06 for gm_id in rules.gm_ids}, {}, l=l)
+    sources = []
+
+    def operating_points(sizing, model, corners, outp_drop, folder, workers):
+        source = sizing["unit"]["source"]
+        sources.append((source["w"], source["l"]))
+        return [Headroom("tt_27C_1v20", 0.1, 0.2, 0.2, 0.05, 0.3, 0.5, 1.0, gm_ids(model, source))]
+
+    monkeypatch.setattr(unitcell, "operating_points", operating_points)
+    return lambda: unitcell.search(rules, None, ["tt_27C_1v20"], tmp_path, 1, AVT_LVT), rules, sources
+
+
+def test_target_is_the_bound_times_the_margin():
+    rules = stand_in_rules()
+    assert rules.target == pytest.approx(0.8 * unitcell.sigma_bound(8, 0.999))
+    assert rules.target == pytest.approx(0.8 * 0.0094975, rel=1e-4)
+
+
+def test_spread_just_inside_the_target_is_chosen_as_sized(monkeypatch, tmp_path):
+    target = stand_in_rules().target
+    search, rules, sources = spread_search(monkeypatch, tmp_path, lambda model, source: gm_id_for(0.999 * target))
+    sizing, points, tried = search()
+    assert sizing["unit"]["source"]["l"] == 10.0 and set(sources) == {(2.0, 10.0)}
+    assert [step["outcome"] for record in tried for step in record.get("steps", [])] == ["chosen"]
+
+
+def test_spread_just_past_the_target_fails_at_its_size(monkeypatch, tmp_path):
+    # 1.001 of the target still lies well inside the full bound
+    target = stand_in_rules().target
+    assert 1.001 * target < unitcell.sigma_bound(8, 0.999)
+    search, rules, sources = spread_search(monkeypatch, tmp_path, lambda model, source: gm_id_for(1.001 * target))
+    with pytest.raises(SizingError, match="above the target"):
+        search()
+
+
+def test_spread_just_past_the_target_is_resized(monkeypatch, tmp_path):
+    target = stand_in_rules().target
+    gm_id = gm_id_for(1.001 * target)
+    search, rules, sources = spread_search(monkeypatch, tmp_path, lambda model, source: gm_id, attempts=3)
+    sizing, points, tried = search()
+    source = sizing["unit"]["source"]
+    assert sources[0] == (2.0, 10.0) and sources[-1] == (source["w"], source["l"])
+    assert source["w"] * source["l"] >= 1.001**2 * 20.0
+    assert unitcell.pelgrom_sigma(gm_id, AVT_LVT, source["w"], source["l"]) <= target
+    assert sizing["bias"]["copy"] == source
+    [record] = [record for record in tried if "steps" in record]
+    assert [step["outcome"] for step in record["steps"]] == ["spread above the target", "chosen"]
+
+
+def test_spread_takes_the_gm_id_of_the_operating_point(monkeypatch, tmp_path):
+    # the one candidate confirmed, at gm/ID 4 by the tables, lies well inside the target
+    target = stand_in_rules().target
+    assert unitcell.pelgrom_sigma(4.0, AVT_LVT, 2.0, 10.0) < 0.7 * target
+    search, rules, sources = spread_search(monkeypatch, tmp_path, lambda model, source: gm_id_for(1.001 * target))
+    with pytest.raises(SizingError, match=r"\"gm_id\": 4\.0, .*above the target"):
+        search()
+
+
+@pytest.mark.parametrize("past", unitcell.CASCODES)
+def test_spread_of_either_cascode_counts(monkeypatch, tmp_path, past):
+    target = stand_in_rules().target
+
+    def gm_ids(model, source):
+        return gm_id_for((1.001 if model == past else 0.9) * target)
+
+    search, rules, sources = spread_search(monkeypatch, tmp_path, gm_ids)
+    with pytest.raises(SizingError, match=f"{past} a 2 x 10 um source .*above the target"):
+        search()
+
+
+def test_operating_point_without_a_gm_id_fails_the_spread(monkeypatch, tmp_path):
+    search, rules, sources = spread_search(monkeypatch, tmp_path, lambda model, source: math.nan, attempts=3)
+    with pytest.raises(SizingError, match="not a number"):
+        search()
+    # no source is resized for a spread that is not a number
+    assert len(sources) == 3 * len(unitcell.CASCODES) and set(sources) == {(2.0, 10.0)}
+
+
+def test_resize_past_the_l_bound_fails(monkeypatch, tmp_path):
+    target = stand_in_rules().target
+    search, rules, sources = spread_search(monkeypatch, tmp_path, lambda model, source: gm_id_for(1.001 * target, l=20.0),
+                                           attempts=3, l=20.0)
+    rules.gm_ids = [4.0]
+    with pytest.raises(SizingError, match="leaves the L or W bounds"):
+        search()
+
+
+def test_resizing_stops_after_its_count(monkeypatch, tmp_path):
+    # a gm/ID that rises with the square root of the area keeps the spread past the target at any size
+    target = stand_in_rules().target
+
+    def gm_ids(model, source):
+        return gm_id_for(1.01 * target) * math.sqrt(source["w"] * source["l"] / 20.0)
+
+    search, rules, sources = spread_search(monkeypatch, tmp_path, gm_ids, attempts=6)
+    with pytest.raises(SizingError, match="spread above the target"):
+        search()
+    sizes = list(dict.fromkeys(sources))
+    assert len(sizes) == 1 + unitcell.RESIZES
+    assert sizes[1][0] * sizes[1][1] == pytest.approx(1.01**2 * 20.0, rel=2e-3)
+
+
+# Margins that are not a number
+
+@pytest.mark.parametrize("source, cascode", [(0.06, math.nan), (math.nan, 0.06), (math.inf, 0.06)])
+def test_worst_of_a_point_with_a_nan_margin(source, cascode):
+    assert not math.isfinite(point("tt_27C_1v20", source, cascode).worst)
+
+
+@pytest.mark.parametrize("nan_first", [True, False])
+def test_worst_point_takes_the_nan_point_in_both_orders(nan_first):
+    good, bad = point("tt_27C_1v20", 0.06, 0.2), point("ss_m40C_1v08", math.nan, 0.2)
+    points = [bad, good] if nan_first else [good, bad]
+    assert unitcell.worst_point(points).corner == "ss_m40C_1v08"
+
+
+@pytest.mark.parametrize("nan_model", unitcell.CASCODES)
+def test_tables_with_a_nan_margin_do_not_pass(monkeypatch, tmp_path, nan_model):
+    rules = stand_in_rules()
+
+    def sized_devices(rules, tables, gm_id, avt):
+        size = {"model": "nfet_01v8_lvt", "w": 2.0, "l": 20.0, "nf": 1}
+        return {"source": size, "switch": size, "cascode": {model: size for model in unitcell.CASCODES},
+                "area": gm_id}
+
+    def choose_diode(rules, tables, devices, model, corners):
+        margin = math.nan if model == nan_model else 0.06
+        return (1.0, 10.0), point("ss_m40C_1v08", margin, 0.2)
+
+    monkeypatch.setattr(unitcell, "sized_devices", sized_devices)
+    monkeypatch.setattr(unitcell, "choose_diode", choose_diode)
+    with pytest.raises(SizingError, match="even at gm/ID 10"):
+        unitcell.search(rules, None, ["tt_27C_1v20"], tmp_path, 1, AVT_LVT)
+
+
+def diode_rules():
+    rules = stand_in_rules()
+    rules.bounds = {"nfet_01v8_lvt": ((0.15, 20.0), (0.42, 100.0))}
+    size = {"model": "nfet_01v8_lvt", "w": 2.0, "l": 1.0, "nf": 1}
+    return rules, {"source": size, "switch": size, "cascode": {"nfet_01v8_lvt": size}}
+
+
+@pytest.mark.parametrize("widths", [[0.42, 1.0, 2.0], [2.0, 1.0, 0.42]])
+@pytest.mark.parametrize("slot", ["source", "cascode"])
+def test_diode_with_a_nan_margin_never_wins(monkeypatch, widths, slot):
+    # the 0.42 um diode gives no number, the others give 60 and 70 mV
+    margins = {0.42: math.nan, 1.0: 0.06, 2.0: 0.07}
+
+    def estimate(tables, sizes, cascode, corner, current, outp_drop):
+        margin = margins[sizes["diode"]["w"]]
+        return point(corner, margin, 0.2) if slot == "source" else point(corner, 0.2, margin)
+
+    monkeypatch.setattr(unitcell, "estimate", estimate)
+    rules, devices = diode_rules()
+    (w, l), worst = unitcell.choose_diode(rules, StandInTables(widths), devices, "nfet_01v8_lvt", ["tt_27C_1v20"])
+    assert w == 2.0
+    assert worst.worst == pytest.approx(0.07)
+
+
+def test_diode_with_only_nan_margins_fails(monkeypatch):
+    monkeypatch.setattr(unitcell, "estimate", lambda *args: point("tt_27C_1v20", math.nan, 0.2))
+    rules, devices = diode_rules()
+    with pytest.raises(SizingError, match="no cascode diode"):
+        unitcell.choose_diode(rules, StandInTables([0.42, 1.0]), devices, "nfet_01v8_lvt", ["tt_27C_1v20"])
+
+
+def test_nan_width_has_no_nearest_table(tmp_path):
+    for width in ("w0.42", "w1"):
+        (tmp_path / width).mkdir()
+    tables = unitcell.Tables(tmp_path)
+    for width in (math.nan, -1.0, math.inf):
+        with pytest.raises(SizingError):
+            tables.nearest(width)
+
+
+@pytest.mark.parametrize("pick", [min, max])
+def test_extreme_of_values_with_a_nan_in_both_orders(pick):
+    assert unitcell.extreme(pick, [0.06, 0.07]) == pick(0.06, 0.07)
+    assert unitcell.extreme(pick, [0.07, 0.06]) == pick(0.06, 0.07)
+    assert math.isnan(unitcell.extreme(pick, [0.06, math.nan]))
+    assert math.isnan(unitcell.extreme(pick, [math.nan, 0.06]))
+    assert math.isnan(unitcell.extreme(pick, []))
+
+
+# Generated files
+
+ROOT = Path(__file__).resolve().parents[1]
+SIZE = {"model": "nfet_01v8_lvt", "w": 2.0, "l": 20.0, "nf": 1}
+
+
+def stand_in_sizing():
+    cascodes = {model: dict(SIZE, model=model) for model in unitcell.CASCODES}
+    return unitcell.sizing_of(stand_in_rules(), SIZE, cascodes, SIZE, cascodes)
+
+
+def stand_in_report(spread=None):
+    points = {model: [Headroom("tt_27C_1v20", 0.1, 0.2, 0.2, 0.05, 0.3, 0.5, 1.0, 7.0)]
+              for model in unitcell.CASCODES}
+    step = {"source": SIZE, "op_worst": {model: 0.1 for model in unitcell.CASCODES},
+            "spread": spread or {model: 0.006 for model in unitcell.CASCODES}, "outcome": "chosen"}
+    tried = [{"gm_id": 6.0, "area": 24.0, "source": SIZE, "table_worst": {model: 0.04 for model in unitcell.CASCODES},
+              "outcome": "tables give less than the margin"},
+             {"gm_id": 7.0, "area": 33.0, "source": SIZE, "table_worst": {model: 0.06 for model in unitcell.CASCODES},
+              "steps": [step], "outcome": "chosen"}]
+    return unitcell.report(stand_in_rules(), stand_in_sizing(), points, tried, AVT_LVT, ["tt_27C_1v20"])
+
+
+def test_sizing_names_its_generator_first():
+    text = json.dumps(stand_in_sizing(), indent=2)
+    assert text.splitlines()[1].startswith('  "generator": "written by tersize size')
+
+
+def test_report_names_its_generator_first():
+    assert stand_in_report().splitlines()[0].startswith("<!-- written by tersize size (unit-cell stage)")
+
+
+def test_report_names_every_estimate():
+    # each column of a margin or a spread comes from ngspice or says that it is an estimate
+    headers = [line for line in stand_in_report().splitlines() if line.startswith("| ") and "(" in line]
+    columns = [cell.strip() for line in headers for cell in line.strip("|").split("|")]
+    judged = [cell for cell in columns if "margin" in cell.lower() or "spread" in cell.lower()]
+    assert "Worst margin, table estimate (mV)" in judged
+    for cell in judged:
+        assert "estimate" in cell or "ngspice" in cell or cell in ("Source margin (mV)", "Cascode margin (mV)"), cell
+
+
+@pytest.mark.parametrize("spread", [{"nfet_01v8_lvt": math.nan, "nfet_03v3_nvt": 0.006},
+                                    {"nfet_01v8_lvt": 0.006, "nfet_03v3_nvt": math.nan}])
+def test_report_shows_a_spread_that_is_not_a_number(spread):
+    [row] = [line for line in stand_in_report(spread).splitlines() if line.startswith("| 7 |")]
+    assert "| nan |" in row
+
+
+class PlotTable:
+    vgs = np.linspace(0.0, 1.2, 61)
+
+    def curve(self, quantity, vds, vsb, l):
+        current = 1e-7 * np.exp(self.vgs / 0.1) / (1 + np.exp((self.vgs - 0.5) / 0.1))
+        return current if quantity == "id" else np.gradient(current, self.vgs)
+
+
+def test_gm_id_plot_names_its_generator_first(tmp_path):
+    path = tmp_path / "unitcell_gm_id.svg"
+    unitcell.plot_gm_id(lambda *args: PlotTable(), stand_in_sizing(), stand_in_rules(), path)
+    text = path.read_text()
+    assert text.splitlines()[0].startswith("<!-- written by tersize size (unit-cell stage)")
+    assert "<?xml" not in text
+    assert ElementTree.fromstring(text).tag.endswith("svg")
+
+
+def test_committed_outputs_name_their_generator():
+    design = ROOT / "designs" / "dac8"
+    assert (design / "report.md").read_text().splitlines()[0].startswith("<!-- written by tersize size")
+    assert (design / "unitcell_gm_id.svg").read_text().splitlines()[0].startswith("<!-- written by tersize size")
+    sizing = json.loads((design / "sizing.json").read_text())
+    assert list(sizing)[0] == "generator" and sizing["generator"].startswith("written by tersize size")

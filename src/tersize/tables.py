@@ -277,6 +277,8 @@ class Table:
 
     def at_gm_id(self, gm_id: float, vds: float, vsb: float, l: float) -> dict:
         """The bias at this gm/ID on the strong-inversion side, where gm/ID falls with VGS."""
+        if not (math.isfinite(gm_id) and gm_id > 0):
+            raise ValueError(f"gm/ID must be a positive number, not {gm_id}")
         current = self.curve("id", vds, vsb, l)
         gm = self.curve("gm", vds, vsb, l)
         conducting = current > 0

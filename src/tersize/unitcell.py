@@ -16,7 +16,11 @@ GRID = 0.01
 # The source is sized at about its typical VDS, because a long device near the triode edge
 # has a lower gm/ID than in saturation.
 SOURCE_VDS = 0.3
+# A source whose spread at the operating point misses the target is resized this often, no more
+RESIZES = 2
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
+GENERATOR = "written by tersize size (unit-cell stage)"
+XML_DECLARATION = re.compile(r"^<\?xml[^>]*\?>\s*")
 
 
 class SizingError(RuntimeError):
@@ -46,14 +50,14 @@ def pelgrom_sigma(gm_id: float, avt: float, w: float, l: float) -> float:
     return gm_id * avt / math.sqrt(w * l)
 
 
-def spread_failure(gm_id: float, avt: float, w: float, l: float, bound: float) -> str | None:
-    """Why a source of this size misses the spread bound, or None when it meets it."""
+def spread_failure(gm_id: float, avt: float, w: float, l: float, target: float) -> str | None:
+    """Why a source of this size misses the spread target, or None when it meets it."""
     sigma = pelgrom_sigma(gm_id, avt, w, l)
     if not math.isfinite(sigma):
         return f"the spread of a {w:g} x {l:g} um source at gm/ID {gm_id} is not a number"
-    if sigma > bound:
+    if sigma > target:
         return (f"a {w:g} x {l:g} um source at gm/ID {gm_id:.3f} /V spreads by {100 * sigma:.4f} %, "
-                f"above the bound of {100 * bound:.4f} %")
+                f"above the target of {100 * target:.4f} %")
     return None
 
 
@@ -77,7 +81,9 @@ class Headroom:
 
     @property
     def worst(self) -> float:
-        return min(self.source, self.cascode)
+        # min() keeps a NaN only when it comes first, so a margin that is not a number is made -inf
+        margins = [value if math.isfinite(value) else -math.inf for value in (self.source, self.cascode)]
+        return min(margins)
 
 
 def headroom_failures(points: list[Headroom], margin: float) -> list[str]:
@@ -104,6 +110,18 @@ def worst_point(points: list[Headroom]) -> Headroom:
         if point.worst < worst.worst:
             worst = point
     return worst
+
+
+def extreme(pick, values) -> float:
+    """pick (min or max) of values, or NaN when any of them is not finite, whatever their order."""
+    values = list(values)
+    if not values or not all(math.isfinite(value) for value in values):
+        return math.nan
+    return pick(values)
+
+
+def passes_margin(value: float, margin: float) -> bool:
+    return math.isfinite(value) and value >= margin
 
 
 # Operating-point decks
@@ -208,12 +226,14 @@ class Tables:
         self.switch_nodes = {}
 
     def nearest(self, w: float) -> float:
+        if not (math.isfinite(w) and w > 0):
+            raise SizingError(f"no table width is nearest to a width of {w} um")
         return min(self.widths, key=lambda width: (round(abs(math.log(w / width)), 9), width))
 
     def __call__(self, device: str, process: str, temp: int, w: float | None = None):
         from tersize.tables import Table, table_path
 
-        width = self.nearest(w) if w else max(self.widths)
+        width = max(self.widths) if w is None else self.nearest(w)
         key = (device, process, temp, width)
         if key not in self.loaded:
             path = table_path(self.folder / f"w{width:g}", device, process, temp)
@@ -345,6 +365,11 @@ class Rules:
             bounds={model: (tuple(bound.l), tuple(bound.w)) for model, bound in settings.devices.items()},
         )
 
+    @property
+    def target(self) -> float:
+        """The unit spread that the source is sized for and confirmed against."""
+        return sigma_bound(self.bits, self.inl_yield) * self.sigma_margin
+
 
 def entry(model: str, w: float, l: float, finger: float = 6.0) -> dict:
     """A sizing entry on the 0.01 um grid, split into fingers of at most finger um."""
@@ -354,9 +379,9 @@ def entry(model: str, w: float, l: float, finger: float = 6.0) -> dict:
 
 def sizing_of(rules: Rules, source: dict, cascodes: dict, switch: dict, diodes: dict) -> dict:
     return {
-        "origin": "written by tersize size (unit-cell stage) from designs/dac8/tersize.toml, the gm/ID "
-                  "tables and operating points at the datasheet's corners; the screen stage is not built, "
-                  "so the cascode type stays nfet_01v8_lvt",
+        "generator": f"{GENERATOR} from designs/dac8/tersize.toml, the gm/ID "
+                     "tables and operating points at the datasheet's corners; the screen stage is not built, "
+                     "so the cascode type stays nfet_01v8_lvt",
         "units": "w and l in um; w is the total gate width, split over nf fingers",
         "unit_current_ua": round(1e6 * rules.current, 6),
         "cascode": CASCODES[0],
@@ -378,8 +403,7 @@ def diode_widths(rules: Rules, model: str, tables_widths) -> list[float]:
 def sized_devices(rules: Rules, tables: Tables, gm_id: float, avt: float) -> dict | None:
     """Source, switch and both cascodes at this gm/ID, from the typical tables."""
     typical = tables(SOURCE, "tt", 27)
-    target = sigma_bound(rules.bits, rules.inl_yield) * rules.sigma_margin
-    area = pelgrom_area(gm_id, avt, target)
+    area = pelgrom_area(gm_id, avt, rules.target)
     found = source_size(typical, gm_id, area, rules.current, rules.bounds[SOURCE][0], SOURCE_VDS)
     if found is None:
         return None
@@ -416,10 +440,11 @@ def choose_diode(rules: Rules, tables: Tables, devices: dict, model: str, corner
         sizes = {"source": devices["source"], "switch": devices["switch"],
                  "cascode": devices["cascode"][model], "diode": {"w": w, "l": l}}
         try:
-            return worst_point([estimate(tables, sizes, model, corner, rules.current, rules.outp_drop)
-                                for corner in corners])
+            found = worst_point([estimate(tables, sizes, model, corner, rules.current, rules.outp_drop)
+                                 for corner in corners])
         except (ValueError, SizingError):
             return None
+        return found if math.isfinite(found.worst) else None
 
     def score(found):
         return -math.inf if found is None else found.worst
@@ -449,10 +474,12 @@ def choose_diode(rules: Rules, tables: Tables, devices: dict, model: str, corner
 
 
 def search(rules: Rules, tables: Tables, corners: list[str], folder: Path, workers: int, avt: float):
-    """The smallest source whose unit keeps the headroom margin at every corner, by operating point.
+    """The smallest source whose unit keeps the headroom margin at every corner and the spread target
+    at the typical corner, both by operating point.
 
     The tables' worst margin rises with the source's gm/ID, so the first gm/ID that the tables pass
-    is found by bisection. From there the candidates go to the operating points in rising gm/ID."""
+    is found by bisection. From there the candidates go to the operating points in rising gm/ID, and
+    one that misses only the spread target is resized and confirmed again."""
     records = {}
 
     def by_tables(index):
@@ -468,7 +495,7 @@ def search(rules: Rules, tables: Tables, corners: list[str], folder: Path, worke
             (w, l), point = choose_diode(rules, tables, devices, model, corners)
             diodes[model] = entry(model, w, l)
             worst[model] = point.worst
-        passed = min(worst.values()) >= rules.margin
+        passed = all(passes_margin(value, rules.margin) for value in worst.values())
         records[index] = {"gm_id": gm_id, "area": devices["area"], "source": devices["source"],
                           "table_worst": worst, "devices": devices, "diodes": diodes,
                           "outcome": "tables pass" if passed else "tables give less than the margin"}
@@ -491,36 +518,82 @@ def search(rules: Rules, tables: Tables, corners: list[str], folder: Path, worke
         else:
             low = middle
 
-    confirmations = 0
+    confirmations, confirmed = 0, None
     for index in range(high, len(rules.gm_ids)):
         record = by_tables(index)
         if record["outcome"] != "tables pass":
             continue
-        gm_id = record["gm_id"]
-        sizing = sizing_of(rules, record["source"], record["devices"]["cascode"], record["devices"]["switch"],
-                           record["diodes"])
-        confirmations += 1
-        points = {model: operating_points(sizing, model, corners, rules.outp_drop,
-                                          Path(folder) / f"gm_id_{gm_id:g}", workers)
-                  for model in CASCODES}
-        failures = [f"{model} {line}" for model in CASCODES
-                    for line in headroom_failures(points[model], rules.margin)]
-        spread = spread_failure(typical_point(points[CASCODES[0]]).gm_id_source, avt,
-                                record["source"]["w"], record["source"]["l"],
-                                sigma_bound(rules.bits, rules.inl_yield))
-        if spread:
-            failures.append(spread)
-        record["op_worst"] = {model: worst_point(points[model]).worst for model in CASCODES}
-        if not failures:
-            record["outcome"] = "chosen"
-            return sizing, points, [summary(records[key]) for key in sorted(records)]
-        record["outcome"] = f"operating points fail at {len(failures)} corners"
-        record["failures"] = failures[:3]
+        record["steps"] = []
+        source = record["source"]
+        while True:
+            confirmations, confirmed = confirmations + 1, record
+            resizes = len(record["steps"])
+            name = f"gm_id_{record['gm_id']:g}" + (f"_resized_{resizes}" if resizes else "")
+            sizing = sizing_of(rules, source, record["devices"]["cascode"], record["devices"]["switch"],
+                               record["diodes"])
+            points = {model: operating_points(sizing, model, corners, rules.outp_drop, Path(folder) / name, workers)
+                      for model in CASCODES}
+            step = confirm(rules, source, points, avt)
+            record["steps"].append(step)
+            record["outcome"] = step["outcome"]
+            if step["outcome"] == "chosen":
+                record["source"] = source
+                return sizing, points, [summary(records[key]) for key in sorted(records)]
+            if confirmations >= rules.attempts or step["headroom"] or resizes >= RESIZES:
+                break
+            sigma = extreme(max, step["spread"].values())
+            if not math.isfinite(sigma):
+                break
+            source = resized_source(rules, source, sigma)
+            if source is None:
+                step["failures"].append("a source resized for its spread leaves the L or W bounds")
+                break
         if confirmations >= rules.attempts:
             break
-    raise SizingError(f"no unit cell keeps {1e3 * rules.margin:.0f} mV at every corner after "
-                      f"{confirmations} confirmed candidates: "
-                      + json.dumps(summary(records[max(records)]), default=str))
+    last = confirmed if confirmed is not None else records[max(records)]
+    raise SizingError(f"no unit cell keeps {1e3 * rules.margin:.0f} mV at every corner and "
+                      f"{100 * rules.target:.3f} % of spread after {confirmations} confirmations by operating "
+                      f"point, the last: " + json.dumps(summary(last), default=str))
+
+
+def confirm(rules: Rules, source: dict, points: dict, avt: float) -> dict:
+    """Headroom at every corner and the spread at the typical point, for each cascode type."""
+    headroom = [f"{model} {line}" for model in CASCODES for line in headroom_failures(points[model], rules.margin)]
+    failing = {point.corner for model in CASCODES for point in points[model]
+               if headroom_failures([point], rules.margin)}
+
+    # the spread of each cell from the source's gm/ID at its own typical operating point
+    spread, spread_lines = {}, []
+    for model in CASCODES:
+        gm_id = typical_point(points[model]).gm_id_source
+        spread[model] = pelgrom_sigma(gm_id, avt, source["w"], source["l"])
+        line = spread_failure(gm_id, avt, source["w"], source["l"], rules.target)
+        if line:
+            spread_lines.append(f"{model} {line}")
+
+    outcome = []
+    if failing:
+        outcome.append(f"operating points fail at {len(failing)} corners")
+    if spread_lines:
+        outcome.append("spread above the target")
+    return {"source": dict(source), "op_worst": {model: worst_point(points[model]).worst for model in CASCODES},
+            "spread": spread, "headroom": bool(headroom), "outcome": " and ".join(outcome) or "chosen",
+            "failures": (spread_lines + headroom)[:3]}
+
+
+def resized_source(rules: Rules, source: dict, sigma: float) -> dict | None:
+    """The source scaled at its own W/L to the gate area at which sigma meets the target.
+
+    At a fixed W/L the current density, and with it gm/ID, stays nearly the same, so the spread
+    falls with the square root of the area."""
+    if not (math.isfinite(sigma) and sigma > rules.target):
+        raise SizingError(f"a source that spreads by {sigma} needs no resizing to meet {rules.target}")
+    scale = sigma / rules.target
+    (l_low, l_high), (w_low, w_high) = rules.bounds[SOURCE]
+    w, l = source["w"] * scale, up(source["l"] * scale)
+    if not (l_low <= l <= l_high and w_low <= w <= w_high):
+        return None
+    return entry(SOURCE, w, l)
 
 
 def summary(record: dict) -> dict:
@@ -562,21 +635,28 @@ def report(rules: Rules, sizing: dict, points: dict, tried: list, avt: float, co
     bound = sigma_bound(rules.bits, rules.inl_yield)
     spread = NormalDist().inv_cdf((1 + rules.inl_yield) / 2)
     source = sizing["unit"]["source"]
-    typical = typical_point(points[CASCODES[0]])
-    estimate_sigma = pelgrom_sigma(typical.gm_id_source, avt, source["w"], source["l"])
 
     lines = [
+        f"<!-- {GENERATOR}, together with sizing.json and unitcell_gm_id.svg -->",
         "## Unit cell",
-        "",
-        "This part is written by the unit-cell stage of `tersize size designs/dac8`, together with "
-        "sizing.json and unitcell_gm_id.svg.",
         "",
         f"The unit spread that keeps |INL| within 0.5 LSB with a yield of {100 * rules.inl_yield:g} % "
         f"is sigma(I)/I <= 1 / (2 C sqrt(2^{rules.bits})) = {100 * bound:.3f} %, with "
-        f"C = {spread:.4f}. The source is sized for {rules.sigma_margin:g} of it "
-        f"({100 * bound * rules.sigma_margin:.3f} %), with A_VT = {1e3 * avt:.3f} mV um read from the kit's "
-        f"models for {SOURCE}. At the typical operating point the source runs at "
-        f"gm/ID = {typical.gm_id_source:.2f} /V, so its Pelgrom spread is {100 * estimate_sigma:.3f} %.",
+        f"C = {spread:.4f}. The source is sized for {rules.sigma_margin:g} of it, a target of "
+        f"{100 * rules.target:.3f} %, with A_VT = {1e3 * avt:.3f} mV um read from the kit's models for {SOURCE}. "
+        f"The target is confirmed at the typical operating point of each cell, from the source's gm/ID by "
+        f"ngspice and the Pelgrom rule.",
+        "",
+        "| Cascode | Corner | Source gm/ID, ngspice (/V) | Spread, Pelgrom estimate (%) | Target (%) |",
+        "|---|---|---|---|---|",
+    ]
+    for model in CASCODES:
+        typical = typical_point(points[model])
+        sigma = pelgrom_sigma(typical.gm_id_source, avt, source["w"], source["l"])
+        lines.append(f"| {model} | {typical.corner} | {typical.gm_id_source:.3f} | {100 * sigma:.4f} | "
+                     f"{100 * rules.target:.4f} |")
+
+    lines += [
         "",
         "| Device | Model | W (um) | L (um) | nf |",
         "|---|---|---|---|---|",
@@ -604,20 +684,31 @@ def report(rules: Rules, sizing: dict, points: dict, tried: list, avt: float, co
 
     lines += [
         "",
-        "The candidates were taken in rising source gm/ID, so in falling gate area. A candidate goes to "
-        "the operating points only when the tables give it the margin at every corner.",
+        "The candidates were taken in rising source gm/ID, so in falling gate area. The search estimates "
+        "the headroom of each from the gm/ID tables, and a candidate goes to the operating points only when "
+        "that estimate gives it the margin at every corner. A candidate that keeps the margin there but "
+        f"misses the spread target is scaled at its own W/L to the gate area that the target needs at the "
+        f"gm/ID of its operating point, and confirmed again, at most {RESIZES} times.",
         "",
-        "| Source gm/ID (/V) | Gate area (um^2) | Worst margin, tables (mV) | Worst margin, ngspice (mV) | Outcome |",
-        "|---|---|---|---|---|",
+        "| Source gm/ID (/V) | Source W x L (um) | Worst margin, table estimate (mV) | Worst margin, ngspice (mV) "
+        "| Spread, Pelgrom estimate (%) | Outcome |",
+        "|---|---|---|---|---|---|",
     ]
     for record in tried:
         table = record.get("table_worst")
-        table = "" if table is None else f"{1e3 * min(table.values()):.1f}"
-        measured = record.get("op_worst")
-        measured = "" if measured is None else f"{1e3 * min(measured.values()):.1f}"
-        area = record.get("area")
-        area = "" if area is None else f"{area:.2f}"
-        lines.append(f"| {record['gm_id']:g} | {area} | {table} | {measured} | {record['outcome']} |")
+        table = "" if table is None else f"{1e3 * extreme(min, table.values()):.1f}"
+        for number, step in enumerate(record.get("steps") or [{}]):
+            source = step.get("source", record.get("source"))
+            size = "" if source is None else f"{source['w']:g} x {source['l']:g}"
+            measured = step.get("op_worst")
+            measured = "" if measured is None else f"{1e3 * extreme(min, measured.values()):.1f}"
+            sigma = step.get("spread")
+            sigma = "" if sigma is None else f"{100 * extreme(max, sigma.values()):.4f}"
+            outcome = step.get("outcome", record["outcome"])
+            if number:
+                outcome = f"resized: {outcome}"
+            lines.append(f"| {record['gm_id']:g} | {size} | {table if number == 0 else ''} | {measured} | "
+                         f"{sigma} | {outcome} |")
     lines += ["", "![gm/ID of the source](unitcell_gm_id.svg)", ""]
     return "\n".join(lines)
 
@@ -649,3 +740,7 @@ def plot_gm_id(tables: Tables, sizing: dict, rules: Rules, path: Path):
     figure.tight_layout()
     figure.savefig(path, metadata={"Date": None, "Creator": "tersize size (unit-cell stage)"})
     plt.close(figure)
+
+    # An XML declaration must come first, so it is dropped to let the generator line lead
+    text = XML_DECLARATION.sub("", Path(path).read_text(), count=1)
+    Path(path).write_text(f"<!-- {GENERATOR}: gm/ID of the unit source -->\n{text}")

@@ -70,11 +70,13 @@ A second testbench (unit_nvt) does the same with dac8_unit_nvt on dac8_bias_nvt,
 
 `tersize size designs/dac8 --until unitcell` writes sizing.json and designs/dac8/report.md, and `make size-check`, which `make test` runs, fails when the committed sizing.json differs from what the stage makes. The tables stage sweeps nfet_01v8_lvt and nfet_03v3_nvt at the five processes and three temperatures and stores id, gm, gds, vth, vdsat and cgg per unit width. It does so at three widths (0.42, 1 and 2 um), because a narrow device falls into another model bin. With 2 um tables alone, the ns of the first hand-sized native cascode (diode 0.42 x 0.8 um) came out up to 37 mV below its operating point, and with the 0.42 um tables added, up to 15 mV.
 
-The unit-cell stage takes the candidates in rising source gm/ID. For each, the source gets the gate area at which its Pelgrom spread is 0.7 of the 0.95 % bound, at a VDS of 0.3 V near its operating point, because at 0.2 V, near its triode edge, a long source has a gm/ID about 12 % lower. The switch and the cascodes follow the rules of tersize.toml, and the cascode diode of each type is chosen from the tables by a golden-section search over its L, which sets the split of the headroom between source and cascode. A candidate that the tables give 50 mV at every corner then goes to ngspice operating points of the unit and the bias at the 45 corners, and the first that holds there is taken. The report lists every candidate with its margin from the tables and from ngspice.
+The unit-cell stage takes the candidates in rising source gm/ID. For each, the source gets the gate area at which its Pelgrom spread is 0.7 of the 0.95 % bound, at a VDS of 0.3 V near its operating point, because at 0.2 V, near its triode edge, a long source has a gm/ID about 12 % lower. The switch and the cascodes follow the rules of tersize.toml, and the cascode diode of each type is chosen from the tables by a golden-section search over its L, which sets the split of the headroom between source and cascode. A candidate that the table estimate gives 50 mV at every corner then goes to ngspice operating points of the unit and the bias at the 45 corners, and the first that holds there is taken.
+
+The spread is confirmed against the same target that the source is sized for (0.7 of the bound, 0.665 %), with the source's gm/ID taken from the operating point at tt_27C_1v20 of each cell. In the run that made the committed sizes, that gm/ID came out 0.03 % to 1.6 % above the gm/ID at which the tables had sized the candidate, so a candidate sized by the tables alone can miss the target. A candidate that keeps the headroom but misses the spread is therefore scaled at its own W/L, which keeps its current density and gm/ID nearly unchanged, to the gate area that the target needs at the gm/ID of its operating point, and it is confirmed again, at most twice. A margin or gm/ID that is not a number fails the candidate. The report lists every candidate with the table estimate of its worst margin, its worst margin by ngspice and the Pelgrom estimate of its spread.
 
 | Device | W (um) | L (um) | nf |
 |---|---|---|---|
-| source | 2.27 | 16.75 | 1 |
+| source | 2.31 | 16.93 | 1 |
 | switch, each | 5 | 0.15 | 2 |
 | cascode, nfet_01v8_lvt | 2.07 | 1 | 1 |
 | cascode, nfet_03v3_nvt | 1.83 | 0.5 | 1 |
@@ -82,7 +84,7 @@ The unit-cell stage takes the candidates in rising source gm/ID. For each, the s
 | cascode diode, nfet_01v8_lvt | 1 | 19.67 | 1 |
 | cascode diode, nfet_03v3_nvt | 0.42 | 0.87 | 1 |
 
-These are the sizes of the committed sizing.json. The source runs at gm/ID = 7.55 /V at the typical corner, so its Pelgrom spread is 0.668 %. The least headroom margin is 57.0 mV, on the source at fs_m40C_1v08, with the nfet_01v8_lvt cascode (designs/dac8/report.md).
+These are the sizes of the committed sizing.json, which the stage reached from the candidate at gm/ID 7.5 /V (2.27 x 16.75 um) after two resizings. At tt_27C_1v20 the source runs at gm/ID = 7.58 /V with the nfet_01v8_lvt cascode and 7.62 /V with the native one, so the Pelgrom estimate of its spread is 0.661 % and 0.665 %, against the target of 0.665 %. The least headroom margin is 57.6 mV, on the source at fs_m40C_1v08, with the nfet_01v8_lvt cascode (designs/dac8/report.md).
 
 ## Layout
 
@@ -90,14 +92,14 @@ The four cells are drawn by our Magic generator (src/tersize/tcl/tersize.tcl), w
 
 Source and drain contacts rise on met2 to met1 tracks above the row, one track per net, packed into as few rows as fit. Contacts on the bulk net drop instead to a p+ tap strip on vss below the nfets, and in dac8_bias to an n+ tap strip on vdd inside the nwell of the pfets. Gate pads are joined by met1 bars that reach a met2 column left of each device.
 
-Every port is labelled on met1 in the top cell, in the port order of the subcircuit. The native cascodes of the _nvt cells carry the thick-oxide marker (hvi, GDS 75/20), and each device keeps at least 3 um to its neighbours, so the edge of the marker stays clear of thin devices. The cells are not packed for area yet. Each is a single row, and the width of dac8_unit comes mostly from its 16.75 um source.
+Every port is labelled on met1 in the top cell, in the port order of the subcircuit. The native cascodes of the _nvt cells carry the thick-oxide marker (hvi, GDS 75/20), and each device keeps at least 3 um to its neighbours, so the edge of the marker stays clear of thin devices. The cells are not packed for area yet. Each is a single row, and the width of dac8_unit comes mostly from its 16.93 um source.
 
 | Cell | Size (um) |
 |---|---|
-| dac8_unit | 28.23 x 8.145 |
-| dac8_unit_nvt | 29.53 x 8.145 |
-| dac8_bias | 88.425 x 10.05 |
-| dac8_bias_nvt | 72.725 x 10.05 |
+| dac8_unit | 28.41 x 8.145 |
+| dac8_unit_nvt | 29.71 x 8.145 |
+| dac8_bias | 88.785 x 10.05 |
+| dac8_bias_nvt | 73.085 x 10.05 |
 
 The sizes are the bounding boxes of the GDS files that `tersize build designs/dac8` wrote from the committed sizing.json.
 
