@@ -31,7 +31,7 @@ The last line of `signoff run signoff/dac8.toml` is the verdict. Only SIGNOFF PA
 | Path | Contents |
 |---|---|
 | src/tersize | the tool: the sizing stages (flow, tables, unitcell), build, schematic, layout, bench, datasheet, kit, spice |
-| designs/dac8 | tersize.toml (the tool's settings), sizing.json and report.md (written by `tersize size`), the CACE datasheet and testbench templates (cace/) |
+| designs/dac8 | tersize.toml (the tool's settings), sizing.json, report.md and unitcell_gm_id.svg (written by `tersize size`, each naming its generator first), the CACE datasheet and testbench templates (cace/) |
 | signoff | dac8.toml, the specification's limits (dac8.limits.toml, a locked copy) and pending |
 | docs | the design description (dac8.md) and the review table of the plan's findings (review.md) |
 | doc | the design review cases |

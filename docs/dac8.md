@@ -62,7 +62,7 @@ The testbench feeds 1 uA from vdd into dac8_bias and holds two dac8_unit cells a
 | droop_pct | 100 (i1 - i1 at vdd - 325 mV) / i1 | at most 0.15 % at every corner |
 | mismatch_pct | 100 (i1 - i2) / mean of the two | sigma at most 1.34 % over 40 samples |
 
-Over 1000 samples each, the extracted pair read 0.948, 0.959, 0.960 and 0.926 % at seeds 11, 12, 97691 and 31337, and the schematic pair 0.936 and 0.928 % at seeds 11 and 12, against the stage's estimate of 0.944 % (`signoff sim signoff/dac8.toml unit --samples 1000 --seed S`). Short runs scatter widely: the first 100 samples of seed 97691 read 1.13 % and the first 300 of seed 31337 read 0.88 %.
+With the sizes of commit 757beb0 (source 2.27 x 16.75 um), over 1000 samples each, the extracted pair read 0.948, 0.959, 0.960 and 0.926 % at seeds 11, 12, 97691 and 31337, and the schematic pair 0.936 and 0.928 % at seeds 11 and 12, against the stage's estimate of 0.944 % (`signoff sim signoff/dac8.toml unit --samples 1000 --seed S`). Short runs scatter widely: the first 100 samples of seed 97691 read 1.13 % and the first 300 of seed 31337 read 0.88 %.
 
 The droop limit is the one that a 33 MOhm unit impedance gives, which is what 0.5 LSB of INL needs over the output swing. The mismatch limit is the plan's unit spread of 0.95 % times the square root of two, because the figure is the difference of two units.
 

@@ -5,8 +5,8 @@ The plan's design review found twelve faults, R1 to R12. Each is covered by a te
 | ID | Fault | Covered by | State |
 |---|---|---|---|
 | R1 | CI does not fit in 60 minutes on 2 cores | .ci/run prints the time of each phase; the timed 2-core run and the bench times on the schematic core are recorded below | open: the dc bench now runs in CI at 45 corners and 40 samples on the schematic core, 11 to 24 s a run alone against its 20 s cap on the extracted core, and the whole 2-core CI run took 995 s; the dynamic benches and the extracted core are not in it yet |
-| R2 | headroom ignores the switch gate at vdd | The unit-cell stage confirms each candidate that its tables pass by ngspice operating points at the 45 corners with the switch gate at vdd and outp at vdd - 275 mV, and the source and the cascode must each keep VDS - VDSAT of at least 50 mV (unitcell.headroom_failures). tests/test_unitcell.py holds the R2 case test_squeezed_cascode_fails_the_rule (at ss, -40 C, 1.08 V the saturation voltages add up to far less than vdd - 275 mV, but the cascode keeps less than 50 mV), cases 0.1 mV on each side of the rule, and test_table_estimate_against_operating_point. After extraction the own rows unit_current and unit_droop hold at every corner, and tests/test_unit_figures.py compares the droop with the output resistance of the stack | built; the worst margin of the committed sizes is 57.0 mV at fs_m40C_1v08 (designs/dac8/report.md) |
-| R3 | INL yield from 20 samples | The unit-cell stage sizes the source from the spread bound 1 / (2 C sqrt(2^8)) = 0.95 % (tests/test_unitcell.py::test_sigma_bound_by_hand, with cases just past the bound) and A_VT read from the kit (tests/test_kit.py::test_lvt_avt). Own row unit_mismatch holds the sigma of 40 samples of two units to 1.34 %, the bound times the square root of two, and tests/test_unit_figures.py::test_pair_spread_against_pelgrom holds the sigma of 400 pairs, drawn in one ngspice process at tt_27C_1v20 on the schematic, within 2^(1/4) either way of the square root of two times the stage's Pelgrom estimate, so a factor of sqrt(2) misses by about five standard errors. Over 16,000 samples (signoff sim of the unit bench at 1000 samples on seeds 11, 12, 97691 and 31337 after extraction, 1000 on seeds 11 and 12 on the schematic, and the test's deck at 2000 samples on seeds 1 to 5) the pair read 0.954 % against the estimate of 0.944 %, and perturbing each device's threshold at the operating point puts 0.8 % of that 1 % on the kit's threshold term and 0.4 % on the cascode. The earlier reads of 1.13 % over 100 samples (seed 97691) and 0.88 % over 300 (seed 31337) are the first samples of those 1000-sample runs, so they were sampling scatter. Sizes made for 0.8 of the bound read 1.40 % in that row after extraction, against 1.115 % over 300 samples (`signoff sim signoff/dac8.toml unit --samples 300 --seed 1`), so the stage now sizes for 0.7 of the bound, which covers the scatter of a 40-sample sigma with 99.9 % confidence. The committed sizes read 0.94 % in `signoff run signoff/dac8.toml -j 5` on 2026-12-25 | the 200-copy constraint and the DAC-level yield estimate are not built yet (cell front and DAC front) |
+| R2 | headroom ignores the switch gate at vdd | The unit-cell stage confirms each candidate that its tables pass by ngspice operating points at the 45 corners with the switch gate at vdd and outp at vdd - 275 mV, and the source and the cascode must each keep VDS - VDSAT of at least 50 mV (unitcell.headroom_failures). tests/test_unitcell.py holds the R2 case test_squeezed_cascode_fails_the_rule (at ss, -40 C, 1.08 V the saturation voltages add up to far less than vdd - 275 mV, but the cascode keeps less than 50 mV), cases 0.1 mV on each side of the rule, and test_table_estimate_against_operating_point. After extraction the own rows unit_current and unit_droop hold at every corner, and tests/test_unit_figures.py compares the droop with the output resistance of the stack | built; the worst margin of the committed sizes is 57.6 mV at fs_m40C_1v08 (designs/dac8/report.md) |
+| R3 | INL yield from 20 samples | The unit-cell stage sizes the source from the spread bound 1 / (2 C sqrt(2^8)) = 0.95 % (tests/test_unitcell.py::test_sigma_bound_by_hand, with cases just past the bound) and A_VT read from the kit (tests/test_kit.py::test_lvt_avt). Own row unit_mismatch holds the sigma of 40 samples of two units to 1.34 %, the bound times the square root of two, and tests/test_unit_figures.py::test_pair_spread_against_pelgrom holds the sigma of 400 pairs, drawn in one ngspice process at tt_27C_1v20 on the schematic, within 2^(1/4) either way of the square root of two times the stage's Pelgrom estimate, so a factor of sqrt(2) misses by about five standard errors. With the sizes of commit 757beb0 (source 2.27 x 16.75 um) and over 16,000 samples (signoff sim of the unit bench at 1000 samples on seeds 11, 12, 97691 and 31337 after extraction, 1000 on seeds 11 and 12 on the schematic, and the test's deck at 2000 samples on seeds 1 to 5) the pair read 0.954 % against the estimate of 0.944 %, and perturbing each device's threshold at the operating point puts 0.8 % of that 1 % on the kit's threshold term and 0.4 % on the cascode. The earlier reads of 1.13 % over 100 samples (seed 97691) and 0.88 % over 300 (seed 31337) are the first samples of those 1000-sample runs, so they were sampling scatter. Sizes made for 0.8 of the bound read 1.40 % in that row after extraction, against 1.115 % over 300 samples (`signoff sim signoff/dac8.toml unit --samples 300 --seed 1`), so the stage now sizes for 0.7 of the bound, which covers the scatter of a 40-sample sigma with 99.9 % confidence. The stage checks the spread against the same target (0.665 %), from the source's gm/ID at the typical operating point of each cell, and a source that misses it is scaled at its own W/L and checked again (tests/test_unitcell.py, cases at 0.999 and 1.001 of the target). The committed sizes (source 2.31 x 16.93 um) read 0.928 % in `signoff sim signoff/dac8.toml unit unit_nvt -j 2` | the 200-copy constraint and the DAC-level yield estimate are not built yet (cell front and DAC front) |
 | R4 | a model with swapped edges passes | not built yet | behavioural model stage, with the swapped-edges fault |
 | R5 | merge takes yield's sense from the INL row | not built yet | DAC front and merge, with the swapped min and max fault |
 | R6 | a failed point with NaN survives the merge | not built yet | cell front and DAC front |
@@ -40,7 +40,7 @@ A seeded draw of 16 one-line source mutants (seed 20261225, over measure, schema
 | Mutant | Killed by, or why it is equivalent |
 |---|---|
 | `binary_bits < 2` made `< 4` in slot_segments | tests/test_schematic.py::test_slots_with_two_or_three_binary_bits |
-| `0 < inl_yield < 1` made `< 2` in sigma_bound | SIGMA_BOUND_CASE |
+| `0 < inl_yield < 1` made `< 2` in sigma_bound | tests/test_unitcell.py, yields of 1, just past 1, 1.5, 2, 0, just below 0, -0.5 and NaN, each matched on the stage's own message, because NormalDist raises a ValueError of its own |
 | the symbol box height `+ 1` made `- 1` | tests/test_schematic.py::test_symbol_pins_lie_within_the_box |
 | the switch width rounded to 8 digits instead of 4 | equivalent: the width is twice a whole number of 0.01 um grid steps, so rounding to 4 or 8 decimals gives the same float, and a check of every such width up to 20,000 um found no difference |
 | the fill value under the inner masked np.where of Table.at_gm_id | equivalent: the fill is used only where the current is not above zero, and the outer np.where puts -inf at exactly those points |
