@@ -1,49 +1,356 @@
-Design review cases
-===================
+Design review
+=============
 
-These cases came from a second reading of the plan and the specification. Each one is
-entered as a rule in the description of its part (docs/dac8.md), and the cases whose part
-is not built yet stay open rows in signoff/pending until that part lands.
+The plan's design review found twelve faults, R1 to R12, and a second reading of the plan
+and the specification found three more cases. Each row below gives the case, its severity,
+the fix and what covers it: a test in tests/ (run by ``make test``), a row of
+signoff/dac8.toml (run by ``signoff run signoff/dac8.toml``) or a recorded run from the
+section below. A rule is stated once, in the dac8 description, and the table points to it.
+Severity is high where the block or CI fails outright, medium where a fault can pass a
+check unseen, and low where only run time is at stake.
 
-Latch that never holds
-----------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 34
 
-The dc testbench keeps clk high, and the settle and glitch testbenches change the code
-while clk is low. A latch that stays transparent with clk low therefore moves outp before
-the clk edge, and both dynamic measures read a small, passing value. The latch must get an
-own row at every corner: a code is latched, clk goes low, every d bit is inverted, and
-outp and outn must both stay within 0.5 LSB of the held level. The settling measure must
-also give no value when outp leaves the old level before the clk edge.
+   * - ID
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - CI does not fit in 60 minutes on 2 cores: 45 corners of dc, settle and supply and 40
+       dc samples, then the short-MSB fault, take about 85 minutes.
+     - high
+     - A 2-core budget per phase, caps of 20 s (dc), 45 s (settle) and 10 s (supply, zout) a
+       run on the extracted core, multi-finger switch cells, the stretch rows at three
+       corners and the short-MSB fault on dnl_typical alone. The dc deck applies its codes in
+       Gray order and leaves the compatible mode after the deck is read (dac8 description,
+       Static testbenches).
+     - .ci/run prints the time of each phase (recorded runs, CI phase times, and Bench times
+       on the schematic core). Open: the dynamic benches and the extracted core are not in
+       CI yet.
+   * - R2
+     - Headroom ignores the switch gate at vdd, so designs whose source or cascode leaves
+       saturation at ss, -40 C, 1.08 V pass the rule.
+     - high
+     - Headroom is the smaller VDS - VDSAT of source and cascode, at least 50 mV each, from
+       ngspice operating points at code 255 with the switch gate at vdd and outp at vdd -
+       275 mV, at every corner (dac8 description, Sizing).
+     - tests/test_unitcell.py::test_squeezed_cascode_fails_the_rule, cases 0.1 mV on each
+       side of the rule and test_table_estimate_against_operating_point. Own rows
+       unit_current and unit_droop at every corner after extraction. The worst margin of the
+       committed sizes is 57.6 mV at fs_m40C_1v08 (designs/dac8/report.md).
+   * - R3
+     - INL yield from 20 samples: a candidate with 2 % unit spread passes 20 fixed samples
+       often enough to be picked, and then fails signoff's 40.
+     - high
+     - The source is sized for 0.7 of the spread bound 1 / (2 C sqrt(2^8)) = 0.95 % and
+       checked against that target at the operating point (dac8 description, Sizing). The
+       200-copy constraint and the DAC-level yield estimate come with the cell front and
+       the DAC front.
+     - tests/test_unitcell.py (sigma bound by hand, target cases at 0.999 and 1.001),
+       tests/test_kit.py::test_lvt_avt, own row unit_mismatch (1.34 %, the bound times
+       sqrt 2, 0.928 % for the committed sizes) and
+       tests/test_unit_figures.py::test_pair_spread_against_pelgrom (recorded runs, Pelgrom
+       spread of the unit pair). Not built yet: the cell front and the DAC front.
+   * - R4
+     - A behavioural model with rise and fall exchanged passes, because both edges settle
+       with the same load time constant.
+     - medium
+     - Step-by-step comparison with sign, each tolerance below half the rise-fall
+       difference.
+     - Not built yet: the behavioural model stage, with the swapped-edges fault.
+   * - R5
+     - The merge takes yield's sense from the INL row and keeps the worse point.
+     - medium
+     - Every objective declares its sense in code.
+     - Not built yet: the DAC front and merge, with the swapped min and max fault.
+   * - R6
+     - A failed point with NaN objectives survives the merge.
+     - medium
+     - A failed evaluation is a constraint violation, never NaN.
+     - Not built yet: the cell front and the DAC front.
+   * - R7
+     - Settling can never read above its limit, because the final value was read at the end
+       of a short window.
+     - high
+     - Final level from an operating point in the same deck, a 30 ns window and no value
+       unless the step ends in the band (dac8 description, settle testbench).
+     - Not built yet: the settle testbench (dynamic testbench issue).
+   * - R8
+     - A native cascode at L = 1 um stops ngspice, because the kit models nfet_03v3_nvt only
+       from 0.5 to 0.908 um.
+     - medium
+     - Search bounds per device type, checked against the kit's bins when tersize.toml is
+       read.
+     - tests/test_settings.py::test_native_cascode_of_1um_stops_size_before_any_simulation,
+       test_bounds_on_the_bin_edges_pass and test_bounds_past_the_bins_fail. Both _nvt cells
+       pass drc, lvs and pex, and own rows unit_nvt_current and unit_nvt_droop simulate
+       them at every corner.
+   * - R9
+     - One ngspice process per generation of the cell front needs about 19 GB and 17
+       minutes on one core.
+     - low
+     - One deck per individual, side by side, with the spread cached by source.
+     - Not built yet: the cell front.
+   * - R10
+     - The DAC front and the corner loop cost hours on 8 cores.
+     - low
+     - Enumerated cell-front points screened at the nominal corner, and only the chosen point
+       at 45 corners after each loop run.
+     - Not built yet: the DAC front and the corner loop.
+   * - R11
+     - A stage killed halfway leaves an output that is then reused as complete.
+     - medium
+     - Each stage builds into a temporary folder, renamed when complete, keyed by a hash of
+       its inputs, the kit's models, ngspice's version and tersize's source.
+     - tests/test_flow.py::test_interrupted_stage_leaves_nothing_to_reuse and
+       test_killed_stage_leaves_only_a_partial_folder_that_is_not_reused.
+   * - R12
+     - The CACE fallback hides a failed simulation, because it cannot tell a CACE that will
+       not start from a simulation that failed.
+     - medium
+     - Only a CACE that cannot start selects the own driver, and a failed simulation is an
+       error in either driver.
+     - Not built yet: the own batch driver (dynamic testbench issue).
+   * - latch hold
+     - The dc testbench keeps clk high and the dynamic testbenches change the code while clk
+       is low, so a latch that never holds reads small, passing figures.
+     - medium
+     - An own row at every corner that the held level stays within 0.5 LSB while every d bit
+       is inverted (dac8 description, Latch hold row).
+     - Not built yet: built with the settle testbench (todo:case:latch_hold).
+   * - outn rows
+     - Every row of the specification is taken at outp, so a segment whose outn switch never
+       conducts leaves outn 8 LSB off with every row passing.
+     - medium
+     - The dc deck writes ioutn, and own rows inl_outn, dnl_outn and full_scale_outn hold
+       outn to the limits of outp at every corner (dac8 description, Static testbenches).
+     - Own rows inl_outn, dnl_outn and full_scale_outn in every signoff run, and in
+       tests/test_measure.py test_dead_outn_switch_fails_only_the_outn_rows (the 8-unit
+       case), test_complementary_outn_has_the_same_worst and test_rising_outn_fails.
+   * - glitch step
+     - The deviation over the 127 to 128 step holds the 1 LSB step itself, about 1.9 pV*s
+       in size by hand for a 1 mV step with a 1.9 ns time constant, which hides or mimics a
+       glitch.
+     - medium
+     - The measure subtracts a glitch-free 1 LSB step with the same delay and time constant
+       (dac8 description, glitch testbench).
+     - Not built yet: written with the glitch testbench
+       (todo:case:glitch_step_subtraction).
 
-Open as ``todo:case:latch_hold``, to be built with dac8_latch and the settle testbench.
+Recorded runs
+=============
 
-outn is never measured
-----------------------
+Each run names the commit and the command that made it.
 
-Every row of the specification is taken at outp. A segment whose outn switch never
-conducts keeps outp correct while outn misses that segment's current at every code where
-its bit is 0, so the 8-unit case gives an outn error of 8 LSB with every row passing. The
-dc sweep must record outn as well, and own rows must hold its INL, DNL and full scale
-((255 - code) x 1 uA) to the same limits as outp, at every corner. This costs no extra run.
+CI phase times
+--------------
 
-Built with the dc testbench. The deck writes ioutn beside ioutp, and the own rows
-inl_outn, dnl_outn and full_scale_outn of signoff/dac8.toml hold outn to the limits of
-outp at every corner. They run in ``signoff run signoff/dac8.toml`` on the schematic core
-until dac8_core has a layout. In tests/test_measure.py,
-test_dead_outn_switch_fails_only_the_outn_rows is the 8-unit case above, and
-test_complementary_outn_has_the_same_worst and test_rising_outn_fails cover the rest of
-the outn measure.
+A clean clone of main at commit fa3a94b was run with ``env -i PATH=... PDK_ROOT=...
+HOME=$(mktemp -d) CI=true JOBS=2 taskset -c 0,1 bash .ci/run`` on 2026-12-25. It ended
+SIGNOFF OPEN with exit 0. The clone had no ../shared beside it, so signoff reported its lock
+check as not applicable.
 
-Glitch area holds the 1 LSB step
---------------------------------
+.. list-table::
+   :header-rows: 1
 
-The deviation from the final level over the 127 to 128 step contains the step itself.
-With 1 mV per LSB and an output time constant near 1.9 ns, a glitch-free step already
-integrates to about -1.9 pV*s (1.9 ns x 1 mV), plus 1 mV times the switching delay. A
-real glitch of the same time constant and opposite sign cancels against it, so a glitch
-near 3.75 pV*s reads below the 2.0 pV*s limit while a clean DAC with 0.2 ns of delay
-fails. The measure must subtract a glitch-free 1 LSB step with the same delay and time
-constant from the waveform and integrate the absolute value of the remainder. A test
-with a hand-made waveform must check the subtraction against the 1.9 pV*s figure.
+   * - Phase
+     - Wall time (s)
+   * - apt
+     - 0
+   * - venv
+     - 18
+   * - size (tables and unit cell, ``--jobs 2``)
+     - 162
+   * - build
+     - 7
+   * - tests (451 passed)
+     - 38
+   * - signoff (``-j 2``, dc at 45 corners and 40 samples and supply at 45 corners, both on
+       the schematic core)
+     - 770
+   * - total
+     - 995
 
-Open as ``todo:case:glitch_step_subtraction``, to be built with the glitch testbench.
+The 85 dc runs took 677 s of the signoff phase, two at a time, so 15.9 s a run. The settle,
+glitch and zout benches and the extracted core are not in this run, so the total is not yet
+the figure that the 60-minute budget is judged on.
+
+Surviving mutants
+-----------------
+
+A seeded draw of 16 one-line source mutants (seed 20261225, over measure, schematic, layout,
+unitcell, tables and rules) was run through the size, size-check, build and test steps of
+CI, not through signoff. Nine were killed, six survived and one was not run. The survivors
+are listed below with the case that now kills each, or the reason it cannot change a result.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mutant
+     - Killed by, or why it is equivalent
+   * - ``binary_bits < 2`` made ``< 4`` in slot_segments
+     - tests/test_schematic.py::test_slots_with_two_or_three_binary_bits
+   * - ``0 < inl_yield < 1`` made ``< 2`` in sigma_bound
+     - tests/test_unitcell.py, yields of 1, just past 1, 1.5, 2, 0, just below 0, -0.5 and
+       NaN, each matched on the stage's own message, because NormalDist raises a ValueError
+       of its own
+   * - the symbol box height ``+ 1`` made ``- 1``
+     - tests/test_schematic.py::test_symbol_pins_lie_within_the_box
+   * - the switch width rounded to 8 digits instead of 4
+     - equivalent: the width is twice a whole number of 0.01 um grid steps, so rounding to 4
+       or 8 decimals gives the same float, and a check of every such width up to 20,000 um
+       found no difference
+   * - the fill value under the inner masked np.where of Table.at_gm_id
+     - equivalent: the fill is used only where the current is not above zero, and the outer
+       np.where puts -inf at exactly those points
+   * - MAGIC_TIMEOUT 300 made 600
+     - equivalent for every Magic run that ends, because each Magic run of the build takes
+       about 1 s, so the time-out only decides when a hung Magic fails the build
+
+The wiring of the core's data bits had no such case either.
+tests/test_core.py::test_core_currents holds codes 0, 255 and every single-bit code to their
+weights, and test_swapped_bits_miss_their_weights swaps XL_b1 with XL_b3, and two decoder
+inputs, on a copy of the built core and expects both codes of the swapped bits to miss on
+outp and outn.
+
+Bench times on the schematic core
+---------------------------------
+
+Each figure is the ngspice time of one run of ``signoff sim signoff/dac8.toml BENCH
+--schematic -j 1`` pinned to one core with taskset, on 2026-12-25 at commit fa3a94b, read
+from the times at which the runs wrote their data files. The runs of one command follow each
+other, so a run's time is the gap to the one before it. A cap is the run time that the CI
+budget allows one run of a bench on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt_27C_1v20
+     - ss_m40C_1v08
+     - one mismatch sample at tt_27C_1v20
+     - Cap (extracted core)
+   * - dc (256 codes in one .dc)
+     - 11.8 s
+     - 10.5 s
+     - 10.9 s (sample 2), 24.1 s (sample 1)
+     - 20 s
+   * - supply (three codes)
+     - 4.8 s
+     - 4.6 s
+     - not run
+     - 10 s
+
+The supply figures are the wall times of the whole command, post script included.
+
+The dc bench as first built (binary code order in HSPICE compatible mode) took 229 s at
+tt_27C_1v20 and 195 s at ss_m40C_1v08. In ngspice's hsa compatibility mode, which the kit's
+init selects, every point of the sweep is solved from a cold start, and from a cold start
+this core needs dynamic gmin stepping, because the cascode drain of each segment is fed by a
+near-ideal current and set only by the exponential characteristic of its conducting switch.
+With ngbehavior=ps the same sweep took 47 s but gave other figures (INL 0.150 against 0.059
+LSB in one mismatch sample), and leaving the mode before the deck is read changes the
+mismatch draw, so neither can go into signoff's init lines. The deck now leaves the mode in
+its control block after the deck is read, applies the codes in Gray order, saves only the
+load currents and the bit nodes, and uses bypass and KLU (dac8 description, "Static
+testbenches").
+
+Newton still falls back to gmin stepping at 8 to 46 of the 256 points of a run, and raising
+itl2 from 50 to 200 or 1,000 did not remove the fallback (46, 42 and 36 fallbacks at
+ff_27C_1v20, 34, 37 and 35 at tt_m40C_1v20), while each failed Newton attempt took longer.
+Sample 1 has 32 fallbacks and is the slowest run seen alone. An order that changes one
+segment at each point (binary upper nibble, Gray lower nibble) gave 40, 36 and 15 fallbacks
+at ff_27C_1v20, tt_m40C_1v20 and tt_27C_1v20, against 46, 34 and 10, so it was not taken.
+
+dc figures against the deck as first built
+------------------------------------------
+
+The deck as first built and the present deck were run side by side at tt_27C_1v20 and on
+samples 1 and 2 (``signoff sim ... dc --schematic --corner tt_27C_1v20 --samples 2``, the
+first deck from a scratch work tree of commit 570e98e). The largest difference of any load
+current at any code was 27 pA at tt_27C_1v20 and 0.23 pA in the samples, which is 0.00003
+LSB. INL, DNL and full scale of both outputs agree to the printed digits (INL 0.058508 and
+0.096375 LSB, DNL 0.0523 and 0.081777 LSB, full scale 251.90 and 251.73 uA in samples 1 and
+2, INL 0.0024545 LSB and full scale 254.97 uA at tt_27C_1v20), except the DNL of outp at
+tt_27C_1v20, 0.0000532 LSB against 0.0000415 LSB, a difference of 12 pA at one step.
+
+The dc template under CACE
+--------------------------
+
+Up to commit fa3a94b the dc and supply templates lacked ``.include CACE{DUT_path}``, and
+their seed line held an expression, ``int(...)``, that CACE 2.13 cannot evaluate, so no CACE
+run of them could start. Both are mended, and
+tests/test_bench.py::test_core_templates_include_the_cell_under_test checks the include.
+``cace designs/dac8/cace/dac8.yaml -s schematic -p full_scale -j 4`` (absolute path of the
+datasheet) then ran the template with the kit's ``.lib`` section. Its first run, at tt, 27 C
+and 1.2 V, wrote load currents within 0.5 pA of those of signoff's tt_27C_1v20 run, with INL
+0.0024544 LSB and full scale 254.968 uA. The other runs were stopped, because CACE started
+ngspice with its default threads, four at a time, and a run took 91 s. One thread per
+ngspice run under CACE belongs to the own batch driver (dynamic testbench issue).
+
+Pelgrom spread of the unit pair
+-------------------------------
+
+These runs used the sizes of commit 757beb0 (source 2.27 x 16.75 um), before the unit-cell
+stage checked the spread against its own target. Each signoff run was
+``signoff sim signoff/dac8.toml unit --samples 1000 --seed S -j 1 --corner tt_27C_1v20``
+(with ``--schematic`` for the schematic rows), and the per-sample values were read from each
+sample's run.log. The last rows used the deck of
+tests/test_unit_figures.py::test_pair_spread_against_pelgrom, 2000 samples in one ngspice
+process on each of seeds 1 to 5. The estimate is the square root of two times the stage's
+Pelgrom spread at the source's operating point (gm/ID 7.546 /V at tt_27C_1v20), 0.944 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Samples
+     - Seed
+     - Pair sigma
+   * - extracted
+     - 1000
+     - 11
+     - 0.948 %
+   * - extracted
+     - 1000
+     - 12
+     - 0.959 %
+   * - extracted
+     - 1000
+     - 97691
+     - 0.960 %
+   * - extracted, first 100 of the run above
+     - 100
+     - 97691
+     - 1.130 %
+   * - extracted
+     - 1000
+     - 31337
+     - 0.926 %
+   * - extracted, first 300 of the run above
+     - 300
+     - 31337
+     - 0.883 %
+   * - schematic
+     - 1000
+     - 11
+     - 0.936 %
+   * - schematic
+     - 1000
+     - 12
+     - 0.928 %
+   * - schematic, one ngspice process
+     - 5 x 2000
+     - 1 to 5
+     - 0.951, 0.978, 0.974, 0.947 and 0.952 %
+
+All 16,000 samples give 0.954 %, 1.0 % above the estimate, which is within their sampling
+error of 0.56 %. The earlier reads of 1.13 % and 0.88 % were sampling scatter of short runs.
+Shifting each device's threshold by 0.2 mV at the operating point gave current
+sensitivities of 7.605 /V for the source, 0.150 /V for the cascode and 0.0019 /V for the
+switch, so the source sets the spread, and the kit's threshold term (0.8 %) and the cascode
+(0.4 %) account for the rest. The test holds 400 samples within 2^(1/4) either way of the
+estimate, so a factor of sqrt(2) misses by about five standard errors.

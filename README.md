@@ -2,14 +2,25 @@
 
 tersize sizes current-steering DACs on SKY130 from a CACE datasheet. Every sizing is proved by a block that is drawn by tersize's own Magic Tcl generator and checked with the machine's sign-off command. The first design is dac8, an 8-bit segmented DAC (4 thermometer bits and 4 binary bits, 1 uA LSB, 1.2 V supply).
 
-## Getting started
+## Commands
 
-Two commands do all the set-up on a fresh machine, because make creates the Python 3.11 environment in `.venv` and installs tersize with CACE into it:
+The commands below run in flow order. make creates the Python 3.11 environment in `.venv` on first use and installs tersize with CACE into it.
 
-    make dac8    # build dac8 from designs/dac8/sizing.json and run its sign-off
-    make test    # the size check, the tests, the build and the sign-off, as CI runs them
+| Step | Command | What it does |
+|---|---|---|
+| check | `tersize check designs/dac8` | reads the CACE datasheet and tersize.toml, and fails when the datasheet's limits differ from signoff/dac8.limits.toml or CACE does not read it |
+| size | `make size` (`tersize size designs/dac8 --until unitcell`) | runs the sizing stages built so far, the gm/ID tables and the unit cell, and writes sizing.json, report.md and unitcell_gm_id.svg into designs/dac8 |
+| build | `tersize build designs/dac8` | writes the xschem schematics, their netlists, the testbench decks and the layouts into build/dac8 from sizing.json |
+| sign-off | `make signoff` (`signoff run signoff/dac8.toml`) | DRC, LVS, extraction and every row of the specification at every corner and mismatch sample |
+| tests | `make test` | the size check, the pytest tests, the build and the sign-off, as CI runs them |
 
-CI runs `bash .ci/run`, which installs the system packages that are missing, calls `make test`, prints the time of each phase and ends with the list of open items in signoff/pending.
+`make dac8` runs the check, the build and the sign-off. CI runs `bash .ci/run`, which installs the system packages that are missing, calls `make test`, prints the time of each phase and ends with the list of open items in signoff/pending.
+
+The last line of `signoff run signoff/dac8.toml` is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, together with the rows and cells that are not built yet.
+
+## Terms
+
+A stage is one step of `tersize size` (the gm/ID tables, the unit cell, and later the cascode screen, the fronts and the corner loop). Each stage keeps its output under build/dac8/stages, keyed by a hash of its inputs and of tersize's source, and reuses it only while that key matches. A front is the set of non-dominated candidates of a search: the cell front holds unit cells, and the DAC front holds whole DACs built from cell-front points. The corner loop picks the smallest DAC-front candidate that meets every row at a growing set of corners, adding after each run the corner where a failing row is worst. A row is one line of the specification's table in signoff, a figure with its limits. The specification's rows are in the locked signoff/dac8.limits.toml, and an own row is one that the project adds in signoff/dac8.toml, such as the unit cell's current or outn's INL.
 
 ## Tools
 
@@ -24,8 +35,6 @@ The project needs these tools on the machine, with the sky130A PDK in `$PDK_ROOT
 | ngspice | all simulations |
 | Python 3.11 with tkinter | tersize and CACE 2.13, which imports tkinter. Debian's python3.11 has no tkinter and Debian 13 has no package that adds it, so `make venv` refuses it: give a Python 3.11 built with Tk as `make PYTHON=/path/to/python3.11` |
 
-The last line of `signoff run signoff/dac8.toml` is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, together with the rows and cells that are not built yet.
-
 ## Layout of the repository
 
 | Path | Contents |
@@ -33,11 +42,6 @@ The last line of `signoff run signoff/dac8.toml` is the verdict. Only SIGNOFF PA
 | src/tersize | the tool: the sizing stages (flow, tables, unitcell), build, schematic, layout, bench, datasheet, kit, spice |
 | designs/dac8 | tersize.toml (the tool's settings), sizing.json, report.md and unitcell_gm_id.svg (written by `tersize size`, each naming its generator first), the CACE datasheet and testbench templates (cace/) |
 | signoff | dac8.toml, the specification's limits (dac8.limits.toml, a locked copy) and pending |
-| docs | the design description (dac8.md) and the review table of the plan's findings (review.md) |
-| doc | the design review cases |
-| tests | pytest tests, cases/ (inputs we write) and fixtures/ (files from elsewhere) |
+| doc | the dac8 description (dac8.md) and the design review table with the recorded runs (design_review.rst) |
+| tests | pytest tests, cases/ (inputs we write) and fixtures/ (files from elsewhere, none yet) |
 | build | everything generated, ignored by git |
-
-`tersize build designs/dac8` writes the xschem schematics, their netlists, the testbench decks and the layouts into build/dac8/.
-
-`tersize size designs/dac8 --until unitcell` runs the sizing stages that are built so far, the gm/ID tables and the unit cell, and writes sizing.json, report.md and the gm/ID plot into designs/dac8. Stage outputs are kept under build/dac8/stages and reused while their inputs repeat. `make size` runs it with the machine's cores.
