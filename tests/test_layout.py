@@ -5,8 +5,8 @@ import klayout.db as db
 import pytest
 
 from tersize import layout as layout_module
+from tersize.cells import NATIVE_CASCODE, design_cells
 from tersize.layout import LayoutError, build_layouts, check_pins, port_labels
-from tersize.schematic import NATIVE_CASCODE, design_cells
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "layout"

@@ -4,7 +4,7 @@ import re
 from pathlib import Path
 
 from tersize.datasheet import load, typical_conditions
-from tersize.schematic import run_xschem, xschem_home
+from tersize.xschem import run_xschem, xschem_home
 
 PLACEHOLDER = re.compile(r"CACE\{([^}]*)\}")
 EXPRESSION = re.compile(r"CACE\[([^\]]*)\]")

@@ -13,7 +13,7 @@ def build_design(design: Path, out: Path, parts=None):
     parts = parts or ["schematic", "bench", "layout"]
 
     if "schematic" in parts:
-        from tersize.schematic import build_schematics
+        from tersize.xschem import build_schematics
         build_schematics(sizing, design, build_dir)
 
     if "bench" in parts:

@@ -6,7 +6,7 @@ import subprocess
 from importlib import resources
 from pathlib import Path
 
-from tersize.schematic import Cell, design_cells
+from tersize.cells import Cell, design_cells
 
 MAGIC_TIMEOUT = 300
 METAL_LAYERS = {68: "met1", 69: "met2", 70: "met3", 71: "met4", 72: "met5"}

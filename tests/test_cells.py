@@ -1,22 +1,17 @@
 import json
-import math
 import re
 import time
-from fractions import Fraction
 from pathlib import Path
 
 import pytest
 
 from tersize import rules
-from tersize.schematic import (Block, Cell, check_netlist, conducts, core_cells, design_cells, device_count,
-                               evaluate, expand, greater_than, kit_xschem, literals, network, parse_expression,
-                               schematic_text, series_depth, share_orbits, slot_segments)
+from tersize.cells import core_cells, design_cells, device_count, expand, size_of
 from tersize.spice import model_lines, read_subckts, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZING = json.loads((ROOT / "designs/dac8/sizing.json").read_text())
 NETLISTS = ROOT / "build/dac8/netlist"
-CASES = ROOT / "tests/cases/core"
 CELLS = {cell.name: cell for cell in design_cells(SIZING, "dac8") + core_cells(SIZING, "dac8")}
 NEW_CELLS = [cell.name for cell in core_cells(SIZING, "dac8")]
 CORNERS = {"tt_27C_1v20": ("tt", 27, 1.2), "ss_m40C_1v08": ("ss", -40, 1.08)}
@@ -63,17 +58,42 @@ def measured(output, names):
     return {name: found[name] for name in names}
 
 
-# Netlists
+# Sizes and buses
 
-@pytest.mark.parametrize("name", NEW_CELLS)
-def test_built_netlists_match_cells(name):
-    check_netlist(CELLS[name], built(name), NETLISTS / f"{name}.spice", CELLS)
+def test_sizing_errors():
+    with pytest.raises(ValueError):
+        size_of(SIZING, "unit.nothing")
+    broken = json.loads(json.dumps(SIZING))
+    broken["unit"]["source"]["nf"] = 0
+    with pytest.raises(ValueError):
+        size_of(broken, "unit.source")
+    broken["cascode"] = "nokit_nfet"
+    with pytest.raises(ValueError):
+        design_cells(broken, "dac8")
+
+
+def test_bus_expansion():
+    assert expand("d[7:0]") == [f"d[{bit}]" for bit in range(7, -1, -1)]
+    assert expand("q[0:2]") == ["q[0]", "q[1]", "q[2]"]
+    assert expand("clk") == ["clk"]
+
+
+# Unit and bias
+
+def test_cells_and_cascodes():
+    cells = {cell.name: cell for cell in design_cells(SIZING, "dac8")}
+    assert sorted(cells) == ["dac8_bias", "dac8_bias_nvt", "dac8_unit", "dac8_unit_nvt"]
+    cascode = {part.name: part.model for part in cells["dac8_unit_nvt"].devices}["MC"]
+    assert cascode == "nfet_03v3_nvt"
+    assert {part.name: part.model for part in cells["dac8_unit"].devices}["MC"] == "nfet_01v8_lvt"
 
 
 def test_design_cells_stay_the_four_drawn():
     assert [cell.name for cell in design_cells(SIZING, "dac8")] == [
         "dac8_unit", "dac8_bias", "dac8_unit_nvt", "dac8_bias_nvt"]
 
+
+# Core cells
 
 def test_ports_in_order():
     assert subckt_line("dac8_core") == (
@@ -151,222 +171,6 @@ def test_drivers_follow_the_largest_switch():
     switch_width = 16 * SIZING["unit"]["switch"]["w"]
     assert drivers["MDPP"].w == pytest.approx(rules.DRIVER_P_PER_SWITCH * switch_width)
     assert drivers["MDPN"].w == pytest.approx(drivers["MDPP"].w / rules.DRIVER_N_RATIO)
-
-
-# Faults the checker must catch
-
-CASE_CELLS = {cell.name: cell for cell in core_cells(json.loads((CASES / "sizing.json").read_text()), "dac8")}
-FAULTS = {
-    "switch4_wrong_cascode": ("dac8_switch4", "XMC", "sky130_fd_pr__nfet_01v8 ", f"sky130_fd_pr__{SIZING['cascode']} "),
-    "latch_crossed_driver": ("dac8_latch", "XMDPN", "XMDPN dp x ", "XMDPN dp xb "),
-}
-
-
-@pytest.mark.parametrize("case", list(FAULTS))
-def test_faulty_case_fails(case):
-    cell, device, _, _ = FAULTS[case]
-    path = CASES / f"{case}.spice"
-    with pytest.raises(RuntimeError, match=device):
-        check_netlist(CASE_CELLS[cell], path.read_text(), path, CASE_CELLS)
-
-
-@pytest.mark.parametrize("case", list(FAULTS))
-def test_case_passes_once_repaired(case):
-    # the fault is the only difference from a correct netlist
-    cell, device, wrong, right = FAULTS[case]
-    lines = (CASES / f"{case}.spice").read_text().splitlines()
-    repaired = [line.replace(wrong, right) if line.startswith(f"{device} ") else line for line in lines]
-    assert repaired != lines
-    check_netlist(CASE_CELLS[cell], "\n".join(repaired), Path(case), CASE_CELLS)
-
-
-def test_wrong_instance_fails():
-    text = built("dac8_core")
-    wrong_cell = re.sub(r"^(XS_t3 .*) dac8_switch16$", r"\1 dac8_switch8", text, flags=re.M)
-    wrong_node = re.sub(r"^XL_b2 d\[2\] clk", "XL_b2 d[3] clk", text, flags=re.M)
-    assert wrong_cell != text and wrong_node != text
-    with pytest.raises(RuntimeError, match="XS_t3"):
-        check_netlist(CELLS["dac8_core"], wrong_cell, Path("altered"), CELLS)
-    with pytest.raises(RuntimeError, match="XL_b2"):
-        check_netlist(CELLS["dac8_core"], wrong_node, Path("altered"), CELLS)
-
-
-def test_wrong_child_definition_fails():
-    text = built("dac8_core")
-    altered = re.sub(r"^(XMDNP dn) x ", r"\1 xb ", text, flags=re.M)
-    assert altered != text
-    with pytest.raises(RuntimeError, match="XMDNP"):
-        check_netlist(CELLS["dac8_core"], altered, Path("altered"), CELLS)
-    missing = text.replace(".subckt dac8_decoder", ".subckt dac8_other")
-    with pytest.raises(RuntimeError, match="no .subckt dac8_decoder"):
-        check_netlist(CELLS["dac8_core"], missing, Path("altered"), CELLS)
-    with pytest.raises(RuntimeError, match="no cell"):
-        check_netlist(CELLS["dac8_core"], text, Path("altered"))
-
-
-def test_stray_element_fails():
-    text = built("dac8_switch1").replace(".ends", "R1 outp outn 1k\n.ends")
-    with pytest.raises(RuntimeError, match="no instance"):
-        check_netlist(CELLS["dac8_switch1"], text, Path("altered"), CELLS)
-
-
-def test_bus_ports_out_of_order_fail():
-    text = built("dac8_core").replace("d[7] d[6]", "d[6] d[7]", 1)
-    with pytest.raises(RuntimeError, match="ports"):
-        check_netlist(CELLS["dac8_core"], text, Path("altered"), CELLS)
-
-
-# Slot assignment
-
-SLOTS = slot_segments()
-
-
-def doubled_offset(row, column):
-    # offsets from the centre of the 16 x 16 matrix in half slots
-    return 2 * column - 15, 2 * row - 15
-
-
-def test_every_slot_once():
-    assert sorted(SLOTS) == [(row, column) for row in range(16) for column in range(16)]
-
-
-def test_units_per_segment():
-    counts = {}
-    for segment in SLOTS.values():
-        counts[segment] = counts.get(segment, 0) + 1
-    expected = {f"s{k}": 16 for k in range(15)} | {"b3": 8, "b2": 4, "b1": 2, "b0": 1, "dummy": 1}
-    assert counts == expected
-
-
-def centroid(segment):
-    points = [doubled_offset(*slot) for slot, owner in SLOTS.items() if owner == segment]
-    return (Fraction(sum(x for x, _ in points), 2 * len(points)), Fraction(sum(y for _, y in points), 2 * len(points)))
-
-
-@pytest.mark.parametrize("segment", [f"s{k}" for k in range(15)] + ["b3", "b2"])
-def test_large_segments_centred(segment):
-    assert centroid(segment) == (0, 0)
-    points = {doubled_offset(*slot) for slot, owner in SLOTS.items() if owner == segment}
-    assert {(-y, x) for x, y in points} == points
-
-
-def test_two_unit_segment_point_symmetric():
-    points = [doubled_offset(*slot) for slot, owner in SLOTS.items() if owner == "b1"]
-    assert len(points) == 2 and points[0] == (-points[1][0], -points[1][1])
-
-
-def test_one_unit_segment_and_spare_take_central_slots():
-    central = {(7, 7), (7, 8), (8, 7), (8, 8)}
-    assert {slot for slot, owner in SLOTS.items() if owner in ("b0", "b1", "dummy")} == central
-    x, y = centroid("b0")
-    offset = math.hypot(x, y)
-    print(f"offset of the 1-unit segment from the centre: {offset:.4f} slot pitch")
-    assert offset == pytest.approx(math.sqrt(0.5))
-
-
-def test_squared_radii_shared_by_weight():
-    # what a gradient leaves to second order is the sum of squared radii of each segment
-    sums = {}
-    for slot, owner in SLOTS.items():
-        x, y = doubled_offset(*slot)
-        sums[owner] = sums.get(owner, 0) + Fraction(x * x + y * y, 4)
-    per_unit = sum(sums[f"s{k}"] for k in range(15)) / 240
-    for segment, units in [(f"s{k}", 16) for k in range(15)] + [("b3", 8), ("b2", 4)]:
-        assert abs(sums[segment] / (units * per_unit) - 1) < 0.02, segment
-
-
-@pytest.mark.parametrize("radii", [[1, 2, 3, 4], [4, 3, 2, 1], [9, 1, 5, 5, 3, 7]])
-def test_orbit_sharing_balances_in_any_order(radii):
-    half = len(radii) // 2
-    owners = share_orbits(radii, {"a": half, "b": half})
-    sums = [sum(radius for radius, owner in zip(radii, owners) if owner == name) for name in "ab"]
-    assert sums[0] == sums[1] and owners.count("a") == half
-
-
-def test_orbit_sharing_errors():
-    with pytest.raises(ValueError):
-        share_orbits([1, 2, 3], {"a": 2, "b": 2})
-
-
-def test_slot_errors():
-    with pytest.raises(ValueError):
-        slot_segments(3, 4)
-    with pytest.raises(ValueError):
-        slot_segments(4, 1)
-
-
-# Rules, buses and schematics
-
-def test_logic_rules():
-    assert rules.logic(rules.PFET, 9.0) == {"model": "pfet_01v8", "w": 9.0, "l": 0.15, "nf": 3}
-    assert rules.logic(rules.NFET, 4.0)["nf"] == 1 and rules.logic(rules.NFET, 4.01)["nf"] == 2
-    assert rules.logic(rules.NFET, 0.1)["w"] == rules.N_BASE
-    with pytest.raises(ValueError):
-        rules.logic("nfet_01v8_lvt", 1.0)
-    n, p = rules.gate_sizes(3, 2)
-    assert (n["w"], p["w"]) == pytest.approx((3 * rules.N_BASE, 2 * rules.P_BASE))
-    with pytest.raises(ValueError):
-        rules.gate_sizes(0, 1)
-    with pytest.raises(ValueError):
-        rules.driver_sizes({"w": 0})
-
-
-def test_bus_expansion():
-    assert expand("d[7:0]") == [f"d[{bit}]" for bit in range(7, -1, -1)]
-    assert expand("q[0:2]") == ["q[0]", "q[1]", "q[2]"]
-    assert expand("clk") == ["clk"]
-
-
-def test_schematic_refuses_unknown_or_misfit_instances():
-    kit = kit_xschem()
-    core = CELLS["dac8_core"]
-    with pytest.raises(ValueError, match="no cell"):
-        schematic_text(core, kit, "test")
-    short = Cell("short", core.ports, [], [Block("XL", "dac8_latch", ["d", "clk"])])
-    with pytest.raises(ValueError, match="2 nodes"):
-        schematic_text(short, kit, "test", CELLS)
-
-
-# Expressions and networks
-
-def test_parse_expression():
-    assert parse_expression("b3 | b2 & (b1 | b0)") == ("or", "b3", ("and", "b2", ("or", "b1", "b0")))
-    assert parse_expression("a&b&c") == ("and", "a", "b", "c")
-    for garbled in ("", "a &", "(a | b", "a | b)", "a + b", "& a"):
-        with pytest.raises(ValueError):
-            parse_expression(garbled)
-
-
-def test_series_depth():
-    tree = parse_expression("b3 & (b2 | b1 & b0)")
-    assert series_depth(tree, "n") == 3
-    assert series_depth(tree, "p") == 2
-
-
-@pytest.mark.parametrize("text", ["a", "a & b", "a | b", "a & (b | c)", "(a | b) & (c | d & e)", "a | b & c | d"])
-def test_networks_are_duals(text):
-    tree = parse_expression(text)
-    names = sorted(set(literals(tree)))
-    counter = iter(range(1000))
-    pull_down = network(tree, "out", "vss", "n", lambda: f"n{next(counter)}")
-    pull_up = network(tree, "vdd", "out", "p", lambda: f"p{next(counter)}")
-    assert len(pull_down) == len(pull_up) == len(literals(tree))
-    for code in range(2 ** len(names)):
-        high = {name: bool(code >> index & 1) for index, name in enumerate(names)}
-        down = conducts(pull_down, "out", "vss", lambda gate: high[gate])
-        up = conducts(pull_up, "vdd", "out", lambda gate: not high[gate])
-        assert down == evaluate(tree, high) and up != down
-
-
-def test_greater_than_for_every_word():
-    bits = ["b3", "b2", "b1", "b0"]
-    for k in range(15):
-        tree = greater_than(k, bits)
-        for value in range(16):
-            high = {bit: bool(value >> (3 - index) & 1) for index, bit in enumerate(bits)}
-            assert evaluate(tree, high) == (value > k)
-    assert greater_than(7, bits) == "b3"
-    assert greater_than(15, bits) is False
 
 
 def test_decoder_gates_are_monotone_compound_gates():

@@ -1,0 +1,351 @@
+"""Device-level topology of the dac8 cells."""
+
+import re
+from dataclasses import dataclass, field
+
+from tersize import rules
+from tersize.logic import greater_than, network, series_depth
+from tersize.matrix import slot_name, slot_segments
+
+NATIVE_CASCODE = "nfet_03v3_nvt"
+
+UNIT_PORTS = [
+    ("outp", "out"),
+    ("outn", "out"),
+    ("dp", "in"),
+    ("dn", "in"),
+    ("vbias", "in"),
+    ("vcas", "in"),
+    ("vss", "inout"),
+]
+BIAS_PORTS = [
+    ("iref", "in"),
+    ("vcas", "out"),
+    ("vdd", "inout"),
+    ("vss", "inout"),
+]
+SWITCH_PORTS = [
+    ("src", "inout"),
+    ("vcas", "in"),
+    ("dp", "in"),
+    ("dn", "in"),
+    ("outp", "out"),
+    ("outn", "out"),
+    ("vss", "inout"),
+]
+LATCH_PORTS = [
+    ("d", "in"),
+    ("clk", "in"),
+    ("dp", "out"),
+    ("dn", "out"),
+    ("vdd", "inout"),
+    ("vss", "inout"),
+]
+
+
+@dataclass
+class Device:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    model: str
+    w: float
+    l: float
+    nf: int
+
+    @property
+    def terminals(self):
+        return {"D": self.drain, "G": self.gate, "S": self.source, "B": self.bulk}
+
+
+@dataclass
+class Block:
+    name: str
+    cell: str
+    nodes: list[str]
+
+
+@dataclass
+class Cell:
+    name: str
+    ports: list[tuple[str, str]]
+    devices: list[Device]
+    blocks: list[Block] = field(default_factory=list)
+
+
+# Sizes
+
+def size_of(sizing: dict, path: str) -> dict:
+    entry = sizing
+    for key in path.split("."):
+        if not isinstance(entry, dict) or key not in entry:
+            raise ValueError(f"sizing has no {path}")
+        entry = entry[key]
+    for key in ("model", "w", "l", "nf"):
+        if key not in entry:
+            raise ValueError(f"sizing entry {path} has no {key}")
+    w, l, nf = float(entry["w"]), float(entry["l"]), entry["nf"]
+    if not (w > 0 and l > 0) or not isinstance(nf, int) or nf < 1:
+        raise ValueError(f"sizing entry {path} has a bad size: w={entry['w']} l={entry['l']} nf={nf}")
+    return {"model": entry["model"], "w": w, "l": l, "nf": nf}
+
+
+def scaled(size: dict, weight: int) -> dict:
+    # Round the width, so that it reads back from the netlist as the same float.
+    return dict(size, w=round(size["w"] * weight, 6), nf=size["nf"] * weight)
+
+
+def device(name, drain, gate, source, bulk, size, model=None):
+    if model is not None and size["model"] != model:
+        raise ValueError(f"{name} must be {model}, sizing gives {size['model']}")
+    return Device(name, drain, gate, source, bulk, size["model"], size["w"], size["l"], size["nf"])
+
+
+# Buses
+
+BUS = re.compile(r"^(\w+)\[(\d+):(\d+)\]$")
+
+
+def expand(port: str) -> list[str]:
+    """Bit names of a port as xschem netlists them, d[7:0] giving d[7] d[6] ... d[0]."""
+    match = BUS.match(port)
+    if not match:
+        return [port]
+    name, first, last = match.group(1), int(match.group(2)), int(match.group(3))
+    step = -1 if first > last else 1
+    return [f"{name}[{bit}]" for bit in range(first, last + step, step)]
+
+
+def port_names(cell: Cell) -> list[str]:
+    return [bit for port, _ in cell.ports for bit in expand(port)]
+
+
+# Unit and bias
+
+def unit_cell(name: str, sizing: dict, cascode: str) -> Cell:
+    source = size_of(sizing, "unit.source")
+    switch = size_of(sizing, "unit.switch")
+    devices = [
+        device("MS", "ns", "vbias", "vss", "vss", source, "nfet_01v8_lvt"),
+        device("MC", "nc", "vcas", "ns", "vss", size_of(sizing, f"unit.cascode.{cascode}"), cascode),
+        device("MP", "outp", "dp", "nc", "vss", switch, "nfet_01v8_lvt"),
+        device("MN", "outn", "dn", "nc", "vss", switch, "nfet_01v8_lvt"),
+    ]
+    return Cell(name, UNIT_PORTS, devices)
+
+
+def bias_cell(name: str, sizing: dict, cascode: str) -> Cell:
+    mirror = size_of(sizing, "bias.mirror")
+    devices = [
+        device("MR", "nr", "iref", "vss", "vss", size_of(sizing, "unit.source"), "nfet_01v8_lvt"),
+        device("MCR", "iref", "vcas", "nr", "vss", size_of(sizing, f"unit.cascode.{cascode}"), cascode),
+        device("MN2", "pg", "iref", "vss", "vss", size_of(sizing, "bias.copy"), "nfet_01v8_lvt"),
+        device("MP1", "pg", "pg", "vdd", "vdd", mirror, "pfet_01v8_lvt"),
+        device("MP2", "vcas", "pg", "vdd", "vdd", mirror, "pfet_01v8_lvt"),
+        device("MV", "vcas", "vcas", "vss", "vss", size_of(sizing, f"bias.cascode_diode.{cascode}"), cascode),
+    ]
+    return Cell(name, BIAS_PORTS, devices)
+
+
+def design_cells(sizing: dict, prefix: str) -> list[Cell]:
+    """The unit and bias cells with the chosen cascode, then with the other type."""
+    chosen = sizing.get("cascode")
+    cascodes = sizing.get("unit", {}).get("cascode", {})
+    if chosen not in cascodes:
+        raise ValueError(f"sizing's cascode {chosen!r} has no entry in unit.cascode")
+    others = [model for model in cascodes if model != chosen]
+    if len(others) != 1:
+        raise ValueError(f"unit.cascode must hold exactly two types, it holds {sorted(cascodes)}")
+    other = others[0]
+
+    # threshold flavour of the other type as suffix (dac8_unit_nvt)
+    suffix = "_" + other.rsplit("_", 1)[-1]
+    return [
+        unit_cell(f"{prefix}_unit", sizing, chosen),
+        bias_cell(f"{prefix}_bias", sizing, chosen),
+        unit_cell(f"{prefix}_unit{suffix}", sizing, other),
+        bias_cell(f"{prefix}_bias{suffix}", sizing, other),
+    ]
+
+
+# Segment switches
+
+def switch_cell(name: str, sizing: dict, weight: int) -> Cell:
+    cascode = sizing.get("cascode")
+    unit_cascode = size_of(sizing, f"unit.cascode.{cascode}")
+    switch = scaled(size_of(sizing, "unit.switch"), weight)
+    devices = [
+        device("MC", "nc", "vcas", "src", "vss", scaled(unit_cascode, weight), cascode),
+        device("MP", "outp", "dp", "nc", "vss", switch, "nfet_01v8_lvt"),
+        device("MN", "outn", "dn", "nc", "vss", switch, "nfet_01v8_lvt"),
+    ]
+    return Cell(name, SWITCH_PORTS, devices)
+
+
+# Gates
+
+def inverter(name: str, output: str, gate: str, sizes: tuple[dict, dict]) -> list[Device]:
+    n, p = sizes
+    return [
+        device(f"{name}N", output, gate, "vss", "vss", n, rules.NFET),
+        device(f"{name}P", output, gate, "vdd", "vdd", p, rules.PFET),
+    ]
+
+
+def clocked_inverter(name: str, output: str, gate: str, on: str, off: str, sizes: tuple[dict, dict]) -> list[Device]:
+    """Drives output while on is high and off is low. The clocked pair sits next to the output."""
+    n, p = sizes
+    inner = name.lower()
+    return [
+        device(f"{name}N1", f"{inner}n", gate, "vss", "vss", n, rules.NFET),
+        device(f"{name}N2", output, on, f"{inner}n", "vss", n, rules.NFET),
+        device(f"{name}P1", f"{inner}p", gate, "vdd", "vdd", p, rules.PFET),
+        device(f"{name}P2", output, off, f"{inner}p", "vdd", p, rules.PFET),
+    ]
+
+
+def compound_gate(name: str, output: str, tree) -> list[Device]:
+    """output = not tree, with the dual network of pfets in the pull-up."""
+    n, p = rules.gate_sizes(series_depth(tree, "n"), series_depth(tree, "p"))
+    devices = []
+    for kind, top, bottom, size, model in (("n", output, "vss", n, rules.NFET), ("p", "vdd", output, p, rules.PFET)):
+        count = 0
+
+        def node():
+            nonlocal count
+            count += 1
+            return f"{name.lower()}{kind}{count}"
+
+        for index, (gate, upper, lower) in enumerate(network(tree, top, bottom, kind, node)):
+            # nfet drains and pfet sources on the upper side
+            drain, source = (upper, lower) if kind == "n" else (lower, upper)
+            bulk = "vss" if kind == "n" else "vdd"
+            devices.append(device(f"{name}{kind.upper()}{index + 1}", drain, gate, source, bulk, size, model))
+    return devices
+
+
+# Latch
+
+def latch_cell(name: str, sizing: dict, weight: int) -> Cell:
+    sizes = rules.latch_sizes()
+    driver = rules.driver_sizes(scaled(size_of(sizing, "unit.switch"), weight))
+
+    # clock and input inverters
+    devices = inverter("MK", "clkb", "clk", sizes["clock"]) + inverter("MB", "db", "d", sizes["input"])
+
+    # write while clk is high
+    devices += clocked_inverter("MWB", "xb", "d", "clk", "clkb", sizes["write"])
+    devices += clocked_inverter("MWX", "x", "db", "clk", "clkb", sizes["write"])
+
+    # hold while clk is low
+    devices += clocked_inverter("MHB", "xb", "x", "clkb", "clk", sizes["keep"])
+    devices += clocked_inverter("MHX", "x", "xb", "clkb", "clk", sizes["keep"])
+
+    # switch drivers, dp = not xb and dn = not x
+    devices += inverter("MDP", "dp", "xb", driver) + inverter("MDN", "dn", "x", driver)
+    return Cell(name, LATCH_PORTS, devices)
+
+
+# Thermometer decoder
+
+def decoder_outputs(bits: int) -> list[str]:
+    return [f"t{k}" for k in reversed(range(2**bits - 1))]
+
+
+def decoder_inputs(bits: int) -> list[str]:
+    return [f"b{k}" for k in reversed(range(bits))]
+
+
+def decoder_cell(name: str, bits: int) -> Cell:
+    """t_k is high while the word on the inputs exceeds k, each a compound gate and an inverter."""
+    inputs = decoder_inputs(bits)
+    ports = [(bit, "in") for bit in inputs] + [(out, "out") for out in decoder_outputs(bits)]
+    ports += [("vdd", "inout"), ("vss", "inout")]
+    devices = []
+    for k in range(2**bits - 1):
+        tree = greater_than(k, inputs)
+        if isinstance(tree, str):
+            devices += inverter(f"M{k}B", f"tb{k}", tree, rules.inverter_sizes())
+        else:
+            devices += compound_gate(f"M{k}G", f"tb{k}", tree)
+        devices += inverter(f"M{k}O", f"t{k}", f"tb{k}", rules.inverter_sizes())
+    return Cell(name, ports, devices)
+
+
+# Source matrix
+
+def array_outputs(thermometer_bits: int, binary_bits: int) -> list[str]:
+    return [f"s{k}" for k in reversed(range(2**thermometer_bits - 1))] + [f"b{k}" for k in reversed(range(binary_bits))]
+
+
+def array_cell(name: str, sizing: dict, thermometer_bits: int = 4, binary_bits: int = 4) -> Cell:
+    """Unit sources in their slots inside a ring of dummies one slot wide, every dummy on vss."""
+    source = size_of(sizing, "unit.source")
+    segments = slot_segments(thermometer_bits, binary_bits)
+    side = round(len(segments) ** 0.5)
+    ports = [("vbias", "in"), ("vss", "inout")] + [(net, "out") for net in array_outputs(thermometer_bits, binary_bits)]
+    devices = []
+    for row in range(-1, side + 1):
+        for column in range(-1, side + 1):
+            segment = segments.get((row, column), "dummy")
+            if segment == "dummy":
+                devices.append(device(slot_name("D", row, column), "vss", "vss", "vss", "vss", source, "nfet_01v8_lvt"))
+            else:
+                devices.append(device(slot_name("U", row, column), segment, "vbias", "vss", "vss", source,
+                                      "nfet_01v8_lvt"))
+    return Cell(name, ports, devices)
+
+
+# The whole block
+
+def device_count(cell: Cell, cells: dict[str, Cell]) -> int:
+    """Kit devices in a cell and, once per instance, in the cells below it."""
+    count = len(cell.devices)
+    for block in cell.blocks:
+        if block.cell not in cells:
+            raise ValueError(f"{cell.name}: no cell {block.cell} for instance {block.name}")
+        count += device_count(cells[block.cell], cells)
+    return count
+
+
+def core_cells(sizing: dict, prefix: str, thermometer_bits: int = 4, binary_bits: int = 4) -> list[Cell]:
+    """Switches by weight, latch, decoder, source matrix and the core, children before parents."""
+    chosen = sizing.get("cascode")
+    if chosen not in sizing.get("unit", {}).get("cascode", {}):
+        raise ValueError(f"sizing's cascode {chosen!r} has no entry in unit.cascode")
+    top_weight = 2**binary_bits
+    weights = [2**bit for bit in range(binary_bits)] + [top_weight]
+    switches = {weight: switch_cell(f"{prefix}_switch{weight}", sizing, weight) for weight in weights}
+    latch = latch_cell(f"{prefix}_latch", sizing, top_weight)
+    decoder = decoder_cell(f"{prefix}_decoder", thermometer_bits)
+    array = array_cell(f"{prefix}_array", sizing, thermometer_bits, binary_bits)
+
+    bits = thermometer_bits + binary_bits
+    data = [f"d[{bit}]" for bit in reversed(range(bits))]
+    ports = [("vdd", "inout"), ("vss", "inout"), (f"d[{bits - 1}:0]", "in"), ("clk", "in"), ("iref", "in"),
+             ("outp", "out"), ("outn", "out")]
+
+    # bias of the chosen type, its iref line feeding every source gate
+    thermometer = [f"t{k}" for k in reversed(range(2**thermometer_bits - 1))]
+    binary = [f"b{k}" for k in reversed(range(binary_bits))]
+    blocks = [
+        Block("XBIAS", f"{prefix}_bias", ["iref", "vcas", "vdd", "vss"]),
+        Block("XARRAY", array.name, ["iref", "vss"] + [f"src_{segment}" for segment in thermometer + binary]),
+        Block("XDEC", decoder.name, data[:thermometer_bits] + [f"th{segment[1:]}" for segment in thermometer]
+              + ["vdd", "vss"]),
+    ]
+
+    # latches, then switches
+    inputs = {segment: f"th{segment[1:]}" for segment in thermometer}
+    inputs.update({f"b{bit}": f"d[{bit}]" for bit in range(binary_bits)})
+    for segment in thermometer + binary:
+        blocks.append(Block(f"XL_{segment}", latch.name, [inputs[segment], "clk", f"dp_{segment}", f"dn_{segment}",
+                                                          "vdd", "vss"]))
+    for segment in thermometer + binary:
+        weight = top_weight if segment.startswith("t") else 2 ** int(segment[1:])
+        blocks.append(Block(f"XS_{segment}", switches[weight].name,
+                            [f"src_{segment}", "vcas", f"dp_{segment}", f"dn_{segment}", "outp", "outn", "vss"]))
+    core = Cell(f"{prefix}_core", ports, [], blocks)
+    return [switches[weight] for weight in weights] + [latch, decoder, array, core]

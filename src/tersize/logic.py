@@ -1,0 +1,131 @@
+"""AND/OR expressions and their series-parallel switch networks."""
+
+import re
+
+TOKEN = re.compile(r"\s*(?:(\w+)|(.))")
+
+
+def parse_expression(text: str):
+    """Nested tuples from 'b3 | b2 & (b1 | b0)', with & binding before |."""
+    tokens = []
+    for match in TOKEN.finditer(text):
+        if match.group(1):
+            tokens.append(match.group(1))
+        elif match.group(2) in "&|()":
+            tokens.append(match.group(2))
+        elif match.group(2).strip():
+            raise ValueError(f"expression {text!r} holds {match.group(2)!r}")
+    position = 0
+
+    def peek():
+        return tokens[position] if position < len(tokens) else None
+
+    def take():
+        nonlocal position
+        if position >= len(tokens):
+            raise ValueError(f"expression {text!r} ends too early")
+        position += 1
+        return tokens[position - 1]
+
+    def terms(operator, lower, tag):
+        items = [lower()]
+        while peek() == operator:
+            take()
+            items.append(lower())
+        return items[0] if len(items) == 1 else (tag, *items)
+
+    def atom():
+        token = take()
+        if token == "(":
+            inner = either()
+            if take() != ")":
+                raise ValueError(f"expression {text!r} misses a ')'")
+            return inner
+        if token in "&|)":
+            raise ValueError(f"expression {text!r} has {token!r} where a name belongs")
+        return token
+
+    def both():
+        return terms("&", atom, "and")
+
+    def either():
+        return terms("|", both, "or")
+
+    if not tokens:
+        raise ValueError("empty expression")
+    tree = either()
+    if position != len(tokens):
+        raise ValueError(f"expression {text!r} has {tokens[position]!r} left over")
+    return tree
+
+
+def evaluate(tree, values: dict[str, bool]) -> bool:
+    if isinstance(tree, str):
+        return values[tree]
+    results = [evaluate(item, values) for item in tree[1:]]
+    return all(results) if tree[0] == "and" else any(results)
+
+
+def literals(tree) -> list[str]:
+    if isinstance(tree, str):
+        return [tree]
+    return [name for item in tree[1:] for name in literals(item)]
+
+
+def flatten(tree):
+    if isinstance(tree, (str, bool)):
+        return tree
+    items = []
+    for item in (flatten(item) for item in tree[1:]):
+        items += list(item[1:]) if isinstance(item, tuple) and item[0] == tree[0] else [item]
+    return (tree[0], *items)
+
+
+def greater_than(value: int, bits: list[str]):
+    """Expression of 'the word on bits (MSB first) exceeds value', or False when it never can."""
+    tree = False
+    for position, bit in enumerate(reversed(bits)):
+        if value >> position & 1:
+            tree = False if tree is False else ("and", bit, tree)
+        else:
+            tree = bit if tree is False else ("or", bit, tree)
+    return flatten(tree)
+
+
+# Switch networks
+
+def series_depth(tree, kind: str) -> int:
+    """Longest series chain of the pull-down (kind n) or the pull-up (kind p)."""
+    if isinstance(tree, str):
+        return 1
+    depths = [series_depth(item, kind) for item in tree[1:]]
+    in_series = (tree[0] == "and") == (kind == "n")
+    return sum(depths) if in_series else max(depths)
+
+
+def network(tree, top: str, bottom: str, kind: str, node) -> list[tuple[str, str, str]]:
+    """Switches as (gate, top side, bottom side) between two nets, with node() naming each inner net."""
+    if isinstance(tree, str):
+        return [(tree, top, bottom)]
+    items = tree[1:]
+    if (tree[0] == "and") != (kind == "n"):
+        return [edge for item in items for edge in network(item, top, bottom, kind, node)]
+    edges = []
+    upper = top
+    for index, item in enumerate(items):
+        lower = bottom if index == len(items) - 1 else node()
+        edges += network(item, upper, lower, kind, node)
+        upper = lower
+    return edges
+
+
+def conducts(edges: list[tuple[str, str, str]], top: str, bottom: str, on) -> bool:
+    """Whether the switches whose gate on() accepts join top to bottom."""
+    reached, changed = {top}, True
+    while changed:
+        changed = False
+        for gate, a, b in edges:
+            if on(gate) and (a in reached) != (b in reached):
+                reached |= {a, b}
+                changed = True
+    return bottom in reached
