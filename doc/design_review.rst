@@ -192,13 +192,13 @@ are listed below with the case that now kills each, or the reason it cannot chan
    * - Mutant
      - Killed by, or why it is equivalent
    * - ``binary_bits < 2`` made ``< 4`` in slot_segments
-     - tests/test_schematic.py::test_slots_with_two_or_three_binary_bits
+     - tests/test_matrix.py::test_slots_with_two_or_three_binary_bits
    * - ``0 < inl_yield < 1`` made ``< 2`` in sigma_bound
      - tests/test_unitcell.py, yields of 1, just past 1, 1.5, 2, 0, just below 0, -0.5 and
        NaN, each matched on the stage's own message, because NormalDist raises a ValueError
        of its own
    * - the symbol box height ``+ 1`` made ``- 1``
-     - tests/test_schematic.py::test_symbol_pins_lie_within_the_box
+     - tests/test_xschem.py::test_symbol_pins_lie_within_the_box
    * - the switch width rounded to 8 digits instead of 4
      - equivalent: the width is twice a whole number of 0.01 um grid steps, so rounding to 4
        or 8 decimals gives the same float, and a check of every such width up to 20,000 um
@@ -211,7 +211,7 @@ are listed below with the case that now kills each, or the reason it cannot chan
        about 1 s, so the time-out only decides when a hung Magic fails the build
 
 The wiring of the core's data bits had no such case either.
-tests/test_core.py::test_core_currents holds codes 0, 255 and every single-bit code to their
+tests/test_cells.py::test_core_currents holds codes 0, 255 and every single-bit code to their
 weights, and test_swapped_bits_miss_their_weights swaps XL_b1 with XL_b3, and two decoder
 inputs, on a copy of the built core and expects both codes of the swapped bits to miss on
 outp and outn.

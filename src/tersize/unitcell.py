@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from statistics import NormalDist
 
-from tersize.schematic import bias_cell, unit_cell
+from tersize.cells import bias_cell, unit_cell
 
 SOURCE = "nfet_01v8_lvt"
 SWITCH = "nfet_01v8_lvt"

@@ -40,7 +40,7 @@ A diode-connected copy of the unit source with its cascode takes the 1 uA that f
 
 ### Core cells (schematic only)
 
-dac8_core and the cells below it are written by `tersize build` as schematics and netlisted by xschem. None of them is drawn yet. The hand rules that size the logic are in src/tersize/rules.py, each with its reason.
+dac8_core and the cells below it are written by `tersize build` as schematics and netlisted by xschem. None of them is drawn yet. The hand rules that size the logic are in src/tersize/rules.py, and their reasons are given under Logic sizing.
 
 | Cell | Contents |
 |---|---|
@@ -51,6 +51,22 @@ dac8_core and the cells below it are written by `tersize build` as schematics an
 | dac8_core | dac8_bias, dac8_array, dac8_decoder, 19 latches and 19 switch cells, 971 devices |
 
 The segments of four or more units take whole quarter-turn orbits of slots about the matrix centre, so their centroids lie at the centre. The 2-unit segment takes one diagonal of the four central slots, and the 1-unit segment and the spare dummy take the other, which leaves the 1-unit segment 0.71 slot pitch from the centre.
+
+Within a quarter-turn orbit the linear part of a gradient cancels, and so do its x·y and x² − y² parts. What is left to second order is the sum of the squared radii of a segment's slots, so the orbits are shared out to bring each segment's sum as near its share by weight as the orbits allow. Every segment of four or more units comes within 2 % of its share.
+
+### Logic sizing
+
+The latch, the switch drivers and the decoder use nfet_01v8 and pfet_01v8 at the shortest length of 0.15 um, because they only switch. The smallest nfet is 0.42 um wide, the narrowest model bin, and no finger is wider than 4 um, which keeps the latch row low.
+
+Every pull-up is three times as wide as the pull-down it opposes, which balances the two at tt. At ss, -40 C and 1.08 V the threshold of pfet_01v8 rises to about 0.8 V, and a 1 um pfet then gives about 7 uA at full gate drive, against about 60 uA from a 1 um nfet_01v8. We do not widen the pfets for that corner. No gate is ratioed, so its levels hold at any ratio, and the slow corners are met by speed margin instead.
+
+A stack of k devices is k times as wide as a single device, so every gate of the decoder pulls like the base inverter of 0.42 um and 1.26 um.
+
+The two storage nodes of the latch are written at once by clocked inverters, one from d and one from its inverse, so dp and dn switch together when clk rises. Each writing stack is doubled (2 um nfets, 6 um pfets), so that it pulls like the 1 um and 3 um clock inverter. The keepers are at base size, because they only hold a level against leakage.
+
+The driver pfet is 0.15 of the gate width of the weight-16 switch, which gives 12 um for its 80 um. Into that gate dp rises from 10 to 90 % in 0.94 ns at ss, -40 C, 1.08 V and in 1.27 ns at sf, -40 C, 1.08 V.
+
+The driver nfet is an eighth of its pfet (1.5 um). Because the storage nodes fall through nfets before they rise through pfets, dp and dn then cross above 94 % of vdd at tt, at ss, sf and fs at -40 C and 1.08 V, and at ff and ss at 125 C. One switch of a pair is therefore on before the other turns off, and the segment current always has a path to an output.
 
 ### Unit testbench
 
