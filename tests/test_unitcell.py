@@ -1,16 +1,20 @@
 import json
 import math
 from pathlib import Path
-from xml.etree import ElementTree
 
-import numpy as np
 import pytest
 
-from tersize import unitcell
-from tersize.unitcell import Headroom, SizingError
+from tersize import flow, headroom, spread, unitcell
+from tersize.datasheet import load_settings
+from tersize.estimate import Tables, estimate
+from tersize.headroom import Headroom, SizingError
 
+ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "unitcell"
 AVT_LVT = 5.456e-3
+# a made-up design and typical corner, so that a name of dac8 left in the stage fails
+DESIGN = "nokit4"
+TYPICAL = "sf_85C_1v50"
 
 
 def point(corner, source, cascode):
@@ -21,77 +25,77 @@ def point(corner, source, cascode):
 
 def test_sigma_bound_by_hand():
     # C = inverse normal CDF of 0.9995 = 3.2905, so 1 / (2 * 3.2905 * 16) = 0.9497 %
-    bound = unitcell.sigma_bound(8, 0.999)
+    bound = spread.sigma_bound(8, 0.999)
     assert bound == pytest.approx(1 / (2 * 3.290527 * 16), rel=1e-5)
     assert round(100 * bound, 2) == 0.95
 
 
 def test_sigma_bound_follows_bits_and_yield():
-    assert unitcell.sigma_bound(10, 0.999) == pytest.approx(unitcell.sigma_bound(8, 0.999) / 2)
-    assert unitcell.sigma_bound(8, 0.99) > unitcell.sigma_bound(8, 0.999)
+    assert spread.sigma_bound(10, 0.999) == pytest.approx(spread.sigma_bound(8, 0.999) / 2)
+    assert spread.sigma_bound(8, 0.99) > spread.sigma_bound(8, 0.999)
 
 
 @pytest.mark.parametrize("inl_yield", [1.0, 1.0 + 1e-9, 1.5, 2.0, 0.0, -1e-9, -0.5, math.nan])
 def test_sigma_bound_refuses_a_yield_outside_0_to_1(inl_yield):
     # the inverse normal CDF refuses some of these by itself, so the message is matched
     with pytest.raises(ValueError, match="INL yield must lie between 0 and 1"):
-        unitcell.sigma_bound(8, inl_yield)
+        spread.sigma_bound(8, inl_yield)
 
 
 def test_sigma_bound_takes_a_yield_just_inside_0_to_1():
-    assert 0 < unitcell.sigma_bound(8, 1 - 1e-9) < unitcell.sigma_bound(8, 0.999)
-    assert unitcell.sigma_bound(8, 1e-9) > unitcell.sigma_bound(8, 0.999)
+    assert 0 < spread.sigma_bound(8, 1 - 1e-9) < spread.sigma_bound(8, 0.999)
+    assert spread.sigma_bound(8, 1e-9) > spread.sigma_bound(8, 0.999)
 
 
 @pytest.mark.parametrize("bits", [0, -1])
 def test_sigma_bound_refuses_fewer_than_one_bit(bits):
     with pytest.raises(ValueError, match="at least one bit"):
-        unitcell.sigma_bound(bits, 0.999)
+        spread.sigma_bound(bits, 0.999)
 
 
 def test_pelgrom_area_by_hand():
     # (7.5 /V * 5.456 mV um / 0.76 %)^2 = 5.384^2 um^2
-    assert unitcell.pelgrom_area(7.5, AVT_LVT, 0.0076) == pytest.approx(28.99, rel=1e-3)
-    w, l = 2.0, unitcell.pelgrom_area(7.5, AVT_LVT, 0.0076) / 2.0
-    assert unitcell.pelgrom_sigma(7.5, AVT_LVT, w, l) == pytest.approx(0.0076)
+    assert spread.pelgrom_area(7.5, AVT_LVT, 0.0076) == pytest.approx(28.99, rel=1e-3)
+    w, l = 2.0, spread.pelgrom_area(7.5, AVT_LVT, 0.0076) / 2.0
+    assert spread.pelgrom_sigma(7.5, AVT_LVT, w, l) == pytest.approx(0.0076)
 
 
 def test_spread_just_past_the_bound():
-    bound = unitcell.sigma_bound(8, 0.999)
-    area = unitcell.pelgrom_area(7.0, AVT_LVT, bound)
-    assert unitcell.spread_failure(7.0, AVT_LVT, 2.0, area / 2.0 * 1.002, bound) is None
-    assert "above the target" in unitcell.spread_failure(7.0, AVT_LVT, 2.0, area / 2.0 * 0.998, bound)
-    assert unitcell.spread_failure(math.nan, AVT_LVT, 2.0, area / 2.0, bound) is not None
+    bound = spread.sigma_bound(8, 0.999)
+    area = spread.pelgrom_area(7.0, AVT_LVT, bound)
+    assert spread.spread_failure(7.0, AVT_LVT, 2.0, area / 2.0 * 1.002, bound) is None
+    assert "above the target" in spread.spread_failure(7.0, AVT_LVT, 2.0, area / 2.0 * 0.998, bound)
+    assert spread.spread_failure(math.nan, AVT_LVT, 2.0, area / 2.0, bound) is not None
 
 
 # Headroom rule
 
 def test_margin_just_past_the_rule():
-    assert unitcell.headroom_failures([point("tt_27C_1v20", 0.0501, 0.0501)], 0.05) == []
-    low_source = unitcell.headroom_failures([point("ss_m40C_1v08", 0.0499, 0.2)], 0.05)
-    low_cascode = unitcell.headroom_failures([point("ss_m40C_1v08", 0.2, 0.0499)], 0.05)
+    assert headroom.headroom_failures([point("tt_27C_1v20", 0.0501, 0.0501)], 0.05) == []
+    low_source = headroom.headroom_failures([point("ss_m40C_1v08", 0.0499, 0.2)], 0.05)
+    low_cascode = headroom.headroom_failures([point("ss_m40C_1v08", 0.2, 0.0499)], 0.05)
     assert len(low_source) == 1 and "source" in low_source[0]
     assert len(low_cascode) == 1 and "cascode" in low_cascode[0]
 
 
 def test_margin_that_is_not_a_number_fails():
-    assert unitcell.headroom_failures([point("tt_27C_1v20", math.nan, 0.1)], 0.05)
+    assert headroom.headroom_failures([point("tt_27C_1v20", math.nan, 0.1)], 0.05)
     with pytest.raises(SizingError):
-        unitcell.headroom_failures([], 0.05)
+        headroom.headroom_failures([], 0.05)
 
 
 def test_worst_point_in_both_orders():
     first, second = point("tt_27C_1v20", 0.12, 0.09), point("ss_m40C_1v08", 0.10, 0.07)
-    assert unitcell.worst_point([first, second]).corner == "ss_m40C_1v08"
-    assert unitcell.worst_point([second, first]).corner == "ss_m40C_1v08"
+    assert headroom.worst_point([first, second]).corner == "ss_m40C_1v08"
+    assert headroom.worst_point([second, first]).corner == "ss_m40C_1v08"
     # the cascode's margin counts as well as the source's
     third = point("ff_125C_1v32", 0.30, 0.06)
-    assert unitcell.worst_point([third, point("tt_27C_1v20", 0.08, 0.2)]).corner == "ff_125C_1v32"
+    assert headroom.worst_point([third, point("tt_27C_1v20", 0.08, 0.2)]).corner == "ff_125C_1v32"
 
 
 def test_ties_go_to_the_corner_listed_first():
     first, second = point("tt_27C_1v20", 0.1, 0.1), point("ss_m40C_1v08", 0.1, 0.1)
-    assert unitcell.worst_point([first, second]).corner == "tt_27C_1v20"
+    assert headroom.worst_point([first, second]).corner == "tt_27C_1v20"
 
 
 # Operating-point output
@@ -122,10 +126,10 @@ def test_read_point_garbled_or_missing():
 
 
 def test_corner_names():
-    assert unitcell.corner_conditions("ss_m40C_1v08") == ("ss", -40, 1.08)
-    assert unitcell.corner_conditions("ff_125C_1v32") == ("ff", 125, 1.32)
+    assert headroom.corner_conditions("ss_m40C_1v08") == ("ss", -40, 1.08)
+    assert headroom.corner_conditions("ff_125C_1v32") == ("ff", 125, 1.32)
     with pytest.raises(SizingError):
-        unitcell.corner_conditions("nokit_27C_1v20")
+        headroom.corner_conditions("nokit_27C_1v20")
 
 
 # R2: the switch gate at vdd
@@ -137,7 +141,7 @@ def test_squeezed_cascode_fails_the_rule(tmp_path):
 
     # the saturation voltages alone would leave room to spare
     assert found.vdsat_source + found.vdsat_cascode + 0.1 < vdd - 0.275
-    failures = unitcell.headroom_failures([found], 0.05)
+    failures = headroom.headroom_failures([found], 0.05)
     assert failures and all("cascode" in line for line in failures)
     # the switch, with its gate at vdd, leaves the cascode drain near 0.4 V
     assert 0.3 < found.nc < 0.45
@@ -153,7 +157,7 @@ def cold_tables(tmp_path_factory):
     for width in (1.0, 2.0):
         build_tables("nfet_01v8_lvt", [0.15, 1.0, 12.0, 16.0, 20.0], width, [-0.2, 1.32, 0.02], [0.0, 1.32, 0.04],
                      [0.0, 0.25, 0.5], ["ss"], [-40], folder / f"w{width:g}", 2)
-    return unitcell.Tables(folder)
+    return Tables(folder)
 
 
 def test_table_estimate_against_operating_point(cold_tables, tmp_path):
@@ -161,7 +165,7 @@ def test_table_estimate_against_operating_point(cold_tables, tmp_path):
     model, corner = "nfet_01v8_lvt", "ss_m40C_1v08"
     sizes = {"source": sizing["unit"]["source"], "switch": sizing["unit"]["switch"],
              "cascode": sizing["unit"]["cascode"][model], "diode": sizing["bias"]["cascode_diode"][model]}
-    estimated = unitcell.estimate(cold_tables, sizes, model, corner, 1e-6, 0.275)
+    estimated = estimate(cold_tables, sizes, model, corner, 1e-6, 0.275)
     [simulated] = unitcell.operating_points(sizing, model, [corner], 0.275, tmp_path, 1)
 
     # the bias mirror's output, which the tables leave out, accounts for most of the difference
@@ -177,7 +181,7 @@ def stand_in_rules(attempts=6):
     return unitcell.Rules(bits=8, inl_yield=0.999, current=1e-6, sigma_margin=0.8, outp_drop=0.275, margin=0.05,
                           gm_ids=[4.0, 5.0, 6.0, 7.0, 8.0, 9.0, 10.0], switch_ua_per_um=0.2, cascode_gm_id=20.0,
                           attempts=attempts, cascode_l={}, mirror={"model": "pfet_01v8_lvt", "w": 8.0, "l": 4.0},
-                          bounds={})
+                          bounds={}, design=DESIGN, typical=TYPICAL, typical_process="sf", typical_temperature=85)
 
 
 def stand_in(monkeypatch, table_margins, op_margins, l=20.0):
@@ -207,10 +211,10 @@ def test_search_takes_the_first_candidate_that_the_operating_points_pass(monkeyp
     def operating_points(sizing, model, corners, outp_drop, folder, workers):
         gm_id = float(Path(folder).name.removeprefix("gm_id_"))
         asked["op"].append(gm_id)
-        return [Headroom("tt_27C_1v20", op[gm_id], 0.2, 0.2, 0.05, 0.3, 0.5, 1.0, 1.0)]
+        return [Headroom(TYPICAL, op[gm_id], 0.2, 0.2, 0.05, 0.3, 0.5, 1.0, 1.0)]
 
     monkeypatch.setattr(unitcell, "operating_points", operating_points)
-    sizing, points, tried = unitcell.search(stand_in_rules(), None, ["tt_27C_1v20"], tmp_path, 1, AVT_LVT)
+    sizing, points, tried = unitcell.search(stand_in_rules(), None, [TYPICAL], tmp_path, 1, AVT_LVT)
     chosen = [record for record in tried if record["outcome"] == "chosen"]
     assert [record["gm_id"] for record in chosen] == [7.0]
     assert sorted(set(asked["op"])) == [6.0, 7.0]
@@ -224,11 +228,11 @@ def test_search_stops_after_its_attempts(monkeypatch, tmp_path):
 
     def operating_points(sizing, model, corners, outp_drop, folder, workers):
         asked["op"].append(folder)
-        return [Headroom("tt_27C_1v20", 0.01, 0.2, 0.2, 0.05, 0.3, 0.5, 1.0, 1.0)]
+        return [Headroom(TYPICAL, 0.01, 0.2, 0.2, 0.05, 0.3, 0.5, 1.0, 1.0)]
 
     monkeypatch.setattr(unitcell, "operating_points", operating_points)
     with pytest.raises(SizingError, match="after 2 confirmations"):
-        unitcell.search(stand_in_rules(attempts=2), None, ["tt_27C_1v20"], tmp_path, 1, AVT_LVT)
+        unitcell.search(stand_in_rules(attempts=2), None, [TYPICAL], tmp_path, 1, AVT_LVT)
     assert len(set(asked["op"])) == 2
 
 
@@ -236,7 +240,7 @@ def test_search_fails_when_no_candidate_passes_the_tables(monkeypatch, tmp_path)
     table = {gm_id: 0.049 for gm_id in (4.0, 5.0, 6.0, 7.0, 8.0, 9.0, 10.0)}
     stand_in(monkeypatch, table, {})
     with pytest.raises(SizingError, match="even at gm/ID 10"):
-        unitcell.search(stand_in_rules(), None, ["tt_27C_1v20"], tmp_path, 1, AVT_LVT)
+        unitcell.search(stand_in_rules(), None, [TYPICAL], tmp_path, 1, AVT_LVT)
 
 
 # Picking the diode and the table width
@@ -248,8 +252,10 @@ class StandInTable:
 class StandInTables:
     def __init__(self, widths):
         self.widths = widths
+        self.asked = []
 
     def __call__(self, device, process, temp, w=None):
+        self.asked.append((device, process, temp))
         return StandInTable()
 
 
@@ -258,26 +264,29 @@ def test_diode_with_the_greatest_worst_margin_wins(monkeypatch, widths):
     # each width has its best L, and 1 um has the highest peak
     peaks = {0.42: (0.06, 3.0), 1.0: (0.09, 8.0), 2.0: (0.07, 12.0)}
 
-    def estimate(tables, sizes, cascode, corner, current, outp_drop):
+    def stand_in_estimate(tables, sizes, cascode, corner, current, outp_drop):
         peak, best_l = peaks[sizes["diode"]["w"]]
         margin = peak - 0.01 * math.log(sizes["diode"]["l"] / best_l) ** 2
         return point(corner, margin, margin + 0.05)
 
-    monkeypatch.setattr(unitcell, "estimate", estimate)
+    monkeypatch.setattr(unitcell, "estimate", stand_in_estimate)
     rules = stand_in_rules()
     rules.bounds = {"nfet_01v8_lvt": ((0.15, 20.0), (0.42, 100.0))}
     size = {"model": "nfet_01v8_lvt", "w": 2.0, "l": 1.0, "nf": 1}
     devices = {"source": size, "switch": size, "cascode": {"nfet_01v8_lvt": size}}
-    (w, l), worst = unitcell.choose_diode(rules, StandInTables(widths), devices, "nfet_01v8_lvt", ["tt_27C_1v20"])
+    tables = StandInTables(widths)
+    (w, l), worst = unitcell.choose_diode(rules, tables, devices, "nfet_01v8_lvt", [TYPICAL])
     assert w == 1.0
     assert l == pytest.approx(8.0, rel=0.02)
     assert worst.worst == pytest.approx(0.09, abs=1e-4)
+    # the L range comes from the tables of the typical corner
+    assert tables.asked == [("nfet_01v8_lvt", "sf", 85)]
 
 
 def test_nearest_table_width(tmp_path):
     for width in ("w0.42", "w1", "w2"):
         (tmp_path / width).mkdir()
-    tables = unitcell.Tables(tmp_path)
+    tables = Tables(tmp_path)
     assert tables.widths == [0.42, 1.0, 2.0]
     assert tables.nearest(0.5) == 0.42
     assert tables.nearest(0.84) == 1.0
@@ -285,7 +294,7 @@ def test_nearest_table_width(tmp_path):
     # a tie in log width goes to the narrower table
     assert tables.nearest(math.sqrt(2.0)) == 1.0
     with pytest.raises(SizingError):
-        unitcell.Tables(tmp_path / "w1")
+        Tables(tmp_path / "w1")
 
 
 # Spread at the operating point
@@ -306,15 +315,15 @@ def spread_search(monkeypatch, tmp_path, gm_ids, attempts=1, l=10.0):
     def operating_points(sizing, model, corners, outp_drop, folder, workers):
         source = sizing["unit"]["source"]
         sources.append((source["w"], source["l"]))
-        return [Headroom("tt_27C_1v20", 0.1, 0.2, 0.2, 0.05, 0.3, 0.5, 1.0, gm_ids(model, source))]
+        return [Headroom(TYPICAL, 0.1, 0.2, 0.2, 0.05, 0.3, 0.5, 1.0, gm_ids(model, source))]
 
     monkeypatch.setattr(unitcell, "operating_points", operating_points)
-    return lambda: unitcell.search(rules, None, ["tt_27C_1v20"], tmp_path, 1, AVT_LVT), rules, sources
+    return lambda: unitcell.search(rules, None, [TYPICAL], tmp_path, 1, AVT_LVT), rules, sources
 
 
 def test_target_is_the_bound_times_the_margin():
     rules = stand_in_rules()
-    assert rules.target == pytest.approx(0.8 * unitcell.sigma_bound(8, 0.999))
+    assert rules.target == pytest.approx(0.8 * spread.sigma_bound(8, 0.999))
     assert rules.target == pytest.approx(0.8 * 0.0094975, rel=1e-4)
 
 
@@ -329,7 +338,7 @@ def test_spread_just_inside_the_target_is_chosen_as_sized(monkeypatch, tmp_path)
 def test_spread_just_past_the_target_fails_at_its_size(monkeypatch, tmp_path):
     # 1.001 of the target still lies well inside the full bound
     target = stand_in_rules().target
-    assert 1.001 * target < unitcell.sigma_bound(8, 0.999)
+    assert 1.001 * target < spread.sigma_bound(8, 0.999)
     search, rules, sources = spread_search(monkeypatch, tmp_path, lambda model, source: gm_id_for(1.001 * target))
     with pytest.raises(SizingError, match="above the target"):
         search()
@@ -343,7 +352,7 @@ def test_spread_just_past_the_target_is_resized(monkeypatch, tmp_path):
     source = sizing["unit"]["source"]
     assert sources[0] == (2.0, 10.0) and sources[-1] == (source["w"], source["l"])
     assert source["w"] * source["l"] >= 1.001**2 * 20.0
-    assert unitcell.pelgrom_sigma(gm_id, AVT_LVT, source["w"], source["l"]) <= target
+    assert spread.pelgrom_sigma(gm_id, AVT_LVT, source["w"], source["l"]) <= target
     assert sizing["bias"]["copy"] == source
     [record] = [record for record in tried if "steps" in record]
     assert [step["outcome"] for step in record["steps"]] == ["spread above the target", "chosen"]
@@ -352,7 +361,7 @@ def test_spread_just_past_the_target_is_resized(monkeypatch, tmp_path):
 def test_spread_takes_the_gm_id_of_the_operating_point(monkeypatch, tmp_path):
     # the one candidate confirmed, at gm/ID 4 by the tables, lies well inside the target
     target = stand_in_rules().target
-    assert unitcell.pelgrom_sigma(4.0, AVT_LVT, 2.0, 10.0) < 0.7 * target
+    assert spread.pelgrom_sigma(4.0, AVT_LVT, 2.0, 10.0) < 0.7 * target
     search, rules, sources = spread_search(monkeypatch, tmp_path, lambda model, source: gm_id_for(1.001 * target))
     with pytest.raises(SizingError, match=r"\"gm_id\": 4\.0, .*above the target"):
         search()
@@ -413,7 +422,7 @@ def test_worst_of_a_point_with_a_nan_margin(source, cascode):
 def test_worst_point_takes_the_nan_point_in_both_orders(nan_first):
     good, bad = point("tt_27C_1v20", 0.06, 0.2), point("ss_m40C_1v08", math.nan, 0.2)
     points = [bad, good] if nan_first else [good, bad]
-    assert unitcell.worst_point(points).corner == "ss_m40C_1v08"
+    assert headroom.worst_point(points).corner == "ss_m40C_1v08"
 
 
 @pytest.mark.parametrize("nan_model", unitcell.CASCODES)
@@ -432,7 +441,7 @@ def test_tables_with_a_nan_margin_do_not_pass(monkeypatch, tmp_path, nan_model):
     monkeypatch.setattr(unitcell, "sized_devices", sized_devices)
     monkeypatch.setattr(unitcell, "choose_diode", choose_diode)
     with pytest.raises(SizingError, match="even at gm/ID 10"):
-        unitcell.search(rules, None, ["tt_27C_1v20"], tmp_path, 1, AVT_LVT)
+        unitcell.search(rules, None, [TYPICAL], tmp_path, 1, AVT_LVT)
 
 
 def diode_rules():
@@ -448,11 +457,11 @@ def test_diode_with_a_nan_margin_never_wins(monkeypatch, widths, slot):
     # the 0.42 um diode gives no number, the others give 60 and 70 mV
     margins = {0.42: math.nan, 1.0: 0.06, 2.0: 0.07}
 
-    def estimate(tables, sizes, cascode, corner, current, outp_drop):
+    def stand_in_estimate(tables, sizes, cascode, corner, current, outp_drop):
         margin = margins[sizes["diode"]["w"]]
         return point(corner, margin, 0.2) if slot == "source" else point(corner, 0.2, margin)
 
-    monkeypatch.setattr(unitcell, "estimate", estimate)
+    monkeypatch.setattr(unitcell, "estimate", stand_in_estimate)
     rules, devices = diode_rules()
     (w, l), worst = unitcell.choose_diode(rules, StandInTables(widths), devices, "nfet_01v8_lvt", ["tt_27C_1v20"])
     assert w == 2.0
@@ -469,7 +478,7 @@ def test_diode_with_only_nan_margins_fails(monkeypatch):
 def test_nan_width_has_no_nearest_table(tmp_path):
     for width in ("w0.42", "w1"):
         (tmp_path / width).mkdir()
-    tables = unitcell.Tables(tmp_path)
+    tables = Tables(tmp_path)
     for width in (math.nan, -1.0, math.inf):
         with pytest.raises(SizingError):
             tables.nearest(width)
@@ -477,16 +486,15 @@ def test_nan_width_has_no_nearest_table(tmp_path):
 
 @pytest.mark.parametrize("pick", [min, max])
 def test_extreme_of_values_with_a_nan_in_both_orders(pick):
-    assert unitcell.extreme(pick, [0.06, 0.07]) == pick(0.06, 0.07)
-    assert unitcell.extreme(pick, [0.07, 0.06]) == pick(0.06, 0.07)
-    assert math.isnan(unitcell.extreme(pick, [0.06, math.nan]))
-    assert math.isnan(unitcell.extreme(pick, [math.nan, 0.06]))
-    assert math.isnan(unitcell.extreme(pick, []))
+    assert headroom.extreme(pick, [0.06, 0.07]) == pick(0.06, 0.07)
+    assert headroom.extreme(pick, [0.07, 0.06]) == pick(0.06, 0.07)
+    assert math.isnan(headroom.extreme(pick, [0.06, math.nan]))
+    assert math.isnan(headroom.extreme(pick, [math.nan, 0.06]))
+    assert math.isnan(headroom.extreme(pick, []))
 
 
-# Generated files
+# The design and its typical corner
 
-ROOT = Path(__file__).resolve().parents[1]
 SIZE = {"model": "nfet_01v8_lvt", "w": 2.0, "l": 20.0, "nf": 1}
 
 
@@ -495,16 +503,9 @@ def stand_in_sizing():
     return unitcell.sizing_of(stand_in_rules(), SIZE, cascodes, SIZE, cascodes)
 
 
-def stand_in_report(spread=None):
-    points = {model: [Headroom("tt_27C_1v20", 0.1, 0.2, 0.2, 0.05, 0.3, 0.5, 1.0, 7.0)]
-              for model in unitcell.CASCODES}
-    step = {"source": SIZE, "op_worst": {model: 0.1 for model in unitcell.CASCODES},
-            "spread": spread or {model: 0.006 for model in unitcell.CASCODES}, "outcome": "chosen"}
-    tried = [{"gm_id": 6.0, "area": 24.0, "source": SIZE, "table_worst": {model: 0.04 for model in unitcell.CASCODES},
-              "outcome": "tables give less than the margin"},
-             {"gm_id": 7.0, "area": 33.0, "source": SIZE, "table_worst": {model: 0.06 for model in unitcell.CASCODES},
-              "steps": [step], "outcome": "chosen"}]
-    return unitcell.report(stand_in_rules(), stand_in_sizing(), points, tried, AVT_LVT, ["tt_27C_1v20"])
+def stand_in_design(typical=TYPICAL, process="sf", temperature=85):
+    settings = load_settings(ROOT / "designs" / "dac8" / "tersize.toml")
+    return flow.Design(DESIGN, settings, typical, process, temperature, (("sf", 85), ("fs", -10)))
 
 
 def test_sizing_names_its_generator_first():
@@ -512,47 +513,127 @@ def test_sizing_names_its_generator_first():
     assert text.splitlines()[1].startswith('  "generator": "written by tersize size')
 
 
-def test_report_names_its_generator_first():
-    assert stand_in_report().splitlines()[0].startswith("<!-- written by tersize size (unit-cell stage)")
+def test_sizing_names_the_design():
+    generator = stand_in_sizing()["generator"]
+    assert f"designs/{DESIGN}/tersize.toml" in generator and "dac8" not in generator
 
 
-def test_report_names_every_estimate():
-    # each column of a margin or a spread comes from ngspice or says that it is an estimate
-    headers = [line for line in stand_in_report().splitlines() if line.startswith("| ") and "(" in line]
-    columns = [cell.strip() for line in headers for cell in line.strip("|").split("|")]
-    judged = [cell for cell in columns if "margin" in cell.lower() or "spread" in cell.lower()]
-    assert "Worst margin, table estimate (mV)" in judged
-    for cell in judged:
-        assert "estimate" in cell or "ngspice" in cell or cell in ("Source margin (mV)", "Cascode margin (mV)"), cell
+def test_rules_take_the_design_and_its_typical_corner():
+    rules = unitcell.Rules.from_design(stand_in_design())
+    assert (rules.design, rules.typical, rules.typical_process, rules.typical_temperature) == (DESIGN, TYPICAL,
+                                                                                               "sf", 85)
+    assert rules.gm_ids[0] == 4.0 and rules.gm_ids[-1] == 16.0
 
 
-@pytest.mark.parametrize("spread", [{"nfet_01v8_lvt": math.nan, "nfet_03v3_nvt": 0.006},
-                                    {"nfet_01v8_lvt": 0.006, "nfet_03v3_nvt": math.nan}])
-def test_report_shows_a_spread_that_is_not_a_number(spread):
-    [row] = [line for line in stand_in_report(spread).splitlines() if line.startswith("| 7 |")]
-    assert "| nan |" in row
+def test_devices_are_sized_from_the_typical_tables(monkeypatch):
+    monkeypatch.setattr(unitcell, "source_size", lambda *args: (2.0, 10.0))
+    monkeypatch.setattr(unitcell, "width_for", lambda *args: 1.0)
+    rules = stand_in_rules()
+    rules.bounds = {model: ((0.15, 20.0), (0.42, 100.0)) for model in unitcell.CASCODES}
+    rules.cascode_l = {model: 0.5 for model in unitcell.CASCODES}
+    tables = StandInTables([1.0])
+    devices = unitcell.sized_devices(rules, tables, 7.0, AVT_LVT)
+    assert devices["source"]["w"] == 2.0 and devices["source"]["l"] == 10.0
+    assert {(process, temp) for _, process, temp in tables.asked} == {("sf", 85)}
 
 
-class PlotTable:
-    vgs = np.linspace(0.0, 1.2, 61)
+@pytest.mark.parametrize("past", [TYPICAL, "tt_27C_1v20"])
+def test_spread_is_confirmed_at_the_typical_corner(past):
+    # only the corner named typical counts, whatever the other corner gives
+    rules = stand_in_rules()
+    source = {"model": "nfet_01v8_lvt", "w": 2.0, "l": 10.0, "nf": 1}
 
-    def curve(self, quantity, vds, vsb, l):
-        current = 1e-7 * np.exp(self.vgs / 0.1) / (1 + np.exp((self.vgs - 0.5) / 0.1))
-        return current if quantity == "id" else np.gradient(current, self.vgs)
+    def cell(model):
+        return [Headroom(corner, 0.1, 0.2, 0.2, 0.05, 0.3, 0.5, 1.0,
+                         gm_id_for((1.001 if corner == past else 0.9) * rules.target))
+                for corner in ("tt_27C_1v20", TYPICAL)]
+
+    step = unitcell.confirm(rules, source, {model: cell(model) for model in unitcell.CASCODES}, AVT_LVT)
+    assert step["outcome"] == ("spread above the target" if past == TYPICAL else "chosen")
+    for sigma in step["spread"].values():
+        assert sigma == pytest.approx((1.001 if past == TYPICAL else 0.9) * rules.target)
 
 
-def test_gm_id_plot_names_its_generator_first(tmp_path):
-    path = tmp_path / "unitcell_gm_id.svg"
-    unitcell.plot_gm_id(lambda *args: PlotTable(), stand_in_sizing(), stand_in_rules(), path)
-    text = path.read_text()
-    assert text.splitlines()[0].startswith("<!-- written by tersize size (unit-cell stage)")
-    assert "<?xml" not in text
-    assert ElementTree.fromstring(text).tag.endswith("svg")
+def test_confirmation_without_the_typical_corner_fails():
+    points = {model: [point("tt_27C_1v20", 0.1, 0.2)] for model in unitcell.CASCODES}
+    with pytest.raises(SizingError, match=f"the corners hold no {TYPICAL}"):
+        unitcell.confirm(stand_in_rules(), SIZE, points, AVT_LVT)
 
 
-def test_committed_outputs_name_their_generator():
-    design = ROOT / "designs" / "dac8"
-    assert (design / "report.md").read_text().splitlines()[0].startswith("<!-- written by tersize size")
-    assert (design / "unitcell_gm_id.svg").read_text().splitlines()[0].startswith("<!-- written by tersize size")
-    sizing = json.loads((design / "sizing.json").read_text())
-    assert list(sizing)[0] == "generator" and sizing["generator"].startswith("written by tersize size")
+def test_stage_refuses_corners_without_the_typical_one(tmp_path):
+    with pytest.raises(SizingError, match=f"typical corner {TYPICAL} is not among the corners"):
+        unitcell.run(stand_in_design(), ["tt_27C_1v20", "ss_m40C_1v08"], tmp_path, tmp_path, 1)
+
+
+# Conditions that the stage gets from the datasheet
+
+def sheet_of(path):
+    import yaml
+
+    return yaml.safe_load(Path(path).read_text())
+
+
+def test_typical_corner_of_the_datasheet():
+    sheet = sheet_of(ROOT / "designs" / "dac8" / "cace" / "dac8.yaml")
+    assert flow.typical_corner(sheet) == "tt_27C_1v20"
+    for condition, value in (("corner", "sf"), ("temperature", 85), ("vdd", 1.5)):
+        sheet["default_conditions"][condition]["typical"] = value
+    assert flow.typical_corner(sheet) == TYPICAL
+    del sheet["default_conditions"]["vdd"]["typical"]
+    with pytest.raises(flow.FlowError, match="no typical vdd"):
+        flow.typical_corner(sheet)
+
+
+def test_plot_corners_are_those_of_the_stretch_rows():
+    from tersize import datasheet
+
+    sheet = sheet_of(ROOT / "designs" / "dac8" / "cace" / "dac8.yaml")
+    assert flow.plot_corners(sheet, datasheet.corners(sheet)) == (("tt", 27), ("ss", -40), ("ff", 125))
+    for name in ("glitch_area", "cell_zout"):
+        sheet["parameters"][name]["conditions"]["pvt"]["enumerate"] = ["sf_85C_1v50", "fs_m10C_1v20"]
+    assert flow.plot_corners(sheet, datasheet.corners(sheet)) == (("sf", 85), ("fs", -10))
+    for limit in sheet["parameters"].values():
+        for entry in limit["spec"].values():
+            for bound in ("minimum", "maximum"):
+                if bound in entry:
+                    entry[bound].pop("fail", None)
+    with pytest.raises(flow.FlowError, match="no stretch row"):
+        flow.plot_corners(sheet, datasheet.corners(sheet))
+
+
+def test_size_hands_the_stage_the_design_of_the_datasheet(tmp_path, monkeypatch):
+    import shutil
+    import sys
+    import types
+
+    import yaml
+
+    folder = tmp_path / DESIGN
+    shutil.copytree(ROOT / "designs" / "dac8" / "cace", folder / "cace")
+    shutil.copy(ROOT / "designs" / "dac8" / "tersize.toml", folder / "tersize.toml")
+    sheet = sheet_of(folder / "cace" / "dac8.yaml")
+    (folder / "cace" / "dac8.yaml").unlink()
+    for condition, value in (("corner", "ss"), ("temperature", -40), ("vdd", 1.08)):
+        sheet["default_conditions"][condition]["typical"] = value
+    for name in ("glitch_area", "cell_zout"):
+        sheet["parameters"][name]["conditions"]["pvt"]["enumerate"] = ["ss_m40C_1v08", "fs_125C_1v08"]
+    (folder / "cace" / f"{DESIGN}.yaml").write_text(yaml.safe_dump(sheet, sort_keys=False))
+    handed = []
+
+    def build_tables(device, lengths, w, vgs, vds, vsb, processes, temperatures, out, workers):
+        (Path(out) / f"{device}.txt").write_text("stand-in\n")
+
+    def run(design, corners, tables_folder, out, workers):
+        handed.append((design, corners))
+        for name in ("sizing.json", "report.md"):
+            (Path(out) / name).write_text("{}\n")
+
+    monkeypatch.setitem(sys.modules, "tersize.tables", types.SimpleNamespace(build_tables=build_tables))
+    monkeypatch.setitem(sys.modules, "tersize.unitcell", types.SimpleNamespace(run=run))
+    monkeypatch.setattr(flow, "ngspice_version", lambda: "ngspice-nokit")
+    flow.size(folder, out=tmp_path / "build", workers=1)
+    [(design, corners)] = handed
+    assert (design.name, design.typical, design.typical_process, design.typical_temperature) == (
+        DESIGN, "ss_m40C_1v08", "ss", -40)
+    assert design.plot_corners == (("ss", -40), ("fs", 125))
+    assert len(corners) == 45 and design.settings.dac.bits == 8

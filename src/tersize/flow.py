@@ -41,6 +41,17 @@ class Outcome:
     key: str
 
 
+@dataclasses.dataclass(frozen=True)
+class Design:
+    """A design as its sizing stages take it: its name, its tool settings and its typical and plotted corners."""
+    name: str
+    settings: object
+    typical: str
+    typical_process: str
+    typical_temperature: int
+    plot_corners: tuple[tuple[str, int], ...]
+
+
 # Keys
 
 def file_digest(path):
@@ -227,6 +238,32 @@ def copy_into(source, folder):
     return target
 
 
+# Corners of the datasheet
+
+def typical_corner(sheet):
+    """The corner of the datasheet's typical conditions, such as tt_27C_1v20."""
+    values = []
+    for condition in ("corner", "temperature", "vdd"):
+        typical = sheet["default_conditions"].get(condition, {}).get("typical")
+        if typical is None:
+            raise FlowError(f"the datasheet gives no typical {condition}")
+        values.append(typical)
+    return datasheet.corner_name(*values)
+
+
+def plot_corners(sheet, runs):
+    """Process and temperature of every corner that a stretch row runs at.
+
+    These are the typical corner and the two process extremes, which the plots of the stages show."""
+    limits = datasheet.limits(sheet)
+    names = [corner for name, limit in limits.items() if limit.stretch and runs[name].corners
+             for corner in runs[name].corners]
+    found = tuple(dict.fromkeys(datasheet.corner_values(corner)[:2] for corner in names))
+    if not found:
+        raise FlowError("no stretch row of the datasheet runs at a corner, so the plots have no corners")
+    return found
+
+
 # The stages
 
 def size(design: Path, until: str = "unitcell", out: Path = Path("build"), workers: int | None = None) -> dict:
@@ -295,17 +332,21 @@ def size(design: Path, until: str = "unitcell", out: Path = Path("build"), worke
 
     # Unit cell
     processes = list(dict.fromkeys(corner.split("_")[0] for corner in corners))
+    typical = typical_corner(sheet)
+    process, temperature, _ = datasheet.corner_values(typical)
+    described = Design(name, settings, typical, process, temperature, plot_corners(sheet, runs))
 
     def size_unit(folder):
         from tersize.unitcell import run as run_unitcell
 
-        run_unitcell(settings, corners, table_stage.folder, folder, workers)
+        run_unitcell(described, corners, table_stage.folder, folder, workers)
         missing = [output for output in UNITCELL_OUTPUTS if not (folder / output).is_file()]
         if missing:
             raise FlowError(f"the unit-cell stage wrote no {', '.join(missing)} in {folder}")
 
     unit_inputs = {"tables": table_stage.key, "dac": settings.dac,
                    "unitcell": settings.unitcell, "devices": settings.devices, "corners": corners,
+                   "design": name, "typical": typical, "plot_corners": described.plot_corners,
                    "models": models(processes)}
     unit_stage = stage("unitcell", unit_inputs, size_unit)
     for output in UNITCELL_OUTPUTS:

@@ -5,135 +5,26 @@ import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
-from statistics import NormalDist
 
+from tersize.estimate import Tables, estimate, source_size, width_for
+from tersize.headroom import (Headroom, SizingError, corner_conditions, extreme, headroom_failures, passes_margin,
+                              point_at, worst_point)
+from tersize.report import UNITCELL_GENERATOR, plot_gm_id, unitcell_report
 from tersize.schematic import bias_cell, unit_cell
+from tersize.spread import pelgrom_area, pelgrom_sigma, sigma_bound, spread_failure
 
 SOURCE = "nfet_01v8_lvt"
 SWITCH = "nfet_01v8_lvt"
 CASCODES = ("nfet_01v8_lvt", "nfet_03v3_nvt")
 GRID = 0.01
-# The source is sized at about its typical VDS, because a long device near the triode edge
+# The source is sized at about its VDS in the unit, because a long source near its triode edge
 # has a lower gm/ID than in saturation.
 SOURCE_VDS = 0.3
-# A source whose spread at the operating point misses the target is resized this often, no more
 RESIZES = 2
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
-GENERATOR = "written by tersize size (unit-cell stage)"
-XML_DECLARATION = re.compile(r"^<\?xml[^>]*\?>\s*")
-
-
-class SizingError(RuntimeError):
-    pass
-
-
-# Spread and area
-
-def sigma_bound(bits: int, inl_yield: float) -> float:
-    """Largest sigma(I)/I of one unit that keeps |INL| within 0.5 LSB with the given yield."""
-    if not 0 < inl_yield < 1:
-        raise ValueError(f"INL yield must lie between 0 and 1, not {inl_yield}")
-    if bits < 1:
-        raise ValueError(f"a DAC needs at least one bit, not {bits}")
-    spread = NormalDist().inv_cdf((1 + inl_yield) / 2)
-    return 1 / (2 * spread * math.sqrt(2**bits))
-
-
-def pelgrom_area(gm_id: float, avt: float, sigma: float) -> float:
-    """Gate area in um^2 that gives sigma(I)/I = sigma at this gm/ID, with A_VT in V um."""
-    if gm_id <= 0 or avt <= 0 or sigma <= 0:
-        raise ValueError("gm/ID, A_VT and sigma must be positive")
-    return (gm_id * avt / sigma) ** 2
-
-
-def pelgrom_sigma(gm_id: float, avt: float, w: float, l: float) -> float:
-    return gm_id * avt / math.sqrt(w * l)
-
-
-def spread_failure(gm_id: float, avt: float, w: float, l: float, target: float) -> str | None:
-    """Why a source of this size misses the spread target, or None when it meets it."""
-    sigma = pelgrom_sigma(gm_id, avt, w, l)
-    if not math.isfinite(sigma):
-        return f"the spread of a {w:g} x {l:g} um source at gm/ID {gm_id} is not a number"
-    if sigma > target:
-        return (f"a {w:g} x {l:g} um source at gm/ID {gm_id:.3f} /V spreads by {100 * sigma:.4f} %, "
-                f"above the target of {100 * target:.4f} %")
-    return None
-
-
-def up(value: float) -> float:
-    return math.ceil(round(value / GRID, 6)) * GRID
-
-
-# Headroom rule
-
-@dataclass
-class Headroom:
-    corner: str
-    source: float
-    cascode: float
-    vdsat_source: float
-    vdsat_cascode: float
-    ns: float
-    nc: float
-    current_ua: float
-    gm_id_source: float = math.nan
-
-    @property
-    def worst(self) -> float:
-        # min() keeps a NaN only when it comes first, so a margin that is not a number is made -inf
-        margins = [value if math.isfinite(value) else -math.inf for value in (self.source, self.cascode)]
-        return min(margins)
-
-
-def headroom_failures(points: list[Headroom], margin: float) -> list[str]:
-    """Every corner where the source or the cascode keeps less than margin of VDS - VDSAT."""
-    if not points:
-        raise SizingError("no operating points to judge")
-    failures = []
-    for point in points:
-        for device, value in (("source", point.source), ("cascode", point.cascode)):
-            if not math.isfinite(value):
-                failures.append(f"{point.corner}: {device} margin is not a number")
-            elif value < margin:
-                failures.append(f"{point.corner}: {device} keeps {1e3 * value:.1f} mV, "
-                                f"below {1e3 * margin:.0f} mV")
-    return failures
-
-
-def worst_point(points: list[Headroom]) -> Headroom:
-    """The point with the least margin; ties go to the corner listed first."""
-    if not points:
-        raise SizingError("no operating points to judge")
-    worst = points[0]
-    for point in points[1:]:
-        if point.worst < worst.worst:
-            worst = point
-    return worst
-
-
-def extreme(pick, values) -> float:
-    """pick (min or max) of values, or NaN when any of them is not finite, whatever their order."""
-    values = list(values)
-    if not values or not all(math.isfinite(value) for value in values):
-        return math.nan
-    return pick(values)
-
-
-def passes_margin(value: float, margin: float) -> bool:
-    return math.isfinite(value) and value >= margin
 
 
 # Operating-point decks
-
-def corner_conditions(name: str) -> tuple[str, int, float]:
-    from tersize.datasheet import DatasheetError, corner_values
-
-    try:
-        return corner_values(name)
-    except DatasheetError as error:
-        raise SizingError(str(error)) from None
-
 
 def spice_line(device, nodes: dict[str, str]) -> str:
     terminals = [nodes.get(net, net) for net in (device.drain, device.gate, device.source, device.bulk)]
@@ -212,121 +103,7 @@ def operating_points(sizing: dict, cascode: str, corners: list[str], outp_drop: 
     return [read_point(corner, output) for corner, output in zip(corners, outputs)]
 
 
-# Estimates from the gm/ID tables
-
-class Tables:
-    """gm/ID tables by device, process and temperature, at each swept width (folders w0.42, w2, ...)."""
-
-    def __init__(self, folder: Path):
-        self.folder = Path(folder)
-        self.widths = sorted(float(path.name[1:]) for path in self.folder.glob("w*") if path.is_dir())
-        if not self.widths:
-            raise SizingError(f"no gm/ID tables in {self.folder}")
-        self.loaded = {}
-        self.switch_nodes = {}
-
-    def nearest(self, w: float) -> float:
-        if not (math.isfinite(w) and w > 0):
-            raise SizingError(f"no table width is nearest to a width of {w} um")
-        return min(self.widths, key=lambda width: (round(abs(math.log(w / width)), 9), width))
-
-    def __call__(self, device: str, process: str, temp: int, w: float | None = None):
-        from tersize.tables import Table, table_path
-
-        width = max(self.widths) if w is None else self.nearest(w)
-        key = (device, process, temp, width)
-        if key not in self.loaded:
-            path = table_path(self.folder / f"w{width:g}", device, process, temp)
-            if not path.is_file():
-                raise SizingError(f"no table of {device} at {process}, {temp} C, W = {width:g} um in {self.folder}")
-            self.loaded[key] = Table.load(path)
-        return self.loaded[key]
-
-
-def width_for(table, gm_id: float, current: float, l: float, vds: float, vsb: float) -> float:
-    """Gate width in um that carries current (A) at this gm/ID."""
-    return current / table.at_gm_id(gm_id, vds, vsb, l)["id_per_w"]
-
-
-def source_size(table, gm_id: float, area: float, current: float, bounds: tuple[float, float],
-                vds: float) -> tuple[float, float] | None:
-    """W and L of the source whose gate area is area at this gm/ID, or None where L runs out."""
-    low, high = max(bounds[0], min(table.l)), min(bounds[1], max(table.l))
-
-    def excess(l):
-        return l * width_for(table, gm_id, current, l, vds, 0.0) - area
-
-    if excess(high) < 0:
-        return None
-    if excess(low) >= 0:
-        return area / low, low
-    for _ in range(60):
-        middle = math.sqrt(low * high)
-        if excess(middle) < 0:
-            low = middle
-        else:
-            high = middle
-    return area / high, high
-
-
-def solve(balance, low: float, high: float, sign_on_error: bool, steps: int = 16) -> float:
-    """The root of a rising balance(v) on [low, high] by bisection.
-
-    balance raises ValueError where a device can't carry the current at that bias, and
-    sign_on_error tells bisection which side of the root such a point lies on."""
-    def sign(value):
-        try:
-            return balance(value) > 0
-        except ValueError:
-            return sign_on_error
-
-    if not sign(high) or sign(low):
-        raise SizingError("a node voltage of the table estimate has no solution in its range")
-    for _ in range(steps):
-        middle = 0.5 * (low + high)
-        if sign(middle):
-            high = middle
-        else:
-            low = middle
-    return 0.5 * (low + high)
-
-
-def estimate(tables: Tables, sizes: dict, cascode: str, corner: str, current: float,
-             outp_drop: float) -> Headroom:
-    """Headroom at one corner from the tables: the switch sets nc, the diode and the cascode set ns."""
-    process, temp, vdd = corner_conditions(corner)
-    source, switch = sizes["source"], sizes["switch"]
-    cas, diode = sizes["cascode"], sizes["diode"]
-    t_source = tables(SOURCE, process, temp, source["w"] / source.get("nf", 1))
-    t_switch = tables(SWITCH, process, temp, switch["w"] / switch.get("nf", 1))
-    t_cascode = tables(cascode, process, temp, cas["w"] / cas.get("nf", 1))
-    t_diode = tables(cascode, process, temp, diode["w"] / diode.get("nf", 1))
-    outp = vdd - outp_drop
-    tiny = 1e-3
-
-    def body(table, value):
-        return min(max(value, 0.0), max(table.vsb))
-
-    # a device that can't carry the current at this bias needs more gate voltage than any
-    key = (corner, switch["w"], switch["l"], current, outp_drop)
-    if key not in tables.switch_nodes:
-        tables.switch_nodes[key] = solve(
-            lambda v: v - vdd + t_switch.vgs_for(current / switch["w"], outp - v, body(t_switch, v), switch["l"]),
-            0.0, outp - tiny, True)
-    nc = tables.switch_nodes[key]
-    vcas = solve(lambda v: v - t_diode.vgs_for(current / diode["w"], v, 0.0, diode["l"]), tiny, vdd, False)
-    ns = solve(lambda v: v - vcas + t_cascode.vgs_for(current / cas["w"], nc - v, body(t_cascode, v), cas["l"]),
-               tiny, nc - tiny, True)
-    vsb = min(max(ns, 0.0), max(t_cascode.vsb))
-    vgs_cascode = vcas - ns
-    vdsat_cascode = float(t_cascode.at("vdsat", vgs_cascode, max(nc - ns, 0.0), vsb, cas["l"]))
-    vgs_source = t_source.vgs_for(current / source["w"], ns, 0.0, source["l"])
-    vdsat_source = float(t_source.at("vdsat", vgs_source, ns, 0.0, source["l"]))
-    return Headroom(corner, ns - vdsat_source, nc - ns - vdsat_cascode, vdsat_source, vdsat_cascode,
-                    ns, nc, 1e6 * current)
-
-
-# Search
+# Rules and sizes
 
 @dataclass
 class Rules:
@@ -343,9 +120,14 @@ class Rules:
     cascode_l: dict
     mirror: dict
     bounds: dict
+    design: str
+    typical: str
+    typical_process: str
+    typical_temperature: int
 
     @classmethod
-    def from_settings(cls, settings) -> "Rules":
+    def from_design(cls, design) -> "Rules":
+        settings = design.settings
         dac, cell = settings.dac, settings.unitcell
         low, high = cell.source_gm_id
         steps = int(round((high - low) / cell.gm_id_step))
@@ -363,12 +145,20 @@ class Rules:
             cascode_l=dict(cell.cascode_l),
             mirror={"model": cell.mirror.model, "w": cell.mirror.w, "l": cell.mirror.l},
             bounds={model: (tuple(bound.l), tuple(bound.w)) for model, bound in settings.devices.items()},
+            design=design.name,
+            typical=design.typical,
+            typical_process=design.typical_process,
+            typical_temperature=design.typical_temperature,
         )
 
     @property
     def target(self) -> float:
         """The unit spread that the source is sized for and confirmed against."""
         return sigma_bound(self.bits, self.inl_yield) * self.sigma_margin
+
+
+def up(value: float) -> float:
+    return math.ceil(round(value / GRID, 6)) * GRID
 
 
 def entry(model: str, w: float, l: float, finger: float = 6.0) -> dict:
@@ -379,9 +169,9 @@ def entry(model: str, w: float, l: float, finger: float = 6.0) -> dict:
 
 def sizing_of(rules: Rules, source: dict, cascodes: dict, switch: dict, diodes: dict) -> dict:
     return {
-        "generator": f"{GENERATOR} from designs/dac8/tersize.toml, the gm/ID "
+        "generator": f"{UNITCELL_GENERATOR} from designs/{rules.design}/tersize.toml, the gm/ID "
                      "tables and operating points at the datasheet's corners; the screen stage is not built, "
-                     "so the cascode type stays nfet_01v8_lvt",
+                     f"so the cascode type stays {CASCODES[0]}",
         "units": "w and l in um; w is the total gate width, split over nf fingers",
         "unit_current_ua": round(1e6 * rules.current, 6),
         "cascode": CASCODES[0],
@@ -402,7 +192,7 @@ def diode_widths(rules: Rules, model: str, tables_widths) -> list[float]:
 
 def sized_devices(rules: Rules, tables: Tables, gm_id: float, avt: float) -> dict | None:
     """Source, switch and both cascodes at this gm/ID, from the typical tables."""
-    typical = tables(SOURCE, "tt", 27)
+    typical = tables(SOURCE, rules.typical_process, rules.typical_temperature)
     area = pelgrom_area(gm_id, avt, rules.target)
     found = source_size(typical, gm_id, area, rules.current, rules.bounds[SOURCE][0], SOURCE_VDS)
     if found is None:
@@ -421,18 +211,21 @@ def sized_devices(rules: Rules, tables: Tables, gm_id: float, avt: float) -> dic
     }
     for model in CASCODES:
         cascode_l = rules.cascode_l[model]
-        cascode_w = width_for(tables(model, "tt", 27), rules.cascode_gm_id, rules.current, cascode_l, 0.2, 0.25)
+        table = tables(model, rules.typical_process, rules.typical_temperature)
+        cascode_w = width_for(table, rules.cascode_gm_id, rules.current, cascode_l, 0.2, 0.25)
         devices["cascode"][model] = entry(model, max(cascode_w, rules.bounds[model][1][0]), cascode_l)
     devices["area"] = area
     return devices
 
+
+# Cascode diode
 
 def choose_diode(rules: Rules, tables: Tables, devices: dict, model: str, corners: list[str]):
     """The cascode diode with the largest worst margin by the tables.
 
     For each table width, the diode's L is found by golden-section search in log L, because a longer
     diode lifts ns, which gives the source margin and takes it from the cascode."""
-    table = tables(model, "tt", 27)
+    table = tables(model, rules.typical_process, rules.typical_temperature)
     (l_low, l_high), _ = rules.bounds[model]
     l_low, l_high = max(l_low, min(table.l)), min(l_high, max(table.l))
 
@@ -473,13 +266,14 @@ def choose_diode(rules: Rules, tables: Tables, devices: dict, model: str, corner
     return (best[0], best[1]), best[2]
 
 
+# Search
+
 def search(rules: Rules, tables: Tables, corners: list[str], folder: Path, workers: int, avt: float):
     """The smallest source whose unit keeps the headroom margin at every corner and the spread target
     at the typical corner, both by operating point.
 
-    The tables' worst margin rises with the source's gm/ID, so the first gm/ID that the tables pass
-    is found by bisection. From there the candidates go to the operating points in rising gm/ID, and
-    one that misses only the spread target is resized and confirmed again."""
+    The first gm/ID that the tables pass is found by bisection, because their worst margin rises with
+    the source's gm/ID."""
     records = {}
 
     def by_tables(index):
@@ -556,16 +350,18 @@ def search(rules: Rules, tables: Tables, corners: list[str], folder: Path, worke
                       f"point, the last: " + json.dumps(summary(last), default=str))
 
 
+# Confirmation by operating point
+
 def confirm(rules: Rules, source: dict, points: dict, avt: float) -> dict:
     """Headroom at every corner and the spread at the typical point, for each cascode type."""
     headroom = [f"{model} {line}" for model in CASCODES for line in headroom_failures(points[model], rules.margin)]
     failing = {point.corner for model in CASCODES for point in points[model]
                if headroom_failures([point], rules.margin)}
 
-    # the spread of each cell from the source's gm/ID at its own typical operating point
+    # spread of each cell at its typical point
     spread, spread_lines = {}, []
     for model in CASCODES:
-        gm_id = typical_point(points[model]).gm_id_source
+        gm_id = point_at(points[model], rules.typical).gm_id_source
         spread[model] = pelgrom_sigma(gm_id, avt, source["w"], source["l"])
         line = spread_failure(gm_id, avt, source["w"], source["l"], rules.target)
         if line:
@@ -600,147 +396,27 @@ def summary(record: dict) -> dict:
     return {key: value for key, value in record.items() if key not in ("devices", "diodes")}
 
 
-# Stage entry and report
+# Stage entry
 
-def run(settings, corners: list[str], tables_folder: Path, out: Path, workers: int) -> dict:
-    """Sizes the unit and bias cells; writes sizing.json, report.md and the gm/ID plot into out."""
+def run(design, corners: list[str], tables_folder: Path, out: Path, workers: int) -> dict:
+    """Sizes the unit and bias cells and writes sizing.json, report.md and the gm/ID plot into out."""
     import time
 
     from tersize import kit
 
     started = time.monotonic()
     out = Path(out)
-    rules = Rules.from_settings(settings)
+    rules = Rules.from_design(design)
     if not corners:
         raise SizingError("the datasheet gives no corners")
+    if rules.typical not in corners:
+        raise SizingError(f"the typical corner {rules.typical} is not among the corners of the unit")
     avt = kit.avt(SOURCE)
     tables = Tables(tables_folder)
     sizing, points, tried = search(rules, tables, list(corners), out / "runs", workers, avt)
     seconds = time.monotonic() - started
 
     (out / "sizing.json").write_text(json.dumps(sizing, indent=2) + "\n")
-    plot_gm_id(tables, sizing, rules, out / "unitcell_gm_id.svg")
-    (out / "report.md").write_text(report(rules, sizing, points, tried, avt, corners))
+    plot_gm_id(tables, sizing, rules, design.plot_corners, SOURCE_VDS, out / "unitcell_gm_id.svg")
+    (out / "report.md").write_text(unitcell_report(rules, sizing, points, tried, avt, corners, RESIZES))
     return {"sizing": sizing, "seconds": seconds, "tried": tried}
-
-
-def typical_point(points: list[Headroom]) -> Headroom:
-    for point in points:
-        if point.corner == "tt_27C_1v20":
-            return point
-    raise SizingError("the corners hold no tt_27C_1v20")
-
-
-def report(rules: Rules, sizing: dict, points: dict, tried: list, avt: float, corners) -> str:
-    bound = sigma_bound(rules.bits, rules.inl_yield)
-    spread = NormalDist().inv_cdf((1 + rules.inl_yield) / 2)
-    source = sizing["unit"]["source"]
-
-    lines = [
-        f"<!-- {GENERATOR}, together with sizing.json and unitcell_gm_id.svg -->",
-        "## Unit cell",
-        "",
-        f"The unit spread that keeps |INL| within 0.5 LSB with a yield of {100 * rules.inl_yield:g} % "
-        f"is sigma(I)/I <= 1 / (2 C sqrt(2^{rules.bits})) = {100 * bound:.3f} %, with "
-        f"C = {spread:.4f}. The source is sized for {rules.sigma_margin:g} of it, a target of "
-        f"{100 * rules.target:.3f} %, with A_VT = {1e3 * avt:.3f} mV um read from the kit's models for {SOURCE}. "
-        f"The target is confirmed at the typical operating point of each cell, from the source's gm/ID by "
-        f"ngspice and the Pelgrom rule.",
-        "",
-        "| Cascode | Corner | Source gm/ID, ngspice (/V) | Spread, Pelgrom estimate (%) | Target (%) |",
-        "|---|---|---|---|---|",
-    ]
-    for model in CASCODES:
-        typical = typical_point(points[model])
-        sigma = pelgrom_sigma(typical.gm_id_source, avt, source["w"], source["l"])
-        lines.append(f"| {model} | {typical.corner} | {typical.gm_id_source:.3f} | {100 * sigma:.4f} | "
-                     f"{100 * rules.target:.4f} |")
-
-    lines += [
-        "",
-        "| Device | Model | W (um) | L (um) | nf |",
-        "|---|---|---|---|---|",
-    ]
-    rows = [("source", sizing["unit"]["source"]), ("switch (each)", sizing["unit"]["switch"])]
-    rows += [("cascode", sizing["unit"]["cascode"][model]) for model in CASCODES]
-    rows += [("bias mirror", sizing["bias"]["mirror"]), ("bias copy", sizing["bias"]["copy"])]
-    rows += [("cascode diode", sizing["bias"]["cascode_diode"][model]) for model in CASCODES]
-    lines += [f"| {name} | {size['model']} | {size['w']:g} | {size['l']:g} | {size['nf']} |" for name, size in rows]
-
-    lines += [
-        "",
-        f"Headroom is judged at code 255, with the switch gate at vdd and outp at vdd - "
-        f"{1e3 * rules.outp_drop:.0f} mV. The source and the cascode must each keep VDS - VDSAT of at least "
-        f"{1e3 * rules.margin:.0f} mV at every one of the {len(corners)} corners, by ngspice operating point.",
-        "",
-        "| Cascode | Worst corner | Source margin (mV) | Cascode margin (mV) | ns (V) | nc (V) | Unit current (uA) |",
-        "|---|---|---|---|---|---|---|",
-    ]
-    for model in CASCODES:
-        worst = worst_point(points[model])
-        currents = [point.current_ua for point in points[model]]
-        lines.append(f"| {model} | {worst.corner} | {1e3 * worst.source:.1f} | {1e3 * worst.cascode:.1f} | "
-                     f"{worst.ns:.3f} | {worst.nc:.3f} | {min(currents):.4f} to {max(currents):.4f} |")
-
-    lines += [
-        "",
-        "The candidates were taken in rising source gm/ID, so in falling gate area. The search estimates "
-        "the headroom of each from the gm/ID tables, and a candidate goes to the operating points only when "
-        "that estimate gives it the margin at every corner. A candidate that keeps the margin there but "
-        f"misses the spread target is scaled at its own W/L to the gate area that the target needs at the "
-        f"gm/ID of its operating point, and confirmed again, at most {RESIZES} times.",
-        "",
-        "| Source gm/ID (/V) | Source W x L (um) | Worst margin, table estimate (mV) | Worst margin, ngspice (mV) "
-        "| Spread, Pelgrom estimate (%) | Outcome |",
-        "|---|---|---|---|---|---|",
-    ]
-    for record in tried:
-        table = record.get("table_worst")
-        table = "" if table is None else f"{1e3 * extreme(min, table.values()):.1f}"
-        for number, step in enumerate(record.get("steps") or [{}]):
-            source = step.get("source", record.get("source"))
-            size = "" if source is None else f"{source['w']:g} x {source['l']:g}"
-            measured = step.get("op_worst")
-            measured = "" if measured is None else f"{1e3 * extreme(min, measured.values()):.1f}"
-            sigma = step.get("spread")
-            sigma = "" if sigma is None else f"{100 * extreme(max, sigma.values()):.4f}"
-            outcome = step.get("outcome", record["outcome"])
-            if number:
-                outcome = f"resized: {outcome}"
-            lines.append(f"| {record['gm_id']:g} | {size} | {table if number == 0 else ''} | {measured} | "
-                         f"{sigma} | {outcome} |")
-    lines += ["", "![gm/ID of the source](unitcell_gm_id.svg)", ""]
-    return "\n".join(lines)
-
-
-def plot_gm_id(tables: Tables, sizing: dict, rules: Rules, path: Path):
-    import matplotlib
-
-    matplotlib.use("svg")
-    matplotlib.rcParams["svg.hashsalt"] = "tersize"
-    import matplotlib.pyplot as plt
-    import numpy
-
-    source = sizing["unit"]["source"]
-    figure, axis = plt.subplots(figsize=(6, 4))
-    finger = source["w"] / source["nf"]
-    for process, temp in (("tt", 27), ("ss", -40), ("ff", 125)):
-        table = tables(SOURCE, process, temp, finger)
-        density = table.curve("id", SOURCE_VDS, 0.0, source["l"])
-        ratio = table.curve("gm", SOURCE_VDS, 0.0, source["l"]) / numpy.where(density > 0, density, numpy.inf)
-        keep = (table.vgs > 0.05) & (density > 0)
-        axis.semilogx(density[keep] * 1e6, ratio[keep], label=f"{process}, {temp} C")
-    chosen = rules.current / source["w"] * 1e6
-    axis.axvline(chosen, color="grey", linestyle="--", label=f"unit source, {chosen:.3g} uA/um")
-    axis.set_xlabel("ID/W (uA/um)")
-    axis.set_ylabel("gm/ID (1/V)")
-    axis.set_title(f"{SOURCE}, L = {source['l']:g} um, VDS = {SOURCE_VDS:g} V")
-    axis.grid(True, which="both", alpha=0.3)
-    axis.legend()
-    figure.tight_layout()
-    figure.savefig(path, metadata={"Date": None, "Creator": "tersize size (unit-cell stage)"})
-    plt.close(figure)
-
-    # An XML declaration must come first, so it is dropped to let the generator line lead
-    text = XML_DECLARATION.sub("", Path(path).read_text(), count=1)
-    Path(path).write_text(f"<!-- {GENERATOR}: gm/ID of the unit source -->\n{text}")
