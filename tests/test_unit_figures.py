@@ -9,7 +9,7 @@ import pytest
 
 from tersize.kit import avt
 from tersize.spice import model_lines, read_subckts, run_deck
-from tersize.unitcell import pelgrom_sigma
+from tersize.spread import pelgrom_sigma
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "build/dac8/bench/unit.spice"
