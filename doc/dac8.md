@@ -86,11 +86,11 @@ A second testbench (unit_nvt) does the same with dac8_unit_nvt on dac8_bias_nvt,
 
 ## Sizing
 
-`tersize size designs/dac8 --until unitcell` writes sizing.json and designs/dac8/report.md, and `make size-check`, which `make test` runs, fails when the committed sizing.json differs from what the stage makes. The tables stage sweeps nfet_01v8_lvt and nfet_03v3_nvt at the five processes and three temperatures and stores id, gm, gds, vth, vdsat and cgg per unit width. It does so at three widths (0.42, 1 and 2 um), because a narrow device falls into another model bin. With 2 um tables alone, the ns of the first hand-sized native cascode (diode 0.42 x 0.8 um) came out up to 37 mV below its operating point, and with the 0.42 um tables added, up to 15 mV.
+`tersize size designs/dac8 --until unitcell` writes sizing.json and designs/dac8/report.md, and `make size-check`, which `make test` runs, fails when the committed sizing.json differs from what the stage makes. The tables stage sweeps nfet_01v8_lvt and nfet_03v3_nvt at the five processes and three temperatures and stores id, gm, gds, vth, vdsat and cgg per unit width. It does so at three widths (0.42, 1 and 2 um), because a narrow device falls into another model bin. With 2 um tables alone, the ns of the first hand-sized native cascode (diode 0.42 x 0.8 um) came out up to 37 mV below its operating point, and with the 0.42 um tables added, up to 15 mV. The gm/ID plot shows the source at the corners of the stretch rows, which are the typical corner and the two process extremes.
 
 The unit-cell stage takes the candidates in rising source gm/ID. For each, the source gets the gate area at which its Pelgrom spread is 0.7 of the 0.95 % bound, at a VDS of 0.3 V near its operating point, because at 0.2 V, near its triode edge, a long source has a gm/ID about 12 % lower. The switch and the cascodes follow the rules of tersize.toml, and the cascode diode of each type is chosen from the tables by a golden-section search over its L, which sets the split of the headroom between source and cascode. A candidate that the table estimate gives 50 mV at every corner then goes to ngspice operating points of the unit and the bias at the 45 corners, and the first that holds there is taken.
 
-The spread is confirmed against the same target that the source is sized for (0.7 of the bound, 0.665 %), with the source's gm/ID taken from the operating point at tt_27C_1v20 of each cell. In the run that made the committed sizes, that gm/ID came out 0.03 % to 1.6 % above the gm/ID at which the tables had sized the candidate, so a candidate sized by the tables alone can miss the target. A candidate that keeps the headroom but misses the spread is therefore scaled at its own W/L, which keeps its current density and gm/ID nearly unchanged, to the gate area that the target needs at the gm/ID of its operating point, and it is confirmed again, at most twice. A margin or gm/ID that is not a number fails the candidate. The report lists every candidate with the table estimate of its worst margin, its worst margin by ngspice and the Pelgrom estimate of its spread.
+The spread is confirmed against the same target that the source is sized for (0.7 of the bound, 0.665 %), with the source's gm/ID taken from the operating point of each cell at the typical corner of the datasheet (tt_27C_1v20). In the run that made the committed sizes, that gm/ID came out 0.03 % to 1.6 % above the gm/ID at which the tables had sized the candidate, so a candidate sized by the tables alone can miss the target. A candidate that keeps the headroom but misses the spread is therefore scaled at its own W/L, which keeps its current density and gm/ID nearly unchanged, to the gate area that the target needs at the gm/ID of its operating point, and it is confirmed again, at most twice. A margin or gm/ID that is not a number fails the candidate. The report lists every candidate with the table estimate of its worst margin, its worst margin by ngspice and the Pelgrom estimate of its spread.
 
 | Device | W (um) | L (um) | nf |
 |---|---|---|---|
