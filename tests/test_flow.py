@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 
 import tersize
-from tersize import flow
+from tersize import flow, spice
 from tersize.cli import main
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -339,3 +339,21 @@ def test_failing_stage_exits_2_with_its_error(design, tmp_path, monkeypatch, cap
     assert main(["size", str(folder), "--out", str(out), "--jobs", "1"]) == 2
     assert capsys.readouterr().err.startswith("error: stage tables failed: RuntimeError: ngspice could not find")
     assert list((out / "dac8/stages").iterdir()) == []
+
+
+def test_size_without_ngspice_exits_2_before_any_stage(design, tmp_path, monkeypatch, capsys):
+    folder, calls = design
+    monkeypatch.setattr(flow, "ngspice_version", spice.ngspice_version)
+    monkeypatch.setenv("PATH", str(tmp_path))
+    out = tmp_path / "build"
+    assert main(["size", str(folder), "--out", str(out), "--jobs", "1"]) == 2
+    assert capsys.readouterr().err.startswith("error: ngspice is not on PATH")
+    assert calls == {"tables": [], "unitcell": []} and not out.exists()
+
+
+def test_size_without_the_kit_exits_2(design, tmp_path, monkeypatch, capsys):
+    folder, calls = design
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    assert main(["size", str(folder), "--out", str(tmp_path / "build"), "--jobs", "1"]) == 2
+    assert capsys.readouterr().err.startswith("error: no sky130A kit in PDK_ROOT")
+    assert calls == {"tables": [], "unitcell": []}

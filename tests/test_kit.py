@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from tersize import kit
+from tersize import kit, pdk
 
 FAKE = Path(__file__).resolve().parent / "cases/settings/nokit"
 
@@ -14,7 +14,7 @@ def fake_kit(monkeypatch):
 
 
 def global_value(name):
-    text = (kit.combined() / "continuous/models_global.spice").read_text()
+    text = pdk.model_file("models_global.spice").read_text()
     match = re.search(rf"^\+\s*{name}\s*=\s*([-+.\deE]+)", text, re.MULTILINE)
     assert match, name
     return float(match.group(1))
@@ -57,10 +57,10 @@ def test_unknown_model_fails():
 
 def test_missing_kit_fails(monkeypatch, tmp_path):
     monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(kit.KitError, match="PDK_ROOT is not set"):
+    with pytest.raises(pdk.PdkError, match="PDK_ROOT is not set"):
         kit.l_range("nfet_01v8_lvt")
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    with pytest.raises(kit.KitError, match="no combined library"):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(pdk.PdkError, match="no sky130A kit"):
         kit.avt("nfet_01v8_lvt")
 
 
@@ -107,5 +107,15 @@ def test_bad_mismatch_term_fails(fake_kit, model, message):
 def test_missing_model_file_fails(monkeypatch, tmp_path):
     (tmp_path / "sky130A/libs.tech/combined/continuous").mkdir(parents=True)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    with pytest.raises(kit.KitError, match="models_fet.spice"):
+    with pytest.raises(pdk.PdkError, match="models_fet.spice"):
+        kit.bins("nfet_good")
+
+
+def test_garbled_model_file_fails(monkeypatch, tmp_path):
+    folder = tmp_path / "sky130A/libs.tech/combined/continuous"
+    folder.mkdir(parents=True)
+    text = (FAKE / "sky130A/libs.tech/combined/continuous/models_fet.spice").read_text()
+    (folder / "models_fet.spice").write_text("+ lmin = 1.5E-7\n" + text)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kit.KitError, match="nothing to continue"):
         kit.bins("nfet_good")

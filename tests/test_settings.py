@@ -6,8 +6,8 @@ import pytest
 
 from tersize import flow
 from tersize.cli import main
-from tersize.datasheet import SettingsError, load_settings
-from tersize.kit import KitError
+from tersize.pdk import PdkError
+from tersize.settings import SettingsError, load_settings
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs/dac8"
@@ -89,7 +89,7 @@ def test_unknown_device_fails(tmp_path):
 
 def test_missing_kit_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(KitError, match="PDK_ROOT"):
+    with pytest.raises(PdkError, match="PDK_ROOT"):
         load_settings(written(tmp_path))
 
 

@@ -5,7 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from tersize.spice import SpiceError, model_lines, run_deck, run_decks
+from tersize.pdk import PdkError
+from tersize.spice import (SpiceError, logical_lines, model_lines, ngspice, ngspice_version, read_subckts, run_deck,
+                           run_decks)
 
 CASES = Path(__file__).resolve().parent / "cases/tables"
 COMBINED = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.tech/combined"
@@ -19,6 +21,41 @@ def section_includes(name):
     text = (COMBINED / "sky130.lib.spice").read_text()
     body = re.search(rf"^\.lib {name}\n(.*?)^\.endl {name}", text, re.M | re.S).group(1)
     return [str(COMBINED / path) for path in re.findall(r"^\.include (\S+)", body, re.M)]
+
+
+# Logical lines
+
+@pytest.mark.parametrize("continuation", ["+ w=2 l=1", "   + w=2 l=1", "\t+w=2 l=1", "+w=2 l=1   "])
+def test_continuation_joins_the_line_before(continuation):
+    assert logical_lines(f"XM1 d g s b nfet\n{continuation}\n") == ["XM1 d g s b nfet w=2 l=1"]
+
+
+def test_continuation_skips_comments_and_blank_lines():
+    text = "* title\nXM1 d g s b nfet\n\n* a comment\n  * an indented comment\n+ w=2\n"
+    assert logical_lines(text) == ["XM1 d g s b nfet w=2"]
+
+
+def test_inline_comments_are_cut():
+    text = ".param a = 1 ; made-up\n+ b = 2 $ made-up\n.param c = {a+b}; no blank\n.param d=1,$ after a comma\n"
+    assert logical_lines(text) == [".param a = 1 b = 2", ".param c = {a+b}", ".param d=1,"]
+    assert logical_lines("$ a whole line\n;another\nR1 a b 1k\n") == ["R1 a b 1k"]
+
+
+def test_dollar_inside_a_word_is_kept():
+    assert logical_lines("R1 a b r$1\n") == ["R1 a b r$1"]
+
+
+@pytest.mark.parametrize("text", ["+ w=2\n.subckt a b\n", "* title\n   + w=2\n", "; note\n+w=2\n"])
+def test_continuation_with_nothing_to_continue_fails(text):
+    with pytest.raises(ValueError, match="nothing to continue"):
+        logical_lines(text)
+
+
+def test_netlist_continuations_with_and_without_blanks():
+    text = (".subckt cell a b\nX1 a b\n  + sub1 w=2\nX2 a b\n+sub1\n+ l=1\n.ends\n")
+    cells = read_subckts(text)
+    assert [(item.nodes, item.model, item.params) for item in cells["cell"].instances.values()] == [
+        (["a", "b"], "sub1", {"w": "2"}), (["a", "b"], "sub1", {"l": "1"})]
 
 
 # Model lines
@@ -45,13 +82,23 @@ def test_model_lines_unknown_process():
 
 def test_model_lines_without_pdk_root(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(SpiceError, match="PDK_ROOT"):
+    with pytest.raises(PdkError, match="PDK_ROOT"):
         model_lines("tt")
 
 
 def test_model_lines_missing_library(monkeypatch, tmp_path):
+    (tmp_path / "sky130A/libs.tech/combined").mkdir(parents=True)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    with pytest.raises(SpiceError, match="is missing"):
+    with pytest.raises(PdkError, match="sky130.lib.spice"):
+        model_lines("tt")
+
+
+def test_model_lines_garbled_library(monkeypatch, tmp_path):
+    library = tmp_path / "sky130A/libs.tech/combined/sky130.lib.spice"
+    library.parent.mkdir(parents=True)
+    library.write_text("+ .lib tt\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(SpiceError, match="nothing to continue"):
         model_lines("tt")
 
 
@@ -106,6 +153,29 @@ def test_run_deck_without_ngspice(monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(SpiceError, match="not on PATH"):
         run_deck(case("divider.spice"), tmp_path / "divider")
+
+
+# The program
+
+def test_ngspice_version_names_the_program():
+    assert Path(ngspice()).name == "ngspice"
+    assert "ngspice" in ngspice_version().lower()
+
+
+def test_ngspice_missing_from_path_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    for lookup in (ngspice, ngspice_version):
+        with pytest.raises(SpiceError, match="ngspice is not on PATH"):
+            lookup()
+
+
+def test_ngspice_that_fails_its_version_check_fails(monkeypatch, tmp_path):
+    fake = tmp_path / "ngspice"
+    fake.write_text("#!/bin/sh\necho garbled\nexit 3\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SpiceError, match="exit status 3"):
+        ngspice_version()
 
 
 # Decks side by side

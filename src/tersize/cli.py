@@ -41,11 +41,13 @@ def main(argv=None):
 def size_design(design, until, out, jobs):
     from tersize.datasheet import DatasheetError
     from tersize.flow import FlowError, size
-    from tersize.kit import KitError
+    from tersize.pdk import PdkError
+    from tersize.settings import SettingsError
+    from tersize.spice import SpiceError
 
     try:
         size(design, until=until, out=out, workers=jobs)
-    except (DatasheetError, KitError, FlowError) as error:
+    except (DatasheetError, SettingsError, PdkError, SpiceError, FlowError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
     return 0

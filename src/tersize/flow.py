@@ -7,19 +7,19 @@ import json
 import os
 import re
 import shutil
-import subprocess
 import time
 from pathlib import Path
 
 import tersize
-from tersize import datasheet, kit
+from tersize import datasheet, pdk
+from tersize.settings import SettingsError, load_settings
+from tersize.spice import logical_lines, model_lines, ngspice_version
 
 STAGES = ("tables", "unitcell")
 TABLE_DEVICES = ("nfet_01v8_lvt", "nfet_03v3_nvt")
 CORNER_PARAMETER = "full_scale"
 STAGE_FILE = "stage.json"
 STAGE_NAME = re.compile(r"^[a-z][a-z0-9_]*$")
-INCLUDE = re.compile(r"^[ \t]*\.include[ \t]+(\"[^\"\n]+\"|'[^'\n]+'|\S+)", re.IGNORECASE | re.MULTILINE)
 UNITCELL_OUTPUTS = ("sizing.json", "report.md")
 
 
@@ -186,8 +186,14 @@ def included_files(lines, base):
     found = []
 
     def follow(text, folder):
-        for name in INCLUDE.findall(text):
-            path = Path(name.strip("\"'"))
+        try:
+            directives = [line.split(maxsplit=1) for line in logical_lines(text)]
+        except ValueError as error:
+            raise FlowError(f"the kit's models can't be read: {error}") from None
+        for words in directives:
+            if words[0].lower() != ".include" or len(words) < 2:
+                continue
+            path = Path(words[1].strip().strip("\"'"))
             path = (path if path.is_absolute() else folder / path).resolve()
             if path in found:
                 continue
@@ -201,28 +207,11 @@ def included_files(lines, base):
 
 
 def model_inputs(process):
-    from tersize.spice import model_lines
-
     lines = model_lines(process)
-    files = included_files(lines, kit.combined())
+    files = included_files(lines, pdk.combined())
     if not files:
         raise FlowError(f"the model lines of {process} include no file")
     return {"lines": lines, "files": [File(path) for path in files]}
-
-
-def ngspice_version():
-    program = shutil.which("ngspice")
-    if program is None:
-        raise FlowError("ngspice is not on PATH")
-    try:
-        result = subprocess.run([program, "-v"], capture_output=True, text=True, timeout=60,
-                                stdin=subprocess.DEVNULL, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    except subprocess.TimeoutExpired:
-        raise FlowError("ngspice -v gave no answer within 60 s") from None
-    text = (result.stdout + result.stderr).strip()
-    if result.returncode != 0 or "ngspice" not in text.lower():
-        raise FlowError(f"ngspice -v failed (exit status {result.returncode}): {text[-300:]}")
-    return text
 
 
 def default_workers():
@@ -277,7 +266,7 @@ def size(design: Path, until: str = "unitcell", out: Path = Path("build"), worke
     design = Path(design)
     name = design.name
 
-    settings = datasheet.load_settings(design / "tersize.toml")
+    settings = load_settings(design / "tersize.toml")
     sheet = datasheet.load(design / "cace" / f"{name}.yaml")
     runs = datasheet.corners(sheet)
     if CORNER_PARAMETER not in runs or not runs[CORNER_PARAMETER].corners:
@@ -293,7 +282,7 @@ def size(design: Path, until: str = "unitcell", out: Path = Path("build"), worke
     def stage(stage_name, inputs, work):
         try:
             outcome = run(stage_name, inputs, work, root)
-        except (FlowError, datasheet.DatasheetError, kit.KitError):
+        except (FlowError, datasheet.DatasheetError, SettingsError, pdk.PdkError):
             raise
         except Exception as error:
             raise FlowError(f"stage {stage_name} failed: {type(error).__name__}: {error}") from error
@@ -307,7 +296,7 @@ def size(design: Path, until: str = "unitcell", out: Path = Path("build"), worke
     def models(processes):
         try:
             return {process: model_inputs(process) for process in processes}
-        except (FlowError, kit.KitError):
+        except (FlowError, pdk.PdkError):
             raise
         except Exception as error:
             raise FlowError(f"the kit's model files can't be listed: {type(error).__name__}: {error}") from error

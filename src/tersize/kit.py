@@ -1,10 +1,12 @@
 """Model bins and threshold mismatch of the sky130A devices, read from the kit's combined library."""
 
-import os
 import re
 from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
+
+from tersize import pdk
+from tersize.spice import logical_lines
 
 PARAMETER = re.compile(r"([A-Za-z_]\w*)\s*=\s*(\{[^}]*\}|[^\s{}=]+)")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
@@ -13,7 +15,7 @@ MISMATCH_TERM = re.compile(r"\b(sw_mm_vth0_\w+)(?:\s*\*\s*[A-Za-z_]\w*)*\s*\*\s*
 PREFIX = "sky130_fd_pr__"
 
 
-class KitError(ValueError):
+class KitError(pdk.PdkError):
     pass
 
 
@@ -25,46 +27,19 @@ class Bin:
     wmax: float
 
 
-def combined() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise KitError("PDK_ROOT is not set, so the sky130A kit cannot be found")
-    folder = Path(root) / "sky130A" / "libs.tech" / "combined"
-    if not folder.is_dir():
-        raise KitError(f"no combined library at {folder}")
-    return folder
+# Model files
 
-
-def kit_file(name: str) -> Path:
-    path = combined() / "continuous" / name
-    if not path.is_file():
-        raise KitError(f"the kit has no {path}")
-    return path
-
-
-# Reading SPICE text
-
-def logical_lines(text):
-    """Lines with continuations joined, comments and inline comments removed."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        line = re.split(r"\s\$", line.split(";", 1)[0], maxsplit=1)[0].rstrip()
-        if line.startswith("+"):
-            if lines:
-                lines[-1] += " " + line[1:].strip()
-            continue
-        if line:
-            lines.append(line)
-    return lines
+def spice_lines(path):
+    try:
+        return logical_lines(Path(path).read_text())
+    except ValueError as error:
+        raise KitError(f"{path}: {error}") from None
 
 
 @lru_cache(maxsize=8)
 def _subckts(path, stamp):
     bodies, current = {}, None
-    for line in logical_lines(Path(path).read_text()):
+    for line in spice_lines(path):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt" and len(words) > 1:
@@ -80,7 +55,7 @@ def _subckts(path, stamp):
 @lru_cache(maxsize=8)
 def _parameters(path, stamp):
     values = {}
-    for line in logical_lines(Path(path).read_text()):
+    for line in spice_lines(path):
         if line.split()[0].lower() == ".param":
             for name, value in PARAMETER.findall(line):
                 values[name.lower()] = value
@@ -93,7 +68,7 @@ def stamp(path):
 
 
 def subckt(model: str) -> list[str]:
-    path = kit_file("models_fet.spice")
+    path = pdk.model_file("models_fet.spice")
     name = (PREFIX + model).lower()
     body = _subckts(str(path), stamp(path)).get(name)
     if body is None:
@@ -188,7 +163,7 @@ def avt(model: str) -> float:
     (sw_mm_vth0_sky130_fd_pr__nfet_01v8_nat) into swx_vth, and its delvto multiplies swx_vth by
     1.37 (0.026 x 10 / w + 0.974) with w in um."""
     name = avt_name(model)
-    path = kit_file("models_global.spice")
+    path = pdk.model_file("models_global.spice")
     value = _parameters(str(path), stamp(path)).get(name)
     if value is None:
         raise KitError(f"{model}: {path} does not set {name}")

@@ -10,8 +10,11 @@ from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from tersize import pdk
+
 # a word may hold quoted or braced expressions with spaces, as in ad='W/nf * 0.29'
 WORD = re.compile(r"""(?:[^\s'"{]+|'[^']*'|"[^"]*"|\{[^}]*\})+""")
+INLINE_COMMENT = re.compile(r";|(?:^|(?<=[\s,]))\$")
 
 
 @dataclass
@@ -30,16 +33,24 @@ class Subckt:
 
 
 def logical_lines(text: str) -> list[str]:
-    """Lines with '+' continuations joined and comments removed."""
+    """Lines with + continuations joined and comments removed.
+
+    Inline comments are cut where ngspice cuts them outside .control, at ; and at a $ that
+    follows a blank or a comma. Control blocks get the same treatment, so a $ there is lost.
+    A continuation with no line before it is an error."""
     lines: list[str] = []
     for raw in text.splitlines():
-        stripped = raw.strip()
-        if stripped.startswith("+"):
+        line = INLINE_COMMENT.split(raw, maxsplit=1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
             if not lines:
                 raise ValueError(f"continuation with nothing to continue: {raw!r}")
-            lines[-1] += " " + stripped[1:].strip()
-        elif stripped and not stripped.startswith("*"):
-            lines.append(stripped)
+            rest = line[1:].strip()
+            if rest:
+                lines[-1] += " " + rest
+        else:
+            lines.append(line)
     return lines
 
 
@@ -90,45 +101,24 @@ def read_subckts(text: str) -> dict[str, Subckt]:
     return cells
 
 
-# Running ngspice
-
 class SpiceError(RuntimeError):
     pass
 
 
-COMBINED = "sky130A/libs.tech/combined/sky130.lib.spice"
-
-# the kit's own ngspice settings, plus one thread and no reference-value chatter
-SPICEINIT = """set ngbehavior=hsa
-set ng_nomodcheck
-set num_threads=1
-set norefvalue
-"""
-
-ERROR_LINE = re.compile(
-    r"^\s*(error|fatal)\b(?!\s*=)|error:|could not find a valid modelname|no such vector"
-    r"|not available or has zero length|timestep too small|singular matrix|simulation\(s\) aborted"
-    r"|interrupted due to error|no such command|dc solution failed|gmin stepping failed"
-    r"|source stepping failed|not a valid .* line|unknown (sub)?circuit|unknown model"
-    r"|unknown parameter|unrecognized parameter|can't find|cannot open"
-    # the last fallback of an operating point, which can settle on a wrong state
-    r"|transient op started",
-    re.IGNORECASE,
-)
-
+# Kit models
 
 def model_lines(process: str, mismatch: bool = False) -> list[str]:
     """The .param and .include lines of one section of the kit's combined library, with absolute paths."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SpiceError("PDK_ROOT is not set, so the kit's models can't be found")
-    library = Path(root) / COMBINED
-    if not library.is_file():
-        raise SpiceError(f"the kit's combined library {library} is missing")
+    library = pdk.library()
     section = f"{process}_mm" if mismatch else process
 
+    try:
+        found = logical_lines(library.read_text())
+    except ValueError as error:
+        raise SpiceError(f"{library}: {error}") from None
+
     lines = None
-    for line in logical_lines(library.read_text()):
+    for line in found:
         words = line.split()
         keyword = words[0].lower()
         if lines is None:
@@ -155,6 +145,50 @@ def model_lines(process: str, mismatch: bool = False) -> list[str]:
     return lines
 
 
+# The program
+
+def ngspice() -> str:
+    program = shutil.which("ngspice")
+    if program is None:
+        raise SpiceError("ngspice is not on PATH, so no simulation can run")
+    return program
+
+
+def ngspice_version() -> str:
+    """What ngspice -v prints, which names the version and its build options."""
+    program = ngspice()
+    try:
+        result = subprocess.run([program, "-v"], capture_output=True, text=True, timeout=60,
+                                stdin=subprocess.DEVNULL, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    except subprocess.TimeoutExpired:
+        raise SpiceError("ngspice -v gave no answer within 60 s") from None
+    text = (result.stdout + result.stderr).strip()
+    if result.returncode != 0 or "ngspice" not in text.lower():
+        raise SpiceError(f"ngspice -v failed (exit status {result.returncode}): {text[-300:]}")
+    return text
+
+
+# Runs
+
+# the kit's own ngspice settings, plus one thread and no reference-value chatter
+SPICEINIT = """set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
+set norefvalue
+"""
+
+ERROR_LINE = re.compile(
+    r"^\s*(error|fatal)\b(?!\s*=)|error:|could not find a valid modelname|no such vector"
+    r"|not available or has zero length|timestep too small|singular matrix|simulation\(s\) aborted"
+    r"|interrupted due to error|no such command|dc solution failed|gmin stepping failed"
+    r"|source stepping failed|not a valid .* line|unknown (sub)?circuit|unknown model"
+    r"|unknown parameter|unrecognized parameter|can't find|cannot open"
+    # the last fallback of an operating point, which can settle on a wrong state
+    r"|transient op started",
+    re.IGNORECASE,
+)
+
+
 def error_lines(output: str) -> list[str]:
     return [line.strip() for line in output.splitlines() if ERROR_LINE.search(line)]
 
@@ -167,9 +201,7 @@ def failure(folder: Path, reason: str, output: str = "") -> SpiceError:
 
 def _run(deck: str, folder: Path, timeout: float, stop: threading.Event | None) -> str:
     folder = Path(folder)
-    program = shutil.which("ngspice")
-    if program is None:
-        raise SpiceError(f"ngspice in {folder}: ngspice is not on PATH")
+    program = ngspice()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "deck.spice").write_text(deck)
