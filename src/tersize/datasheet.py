@@ -11,9 +11,11 @@ from pathlib import Path
 
 import yaml
 
+from tersize.pdk import PROCESSES
+from tersize.settings import load_settings  # noqa: F401, the reader's old name
+
 SECTIONS = ("name", "description", "PDK", "paths", "pins", "default_conditions", "parameters")
 BOUNDS = (("minimum", "min"), ("typical", "typ"), ("maximum", "max"))
-PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 CORNER_NAME = re.compile(r"^(tt|ss|ff|sf|fs)_(m?)(\d+)C_(\d+)v(\d\d)$")
 LAYOUT_FIGURES = {"area_um2": "area", "width_um": "width", "height_um": "height"}
 LAYOUT_TOOL = "magic_area"
@@ -205,9 +207,7 @@ def effective_conditions(datasheet, parameter):
 
 
 def corners(datasheet):
-    """Parameter name -> Runs, with the corners by the specification's names.
-
-    A corner such as tt_mm selects the mismatch models, and iterations counts the samples."""
+    """Parameter name -> Runs, with the corners by the specification's names."""
     table = {}
     for name, parameter in datasheet["parameters"].items():
         tool, _ = tool_of(parameter)

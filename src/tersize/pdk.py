@@ -4,6 +4,7 @@ import os
 from pathlib import Path
 
 KIT = "sky130A"
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
 
 class PdkError(RuntimeError):

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from tersize import kit
-from tersize.datasheet import PROCESSES
+from tersize.pdk import PROCESSES
 
 SECTIONS = {
     "dac": ("bits", "thermometer_bits", "unit_current_ua", "inl_yield"),
