@@ -7,6 +7,7 @@ import pytest
 from tersize import layout as layout_module
 from tersize.cells import NATIVE_CASCODE, design_cells
 from tersize.layout import LayoutError, build_layouts, check_pins, port_labels
+from tersize.pdk import PdkError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "layout"
@@ -146,7 +147,7 @@ def test_build_fails_without_magic(tmp_path, monkeypatch):
 
 def test_build_fails_without_kit(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
-    with pytest.raises(LayoutError, match="no magicrc"):
+    with pytest.raises(PdkError, match="no sky130A kit"):
         build_layouts(SIZING, tmp_path / "dac8")
 
 

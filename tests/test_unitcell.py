@@ -5,9 +5,9 @@ from pathlib import Path
 import pytest
 
 from tersize import flow, headroom, spread, unitcell
-from tersize.datasheet import load_settings
 from tersize.estimate import Tables, estimate
 from tersize.headroom import Headroom, SizingError
+from tersize.settings import load_settings
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "unitcell"

@@ -12,7 +12,6 @@ from pathlib import Path
 import yaml
 
 from tersize.pdk import PROCESSES
-from tersize.settings import load_settings  # noqa: F401, the reader's old name
 
 SECTIONS = ("name", "description", "PDK", "paths", "pins", "default_conditions", "parameters")
 BOUNDS = (("minimum", "min"), ("typical", "typ"), ("maximum", "max"))

@@ -1,12 +1,12 @@
 """Layouts of the dac8 cells, drawn by our Magic generator, and their pin labels."""
 
-import os
 import shutil
 import subprocess
 from importlib import resources
 from pathlib import Path
 
 from tersize.cells import Cell, design_cells
+from tersize.pdk import magicrc
 
 MAGIC_TIMEOUT = 300
 METAL_LAYERS = {68: "met1", 69: "met2", 70: "met3", 71: "met4", 72: "met5"}
@@ -20,17 +20,6 @@ def generator_tcl() -> Path:
     path = Path(str(resources.files("tersize") / "tcl" / "tersize.tcl"))
     if not path.is_file():
         raise LayoutError(f"the generator {path} is missing from the package")
-    return path
-
-
-def magicrc() -> Path:
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise LayoutError("PDK_ROOT is not set")
-    pdk = os.environ.get("PDK", "sky130A")
-    path = Path(pdk_root) / pdk / "libs.tech" / "magic" / f"{pdk}.magicrc"
-    if not path.is_file():
-        raise LayoutError(f"no magicrc at {path}")
     return path
 
 

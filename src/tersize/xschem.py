@@ -6,22 +6,13 @@ import subprocess
 from pathlib import Path
 
 from tersize.cells import Cell, core_cells, design_cells, expand, port_names
+from tersize.pdk import xschem_folder as kit_xschem
 from tersize.spice import logical_lines, read_subckts
 
 XSCHEM_VERSION = "xschem version=3.4.7 file_version=1.2"
 XSCHEM_TIMEOUT = 120
 PIN_SYMBOLS = {"in": "ipin.sym", "out": "opin.sym", "inout": "iopin.sym"}
 ROW_LENGTH = 24
-
-
-def kit_xschem() -> Path:
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise RuntimeError("PDK_ROOT is not set")
-    folder = Path(pdk_root) / "sky130A" / "libs.tech" / "xschem"
-    if not (folder / "xschemrc").is_file():
-        raise FileNotFoundError(f"no xschemrc of sky130A in {folder}")
-    return folder
 
 
 # Schematics

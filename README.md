@@ -24,7 +24,7 @@ A stage is one step of `tersize size` (the gm/ID tables, the unit cell, and late
 
 ## Tools
 
-The project needs these tools on the machine, with the sky130A PDK in `$PDK_ROOT`:
+The project needs these tools on the machine, with the sky130A PDK in `$PDK_ROOT` (PDK, if it is set, must be sky130A):
 
 | Tool | Used for |
 |---|---|
@@ -39,7 +39,7 @@ The project needs these tools on the machine, with the sky130A PDK in `$PDK_ROOT
 
 | Path | Contents |
 |---|---|
-| src/tersize | the tool: the sizing stages (flow, tables, and unitcell with spread, headroom and estimate), report, the cells (cells, logic, matrix, rules), build, xschem, layout, bench, datasheet, kit, spice |
+| src/tersize | the tool: the sizing stages (flow, tables, and unitcell with spread, headroom and estimate), report, the cells (cells, logic, matrix, rules), build, xschem, layout, bench, datasheet, settings (the reader of tersize.toml), pdk (where the kit and its files are found), kit, spice |
 | designs/dac8 | tersize.toml (the tool's settings), sizing.json, report.md and unitcell_gm_id.svg (written by `tersize size`, each naming its generator first), the CACE datasheet and testbench templates (cace/) |
 | signoff | dac8.toml, the specification's limits (dac8.limits.toml, a locked copy) and pending |
 | doc | the dac8 description (dac8.md) and the design review table with the recorded runs (design_review.rst) |
