@@ -12,11 +12,8 @@ CASES = ROOT / "tests/cases/bench"
 DATASHEET = ROOT / "designs/dac8/cace/dac8.yaml"
 
 
-def test_unit_deck_is_plain():
-    deck = ROOT / "build/dac8/bench/unit.spice"
-    if not deck.exists():
-        pytest.fail(f"{deck} is missing: run tersize build designs/dac8 first")
-    text = deck.read_text()
+def test_unit_deck_is_plain(bench_deck):
+    text = bench_deck("unit")
     assert "CACE" not in text
     assert "Iref vdd iref 1u" in text
     assert "Vsupply vdd 0 {vdd}" in text
@@ -81,11 +78,8 @@ def test_signoff_decks_name_their_columns():
 STAND_IN_WEIGHTS = [2 ** bit * (1 + 0.01 * (bit + 1)) for bit in range(8)]
 
 
-def stand_in_deck():
-    deck = ROOT / "build/dac8/bench/dc.spice"
-    if not deck.exists():
-        pytest.fail(f"{deck} is missing: run tersize build designs/dac8 first")
-    lines = deck.read_text().splitlines()
+def stand_in_deck(bench_deck):
+    lines = bench_deck("dc").splitlines()
     top = lines[:next(number for number, line in enumerate(lines) if line.lower().startswith(".subckt"))]
     pins = " ".join(f"d{bit}" for bit in range(7, -1, -1))
     units = " + ".join(f"{weight:.4f} * (v(d{bit}) > v(vdd) / 2 ? 1 : 0)" for bit, weight in enumerate(STAND_IN_WEIGHTS))
@@ -110,10 +104,10 @@ def expected_units(code):
     return sum(weight for bit, weight in enumerate(STAND_IN_WEIGHTS) if code >> bit & 1)
 
 
-def test_dc_deck_writes_each_point_at_its_code(tmp_path):
+def test_dc_deck_writes_each_point_at_its_code(bench_deck, tmp_path):
     from tersize.measure import read_table
 
-    lines = stand_in_deck()
+    lines = stand_in_deck(bench_deck)
     # the order in which the points were applied, written beside the deck's own file
     place = next(number for number, line in enumerate(lines) if line.startswith("wrdata"))
     lines.insert(place, "wrdata applied.data applied")
@@ -130,10 +124,10 @@ def test_dc_deck_writes_each_point_at_its_code(tmp_path):
     assert set(flips) == {1}
 
 
-def test_dc_deck_with_a_stuck_bit_leaves_codes_unwritten(tmp_path):
+def test_dc_deck_with_a_stuck_bit_leaves_codes_unwritten(bench_deck, tmp_path):
     from tersize.measure import MeasureError, dc_figures
 
-    lines = [re.sub(r"^(Bd3 bit3 0 V = ).*$", r"\g<1>0", line) for line in stand_in_deck()]
+    lines = [re.sub(r"^(Bd3 bit3 0 V = ).*$", r"\g<1>0", line) for line in stand_in_deck(bench_deck)]
     assert any(line == "Bd3 bit3 0 V = 0" for line in lines)
     with pytest.raises(MeasureError, match="code -1 in place"):
         dc_figures(run_stand_in(tmp_path, lines))

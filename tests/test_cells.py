@@ -18,15 +18,8 @@ CORNERS = {"tt_27C_1v20": ("tt", 27, 1.2), "ss_m40C_1v08": ("ss", -40, 1.08)}
 SPICE_GUARD = 300
 
 
-def built(cell):
-    path = NETLISTS / f"{cell}.spice"
-    if not path.exists():
-        pytest.fail(f"{path} is missing: run tersize build designs/dac8 first")
-    return path.read_text()
-
-
-def subckt_line(cell):
-    return next(line for line in built(cell).splitlines() if line.startswith(".subckt"))
+def subckt_line(netlist, cell):
+    return next(line for line in netlist(cell).splitlines() if line.startswith(".subckt"))
 
 
 def deck(corner, cells, body, control, netlists=NETLISTS):
@@ -95,19 +88,19 @@ def test_design_cells_stay_the_four_drawn():
 
 # Core cells
 
-def test_ports_in_order():
-    assert subckt_line("dac8_core") == (
+def test_ports_in_order(netlist):
+    assert subckt_line(netlist, "dac8_core") == (
         ".subckt dac8_core vdd vss d[7] d[6] d[5] d[4] d[3] d[2] d[1] d[0] clk iref outp outn")
-    assert subckt_line("dac8_latch") == ".subckt dac8_latch d clk dp dn vdd vss"
-    assert subckt_line("dac8_switch16") == ".subckt dac8_switch16 src vcas dp dn outp outn vss"
+    assert subckt_line(netlist, "dac8_latch") == ".subckt dac8_latch d clk dp dn vdd vss"
+    assert subckt_line(netlist, "dac8_switch16") == ".subckt dac8_switch16 src vcas dp dn outp outn vss"
     outputs = " ".join(f"t{k}" for k in range(14, -1, -1))
-    assert subckt_line("dac8_decoder") == f".subckt dac8_decoder b3 b2 b1 b0 {outputs} vdd vss"
+    assert subckt_line(netlist, "dac8_decoder") == f".subckt dac8_decoder b3 b2 b1 b0 {outputs} vdd vss"
     segments = " ".join(f"s{k}" for k in range(14, -1, -1))
-    assert subckt_line("dac8_array") == f".subckt dac8_array vbias vss {segments} b3 b2 b1 b0"
+    assert subckt_line(netlist, "dac8_array") == f".subckt dac8_array vbias vss {segments} b3 b2 b1 b0"
 
 
-def test_counts():
-    cells = read_subckts(built("dac8_core"))
+def test_counts(netlist):
+    cells = read_subckts(netlist("dac8_core"))
     counts = {name: len(cells[name].instances) for name in NEW_CELLS}
     assert counts["dac8_array"] == 324
     assert counts["dac8_decoder"] == 128
@@ -127,8 +120,8 @@ def test_counts():
     assert total < 1000
 
 
-def test_array_slots_and_dummies():
-    cell = read_subckts(built("dac8_array"))["dac8_array"]
+def test_array_slots_and_dummies(netlist):
+    cell = read_subckts(netlist("dac8_array"))["dac8_array"]
     dummies = [name for name in cell.instances if name.startswith("XD_")]
     units = [name for name in cell.instances if name.startswith("XU_")]
     assert len(units) == 255 and len(dummies) == 69
@@ -145,8 +138,8 @@ def test_array_slots_and_dummies():
 
 
 @pytest.mark.parametrize("weight", [1, 2, 4, 8, 16])
-def test_switch_sizes_scale_with_weight(weight):
-    cell = read_subckts(built(f"dac8_switch{weight}"))[f"dac8_switch{weight}"]
+def test_switch_sizes_scale_with_weight(netlist, weight):
+    cell = read_subckts(netlist(f"dac8_switch{weight}"))[f"dac8_switch{weight}"]
     cascode = SIZING["unit"]["cascode"][SIZING["cascode"]]
     switch = SIZING["unit"]["switch"]
 
@@ -311,9 +304,9 @@ SWAPS = {
 
 
 @pytest.mark.parametrize("swap", list(SWAPS))
-def test_swapped_bits_miss_their_weights(swap, tmp_path):
+def test_swapped_bits_miss_their_weights(netlist, swap, tmp_path):
     edits, codes = SWAPS[swap]
-    text = built("dac8_core")
+    text = netlist("dac8_core")
     for old, new in edits.items():
         assert text.count(old) == 1
         text = text.replace(old, new)

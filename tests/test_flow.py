@@ -16,6 +16,8 @@ from tersize.cli import main
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs/dac8"
+# a design name that no kit or project holds, so a literal name left in the flow shows
+MADE_UP_DESIGN = "nokit4"
 
 
 class Work:
@@ -357,3 +359,77 @@ def test_size_without_the_kit_exits_2(design, tmp_path, monkeypatch, capsys):
     assert main(["size", str(folder), "--out", str(tmp_path / "build"), "--jobs", "1"]) == 2
     assert capsys.readouterr().err.startswith("error: no sky130A kit in PDK_ROOT")
     assert calls == {"tables": [], "unitcell": []}
+
+
+# Conditions that the stage gets from the datasheet
+
+def sheet_of(path):
+    import yaml
+
+    return yaml.safe_load(Path(path).read_text())
+
+
+def test_typical_corner_of_the_datasheet():
+    sheet = sheet_of(ROOT / "designs" / "dac8" / "cace" / "dac8.yaml")
+    assert flow.typical_corner(sheet) == "tt_27C_1v20"
+    for condition, value in (("corner", "sf"), ("temperature", 85), ("vdd", 1.5)):
+        sheet["default_conditions"][condition]["typical"] = value
+    assert flow.typical_corner(sheet) == "sf_85C_1v50"
+    del sheet["default_conditions"]["vdd"]["typical"]
+    with pytest.raises(flow.FlowError, match="no typical vdd"):
+        flow.typical_corner(sheet)
+
+
+def test_plot_corners_are_those_of_the_stretch_rows():
+    from tersize import datasheet
+
+    sheet = sheet_of(ROOT / "designs" / "dac8" / "cace" / "dac8.yaml")
+    assert flow.plot_corners(sheet, datasheet.corners(sheet)) == (("tt", 27), ("ss", -40), ("ff", 125))
+    for name in ("glitch_area", "cell_zout"):
+        sheet["parameters"][name]["conditions"]["pvt"]["enumerate"] = ["sf_85C_1v50", "fs_m10C_1v20"]
+    assert flow.plot_corners(sheet, datasheet.corners(sheet)) == (("sf", 85), ("fs", -10))
+    for limit in sheet["parameters"].values():
+        for entry in limit["spec"].values():
+            for bound in ("minimum", "maximum"):
+                if bound in entry:
+                    entry[bound].pop("fail", None)
+    with pytest.raises(flow.FlowError, match="no stretch row"):
+        flow.plot_corners(sheet, datasheet.corners(sheet))
+
+
+def test_size_hands_the_stage_the_design_of_the_datasheet(tmp_path, monkeypatch):
+    import shutil
+    import sys
+    import types
+
+    import yaml
+
+    folder = tmp_path / MADE_UP_DESIGN
+    shutil.copytree(ROOT / "designs" / "dac8" / "cace", folder / "cace")
+    shutil.copy(ROOT / "designs" / "dac8" / "tersize.toml", folder / "tersize.toml")
+    sheet = sheet_of(folder / "cace" / "dac8.yaml")
+    (folder / "cace" / "dac8.yaml").unlink()
+    for condition, value in (("corner", "ss"), ("temperature", -40), ("vdd", 1.08)):
+        sheet["default_conditions"][condition]["typical"] = value
+    for name in ("glitch_area", "cell_zout"):
+        sheet["parameters"][name]["conditions"]["pvt"]["enumerate"] = ["ss_m40C_1v08", "fs_125C_1v08"]
+    (folder / "cace" / f"{MADE_UP_DESIGN}.yaml").write_text(yaml.safe_dump(sheet, sort_keys=False))
+    handed = []
+
+    def build_tables(device, lengths, w, vgs, vds, vsb, processes, temperatures, out, workers):
+        (Path(out) / f"{device}.txt").write_text("stand-in\n")
+
+    def run(design, corners, tables_folder, out, workers):
+        handed.append((design, corners))
+        for name in ("sizing.json", "report.md"):
+            (Path(out) / name).write_text("{}\n")
+
+    monkeypatch.setitem(sys.modules, "tersize.tables", types.SimpleNamespace(build_tables=build_tables))
+    monkeypatch.setitem(sys.modules, "tersize.unitcell", types.SimpleNamespace(run=run))
+    monkeypatch.setattr(flow, "ngspice_version", lambda: "ngspice-nokit")
+    flow.size(folder, out=tmp_path / "build", workers=1)
+    [(design, corners)] = handed
+    assert (design.name, design.typical, design.typical_process, design.typical_temperature) == (
+        MADE_UP_DESIGN, "ss_m40C_1v08", "ss", -40)
+    assert design.plot_corners == (("ss", -40), ("fs", 125))
+    assert len(corners) == 45 and design.settings.dac.bits == 8

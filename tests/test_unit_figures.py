@@ -58,9 +58,7 @@ def run_ngspice(deck, folder):
 
 
 @pytest.fixture(scope="module")
-def standin_figures(tmp_path_factory):
-    if not DECK.exists():
-        pytest.fail(f"{DECK} is missing: run tersize build designs/dac8 first")
+def standin_figures(built_design, tmp_path_factory):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     return run_ngspice(standin_deck(DECK.read_text()), tmp_path_factory.mktemp("standin"))
@@ -129,9 +127,7 @@ def corner_figures(stdout, bench):
 
 
 @pytest.fixture(scope="module")
-def cell_runs(tmp_path_factory):
-    if not DECK.exists():
-        pytest.fail(f"{DECK} is missing: run tersize build designs/dac8 first")
+def cell_runs(built_design, tmp_path_factory):
     folder = tmp_path_factory.mktemp("cells")
     hand = corner_figures(signoff_sim(CASES / "hand.toml", "hand", folder / "hand"), "hand")
     unit = corner_figures(signoff_sim(ROOT / "signoff/dac8.toml", "unit", folder / "unit"), "unit")
@@ -260,9 +256,7 @@ def spread_failure(simulated, estimate):
 
 
 @pytest.fixture(scope="module")
-def pair_spread(tmp_path_factory):
-    if not DECK.exists():
-        pytest.fail(f"{DECK} is missing: run tersize build designs/dac8 first")
+def pair_spread(built_design, tmp_path_factory):
     source = json.loads((ROOT / "designs/dac8/sizing.json").read_text())["unit"]["source"]
 
     # the built testbench must hold the source of sizing.json

@@ -16,47 +16,40 @@ CELLS = {cell.name: cell for cell in design_cells(SIZING, "dac8") + core_cells(S
 NEW_CELLS = [cell.name for cell in core_cells(SIZING, "dac8")]
 
 
-def built(cell):
-    path = NETLISTS / f"{cell}.spice"
-    if not path.exists():
-        pytest.fail(f"{path} is missing: run tersize build designs/dac8 first")
-    return path.read_text()
-
-
 # Built netlists
 
 @pytest.mark.parametrize("cell", design_cells(SIZING, "dac8"), ids=lambda cell: cell.name)
-def test_built_netlists_match_sizing(cell):
-    check_netlist(cell, built(cell.name), NETLISTS / f"{cell.name}.spice")
+def test_built_netlists_match_sizing(netlist, cell):
+    check_netlist(cell, netlist(cell.name), NETLISTS / f"{cell.name}.spice")
 
 
 @pytest.mark.parametrize("name", NEW_CELLS)
-def test_built_netlists_match_cells(name):
-    check_netlist(CELLS[name], built(name), NETLISTS / f"{name}.spice", CELLS)
+def test_built_netlists_match_cells(netlist, name):
+    check_netlist(CELLS[name], netlist(name), NETLISTS / f"{name}.spice", CELLS)
 
 
-def test_generator_line_first():
+def test_generator_line_first(netlist):
     for cell in ("dac8_unit", "dac8_bias"):
-        assert built(cell).splitlines()[0].startswith("* written by tersize build")
+        assert netlist(cell).splitlines()[0].startswith("* written by tersize build")
         schematic = (ROOT / f"build/dac8/xschem/{cell}.sch").read_text()
         assert schematic.splitlines()[0].startswith("* written by tersize build")
 
 
 # Faults the checker must catch
 
-def test_wrong_size_fails():
+def test_wrong_size_fails(netlist):
     cell = unit_cell("dac8_unit", SIZING, "nfet_01v8_lvt")
     source = SIZING["unit"]["source"]
     line = f"XMS ns vbias vss vss sky130_fd_pr__nfet_01v8_lvt L={source['l']:.10g} W="
-    text = built("dac8_unit").replace(f"{line}{source['w']:.10g} ", f"{line}{source['w'] + 0.1:.10g} ")
-    assert text != built("dac8_unit")
+    text = netlist("dac8_unit").replace(f"{line}{source['w']:.10g} ", f"{line}{source['w'] + 0.1:.10g} ")
+    assert text != netlist("dac8_unit")
     with pytest.raises(RuntimeError, match="XMS"):
         check_netlist(cell, text, Path("altered"))
 
 
-def test_swapped_ports_fail():
+def test_swapped_ports_fail(netlist):
     cell = unit_cell("dac8_unit", SIZING, "nfet_01v8_lvt")
-    text = built("dac8_unit").replace(".subckt dac8_unit outp outn ", ".subckt dac8_unit outn outp ")
+    text = netlist("dac8_unit").replace(".subckt dac8_unit outp outn ", ".subckt dac8_unit outn outp ")
     with pytest.raises(RuntimeError, match="ports"):
         check_netlist(cell, text, Path("altered"))
 
@@ -98,8 +91,8 @@ def test_case_passes_once_repaired(case):
     check_netlist(CASE_CELLS[cell], "\n".join(repaired), Path(case), CASE_CELLS)
 
 
-def test_wrong_instance_fails():
-    text = built("dac8_core")
+def test_wrong_instance_fails(netlist):
+    text = netlist("dac8_core")
     wrong_cell = re.sub(r"^(XS_t3 .*) dac8_switch16$", r"\1 dac8_switch8", text, flags=re.M)
     wrong_node = re.sub(r"^XL_b2 d\[2\] clk", "XL_b2 d[3] clk", text, flags=re.M)
     assert wrong_cell != text and wrong_node != text
@@ -109,8 +102,8 @@ def test_wrong_instance_fails():
         check_netlist(CELLS["dac8_core"], wrong_node, Path("altered"), CELLS)
 
 
-def test_wrong_child_definition_fails():
-    text = built("dac8_core")
+def test_wrong_child_definition_fails(netlist):
+    text = netlist("dac8_core")
     altered = re.sub(r"^(XMDNP dn) x ", r"\1 xb ", text, flags=re.M)
     assert altered != text
     with pytest.raises(RuntimeError, match="XMDNP"):
@@ -122,14 +115,14 @@ def test_wrong_child_definition_fails():
         check_netlist(CELLS["dac8_core"], text, Path("altered"))
 
 
-def test_stray_element_fails():
-    text = built("dac8_switch1").replace(".ends", "R1 outp outn 1k\n.ends")
+def test_stray_element_fails(netlist):
+    text = netlist("dac8_switch1").replace(".ends", "R1 outp outn 1k\n.ends")
     with pytest.raises(RuntimeError, match="no instance"):
         check_netlist(CELLS["dac8_switch1"], text, Path("altered"), CELLS)
 
 
-def test_bus_ports_out_of_order_fail():
-    text = built("dac8_core").replace("d[7] d[6]", "d[6] d[7]", 1)
+def test_bus_ports_out_of_order_fail(netlist):
+    text = netlist("dac8_core").replace("d[7] d[6]", "d[6] d[7]", 1)
     with pytest.raises(RuntimeError, match="ports"):
         check_netlist(CELLS["dac8_core"], text, Path("altered"), CELLS)
 
