@@ -45,3 +45,5 @@ The project needs these tools on the machine, with the sky130A PDK in `$PDK_ROOT
 | doc | the dac8 description (dac8.md) and the design review table with the recorded runs (design_review.rst) |
 | tests | pytest tests, cases/ (inputs we write) and fixtures/ (files from elsewhere, none yet) |
 | build | everything generated, ignored by git |
+
+The unit cell, for example, has its topology in src/tersize/cells.py (unit_cell and bias_cell), its layout in src/tersize/layout.py with the Magic Tcl generator in src/tersize/tcl/tersize.tcl, and its sizing in src/tersize/unitcell.py, with the spread rule in spread.py, the headroom rule in headroom.py and the table estimates in estimate.py.
