@@ -247,6 +247,3 @@ def main(argv=None) -> int:
     print("\n".join(f"{name} = {value:.10g}" for name, value in figures.items()))
     return 0
 
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -1,0 +1,5 @@
+import sys
+
+from tersize.measure import main
+
+sys.exit(main())
