@@ -315,3 +315,85 @@ def test_python_without_tkinter_is_named_as_the_cause():
     result = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stderr
     assert "has no tkinter" in result.stdout and "PYTHON=" in result.stdout
+
+
+# Conditions and units as CACE enumerates and scales them
+
+def cace_sets(data, parameter, names):
+    """CACE's own condition sets for the names that a template uses."""
+    from cace.parameter.parameter import Condition, Parameter
+
+    conditions = {}
+    for name in names:
+        condition = Condition()
+        condition.name = name
+        for source in (data["default_conditions"], parameter.get("conditions") or {}):
+            if name in source:
+                condition.unit = source[name].get("unit") or condition.unit
+                spec = {key: value for key, value in source[name].items() if key not in ds.NOT_SPEC}
+                condition.spec = spec or condition.spec
+        condition.generate_values()
+        conditions[name] = condition
+    return Parameter.generate_condition_sets(None, conditions)
+
+
+def test_condition_sets_are_those_of_cace():
+    data = committed()
+    for name, parameter in data["parameters"].items():
+        tool, settings = ds.tool_of(parameter)
+        template = TEMPLATES / str(settings.get("template"))
+        if tool != "ngspice" or not template.is_file():
+            continue
+        names = ds.template_names(template.read_text())
+        assert {"corner", "temperature", "vdd", "DUT_path"} <= set(names), name
+        if settings.get("collate"):
+            names.remove(settings["collate"])
+        ours = ds.condition_sets(ds.condition_table(data, parameter, names))
+        assert ours == cace_sets(data, parameter, names), name
+
+
+@pytest.mark.parametrize("spec", [
+    {"minimum": 0, "maximum": 1, "step": "linear", "stepsize": 0.3},
+    {"minimum": 0, "maximum": 1, "step": "linear", "stepsize": 0.1},
+    {"minimum": 1, "maximum": 40, "step": "linear", "typical": 5},
+    {"enumerate": [27, -40], "minimum": 3},
+    {"minimum": -40, "typical": 27, "maximum": 125},
+])
+def test_condition_values_are_those_of_cace(spec):
+    from cace.parameter.parameter import Condition
+
+    condition = Condition()
+    condition.spec = spec
+    condition.generate_values()
+    assert ds.condition_values(spec) == condition.values
+
+
+def test_step_that_never_ends_fails():
+    with pytest.raises(ds.DatasheetError, match="never reaches"):
+        ds.condition_values({"minimum": 0, "maximum": 1, "step": "linear", "stepsize": 0})
+
+
+@pytest.mark.parametrize("unit", ["", "V", "mV", "uA", "µA", "A", "ns", "s", "MOhm", "kOhm", "Ohm", "pF", "um²", "°C",
+                                  "K", "Hz", "MHz", "LSB", "pV*s", "%", "m", "ppm"])
+def test_units_scale_as_in_cace(unit):
+    from cace.common.spiceunits import spice_unit_convert
+
+    for value in ("1", "1.5", "234.6", "-40"):
+        assert ds.convert(unit, value) == spice_unit_convert((unit, value)), (unit, value)
+
+
+def test_quotient_of_units_fails():
+    with pytest.raises(ds.DatasheetError, match="quotients"):
+        ds.convert("V/us", "1")
+
+
+def test_held_condition_must_be_one_of_the_parameters_values():
+    data = committed()
+    ds.hold_conditions(data, "full_scale", {"corner": "ss", "vdd": "1.08"})
+    conditions = data["parameters"]["full_scale"]["conditions"]
+    assert conditions["corner"] == {"enumerate": ["ss"]} and conditions["vdd"] == {"enumerate": [1.08]}
+    assert conditions["temperature"]["enumerate"] == [27, -40, 125]
+    with pytest.raises(ds.DatasheetError, match="not among"):
+        ds.hold_conditions(committed(), "full_scale", {"vdd": "1.5"})
+    with pytest.raises(ds.DatasheetError, match="no condition"):
+        ds.hold_conditions(committed(), "full_scale", {"nothere": "1"})

@@ -24,7 +24,22 @@ def main(argv=None):
     check.add_argument("design", type=Path)
     check.add_argument("--limits", type=Path, help="default: signoff/NAME.limits.toml beside designs/")
 
+    characterize = commands.add_parser("characterize", help="run parameters of the CACE datasheet by CACE, or by the "
+                                       "own driver when CACE cannot start, and compare them with their limits "
+                                       "(exit 1 on a failed limit, 2 on an error)")
+    characterize.add_argument("design", type=Path)
+    characterize.add_argument("--parameter", action="append", help="a parameter to run (default: every one)")
+    characterize.add_argument("--driver", choices=["cace", "own"],
+                              help="run by this driver only (default: CACE, and the own driver if CACE cannot start)")
+    characterize.add_argument("--condition", action="append", default=[], metavar="NAME=VALUE",
+                              help="hold a condition at one of the parameter's values, for example vdd=1.2")
+    characterize.add_argument("--jobs", type=int, help="ngspice runs side by side (default: the cores this process "
+                              "may use)")
+
     args = parser.parse_args(argv)
+
+    if args.command == "characterize":
+        return characterize_design(args.design, args.parameter, args.driver, args.condition, args.jobs)
 
     if args.command == "check":
         return check_design(args.design, args.limits)
@@ -51,6 +66,33 @@ def size_design(design, until, out, jobs):
         print(f"error: {error}", file=sys.stderr)
         return 2
     return 0
+
+
+def characterize_design(design, parameters=None, driver=None, conditions=(), jobs=None):
+    from tersize.datasheet import DatasheetError
+    from tersize.driver import DriverError, characterize, table
+    from tersize.flow import default_workers
+    from tersize.pdk import PdkError
+    from tersize.spice import SpiceError
+
+    design = Path(design)
+    datasheet = design / "cace" / f"{design.name}.yaml"
+    fixed = {}
+    for condition in conditions:
+        name, equals, value = condition.partition("=")
+        if not equals or not name or not value:
+            print(f"error: --condition {condition} is not of the form NAME=VALUE", file=sys.stderr)
+            return 2
+        fixed[name.strip()] = value.strip()
+    try:
+        rows, _ = characterize(datasheet, parameters, driver, fixed, jobs or default_workers())
+    except (DatasheetError, DriverError, PdkError, SpiceError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    print(table(rows))
+    failed = [row for row in rows if row.gating and not row.passed]
+    print(f"FAIL: {len(failed)} limits missed" if failed else f"OK: {len(rows)} limits checked, every gating one met")
+    return 1 if failed else 0
 
 
 def check_design(design, limits=None):
