@@ -143,6 +143,32 @@ Own rows hold outn to the limits of outp at every corner (inl_outn, dnl_outn and
 
 The supply testbench steps a source through 0, 1 and 2 in one .dc run, and a behavioural source turns the steps into the codes 0, 128 and 255. It writes the supply current at each, which holds the block, its bias and both loads, and idd_ua is the largest of the three.
 
+## Characterization
+
+`tersize characterize designs/dac8` runs parameters of the CACE datasheet and compares each result with the parameter's limits, as CACE does. CACE 2.13 drives the run in the same process. When CACE cannot start, because it cannot be imported, its reader refuses the datasheet or the kit lacks the xschemrc and ngspice set-up that CACE uses, our own batch driver runs the same datasheet instead. The first line of the output names the driver, and for the own driver also the reason (for example `driver: own, because CACE cannot be imported (...)`).
+
+A simulation that fails is an error under either driver, and the run then stops with exit status 2 and never switches to the other driver. Under CACE we also read the ngspice log of every run, because CACE 2.13 reads the data file of a run whose ngspice printed an error after writing it, and passes the parameter.
+
+| Option | Use |
+|---|---|
+| `--parameter NAME` | a parameter to run, repeatable (default: every parameter) |
+| `--condition NAME=VALUE` | holds a condition at one of the parameter's own values, for example `--condition vdd=1.2` |
+| `--driver cace` or `own` | only this driver. CACE then fails when it cannot start |
+| `--jobs N` | ngspice runs side by side (default: the cores the process may use) |
+
+The exit status is 0 when every gating limit is met, 1 when one is missed and 2 on an error. A bound with `fail: false`, such as those of the stretch rows, is printed as not gating.
+
+The own driver works like CACE 2.13, step by step. It netlists the design from the datasheet's schematic path with xschem, and netlists each template once with the symbol of the cell under test made a primitive, because the cell comes in by `.include CACE{DUT_path}`. jinja2 then fills CACE{name} and CACE[expression] for each condition set, with the text that CACE would write. The condition sets are those that CACE enumerates from the conditions the template names, the parameter's own over the defaults, with the first condition changing fastest. The collate condition (iterations for the mismatch rows) runs within each set. ngspice runs through spicelib in a folder per run, with the kit's spinit, and the data files are collated and handed to the same postprocess scripts in designs/dac8/cace/scripts. Both drivers run every ngspice with one thread (`set num_threads=1` added to the kit's spinit, and OMP_NUM_THREADS=1).
+
+At tt_27C_1v20 both drivers wrote byte-identical data files and printed the same figures, in two runs of each of `tersize characterize designs/dac8 --parameter P --driver D --condition corner=tt --condition temperature=27 --condition vdd=1.2 --jobs 1` pinned to two cores with taskset, at commit 0a9be43. The times are those from writing the deck to writing the data file.
+
+| Parameter | Figure | Own driver | CACE | ngspice, own | ngspice, CACE |
+|---|---|---|---|---|---|
+| supply_current | idd | 258.014 uA | 258.014 uA | 7.7 s, 7.5 s | 9.3 s, 6.9 s |
+| full_scale | full_scale | 254.969 uA | 254.969 uA | 16.7 s, 16.5 s | 16.3 s, 15.8 s |
+
+tests/test_driver.py runs a resistor divider datasheet of its own (tests/cases/driver) under both drivers and holds their tables equal at tt, 27 C and 1.2 V. It also checks that a run which fails under CACE fails the characterization without a switch, that a CACE which cannot be imported or whose reader refuses the datasheet selects the own driver and says so, and that a garbled datasheet fails.
+
 ## Parts not built yet
 
 The rules below bind these parts when they are built. Each has an open row in signoff/pending.
