@@ -111,9 +111,20 @@ check unseen, and low where only run time is at stake.
      - The CACE fallback hides a failed simulation, because it cannot tell a CACE that will
        not start from a simulation that failed.
      - medium
-     - Only a CACE that cannot start selects the own driver, and a failed simulation is an
-       error in either driver.
-     - Not built yet: the own batch driver (dynamic testbench issue).
+     - Only a CACE that cannot start (import error, or its reader refusing the datasheet or
+       the kit) selects the own driver, the run says so, and a failed simulation is an error
+       in either driver. Under CACE the ngspice log of every run is read as well, because
+       CACE 2.13 passes a run whose ngspice reports an error after writing its data file
+       (dac8 description, Characterization).
+     - tests/test_driver.py: test_failed_simulation_under_cace_fails_and_does_not_fall_back
+       (a run that reports an error after its data file, which CACE alone passes, and a
+       missing model file), test_cace_that_cannot_be_imported_selects_the_own_driver,
+       test_datasheet_that_cace_refuses_selects_the_own_driver,
+       test_kit_that_cace_refuses_selects_the_own_driver_which_then_fails and
+       test_garbled_datasheet_fails. Both drivers print the same figures for the divider
+       case at tt, 27 C and 1.2 V (test_both_drivers_give_the_same_figures_at_tt_27C_1v20)
+       and wrote identical data files for supply_current and full_scale at tt_27C_1v20
+       (recorded runs, Both drivers at tt_27C_1v20).
    * - latch hold
      - The dc testbench keeps clk high and the dynamic testbenches change the code while clk
        is low, so a latch that never holds reads small, passing figures.
@@ -288,8 +299,9 @@ tests/test_bench.py::test_core_templates_include_the_cell_under_test checks the 
 datasheet) then ran the template with the kit's ``.lib`` section. Its first run, at tt, 27 C
 and 1.2 V, wrote load currents within 0.5 pA of those of signoff's tt_27C_1v20 run, with INL
 0.0024544 LSB and full scale 254.968 uA. The other runs were stopped, because CACE started
-ngspice with its default threads, four at a time, and a run took 91 s. One thread per
-ngspice run under CACE belongs to the own batch driver (dynamic testbench issue).
+ngspice with its default threads, four at a time, and a run took 91 s. ``tersize
+characterize`` now runs CACE with one thread per ngspice run (dac8 description,
+Characterization).
 
 Pelgrom spread of the unit pair
 -------------------------------
@@ -354,3 +366,28 @@ sensitivities of 7.605 /V for the source, 0.150 /V for the cascode and 0.0019 /V
 switch, so the source sets the spread, and the kit's threshold term (0.8 %) and the cascode
 (0.4 %) account for the rest. The test holds 400 samples within 2^(1/4) either way of the
 estimate, so a factor of sqrt(2) misses by about five standard errors.
+
+Both drivers at tt_27C_1v20
+---------------------------
+
+``taskset -c 4,5 .venv/bin/tersize characterize designs/dac8 --parameter P --driver D
+--condition corner=tt --condition temperature=27 --condition vdd=1.2 --jobs 1`` was run
+twice for each parameter and driver at commit 0a9be43 on 2026-12-25. Every run of a
+parameter wrote the same data file byte for byte under both drivers. The ngspice time runs
+from writing the deck to writing the data file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Figure, both drivers
+     - ngspice, own driver
+     - ngspice, CACE
+   * - supply_current
+     - idd 258.014 uA
+     - 7.7 s, 7.5 s
+     - 9.3 s, 6.9 s
+   * - full_scale
+     - 254.969 uA (INL 0.0024307 LSB, DNL 0.0000410 LSB)
+     - 16.7 s, 16.5 s
+     - 16.3 s, 15.8 s

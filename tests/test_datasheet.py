@@ -1,12 +1,11 @@
 import json
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 import yaml
 
+from tersize import conditions
 from tersize import datasheet as ds
 from tersize.cli import main
 
@@ -111,21 +110,6 @@ def test_every_parameter_names_its_template():
 
 
 # CACE's own reader
-
-def test_cace_reads_datasheet_without_warnings():
-    assert ds.cace_problems(DATASHEET) == []
-
-
-@pytest.mark.parametrize("case", ["no_pdk", "unknown_tool", "variables_not_a_list"])
-def test_cace_reader_reports_broken_copy(tmp_path, case):
-    data = committed()
-    if case == "no_pdk":
-        del data["PDK"]
-    elif case == "unknown_tool":
-        data["parameters"]["dnl"]["tool"] = {"nosuchtool": {}}
-    else:
-        data["parameters"]["inl"]["tool"]["ngspice"]["variables"] = "inl"
-    assert ds.cace_problems(write(tmp_path, data))
 
 
 def test_cace_scales_limits_as_the_results_are_written():
@@ -265,7 +249,7 @@ def test_missing_datasheet_fails(tmp_path):
     with pytest.raises(ds.DatasheetError, match="no datasheet"):
         ds.load(tmp_path / "none.yaml")
     with pytest.raises(ds.DatasheetError, match="no datasheet"):
-        ds.cace_problems(tmp_path / "none.yaml")
+        conditions.cace_problems(tmp_path / "none.yaml")
 
 
 def test_garbled_datasheet_fails():
@@ -304,52 +288,7 @@ def test_check_command_fails_on_missing_datasheet(tmp_path, capsys):
     assert "no datasheet" in capsys.readouterr().err
 
 
-def test_python_without_tkinter_is_named_as_the_cause():
-    # a fresh interpreter in which tkinter cannot be imported, as in Debian's python3.11
-    script = ("import sys; sys.modules['tkinter'] = None; sys.modules['_tkinter'] = None\n"
-              "from tersize.datasheet import DatasheetError, cace_problems\n"
-              "try:\n"
-              f"    cace_problems({str(DATASHEET)!r})\n"
-              "except DatasheetError as error:\n"
-              "    print(error)\n")
-    result = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, timeout=120)
-    assert result.returncode == 0, result.stderr
-    assert "has no tkinter" in result.stdout and "PYTHON=" in result.stdout
-
-
 # Conditions and units as CACE enumerates and scales them
-
-def cace_sets(data, parameter, names):
-    """CACE's own condition sets for the names that a template uses."""
-    from cace.parameter.parameter import Condition, Parameter
-
-    conditions = {}
-    for name in names:
-        condition = Condition()
-        condition.name = name
-        for source in (data["default_conditions"], parameter.get("conditions") or {}):
-            if name in source:
-                condition.unit = source[name].get("unit") or condition.unit
-                spec = {key: value for key, value in source[name].items() if key not in ds.NOT_SPEC}
-                condition.spec = spec or condition.spec
-        condition.generate_values()
-        conditions[name] = condition
-    return Parameter.generate_condition_sets(None, conditions)
-
-
-def test_condition_sets_are_those_of_cace():
-    data = committed()
-    for name, parameter in data["parameters"].items():
-        tool, settings = ds.tool_of(parameter)
-        template = TEMPLATES / str(settings.get("template"))
-        if tool != "ngspice" or not template.is_file():
-            continue
-        names = ds.template_names(template.read_text())
-        assert {"corner", "temperature", "vdd", "DUT_path"} <= set(names), name
-        if settings.get("collate"):
-            names.remove(settings["collate"])
-        ours = ds.condition_sets(ds.condition_table(data, parameter, names))
-        assert ours == cace_sets(data, parameter, names), name
 
 
 @pytest.mark.parametrize("spec", [
@@ -373,27 +312,3 @@ def test_step_that_never_ends_fails():
         ds.condition_values({"minimum": 0, "maximum": 1, "step": "linear", "stepsize": 0})
 
 
-@pytest.mark.parametrize("unit", ["", "V", "mV", "uA", "µA", "A", "ns", "s", "MOhm", "kOhm", "Ohm", "pF", "um²", "°C",
-                                  "K", "Hz", "MHz", "LSB", "pV*s", "%", "m", "ppm"])
-def test_units_scale_as_in_cace(unit):
-    from cace.common.spiceunits import spice_unit_convert
-
-    for value in ("1", "1.5", "234.6", "-40"):
-        assert ds.convert(unit, value) == spice_unit_convert((unit, value)), (unit, value)
-
-
-def test_quotient_of_units_fails():
-    with pytest.raises(ds.DatasheetError, match="quotients"):
-        ds.convert("V/us", "1")
-
-
-def test_held_condition_must_be_one_of_the_parameters_values():
-    data = committed()
-    ds.hold_conditions(data, "full_scale", {"corner": "ss", "vdd": "1.08"})
-    conditions = data["parameters"]["full_scale"]["conditions"]
-    assert conditions["corner"] == {"enumerate": ["ss"]} and conditions["vdd"] == {"enumerate": [1.08]}
-    assert conditions["temperature"]["enumerate"] == [27, -40, 125]
-    with pytest.raises(ds.DatasheetError, match="not among"):
-        ds.hold_conditions(committed(), "full_scale", {"vdd": "1.5"})
-    with pytest.raises(ds.DatasheetError, match="no condition"):
-        ds.hold_conditions(committed(), "full_scale", {"nothere": "1"})

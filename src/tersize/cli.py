@@ -96,7 +96,8 @@ def characterize_design(design, parameters=None, driver=None, conditions=(), job
 
 
 def check_design(design, limits=None):
-    from tersize.datasheet import DatasheetError, cace_problems, compare
+    from tersize.conditions import cace_problems
+    from tersize.datasheet import DatasheetError, compare
 
     design = Path(design)
     datasheet = design / "cace" / f"{design.name}.yaml"

@@ -17,8 +17,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from tersize import pdk, spice
-from tersize.datasheet import (SLICE, condition_sets, condition_table, convert, hold_conditions, load, numeric,
-                               template_names, tool_of)
+from tersize.conditions import (SLICE, condition_sets, condition_table, convert, hold_conditions, numeric,
+                                template_names)
+from tersize.datasheet import load, tool_of
 from tersize.xschem import run_xschem, xschem_home
 
 TIMEOUT = 900

@@ -9,6 +9,7 @@ The commands below run in flow order. make creates the Python 3.11 environment i
 | Step | Command | What it does |
 |---|---|---|
 | check | `tersize check designs/dac8` | reads the CACE datasheet and tersize.toml, and fails when the datasheet's limits differ from signoff/dac8.limits.toml or CACE does not read it |
+| characterize | `tersize characterize designs/dac8 --parameter NAME [--condition NAME=VALUE] [--driver cace\|own]` | runs parameters of the datasheet by CACE, or by the own batch driver when CACE cannot start, and compares each with its limits (exit 1 on a missed limit, 2 on an error) |
 | size | `make size` (`tersize size designs/dac8 --until unitcell`) | runs the sizing stages built so far, the gm/ID tables and the unit cell, and writes sizing.json, report.md and unitcell_gm_id.svg into designs/dac8 |
 | build | `tersize build designs/dac8` | writes the xschem schematics, their netlists, the testbench decks and the layouts into build/dac8 from sizing.json |
 | sign-off | `make signoff` (`signoff run signoff/dac8.toml`) | DRC, LVS, extraction and every row of the specification at every corner and mismatch sample |
@@ -39,7 +40,7 @@ The project needs these tools on the machine, with the sky130A PDK in `$PDK_ROOT
 
 | Path | Contents |
 |---|---|
-| src/tersize | the tool: the sizing stages (flow, tables, and unitcell with spread, headroom and estimate), report, the cells (cells, logic, matrix, rules), build, xschem, layout, bench, datasheet, settings (the reader of tersize.toml), pdk (where the kit and its files are found), kit, spice |
+| src/tersize | the tool: the sizing stages (flow, tables, and unitcell with spread, headroom and estimate), report, the cells (cells, logic, matrix, rules), build, xschem, layout, bench, datasheet, conditions (the datasheet as CACE reads it), driver (characterization by CACE or the own batch driver), settings (the reader of tersize.toml), pdk (where the kit and its files are found), kit, spice |
 | designs/dac8 | tersize.toml (the tool's settings), sizing.json, report.md and unitcell_gm_id.svg (written by `tersize size`, each naming its generator first), the CACE datasheet and testbench templates (cace/) |
 | signoff | dac8.toml, the specification's limits (dac8.limits.toml, a locked copy) and pending |
 | doc | the dac8 description (dac8.md) and the design review table with the recorded runs (design_review.rst) |
