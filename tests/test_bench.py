@@ -137,6 +137,6 @@ def test_core_templates_include_the_cell_under_test():
     # CACE netlists the cell apart from the testbench and includes it by this line
     templates = sorted((ROOT / "designs/dac8/cace/templates").glob("*.sch"))
     core = [template for template in templates if "C {dac8_core.sym}" in template.read_text()]
-    assert [template.stem for template in core] == ["dc", "supply"]
+    assert [template.stem for template in core] == ["dc", "settle", "supply"]
     for template in core:
         assert ".include CACE\\{DUT_path\\}" in template.read_text(), template.name

@@ -222,9 +222,13 @@ def split_runs(results, names, size) -> list[tuple[np.ndarray, ...]]:
 
 # Command line
 
+# settle takes MeasureError and read_table from this module, so it is imported once they exist
+from tersize.measure.settle import settle_figures
+
 BENCHES = {
     "dc": (dc_figures, "dc_0.data"),
     "supply": (supply_figures, "supply_0.data"),
+    "settle": (settle_figures, "settle_0.data"),
 }
 
 
