@@ -143,17 +143,58 @@ Own rows hold outn to the limits of outp at every corner (inl_outn, dnl_outn and
 
 The supply testbench steps a source through 0, 1 and 2 in one .dc run, and a behavioural source turns the steps into the codes 0, 128 and 255. It writes the supply current at each, which holds the block, its bias and both loads, and idd_ua is the largest of the three.
 
-## Parts not built yet
+## settle testbench
 
-The rules below bind these parts when they are built. Each has an open row in signoff/pending.
+The settle testbench steps outp by 128 LSB, from code 0 to 128 and back, and then checks that the latches hold. Like the static ones it is an xschem template in designs/dac8/cace/templates with the same supply, reference and loads, and `tersize build` writes build/dac8/bench/settle.spice from it. One source drives d[7] and another drives d[6:0], because the steps only move the MSB and the hold case inverts every bit at once. Every clk and data edge takes 80 ps.
+
+| Time (ns) | Event |
+|---|---|
+| 0 | code 0 with clk high, so every latch is transparent at the operating point |
+| 1 | clk falls |
+| 3 | code 128 |
+| 5 | clk rises, step 0 to 128 |
+| 10 | clk falls |
+| 35.5 | code 0 |
+| 37.5 | clk rises, step 128 to 0 |
+| 42.5 | clk falls |
+| 68 | every d bit inverted (code 255) with clk low |
+| 78.5 | end of the run |
+
+Before the transient the control block runs two operating points with clk high, one at code 0 and one at code 128, for which it alters the dc value of the MSB source. They give the final level of each step at the same corner, and the deck writes them beside the waveforms as ioutp_0, ioutn_0, ioutp_128 and ioutn_128. The transient starts from the values of the sources at time 0, which are those of code 0. Its maximum step is 0.1 ns. Halving it changed the settling time at tt_27C_1v20 by 3 ps and made the run a third longer.
+
+tersize.measure (`python -m tersize.measure settle`) checks the sequence first. The codes must run 0, 128, 0, 255, clk must be high at the start, every code change must come while clk is low, exactly two clk edges must rise, and no code may change in the 30 ns after either edge. The LSB is the difference of the two outp levels divided by 128.
+
+| Figure | Definition |
+|---|---|
+| settling_ns | the worse of the two steps, from the 50 % point of the clk edge to the last entry of the outp load current into +/- 0.5 LSB of its operating-point level, within 30 ns |
+| hold_error_lsb | the larger excursion of outp and outn from their code-0 levels in the 10 ns after every d bit is inverted |
+
+A step gives no value when outp leaves the old level by more than 0.5 LSB between the code change and the clk edge (a latch that lets the code through), when it has not reached 90 % of its height within its 30 ns, or when it ends outside the band. A step that never happens fails on its height. In each case the measure prints no figure and exits non-zero, so signoff counts the run as failed. tests/test_settle.py holds these cases on hand-made waveforms, and it also runs the built deck on a behavioural stand-in whose latches are ideal switches onto a hold capacitor. The stand-in's step settles in 5.545 ns, against 1 ns x ln(128 / 0.5) = 5.545 ns by hand.
+
+clk falls 5 ns after each rising edge, while outp is still far from its band, because the falling edge kicks both outputs by itself. In the runs below, clk falling at 1 ns with code 0 moved outn by 0.60 LSB at tt_27C_1v20 and by up to 0.80 LSB (sf_125C_1v32), and outp by up to 0.66 LSB (ff_125C_1v32). With clk high through the whole window, that kick would land at the window's end.
+
+The outp level 20 to 30 ns after the 0 to 128 edge still lies above the operating point, by 0.12 LSB at tt_27C_1v20 and by up to 0.32 LSB at ff_m40C_1v08 and fs_m40C_1v08, and it drifts by only 0.015 LSB over those 10 ns. A slow node of the core, not the load, must therefore hold it. It has not been traced yet. It uses up to two thirds of the band, and a final level read from the end of the window would hide it.
 
 ### Latch hold row
 
-dac8_latch is built as a schematic, and its own tests show it transparent and holding at tt and ss_m40C_1v08, but no signoff row checks that it holds. That row must run at every corner: a code is latched, clk goes low, every d bit is inverted, and outp and outn must both stay within 0.5 LSB of the held level (todo:case:latch_hold). The dc testbench holds clk high and cannot see a latch that fails to hold.
+After the second step clk stays low, and at 68 ns every d bit is inverted, so every latch and every decoder output sees its input change. outp and outn must both stay within 0.5 LSB of their code-0 levels for the next 10 ns, and the own row latch_hold holds hold_error_lsb to 0.5 LSB at every corner. The dc testbench keeps clk high and cannot see a latch that fails to hold, and the two steps only move d[7], so this case is the only check on the latches of d[6:0]. On the stand-in with those latches made transparent, both steps pass and the hold error reads 127 LSB.
 
-### settle testbench
+### Results on the schematic core
 
-The final level of each step must come from an operating point at the same corner and code. Each step gets a 30 ns window, and the measure must give no value unless the output ends within 0.5 LSB of that level and the step reached 90 % of its height. It must also give no value when outp leaves the old level before the clk edge, which a latch that does not hold would cause (todo:case:latch_hold).
+All 45 corners were run at commit d5e4af7 with the settle bench and the latch_hold row added to a copy of signoff/dac8.toml (`signoff sim build/settle.toml settle --schematic -j 2`).
+
+| Corner | 0 to 128 (ns) | 128 to 0 (ns) | hold_error_lsb |
+|---|---|---|---|
+| tt_27C_1v20 | 9.96 | 10.30 | 0.043 |
+| ss_m40C_1v08 | 9.29 | 12.01 | 0.063 |
+| sf_m40C_1v08 | 8.27 | 12.06 | 0.059 |
+| ff_m40C_1v08 | 9.29 | 10.30 | 0.111 |
+
+The settling time is worst at sf_m40C_1v08 (12.06 ns, 128 to 0) and the hold error at ff_m40C_1v08 (0.111 LSB, on outn). Settling ranges from 9.88 to 12.06 ns over the 45 corners and the hold error from 0.025 to 0.111 LSB. The 45 runs took 196 s on 2 cores. Alone on one core (`-j 1` under taskset), ngspice took 8.6 s at tt_27C_1v20 and 7.7 s at ss_m40C_1v08.
+
+## Parts not built yet
+
+The rules below bind these parts when they are built. Each has an open row in signoff/pending.
 
 ### glitch testbench
 
