@@ -77,7 +77,11 @@ check unseen, and low where only run time is at stake.
      - high
      - Final level from an operating point in the same deck, a 30 ns window and no value
        unless the step ends in the band (dac8 description, settle testbench).
-     - Not built yet: the settle testbench (dynamic testbench issue).
+     - tests/test_settle.py (19 and 21 ns in both step orders, a step that never happens,
+       one that stops at 85 %, end offsets of 0.45 and 0.55 LSB, a latch that lets the code
+       through before its edge, and a first-order step against tau ln 256),
+       test_deck_on_a_stand_in_against_hand (5.545 ns against 1 ns x ln 256), and the
+       settling row at every corner (12.06 ns at sf_m40C_1v08 on the schematic).
    * - R8
      - A native cascode at L = 1 um stops ngspice, because the kit models nfet_03v3_nvt only
        from 0.5 to 0.908 um.
@@ -131,7 +135,11 @@ check unseen, and low where only run time is at stake.
      - medium
      - An own row at every corner that the held level stays within 0.5 LSB while every d bit
        is inverted (dac8 description, Latch hold row).
-     - Not built yet: built with the settle testbench (todo:case:latch_hold).
+     - Own row latch_hold at every corner from the settle testbench, 0.111 LSB at
+       ff_m40C_1v08 on the schematic. tests/test_settle.py
+       test_hold_excursion_on_each_output (0.49 and 0.51 LSB on each output) and
+       test_deck_on_a_stand_in_with_transparent_lower_latches (both steps pass, and the hold
+       error reads 127 LSB).
    * - outn rows
      - Every row of the specification is taken at outp, so a segment whose outn switch never
        conducts leaves outn 8 LSB off with every row passing.
@@ -254,6 +262,11 @@ budget allows one run of a bench on the extracted core.
      - 4.6 s
      - not run
      - 10 s
+   * - settle (two steps and the hold case, 78.5 ns, at commit d5e4af7)
+     - 8.6 s
+     - 7.7 s
+     - not run
+     - 45 s
 
 The supply figures are the wall times of the whole command, post script included.
 

@@ -102,8 +102,8 @@ default_conditions:
 
 # CACE scales a limit by its unit, so a testbench writes A, s and Ohm for the
 # rows in uA, ns and MOhm, and magic_area gives m². LSB and pV*s are compared
-# as written. settle.sch, glitch.sch and zout.sch, named below, are not built
-# yet, and their rows are open in signoff/pending.
+# as written. glitch.sch and zout.sch, named below, are not built yet, and
+# their rows are open in signoff/pending.
 parameters:
   inl:
     display: INL with mismatch
@@ -233,7 +233,9 @@ parameters:
     tool:
       ngspice:
         template: settle.sch
-        variables: [settling]
+        variables: [time, clk, code, ioutp, ioutn, ioutp_0, ioutn_0, ioutp_128, ioutn_128]
+        script: settle.py
+        script_variables: [settling]
     conditions: *every_corner
 
   supply_current:

@@ -222,9 +222,13 @@ def split_runs(results, names, size) -> list[tuple[np.ndarray, ...]]:
 
 # Command line
 
+# settle takes MeasureError and read_table from this module, so it is imported once they exist
+from tersize.measure.settle import settle_figures
+
 BENCHES = {
     "dc": (dc_figures, "dc_0.data"),
     "supply": (supply_figures, "supply_0.data"),
+    "settle": (settle_figures, "settle_0.data"),
 }
 
 
@@ -232,7 +236,7 @@ def main(argv=None) -> int:
     arguments = sys.argv[1:] if argv is None else list(argv)
     try:
         if not 1 <= len(arguments) <= 2 or arguments[0] not in BENCHES:
-            raise MeasureError("usage: python -m tersize.measure dc|supply [FILE]")
+            raise MeasureError(f"usage: python -m tersize.measure {'|'.join(BENCHES)} [FILE]")
         figures_of, default = BENCHES[arguments[0]]
         if len(arguments) == 2:
             path = Path(arguments[1])
