@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tersize.bench import plain_deck, typical_values
+from tersize.bench import builtin_values, corner_text, plain_deck, typical_values
 from tersize.datasheet import DatasheetError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -137,6 +137,72 @@ def test_core_templates_include_the_cell_under_test():
     # CACE netlists the cell apart from the testbench and includes it by this line
     templates = sorted((ROOT / "designs/dac8/cace/templates").glob("*.sch"))
     core = [template for template in templates if "C {dac8_core.sym}" in template.read_text()]
-    assert [template.stem for template in core] == ["dc", "settle", "supply"]
+    assert [template.stem for template in core] == ["dc", "glitch", "settle", "supply", "zout"]
     for template in core:
         assert ".include CACE\\{DUT_path\\}" in template.read_text(), template.name
+
+
+# Corner files
+
+CORNER_INCLUDE = ".include CACE\\{root\\}/../../build/dac8/corners/CACE\\{pvt\\}.spice"
+
+
+def test_corner_file_for_every_corner_of_the_specification(built_design):
+    from tersize.datasheet import read_limits
+
+    _, _, runs, _, _ = read_limits(ROOT / "signoff/dac8.limits.toml")
+    wanted = {corner for row in runs.values() for corner in row.corners or ()}
+    assert len(wanted) == 45
+    assert {path.stem for path in (built_design / "corners").glob("*.spice")} == wanted
+
+
+def test_corner_file_holds_section_temperature_and_supply(built_design):
+    from tersize import pdk
+
+    lines = (built_design / "corners" / "ss_m40C_1v08.spice").read_text().splitlines()
+    assert lines[0].startswith("* ") and "tersize build" in lines[0]
+    assert lines[1:] == [f".lib {pdk.library()} ss", ".temp -40", ".param vdd=1.08"]
+
+
+def test_pvt_templates_read_the_corner_file_that_build_writes(built_design):
+    # CACE gives CACE{root} as the absolute path of the datasheet's root, designs/dac8
+    for name in ("glitch", "zout"):
+        text = (ROOT / f"designs/dac8/cace/templates/{name}.sch").read_text()
+        assert CORNER_INCLUDE in text, name
+        assert "CACE\\{corner\\}" not in text and "CACE\\{temperature\\}" not in text, name
+    path = ROOT / "designs/dac8" / "../../build/dac8/corners/tt_27C_1v20.spice"
+    assert path.resolve() == (built_design / "corners" / "tt_27C_1v20.spice").resolve()
+    assert path.is_file()
+
+
+def test_corner_include_is_dropped_for_signoff():
+    template = ".include CACE{root}/../../build/dac8/corners/CACE{pvt}.spice\n.include CACE{DUT_path}\n.include other.spice\n"
+    deck = plain_deck(template, {"pvt": "tt_27C_1v20"} | builtin_values("glitch.sch"), "glitch")
+    assert deck.splitlines() == [".include other.spice"]
+
+
+@pytest.mark.parametrize("name", ["glitch", "zout"])
+def test_pvt_decks_are_plain(bench_deck, name):
+    text = bench_deck(name)
+    assert "CACE" not in text
+    lines = [line.strip().lower() for line in text.splitlines()]
+    assert not any(line.startswith((".lib", ".temp", ".param vdd", ".option seed")) for line in lines)
+    assert not any(line.startswith(".include") for line in lines)
+    assert f"wrdata ./{name}_0.data" in text
+
+
+def test_corner_of_a_section_the_kit_lacks_fails(tmp_path, monkeypatch):
+    library = tmp_path / "sky130A/libs.tech/combined/sky130.lib.spice"
+    library.parent.mkdir(parents=True)
+    library.write_text(".lib tt\n.include continuous/models_fet.spice\n.endl tt\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.delenv("PDK", raising=False)
+    assert corner_text("tt_125C_1v32", "nokit").splitlines()[1:] == [f".lib {library} tt", ".temp 125", ".param vdd=1.32"]
+    with pytest.raises(DatasheetError, match="no section ff"):
+        corner_text("ff_125C_1v32", "nokit")
+
+
+@pytest.mark.parametrize("name", ["tt_27C_1v2", "xx_27C_1v20", "tt_27_1v20", ""])
+def test_garbled_corner_name_fails(name):
+    with pytest.raises(DatasheetError):
+        corner_text(name, "dac8")

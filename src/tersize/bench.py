@@ -3,15 +3,17 @@
 import re
 from pathlib import Path
 
-from tersize.datasheet import load, typical_conditions
+from tersize import pdk
+from tersize.datasheet import DatasheetError, corner_values, corners, load, typical_conditions
 from tersize.xschem import run_xschem, xschem_home
 
 PLACEHOLDER = re.compile(r"CACE\{([^}]*)\}")
 EXPRESSION = re.compile(r"CACE\[([^\]]*)\]")
 
-# signoff supplies models, temperature, supply, seed and the cells under test itself
-DROPPED = re.compile(r"^\s*(\.lib\s|\.temp\s|\.param\s+vdd\s*=|\.option\s+seed|\.include\s+CACE\{DUT_path\})",
-                     re.I)
+# signoff supplies models, temperature, supply, seed and the cells under test itself, and a
+# template with the pvt condition takes the first three from its corner file
+DROPPED = re.compile(r"^\s*(\.lib\s|\.temp\s|\.param\s+vdd\s*=|\.option\s+seed|\.include\s+CACE\{DUT_path\}"
+                     r"|\.include\s+\S*/corners/CACE\{pvt\}\.spice\s*$)", re.I)
 
 
 def builtin_values(template: str) -> dict[str, str]:
@@ -45,6 +47,43 @@ def plain_deck(netlist: str, values: dict[str, str], template: str) -> str:
     return "\n".join(lines) + "\n"
 
 
+# Corner files
+
+def corner_text(name: str, design: str) -> str:
+    """The .lib line, temperature and supply of a corner name such as ss_m40C_1v08."""
+    process, temperature, vdd = corner_values(name)
+    library = pdk.library()
+    section = re.compile(rf"^\s*\.lib\s+{process}\s*$", re.I | re.M)
+    if not section.search(library.read_text()):
+        raise DatasheetError(f"corner {name}: the kit's combined library {library} has no section {process}")
+    return (f"* corner {name} of {design}, written by tersize build\n"
+            f".lib {library} {process}\n"
+            f".temp {temperature}\n"
+            f".param vdd={vdd:g}\n")
+
+
+def build_corners(design: Path, build_dir: Path) -> list[Path]:
+    """One file for each corner that a parameter of the datasheet runs at, in build_dir/corners."""
+    design, build_dir = Path(design), Path(build_dir)
+    datasheet = load(design / "cace" / f"{design.name}.yaml")
+    names = []
+    for runs in corners(datasheet).values():
+        names += runs.corners or ()
+    if not names:
+        raise DatasheetError(f"{design.name}: no parameter of the datasheet runs at a corner")
+
+    folder = build_dir / "corners"
+    folder.mkdir(parents=True, exist_ok=True)
+    paths = []
+    for name in dict.fromkeys(names):
+        path = folder / f"{name}.spice"
+        path.write_text(corner_text(name, design.name))
+        paths.append(path)
+    return paths
+
+
+# Decks for signoff
+
 def build_benches(design: Path, build_dir: Path) -> list[Path]:
     """Netlists every template and writes its deck to build_dir/bench."""
     design, build_dir = Path(design), Path(build_dir)
@@ -55,6 +94,7 @@ def build_benches(design: Path, build_dir: Path) -> list[Path]:
     home = xschem_home(build_dir)
     bench_dir = build_dir / "bench"
     scratch = build_dir / "bench" / "xschem"
+    build_corners(design, build_dir)
 
     decks = []
     for template in templates:

@@ -275,7 +275,9 @@ parameters:
     tool:
       ngspice:
         template: glitch.sch
-        variables: [glitch_area]
+        variables: [time, outp, clk, level_127, level_128, level_129]
+        script: glitch.py
+        script_variables: [glitch_area]
     conditions:
       pvt:
         enumerate: [tt_27C_1v20, ss_m40C_1v08, ff_125C_1v32]
@@ -296,7 +298,9 @@ parameters:
     tool:
       ngspice:
         template: zout.sch
-        variables: [zout]
+        variables: [frequency, zmag, iout]
+        script: zout.py
+        script_variables: [zout]
     conditions:
       pvt:
         enumerate: [tt_27C_1v20, ss_m40C_1v08, ff_125C_1v32]

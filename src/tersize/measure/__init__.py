@@ -222,13 +222,17 @@ def split_runs(results, names, size) -> list[tuple[np.ndarray, ...]]:
 
 # Command line
 
-# settle takes MeasureError and read_table from this module, so it is imported once they exist
+# settle, glitch and zout take MeasureError and read_table from this module, so they are imported once these exist
 from tersize.measure.settle import settle_figures
+from tersize.measure.glitch import glitch_figures
+from tersize.measure.zout import zout_figures
 
 BENCHES = {
     "dc": (dc_figures, "dc_0.data"),
     "supply": (supply_figures, "supply_0.data"),
     "settle": (settle_figures, "settle_0.data"),
+    "glitch": (glitch_figures, "glitch_0.data"),
+    "zout": (zout_figures, "zout_0.data"),
 }
 
 
