@@ -176,7 +176,8 @@ def test_pvt_templates_read_the_corner_file_that_build_writes(built_design):
 
 
 def test_corner_include_is_dropped_for_signoff():
-    template = ".include CACE{root}/../../build/dac8/corners/CACE{pvt}.spice\n.include CACE{DUT_path}\n.include other.spice\n"
+    template = (".include CACE{root}/../../build/dac8/corners/CACE{pvt}.spice\n.include CACE{DUT_path}\n"
+                ".include other.spice\n")
     deck = plain_deck(template, {"pvt": "tt_27C_1v20"} | builtin_values("glitch.sch"), "glitch")
     assert deck.splitlines() == [".include other.spice"]
 
@@ -197,7 +198,8 @@ def test_corner_of_a_section_the_kit_lacks_fails(tmp_path, monkeypatch):
     library.write_text(".lib tt\n.include continuous/models_fet.spice\n.endl tt\n")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     monkeypatch.delenv("PDK", raising=False)
-    assert corner_text("tt_125C_1v32", "nokit").splitlines()[1:] == [f".lib {library} tt", ".temp 125", ".param vdd=1.32"]
+    lines = corner_text("tt_125C_1v32", "nokit").splitlines()
+    assert lines[1:] == [f".lib {library} tt", ".temp 125", ".param vdd=1.32"]
     with pytest.raises(DatasheetError, match="no section ff"):
         corner_text("ff_125C_1v32", "nokit")
 

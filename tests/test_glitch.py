@@ -1,5 +1,4 @@
 import importlib.util
-import math
 import shutil
 import tomllib
 from pathlib import Path
@@ -67,7 +66,8 @@ def spec_limit(row, bound):
 # Hand integrals
 
 def test_rectangle_by_hand():
-    assert area_pvs([0, 1e-9, 1e-9 + 1e-15, 3e-9, 3e-9 + 1e-15, 4e-9], [0, 0, 2e-3, 2e-3, 0, 0]) == pytest.approx(4.0, rel=1e-9)
+    time = [0, 1e-9, 1e-9 + 1e-15, 3e-9, 3e-9 + 1e-15, 4e-9]
+    assert area_pvs(time, [0, 0, 2e-3, 2e-3, 0, 0]) == pytest.approx(4.0, rel=1e-9)
 
 
 def test_triangle_by_hand():
@@ -169,11 +169,27 @@ def test_rising_steps_fail():
     refused(time, *run(time, levels=levels), levels=levels, match="must fall")
 
 
-@pytest.mark.parametrize("last", [LEVELS[1] - 2.5e-3, LEVELS[1] - 0.4e-3])
-def test_reference_step_of_another_size_fails(last):
-    levels = (LEVELS[0], LEVELS[1], last)
+@pytest.mark.parametrize("ratio, passes", [(0.51, True), (0.49, False), (1.99, True), (2.01, False)])
+def test_reference_step_just_inside_and_past_its_size(ratio, passes):
+    levels = (LEVELS[0], LEVELS[1], LEVELS[1] + ratio * STEP)
     time = grid()
-    refused(time, *run(time, levels=levels), levels=levels, match="times the measured one")
+    if passes:
+        assert measured(time, *run(time, levels=levels), levels=levels) == pytest.approx(0, abs=1e-6)
+    else:
+        refused(time, *run(time, levels=levels), levels=levels, match="times the measured one")
+
+
+@pytest.mark.parametrize("offset, passes", [(0.045, True), (0.055, False)])
+def test_first_window_just_settled_and_not(offset, passes):
+    # outp held off its final level from 30 to 34.5 ns, which the first window sees for 4 ns and the
+    # reference for its first 0.5 ns: 0.045 mV x 4.5 ns = 0.2025 pV*s
+    hold = [(30e-9, 0), (30e-9 + 1e-15, -offset * STEP), (34.5e-9, -offset * STEP), (34.5e-9 + 1e-15, 0)]
+    time = grid(*(moment for moment, _ in hold))
+    outp, clk = run(time, extra=pulse(time, hold))
+    if passes:
+        assert measured(time, outp, clk) == pytest.approx(0.2025, rel=1e-3)
+    else:
+        refused(time, outp, clk, match="end of the first step")
 
 
 @pytest.mark.parametrize("place, match", [(0, "start of the first step"), (1, "end of the first step"),
@@ -246,7 +262,8 @@ def test_file_and_command_line(tmp_path, capsys, monkeypatch):
 def test_missing_or_garbled_files_fail(tmp_path, capsys):
     time = grid(spacing=50e-12)
     outp, clk = run(time)
-    no_clk = write_run(tmp_path / "no_clk.data", time, outp, clk, columns=("outp", "level_127", "level_128", "level_129"))
+    no_clk = write_run(tmp_path / "no_clk.data", time, outp, clk,
+                       columns=("outp", "level_127", "level_128", "level_129"))
     good = write_run(tmp_path / "good.data", time, outp, clk).read_text().splitlines()
     garbled = tmp_path / "garbled.data"
     garbled.write_text("\n".join(good[:50] + [good[50].replace("e-", "x-", 1)] + good[51:]) + "\n")
@@ -298,7 +315,6 @@ def test_built_deck_on_a_stand_in(bench_deck, tmp_path, msb_tau, area):
     run_deck(stand_in_deck(bench_deck, msb_tau), tmp_path, timeout=120)
     figure = glitch_figures(tmp_path / "glitch_0.data")["glitch_area_pvs"]
     assert figure == pytest.approx(area, abs=0.005 * max(area, 1))
-    assert math.isfinite(figure)
 
 
 # CACE postprocess script

@@ -6,7 +6,7 @@ from tersize.measure import MeasureError, read_table
 
 COLUMNS = ("outp", "clk", "level_127", "level_128", "level_129")
 
-# Each window must end within this part of its step of the level that the operating point gives
+# outp must lie within this part of a step of its operating point at the start and at the end of each window
 SETTLED = 0.05
 
 # The reference step may differ from the measured one by DNL, not by a factor of 2
@@ -85,7 +85,8 @@ def glitch_area_pvs(time, outp, clk, levels) -> float:
     reference_step = last - middle
     # outp sinks more current at the higher code, so both steps fall
     if not (step < 0 and reference_step < 0):
-        raise MeasureError(f"outp must fall with each step, not by {1e3 * step:.4g} mV and {1e3 * reference_step:.4g} mV")
+        raise MeasureError(f"outp must fall with each step, not by {1e3 * step:.4g} mV and "
+                           f"{1e3 * reference_step:.4g} mV")
     ratio = reference_step / step
     if not STEP_RATIO[0] <= ratio <= STEP_RATIO[1]:
         raise MeasureError(f"the reference step is {ratio:.3g} times the measured one")

@@ -38,8 +38,8 @@ def cell_zout_mohm(frequency, zmag, iout) -> float:
 
     lowest, highest = zmag[0], zmag[-1]
     if abs(highest - lowest) > FLAT * lowest:
-        raise MeasureError(f"zout: {highest:.4g} Ohm at {frequency[-1]:g} Hz and {lowest:.4g} Ohm at {frequency[0]:g} Hz "
-                           f"differ by more than {100 * FLAT:g} %, so the band does not reach DC")
+        raise MeasureError(f"zout: {highest:.4g} Ohm at {frequency[-1]:g} Hz and {lowest:.4g} Ohm at "
+                           f"{frequency[0]:g} Hz differ by more than {100 * FLAT:g} %, so the band does not reach DC")
     return float(UNITS * lowest / 1e6)
 
 

@@ -192,6 +192,51 @@ All 45 corners were run at commit d5e4af7 with the settle bench and the latch_ho
 
 The settling time is worst at sf_m40C_1v08 (12.06 ns, 128 to 0) and the hold error at ff_m40C_1v08 (0.111 LSB, on outn). Settling ranges from 9.88 to 12.06 ns over the 45 corners and the hold error from 0.025 to 0.111 LSB. The 45 runs took 196 s on 2 cores. Alone on one core (`-j 1` under taskset), ngspice took 8.6 s at tt_27C_1v20 and 7.7 s at ss_m40C_1v08.
 
+## glitch testbench
+
+The glitch testbench measures the major-carry glitch, the step from code 127 to 128 at outp, in which the four binary segments (15 units) leave outp and the eighth thermometer segment (16 units) arrives. Supply, reference and loads are those of the static testbenches. One source (Vphase) carries the code through three phases, 127, 128 and 129, and the bit sources turn each phase into levels on d[7:0], so a move of Vphase is a code change with edges of 80 ps.
+
+A .dc run of Vphase first gives the operating points of the three codes. The transient then takes two steps 34 ns apart. In each, clk falls at 1 ns, the code moves at 2 ns while every latch holds, and clk rises at 3 ns to apply it. The run starts with clk high at code 127, so every latch is transparent at the operating point, and it ends at 69 ns, 1 ns after the second window. The deck writes outp, clk and the three levels to its data file.
+
+| Window | Code | Moves |
+|---|---|---|
+| 0 to 34 ns | 127 to 128 | the four binary segments and one thermometer segment |
+| 34 to 68 ns | 128 to 129 | the 1-unit segment alone |
+
+The second step is the reference that the measure subtracts. Because only the 1-unit segment moves, it has no major carry, and yet it has the real delay of a latch and a switch and the real time constant of outp with its load, including the parts of the response that are not first order. We chose this over an ideal first-order step fitted to the measured waveform, because a fit places its delay where the measured step seems to be, and a glitch then moves the reference and cancels part of itself. The reference holds the feedthrough of the 1-unit switch, a bump of 0.97 mV at tt_27C_1v20 that every 1-LSB step carries, so the figure is the glitch of the major carry beyond that of an ordinary step. The clock feedthrough, common to both steps, cancels.
+
+tersize.measure (`python -m tersize.measure glitch`) finds the two rising clk edges at half the clk swing and takes T as the time between them. The glitch window runs from 0 to T and the reference window from T to 2T, so the reference lines up with its own clk edge and never with the measured step. The reference is scaled to the height of the measured step, level(128) - level(127), so that DNL does not enter. glitch_area_pvs is the integral of |outp - (level(127) + (level(128) - level(127)) x (reference - level(128)) / (level(129) - level(128)))| over the glitch window, in pV*s, exact for data that is linear between points. Without the subtraction, a clean 1 mV step with a time constant of 1.9 ns would read 1 mV x 1.9 ns = 1.9 pV*s (todo:case:glitch_step_subtraction).
+
+The measure gives no value when clk does not rise exactly twice, when the run does not hold both windows, when a step does not fall (outp sinks more current at the higher code), when the reference step is less than half or more than twice the measured one, or when outp is more than 0.05 of a step from its operating point at the start, at the end of the glitch window or at the end of the reference window.
+
+| Corner | glitch_area_pvs | Run time |
+|---|---|---|
+| tt_27C_1v20 | 6.2482 | 21.6 s |
+| ss_m40C_1v08 | 27.970 | 19.0 s |
+| ff_125C_1v32 | 4.2149 | 18.9 s |
+
+The figures are from `signoff sim` of the glitch bench on the schematic core at commit affebe2, with a copy of signoff/dac8.toml that holds the glitch and zout benches (`--schematic -j 1`, one corner a command, pinned to one core). The run time is the wall time of each command. All three exceed the stretch limit of 2 pV*s. In a run of the same deck that also wrote the switch gates, dp of the arriving thermometer segment crossed vdd/2 0.26 ns after the clk edge at tt_27C_1v20, and dp of the 8-unit segment 0.24 ns later. No segment left outp early, and yet outp rose 13.4 mV above its level at code 127 0.35 ns after the edge, while the load current fell from 127 to 113.6 uA. The bump is therefore charge that the rising gate of the 80 um switch couples into outp before the falling gates of the lower segments take it back. outp then fell 0.56 mV below its final level. At ss_m40C_1v08 the two gates crossed 0.87 ns apart, and outp rose 12.3 mV and then fell 4.4 mV below its final level. The deck of the tt_27C_1v20 run, run again by ngspice with reltol = 1e-6 or with the time step held to 10 ps, gave 6.24872 and 6.24809 pV*s against 6.24825 pV*s.
+
+tests/test_glitch.py holds the measure to hand integrals (rectangles, triangles and a doublet of both signs), shows that a clean step reads 0 and would read 1.9 pV*s without the subtraction, and shows that a reference 0.5 ns late or early reads 1 mV x 0.5 ns and adds to a glitch instead of cancelling it. It also runs the built deck on a stand-in core whose units follow their bits with one time constant. With equal time constants the major carry is a clean 1-unit step and reads 0, and with the 128-unit bit 20 ps slower it reads 128 mV x 20 ps = 2.56 pV*s.
+
+## zout testbench
+
+The zout testbench gives the output impedance at outp at code 255. Every bit and clk are held at vdd, so every segment steers its current to outp. Vhold holds outp at vdd - 275 mV, the lowest level that the full-scale row allows, and outn keeps its load. Vhold has an AC magnitude of 1, so the impedance at outp is 1 / |i(vhold)|. The deck runs an operating point and an AC run from 1 Hz to 100 Hz, and writes the impedance magnitude and the current that outp sinks at the operating point.
+
+The band stops at 100 Hz because the inner nodes of the cells lower the impedance early. In a first run with the band up to 1 kHz, the impedance at tt_27C_1v20 was 25.35 MOhm at 1 Hz, 25.34 MOhm at 100 Hz and 24.29 MOhm at 1 kHz, 4.2 % lower.
+
+cell_zout_mohm (`python -m tersize.measure zout`) is 255 times the impedance at the lowest frequency, in MOhm, which is the impedance of one unit cell. The measure gives no value when the current at the operating point is more than 10 % from 255 uA, so that a run at another code cannot pass, or when the impedance at the highest frequency is more than 5 % from that at the lowest, which means the band does not reach DC.
+
+| Corner | cell_zout_mohm | Unit droop | 50 mV / (iout x droop) | Ratio | Run time |
+|---|---|---|---|---|---|
+| tt_27C_1v20 | 6463.6 | 0.00079116 % | 6320.6 MOhm | 1.023 | 3.2 s |
+| ss_m40C_1v08 | 3933.4 | 0.0013386 % | 3739.4 MOhm | 1.052 | 3.2 s |
+| ff_125C_1v32 | 5963.3 | 0.00093169 % | 5363.8 MOhm | 1.112 | 3.2 s |
+
+The zout figures come from the runs of the glitch table, and the droop and unit current (iout) from `signoff sim signoff/dac8.toml unit --schematic --corner tt_27C_1v20,ss_m40C_1v08,ff_125C_1v32 --samples 0` at the same commit. The droop of the unit testbench is a large-signal figure over 50 mV, and it gives the unit output resistance as 50 mV / (iout x droop), which the AC figure matches within 12 % at the three corners. tests/test_zout.py runs both benches at tt_27C_1v20 and holds the ratio within 20 %. Its other cases hold the measure to hand values, to the band and code checks just inside and past their limits, and run the built deck on a stand-in core whose outp has 20 MOhm beside its current source (255 x 20 MOhm = 5100 MOhm).
+
+Both templates take the single pvt condition, a corner name. `tersize build` writes build/dac8/corners/NAME.spice for each corner that a parameter of the datasheet runs at, with the .lib line of that section of the kit's combined library, .temp and .param vdd, and the templates include it as CACE{root}/../../build/dac8/corners/CACE{pvt}.spice, where CACE gives CACE{root} as the absolute path of designs/dac8. The decks for signoff drop that line, because signoff supplies models, temperature and supply. CACE 2.13 ran both parameters on the schematic with the templates and scripts of the same commit (`cace designs/dac8/cace/dac8.yaml -s schematic -p cell_zout` and `-p glitch_area`, absolute path of the datasheet, `-j 2`), and its summary, written by the postprocess scripts in designs/dac8/cace/scripts, agreed with both tables to its four digits (6.248, 27.970 and 4.215 pV*s, 6.464e9, 3.933e9 and 5.963e9 Ohm). The data of its glitch runs, read by `python -m tersize.measure glitch`, gave 6.248248, 27.970126 and 4.214917 pV*s.
+
 ## Characterization
 
 `tersize characterize designs/dac8` runs parameters of the CACE datasheet and compares each result with the parameter's limits, as CACE does. CACE 2.13 drives the run in the same process. When CACE cannot start, because it cannot be imported, its reader refuses the datasheet or the kit lacks the xschemrc and ngspice set-up that CACE uses, our own batch driver runs the same datasheet instead. The first line of the output names the driver, and for the own driver also the reason (for example `driver: own, because CACE cannot be imported (...)`).
@@ -217,11 +262,3 @@ At tt_27C_1v20 both drivers wrote byte-identical data files and printed the same
 | full_scale | full_scale | 254.969 uA | 254.969 uA | 16.7 s, 16.5 s | 16.3 s, 15.8 s |
 
 tests/test_driver.py runs a resistor divider datasheet of its own (tests/cases/driver) under both drivers and holds their tables equal at tt, 27 C and 1.2 V. It also checks that a run which fails under CACE fails the characterization without a switch, that a CACE which cannot be imported or whose reader refuses the datasheet selects the own driver and says so, and that a garbled datasheet fails.
-
-## Parts not built yet
-
-The rules below bind these parts when they are built. Each has an open row in signoff/pending.
-
-### glitch testbench
-
-The glitch area of the 127 to 128 step must be the integral of the absolute value of the outp waveform minus a glitch-free 1 LSB step with the same switching delay and output time constant. Without the subtraction a clean step of 1 mV with a 1.9 ns time constant already gives about 1.9 pV*s, by hand, which hides or mimics a glitch (todo:case:glitch_step_subtraction).
