@@ -63,7 +63,9 @@ def test_condition_sets_are_those_of_cace():
         if tool != "ngspice" or not template.is_file():
             continue
         names = conditions.template_names(template.read_text())
-        assert {"corner", "temperature", "vdd", "DUT_path"} <= set(names), name
+        # a parameter on the pvt condition reads process, temperature and supply from its corner file
+        corner = {"pvt"} if "pvt" in (parameter.get("conditions") or {}) else {"corner", "temperature", "vdd"}
+        assert corner | {"DUT_path"} <= set(names), name
         if settings.get("collate"):
             names.remove(settings["collate"])
         ours = conditions.condition_sets(conditions.condition_table(data, parameter, names))
