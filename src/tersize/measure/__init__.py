@@ -223,8 +223,8 @@ def split_runs(results, names, size) -> list[tuple[np.ndarray, ...]]:
 # Command line
 
 # settle, glitch and zout take MeasureError and read_table from this module, so they are imported once these exist
-from tersize.measure.settle import settle_figures
 from tersize.measure.glitch import glitch_figures
+from tersize.measure.settle import settle_figures
 from tersize.measure.zout import zout_figures
 
 BENCHES = {

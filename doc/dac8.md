@@ -211,11 +211,11 @@ The measure gives no value when clk does not rise exactly twice, when the run do
 
 | Corner | glitch_area_pvs | Run time |
 |---|---|---|
-| tt_27C_1v20 | 6.2482 | 28.5 s |
-| ss_m40C_1v08 | 27.970 | 22.6 s |
-| ff_125C_1v32 | 4.2149 | 20.4 s |
+| tt_27C_1v20 | 6.2482 | 24.7 s |
+| ss_m40C_1v08 | 27.970 | 23.3 s |
+| ff_125C_1v32 | 4.2149 | 29.2 s |
 
-The figures are from `signoff sim` of the glitch bench on the schematic core at commit 94d9d9c, with a copy of signoff/dac8.toml that holds the glitch and zout benches (`--schematic -j 1`, one corner a command, pinned to one core). The run time is the wall time of each command. All three exceed the stretch limit of 2 pV*s. In a run of the same deck that also wrote the switch gates, dp of the arriving thermometer segment crossed vdd/2 0.26 ns after the clk edge at tt_27C_1v20, and dp of the 8-unit segment 0.24 ns later. No segment left outp early, and yet outp rose 13.4 mV above its level at code 127 0.35 ns after the edge, while the load current fell from 127 to 113.6 uA. The bump is therefore charge that the rising gate of the 80 um switch couples into outp before the falling gates of the lower segments take it back. outp then fell 0.56 mV below its final level. At ss_m40C_1v08 the two gates crossed 0.87 ns apart, and outp rose 12.3 mV and then fell 4.4 mV below its final level. The deck of the tt_27C_1v20 run, run again by ngspice with reltol = 1e-6 or with the time step held to 10 ps, gave 6.24872 and 6.24809 pV*s against 6.24825 pV*s.
+The figures are from `signoff sim` of the glitch bench on the schematic core at commit 4213d3e, with a copy of signoff/dac8.toml that holds the glitch and zout benches (`--schematic -j 1`, one corner a command, pinned to one core). The run time is the wall time of each command on a machine shared with other work, and two earlier runs of the same deck took 21.6, 19.0 and 18.9 s and 28.5, 22.6 and 20.4 s. All three exceed the stretch limit of 2 pV*s. In a run of the same deck that also wrote the switch gates, dp of the arriving thermometer segment crossed vdd/2 0.26 ns after the clk edge at tt_27C_1v20, and dp of the 8-unit segment 0.24 ns later. No segment left outp early, and yet outp rose 13.4 mV above its level at code 127 0.35 ns after the edge, while the load current fell from 127 to 113.6 uA. The bump is therefore charge that the rising gate of the 80 um switch couples into outp before the falling gates of the lower segments take it back. outp then fell 0.56 mV below its final level. At ss_m40C_1v08 the two gates crossed 0.87 ns apart, and outp rose 12.3 mV and then fell 4.4 mV below its final level. The deck of the tt_27C_1v20 run, run again by ngspice with reltol = 1e-6 or with the time step held to 10 ps, gave 6.24872 and 6.24809 pV*s against 6.24825 pV*s.
 
 tests/test_glitch.py holds the measure to hand integrals (rectangles, triangles and a doublet of both signs), shows that a clean step reads 0 and would read 1.9 pV*s without the subtraction, and shows that a reference 0.5 ns late or early reads 1 mV x 0.5 ns and adds to a glitch instead of cancelling it. It also runs the built deck on a stand-in core whose units follow their bits with one time constant. With equal time constants the major carry is a clean 1-unit step and reads 0, and with the 128-unit bit 20 ps slower it reads 128 mV x 20 ps = 2.56 pV*s.
 
@@ -229,13 +229,13 @@ cell_zout_mohm (`python -m tersize.measure zout`) is 255 times the impedance at 
 
 | Corner | cell_zout_mohm | Unit droop | 50 mV / (iout x droop) | Ratio | Run time |
 |---|---|---|---|---|---|
-| tt_27C_1v20 | 6463.6 | 0.00079116 % | 6320.6 MOhm | 1.023 | 3.4 s |
-| ss_m40C_1v08 | 3933.4 | 0.0013386 % | 3739.4 MOhm | 1.052 | 3.2 s |
-| ff_125C_1v32 | 5963.3 | 0.00093169 % | 5363.8 MOhm | 1.112 | 3.1 s |
+| tt_27C_1v20 | 6463.6 | 0.00079116 % | 6320.6 MOhm | 1.023 | 3.9 s |
+| ss_m40C_1v08 | 3933.4 | 0.0013386 % | 3739.4 MOhm | 1.052 | 3.0 s |
+| ff_125C_1v32 | 5963.3 | 0.00093169 % | 5363.8 MOhm | 1.112 | 3.0 s |
 
 The zout figures come from the runs of the glitch table, and the droop and unit current (iout) from `signoff sim signoff/dac8.toml unit --schematic --corner tt_27C_1v20,ss_m40C_1v08,ff_125C_1v32 --samples 0` at the same commit. The droop of the unit testbench is a large-signal figure over 50 mV, and it gives the unit output resistance as 50 mV / (iout x droop), which the AC figure matches within 12 % at the three corners. tests/test_zout.py runs both benches at tt_27C_1v20 and holds the ratio within 20 %. Its other cases hold the measure to hand values, to the band and code checks just inside and past their limits, and run the built deck on a stand-in core whose outp has 20 MOhm beside its current source (255 x 20 MOhm = 5100 MOhm).
 
-Both templates take the single pvt condition, a corner name. `tersize build` writes build/dac8/corners/NAME.spice for each corner that a parameter of the datasheet runs at, with the .lib line of that section of the kit's combined library, .temp and .param vdd, and the templates include it as CACE{root}/../../build/dac8/corners/CACE{pvt}.spice, where CACE gives CACE{root} as the absolute path of designs/dac8. The decks for signoff drop that line, because signoff supplies models, temperature and supply. CACE 2.13 ran both parameters on the schematic with the templates and scripts of the same commit (`cace designs/dac8/cace/dac8.yaml -s schematic -p cell_zout` and `-p glitch_area`, absolute path of the datasheet, `-j 2`), and its summary, written by the postprocess scripts in designs/dac8/cace/scripts, agreed with both tables to its four digits (6.248, 27.970 and 4.215 pV*s, 6.464e9, 3.933e9 and 5.963e9 Ohm). The data of its glitch runs, read by `python -m tersize.measure glitch`, gave 6.248248, 27.970126 and 4.214917 pV*s. `tersize characterize designs/dac8 --parameter cell_zout --jobs 1` gave 3933.41 MOhm as the least of the three corners under either driver.
+Both templates take the single pvt condition, a corner name. `tersize build` writes build/dac8/corners/NAME.spice for each corner that a parameter of the datasheet runs at, with the .lib line of that section of the kit's combined library, .temp and .param vdd, and the templates include it as CACE{root}/../../build/dac8/corners/CACE{pvt}.spice, where CACE gives CACE{root} as the absolute path of designs/dac8. The decks for signoff drop that line, because signoff supplies models, temperature and supply. CACE 2.13 ran both parameters on the schematic with the same templates and scripts (`cace designs/dac8/cace/dac8.yaml -s schematic -p cell_zout` and `-p glitch_area`, absolute path of the datasheet, `-j 2`), and its summary, written by the postprocess scripts in designs/dac8/cace/scripts, agreed with both tables to its four digits (6.248, 27.970 and 4.215 pV*s, 6.464e9, 3.933e9 and 5.963e9 Ohm). The data of its glitch runs, read by `python -m tersize.measure glitch`, gave 6.248248, 27.970126 and 4.214917 pV*s. `tersize characterize designs/dac8 --parameter cell_zout --jobs 1` gave 3933.41 MOhm as the least of the three corners under either driver.
 
 ## Characterization
 
