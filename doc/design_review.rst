@@ -154,10 +154,13 @@ check unseen, and low where only run time is at stake.
        in size by hand for a 1 mV step with a 1.9 ns time constant, which hides or mimics a
        glitch.
      - medium
-     - The measure subtracts a glitch-free 1 LSB step with the same delay and time constant
-       (dac8 description, glitch testbench).
-     - Not built yet: written with the glitch testbench
-       (todo:case:glitch_step_subtraction).
+     - The measure subtracts the 128 to 129 step of the same run, in which only the 1-unit
+       segment moves, lined up by its own clk edge and scaled to the measured step (dac8
+       description, glitch testbench).
+     - tests/test_glitch.py::test_clean_step_reads_zero, test_clean_step_without_the_subtraction
+       (1.9 pV*s by hand), test_reference_late_or_early_shows_as_area and
+       test_reference_off_in_time_adds_to_a_glitch (0.5 ns either way), and
+       test_built_deck_on_a_stand_in (0 and 2.56 pV*s by hand).
 
 Recorded runs
 =============
@@ -267,6 +270,18 @@ budget allows one run of a bench on the extracted core.
      - 7.7 s
      - not run
      - 45 s
+   * - glitch (two steps in one transient and a .dc of three codes, at commit 4213d3e,
+       wall time of the command)
+     - 24.7 s
+     - 23.3 s
+     - not run
+     - none set
+   * - zout (operating point and AC at 1, 10 and 100 Hz, at commit 4213d3e, wall time of
+       the command)
+     - 3.9 s
+     - 3.0 s
+     - not run
+     - 10 s
 
 The supply figures are the wall times of the whole command, post script included.
 

@@ -102,8 +102,7 @@ default_conditions:
 
 # CACE scales a limit by its unit, so a testbench writes A, s and Ohm for the
 # rows in uA, ns and MOhm, and magic_area gives m². LSB and pV*s are compared
-# as written. glitch.sch and zout.sch, named below, are not built yet, and
-# their rows are open in signoff/pending.
+# as written.
 parameters:
   inl:
     display: INL with mismatch

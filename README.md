@@ -11,7 +11,7 @@ The commands below run in flow order. make creates the Python 3.11 environment i
 | check | `tersize check designs/dac8` | reads the CACE datasheet and tersize.toml, and fails when the datasheet's limits differ from signoff/dac8.limits.toml or CACE does not read it |
 | characterize | `tersize characterize designs/dac8 --parameter NAME [--condition NAME=VALUE] [--driver cace\|own]` | runs parameters of the datasheet by CACE, or by the own batch driver when CACE cannot start, and compares each with its limits (exit 1 on a missed limit, 2 on an error) |
 | size | `make size` (`tersize size designs/dac8 --until unitcell`) | runs the sizing stages built so far, the gm/ID tables and the unit cell, and writes sizing.json, report.md and unitcell_gm_id.svg into designs/dac8 |
-| build | `tersize build designs/dac8` | writes the xschem schematics, their netlists, the testbench decks and the layouts into build/dac8 from sizing.json |
+| build | `tersize build designs/dac8` | writes the xschem schematics, their netlists, the testbench decks, a corner file of models, temperature and supply for each corner (for CACE's pvt condition) and the layouts into build/dac8 from sizing.json |
 | sign-off | `make signoff` (`signoff run signoff/dac8.toml`) | DRC, LVS, extraction and every row of the specification at every corner and mismatch sample |
 | tests | `make test` | the size check, the pytest tests, the build and the sign-off, as CI runs them |
 
