@@ -76,7 +76,7 @@ check unseen, and low where only run time is at stake.
        of a short window.
      - high
      - Final level from an operating point in the same deck, a 30 ns window and no value
-       unless the step ends in the band (dac8 description, settle testbench).
+       unless the step ends in the band (dac8 description, Settle testbench).
      - tests/test_settle.py (19 and 21 ns in both step orders, a step that never happens,
        one that stops at 85 %, end offsets of 0.45 and 0.55 LSB, a latch that lets the code
        through before its edge, and a first-order step against tau ln 256),
@@ -156,7 +156,7 @@ check unseen, and low where only run time is at stake.
      - medium
      - The measure subtracts the 128 to 129 step of the same run, in which only the 1-unit
        segment moves, lined up by its own clk edge and scaled to the measured step (dac8
-       description, glitch testbench).
+       description, Glitch testbench).
      - tests/test_glitch.py::test_clean_step_reads_zero, test_clean_step_without_the_subtraction
        (1.9 pV*s by hand), test_reference_late_or_early_shows_as_area and
        test_reference_off_in_time_adds_to_a_glitch (0.5 ns either way), and

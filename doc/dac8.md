@@ -143,7 +143,7 @@ Own rows hold outn to the limits of outp at every corner (inl_outn, dnl_outn and
 
 The supply testbench steps a source through 0, 1 and 2 in one .dc run, and a behavioural source turns the steps into the codes 0, 128 and 255. It writes the supply current at each, which holds the block, its bias and both loads, and idd_ua is the largest of the three.
 
-## settle testbench
+## Settle testbench
 
 The settle testbench steps outp by 128 LSB, from code 0 to 128 and back, and then checks that the latches hold. Like the static ones it is an xschem template in designs/dac8/cace/templates with the same supply, reference and loads, and `tersize build` writes build/dac8/bench/settle.spice from it. One source drives d[7] and another drives d[6:0], because the steps only move the MSB and the hold case inverts every bit at once. Every clk and data edge takes 80 ps.
 
@@ -192,7 +192,7 @@ All 45 corners were run at commit d5e4af7 with the settle bench and the latch_ho
 
 The settling time is worst at sf_m40C_1v08 (12.06 ns, 128 to 0) and the hold error at ff_m40C_1v08 (0.111 LSB, on outn). Settling ranges from 9.88 to 12.06 ns over the 45 corners and the hold error from 0.025 to 0.111 LSB. The 45 runs took 196 s on 2 cores. Alone on one core (`-j 1` under taskset), ngspice took 8.6 s at tt_27C_1v20 and 7.7 s at ss_m40C_1v08.
 
-## glitch testbench
+## Glitch testbench
 
 The glitch testbench measures the major-carry glitch, the step from code 127 to 128 at outp, in which the four binary segments (15 units) leave outp and the eighth thermometer segment (16 units) arrives. Supply, reference and loads are those of the static testbenches. One source (Vphase) carries the code through three phases, 127, 128 and 129, and the bit sources turn each phase into levels on d[7:0], so a move of Vphase is a code change with edges of 80 ps.
 
@@ -205,7 +205,7 @@ A .dc run of Vphase first gives the operating points of the three codes. The tra
 
 The second step is the reference that the measure subtracts. Because only the 1-unit segment moves, it has no major carry, and yet it has the real delay of a latch and a switch and the real time constant of outp with its load, including the parts of the response that are not first order. We chose this over an ideal first-order step fitted to the measured waveform, because a fit places its delay where the measured step seems to be, and a glitch then moves the reference and cancels part of itself. The reference holds the feedthrough of the 1-unit switch, a bump of 0.97 mV at tt_27C_1v20 that every 1-LSB step carries, so the figure is the glitch of the major carry beyond that of an ordinary step. The clock feedthrough, common to both steps, cancels.
 
-tersize.measure (`python -m tersize.measure glitch`) finds the two rising clk edges at half the clk swing and takes T as the time between them. The glitch window runs from 0 to T and the reference window from T to 2T, so the reference lines up with its own clk edge and never with the measured step. The reference is scaled to the height of the measured step, level(128) - level(127), so that DNL does not enter. glitch_area_pvs is the integral of |outp - (level(127) + (level(128) - level(127)) x (reference - level(128)) / (level(129) - level(128)))| over the glitch window, in pV*s, exact for data that is linear between points. Without the subtraction, a clean 1 mV step with a time constant of 1.9 ns would read 1 mV x 1.9 ns = 1.9 pV*s (todo:case:glitch_step_subtraction).
+tersize.measure (`python -m tersize.measure glitch`) finds the two rising clk edges at half the clk swing and takes T as the time between them. The glitch window runs from 0 to T and the reference window from T to 2T, so the reference lines up with its own clk edge and never with the measured step. The reference is scaled to the height of the measured step, level(128) - level(127), so that DNL does not enter. glitch_area_pvs is the integral of |outp - (level(127) + (level(128) - level(127)) x (reference - level(128)) / (level(129) - level(128)))| over the glitch window, in pV*s, exact for data that is linear between points. Without the subtraction, a clean 1 mV step with a time constant of 1.9 ns would read 1 mV x 1.9 ns = 1.9 pV*s.
 
 The measure gives no value when clk does not rise exactly twice, when the run does not hold both windows, when a step does not fall (outp sinks more current at the higher code), when the reference step is less than half or more than twice the measured one, or when outp is more than 0.05 of a step from its operating point at the start, at the end of the glitch window or at the end of the reference window.
 
@@ -219,7 +219,7 @@ The figures are from `signoff sim` of the glitch bench on the schematic core at 
 
 tests/test_glitch.py holds the measure to hand integrals (rectangles, triangles and a doublet of both signs), shows that a clean step reads 0 and would read 1.9 pV*s without the subtraction, and shows that a reference 0.5 ns late or early reads 1 mV x 0.5 ns and adds to a glitch instead of cancelling it. It also runs the built deck on a stand-in core whose units follow their bits with one time constant. With equal time constants the major carry is a clean 1-unit step and reads 0, and with the 128-unit bit 20 ps slower it reads 128 mV x 20 ps = 2.56 pV*s.
 
-## zout testbench
+## Output impedance testbench
 
 The zout testbench gives the output impedance at outp at code 255. Every bit and clk are held at vdd, so every segment steers its current to outp. Vhold holds outp at vdd - 275 mV, the lowest level that the full-scale row allows, and outn keeps its load. Vhold has an AC magnitude of 1, so the impedance at outp is 1 / |i(vhold)|. The deck runs an operating point and an AC run from 1 Hz to 100 Hz, and writes the impedance magnitude and the current that outp sinks at the operating point.
 
