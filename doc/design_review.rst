@@ -28,8 +28,8 @@ check unseen, and low where only run time is at stake.
        Gray order and leaves the compatible mode after the deck is read (dac8 description,
        Static testbenches).
      - .ci/run prints the time of each phase (recorded runs, CI phase times, and Bench times
-       on the schematic core). Open: the dynamic benches and the extracted core are not in
-       CI yet.
+       on the schematic core). The whole 2-core run with every bench on the schematic core
+       took 1370 s. Open: the extracted core is not in CI yet.
    * - R2
      - Headroom ignores the switch gate at vdd, so designs whose source or cascode leaves
        saturation at ss, -40 C, 1.08 V pass the rule.
@@ -199,6 +199,30 @@ check as not applicable.
 The 85 dc runs took 677 s of the signoff phase, two at a time, so 15.9 s a run. The settle,
 glitch and zout benches and the extracted core are not in this run, so the total is not yet
 the figure that the 60-minute budget is judged on.
+
+The same command at commit 65d927a, with the settle bench at 45 corners and the glitch and
+zout benches at their three corners added, all on the schematic core, ended SIGNOFF OPEN with
+exit 0. Cores 2 to 7 ran another signoff run during its first twelve minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Wall time (s)
+   * - apt
+     - 0
+   * - venv
+     - 30
+   * - size
+     - 210
+   * - build
+     - 10
+   * - tests (750 passed)
+     - 84
+   * - signoff (``-j 2``)
+     - 1036
+   * - total
+     - 1370
 
 Surviving mutants
 -----------------
