@@ -172,7 +172,7 @@ CI phase times
 
 A clean clone of main at commit fa3a94b was run with ``env -i PATH=... PDK_ROOT=...
 HOME=$(mktemp -d) CI=true JOBS=2 taskset -c 0,1 bash .ci/run`` on 2026-12-25. It ended
-SIGNOFF OPEN with exit 0. The clone had no ../shared beside it, so signoff reported its lock
+SIGNOFF OPEN with exit 0. The clone had no copy of the locked files beside it, so signoff reported its lock
 check as not applicable.
 
 .. list-table::
