@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from tersize.measure import MeasureError, read_table
+from tersize.measure.data import MeasureError, read_table, rising_crossings
 
 COLUMNS = ("outp", "clk", "level_127", "level_128", "level_129")
 
@@ -48,10 +48,7 @@ def rising_edges(time, clk) -> np.ndarray:
     low, high = clk.min(), clk.max()
     if not high > low:
         raise MeasureError("clk never moves")
-    half = (low + high) / 2
-    places = np.flatnonzero((clk[:-1] < half) & (clk[1:] >= half))
-    fraction = (half - clk[places]) / (clk[places + 1] - clk[places])
-    return time[places] + fraction * (time[places + 1] - time[places])
+    return rising_crossings(time, clk, (low + high) / 2)
 
 
 def level(values, name) -> float:

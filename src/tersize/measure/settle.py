@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from tersize.measure import MeasureError, read_table
+from tersize.measure.data import MeasureError, read_table, rising_crossings
 
 WINDOW = 30e-9
 HOLD_WINDOW = 10e-9
@@ -105,10 +105,9 @@ def clock_edges(time, clk, changes) -> list[float]:
     threshold = clk.max() / 2
     if not clk[0] > threshold:
         raise MeasureError("clk: low at the start, so the latches are not transparent at the operating point")
-    rising = np.flatnonzero((clk[:-1] < threshold) & (clk[1:] >= threshold))
-    if rising.size != 2:
-        raise MeasureError(f"clk: {rising.size} rising edges, where the two steps need 2")
-    edges = [crossing(time, clk, place, threshold) for place in rising]
+    edges = [float(edge) for edge in rising_crossings(time, clk, threshold)]
+    if len(edges) != 2:
+        raise MeasureError(f"clk: {len(edges)} rising edges, where the two steps need 2")
 
     for change in changes:
         if np.interp(change, time, clk) >= threshold:

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from tersize.measure import MeasureError, read_table
+from tersize.measure.data import MeasureError, read_table
 
 UNITS = 255
 FULL_SCALE = UNITS * 1e-6
