@@ -208,3 +208,8 @@ def test_corner_of_a_section_the_kit_lacks_fails(tmp_path, monkeypatch):
 def test_garbled_corner_name_fails(name):
     with pytest.raises(DatasheetError):
         corner_text(name, "dac8")
+
+
+def test_empty_placeholder_fails():
+    with pytest.raises(ValueError, match="placeholder is left"):
+        plain_deck("Iref vdd iref CACE{}u\n", {"iref": "1"}, "case")

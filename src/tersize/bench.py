@@ -4,11 +4,10 @@ import re
 from pathlib import Path
 
 from tersize import pdk
+from tersize.conditions import EXPRESSION, NAME
 from tersize.datasheet import DatasheetError, corner_values, corners, load, typical_conditions
 from tersize.xschem import run_xschem, xschem_home
 
-PLACEHOLDER = re.compile(r"CACE\{([^}]*)\}")
-EXPRESSION = re.compile(r"CACE\[([^\]]*)\]")
 
 # signoff supplies models, temperature, supply, seed and the cells under test itself, and a
 # template with the pvt condition takes the first three from its corner file
@@ -39,7 +38,10 @@ def plain_deck(netlist: str, values: dict[str, str], template: str) -> str:
                 raise ValueError(f"{template}: CACE{{{name}}} has no typical value in the datasheet")
             return values[name]
 
-        lines.append(PLACEHOLDER.sub(typical, line))
+        line = NAME.sub(typical, line)
+        if "CACE{" in line or "CACE[" in line:
+            raise ValueError(f"{template}: a CACE placeholder is left in a deck for signoff: {line.strip()}")
+        lines.append(line)
 
         # CACE reads data files without a header, tersize.measure by the column names
         if line.strip().lower() == "set wr_singlescale":

@@ -21,6 +21,10 @@ UNITS = ("[Ff]", "[Ff]arad[s]*", "\u03a9", "[Oo]hm[s]*", "[Vv]", "[Vv]olt[s]*", 
          "[Ww]", "[Ww]att[s]*", "[Vv]-rms", "[Vv]olt[s]*-rms", "'[bohd]", "")
 NOT_SPEC = ("description", "display", "unit")
 ESCAPED_NAME = re.compile(r"CACE\\\{([^ \}\t]+)\\\}")
+
+# placeholders in a netlist that xschem wrote from a template
+NAME = re.compile(r"CACE\{([^}]+)\}")
+EXPRESSION = re.compile(r"CACE\[([^\]]+)\]")
 SLICE = re.compile(r"([^\[]+)\[([0-9:]+)\]")
 
 

@@ -17,14 +17,14 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from tersize import pdk, spice
-from tersize.conditions import (SLICE, condition_sets, condition_table, convert, hold_conditions, numeric,
-                                template_names)
+from tersize.conditions import (EXPRESSION, NAME, SLICE, condition_sets, condition_table, convert, hold_conditions,
+                                numeric, template_names)
 from tersize.datasheet import load, tool_of
 from tersize.xschem import run_xschem, xschem_home
 
 TIMEOUT = 900
 RUN_FOLDERS = {"templates": "cace/templates", "scripts": "cace/scripts", "runs": "runs"}
-PLACEHOLDER = re.compile(r"CACE\[([^\]]+)\]|CACE\{([^}]+)\}")
+PLACEHOLDER = re.compile(f"{EXPRESSION.pattern}|{NAME.pattern}")
 BOUNDS = {"minimum": (True, "minimum", "above"), "typical": (False, "median", "exact"),
           "maximum": (True, "maximum", "below")}
 CALCULATIONS = {"minimum": min, "maximum": max, "median": statistics.median, "average": statistics.mean}
@@ -80,7 +80,7 @@ def render(netlist, values):
             source.append(raw(match.group(0)))
         else:
             # CACE writes the values into the expression as text before it evaluates it
-            inner = re.sub(r"CACE\{([^}]+)\}", lambda found: f"number(text({found.group(1)!r}))", expression)
+            inner = NAME.sub(lambda found: f"number(text({found.group(1)!r}))", expression)
             source.append(f"{{{{ ({inner}) }}}}")
         position = match.end()
     source.append(raw(netlist[position:]))
