@@ -2,11 +2,11 @@ import json
 import math
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from signoff_runs import corner_figures, signoff_sim
 from tersize.kit import avt
 from tersize.spice import model_lines, read_subckts, run_deck
 from tersize.spread import pelgrom_sigma
@@ -102,35 +102,11 @@ def test_figures_ignore_garbled_lines():
 
 # Real cells at tt_27C_1v20 on the schematic, against hand calculations from the
 # small-signal parameters that tests/cases/unit_figures/hand.spice prints
-SIM_LINE = re.compile(r"^(\w+) (\S+): (.*)$")
-
-
-def signoff_sim(config, bench, folder):
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on PATH")
-    command = ["signoff", "sim", str(config), bench, "--schematic", "--corner", "tt_27C_1v20", "--samples", "0",
-               "--out", str(folder)]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
-    if result.returncode != 0:
-        raise RuntimeError(f"signoff sim failed:\n{result.stdout}\n{result.stderr}")
-    return result.stdout
-
-
-def corner_figures(stdout, bench):
-    """Figures of the nominal run: 'BENCH CORNER: name=value, ...'."""
-    for line in stdout.splitlines():
-        match = SIM_LINE.match(line)
-        if match and match.group(1) == bench and match.group(2) == "tt_27C_1v20":
-            pairs = (item.split("=") for item in match.group(3).split(", "))
-            return {name: float(value) for name, value in pairs}
-    raise ValueError(f"no nominal line of bench {bench} in:\n{stdout}")
-
-
 @pytest.fixture(scope="module")
 def cell_runs(built_design, tmp_path_factory):
     folder = tmp_path_factory.mktemp("cells")
-    hand = corner_figures(signoff_sim(CASES / "hand.toml", "hand", folder / "hand"), "hand")
-    unit = corner_figures(signoff_sim(ROOT / "signoff/dac8.toml", "unit", folder / "unit"), "unit")
+    hand = corner_figures(signoff_sim(CASES / "hand.toml", ["hand"], folder / "hand"), "hand")
+    unit = corner_figures(signoff_sim(ROOT / "signoff/dac8.toml", ["unit"], folder / "unit"), "unit")
     return hand, unit
 
 

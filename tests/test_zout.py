@@ -1,14 +1,11 @@
 import importlib.util
-import os
-import re
-import shutil
-import subprocess
 import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from signoff_runs import corner_figures, signoff_sim
 from tersize.measure import MeasureError, main
 from tersize.measure.zout import cell_zout_mohm, zout_figures
 
@@ -158,40 +155,13 @@ def test_built_deck_with_a_dead_msb_fails(bench_deck, tmp_path):
 
 # The real core against the droop of the unit testbench at tt_27C_1v20
 
-SIM_LINE = re.compile(r"^(\w+) tt_27C_1v20: (.*)$")
-
-
-def nominal_figures(stdout):
-    figures = {}
-    for line in stdout.splitlines():
-        match = SIM_LINE.match(line)
-        if match:
-            for item in match.group(2).split(", "):
-                name, _, value = item.partition("=")
-                figures[f"{match.group(1)}.{name}"] = float(value)
-    return figures
-
-
-def test_nominal_figures_garbled_or_missing():
-    assert nominal_figures("zout ss_m40C_1v08: cell_zout_mohm=1\n") == {}
-    with pytest.raises(ValueError):
-        nominal_figures("zout tt_27C_1v20: cell_zout_mohm\n")
-
-
 def test_cell_impedance_against_the_unit_droop(built_design, tmp_path):
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on PATH")
-    command = ["signoff", "sim", str(CASES / "zout.toml"), "unit", "zout", "--schematic", "--corner", "tt_27C_1v20",
-               "--samples", "0", "-j", "1", "--out", str(tmp_path)]
-    # the post script runs the measure from the project's environment
-    environment = {**os.environ, "PATH": f"{ROOT / '.venv/bin'}:{os.environ['PATH']}"}
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600, env=environment)
-    assert result.returncode == 0, result.stdout + result.stderr
-    figures = nominal_figures(result.stdout)
+    stdout = signoff_sim(CASES / "zout.toml", ["unit", "zout"], tmp_path)
+    unit, zout = corner_figures(stdout, "unit"), corner_figures(stdout, "zout")
 
     # 50 mV across the unit moves its current by droop_pct of iout_ua
-    unit_ohms = 0.05 / (figures["unit.iout_ua"] * 1e-6 * figures["unit.droop_pct"] / 100)
-    assert 0.8 < figures["zout.cell_zout_mohm"] * 1e6 / unit_ohms < 1.2
+    unit_ohms = 0.05 / (unit["iout_ua"] * 1e-6 * unit["droop_pct"] / 100)
+    assert 0.8 < zout["cell_zout_mohm"] * 1e6 / unit_ohms < 1.2
 
 
 # CACE postprocess script
