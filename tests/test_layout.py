@@ -1,12 +1,13 @@
 import json
+from dataclasses import replace
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from tersize import layout as layout_module
-from tersize.cells import NATIVE_CASCODE, design_cells
-from tersize.layout import LayoutError, build_layouts, check_pins, port_labels
+from tersize.cells import NATIVE_CASCODE, core_cells, design_cells
+from tersize.layout import LayoutError, array_script, build_layouts, check_pins, port_labels, slot_of
 from tersize.pdk import PdkError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -14,6 +15,7 @@ CASES = ROOT / "tests" / "cases" / "layout"
 SIZING = json.loads((ROOT / "designs" / "dac8" / "sizing.json").read_text())
 PROBE = json.loads((CASES / "probe_labels.json").read_text())
 CELLS = {cell.name: cell for cell in design_cells(SIZING, "dac8")}
+ARRAY = next(cell for cell in core_cells(SIZING, "dac8") if cell.name == "dac8_array")
 
 # layer/datatype pairs from the kit's Magic GDS output style
 DIFF = (65, 20)
@@ -86,6 +88,45 @@ def test_thick_oxide_marker_covers_native_cascodes_only(built, name):
     assert (native_diff - hvi).is_empty()
 
 
+# source matrix
+
+def test_array_has_every_port_on_metal(built):
+    check_pins(built / "dac8_array.gds", ARRAY.name, [port for port, _ in ARRAY.ports])
+
+
+def test_array_places_the_source_cell_once_in_every_slot(built):
+    layout = db.Layout()
+    layout.read(str(built / "dac8_array.gds"))
+    top = layout.cell(ARRAY.name)
+    places = [instance.dcplx_trans.disp for instance in top.each_inst()]
+    assert {layout.cell(instance.cell_index).name for instance in top.each_inst()} == {"dac8_array__MU"}
+    assert len(places) == len(ARRAY.devices) == 18 * 18
+
+    # one pitch in each direction
+    for values in ({round(place.x, 3) for place in places}, {round(place.y, 3) for place in places}):
+        ordered = sorted(values)
+        steps = {round(b - a, 3) for a, b in zip(ordered, ordered[1:])}
+        assert len(ordered) == 18 and len(steps) == 1
+
+
+@pytest.mark.parametrize("name, slot", [("U_3_m1", (3, -1)), ("D_m1_16", (-1, 16)), ("U_0_0", (0, 0))])
+def test_slot_of_reads_the_device_name(name, slot):
+    assert slot_of(name) == slot
+
+
+@pytest.mark.parametrize("name", ["U_3", "U_a_1", "MS", "U_1_2_3"])
+def test_slot_of_refuses_other_names(name):
+    with pytest.raises(LayoutError, match="names no slot"):
+        slot_of(name)
+
+
+def test_array_script_refuses_mixed_source_sizes(tmp_path):
+    devices = list(ARRAY.devices)
+    devices[5] = replace(devices[5], l=devices[5].l * 2)
+    with pytest.raises(LayoutError, match="mixes source sizes"):
+        array_script(replace(ARRAY, devices=devices), tmp_path, tmp_path / "a.mag", tmp_path / "a.gds")
+
+
 # check_pins on small drawn layouts
 
 @pytest.mark.parametrize("case", [name for name, case in PROBE["cases"].items() if case["pass"]])
@@ -134,7 +175,7 @@ def test_check_pins_refuses_truncated_stream(tmp_path):
 # build failures
 
 def test_build_fails_when_the_generator_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(layout_module, "generator_tcl", lambda: CASES / "broken.tcl")
+    monkeypatch.setattr(layout_module, "generator_tcl", lambda name="tersize.tcl": CASES / "broken.tcl")
     with pytest.raises(LayoutError, match="exited with 1"):
         build_layouts(SIZING, tmp_path / "dac8")
 

@@ -2,10 +2,11 @@
 
 import shutil
 import subprocess
+from dataclasses import replace
 from importlib import resources
 from pathlib import Path
 
-from tersize.cells import Cell, design_cells
+from tersize.cells import Cell, core_cells, design_cells
 from tersize.pdk import magicrc
 
 MAGIC_TIMEOUT = 300
@@ -16,8 +17,8 @@ class LayoutError(RuntimeError):
     pass
 
 
-def generator_tcl() -> Path:
-    path = Path(str(resources.files("tersize") / "tcl" / "tersize.tcl"))
+def generator_tcl(name: str = "tersize.tcl") -> Path:
+    path = Path(str(resources.files("tersize") / "tcl" / name))
     if not path.is_file():
         raise LayoutError(f"the generator {path} is missing from the package")
     return path
@@ -30,20 +31,59 @@ def tcl_word(value) -> str:
     return text
 
 
+def device_line(part) -> str:
+    words = [part.name, part.model, f"{part.w:g}", f"{part.l:g}", part.nf, part.drain, part.gate, part.source,
+             part.bulk]
+    return "    tersize::device " + " ".join(tcl_word(word) for word in words)
+
+
 def cell_script(cell: Cell, work: Path, mag: Path, gds: Path) -> str:
+    body = [device_line(part) for part in cell.devices]
+    ports = " ".join(tcl_word(port) for port, _ in cell.ports)
+    body.append(f"    tersize::finish {{{ports}}} {tcl_word(mag.resolve())} {tcl_word(gds.resolve())}")
+    return wrapped(cell.name, work, body)
+
+
+def slot_of(name: str) -> tuple[int, int]:
+    """Row and column of a matrix device from its name (U_3_m1 is row 3, column -1)."""
+    parts = name.split("_")
+    if len(parts) != 3:
+        raise LayoutError(f"{name} names no slot")
+    try:
+        row, column = (-int(part[1:]) if part.startswith("m") else int(part) for part in parts[1:])
+    except ValueError as error:
+        raise LayoutError(f"{name} names no slot") from error
+    return row, column
+
+
+def array_script(cell: Cell, work: Path, mag: Path, gds: Path) -> str:
+    """The source matrix: the unit source drawn once and placed in every slot of the schematic."""
+    units = [part for part in cell.devices if part.name.startswith("U_")]
+    if not units:
+        raise LayoutError(f"{cell.name} has no unit source")
+    sizes = {(part.model, part.w, part.l, part.nf) for part in cell.devices}
+    if len(sizes) != 1:
+        raise LayoutError(f"{cell.name} mixes source sizes: {sorted(sizes)}")
+    body = [f"    source {tcl_word(generator_tcl('array.tcl'))}",
+            device_line(replace(units[0], name="MU", drain="d"))]
+    for part in cell.devices:
+        row, column = slot_of(part.name)
+        segment = part.drain if part.name.startswith("U_") else "dummy"
+        body.append(f"    tersize::array::slot {row} {column} {tcl_word(segment)}")
+    outputs = " ".join(tcl_word(port) for port, kind in cell.ports if kind == "out")
+    ports = " ".join(tcl_word(port) for port, _ in cell.ports)
+    body.append(f"    tersize::array::finish MU {{{outputs}}} {{{ports}}} {tcl_word(mag.resolve())} "
+                f"{tcl_word(gds.resolve())}")
+    return wrapped(cell.name, work, body)
+
+
+def wrapped(name: str, work: Path, body: list[str]) -> str:
     lines = [
-        f"# written by tersize build: Magic script of {cell.name}",
+        f"# written by tersize build: Magic script of {name}",
         "if {[catch {",
         f"    source {tcl_word(generator_tcl())}",
-        f"    tersize::begin {tcl_word(cell.name)} {tcl_word(work.resolve())}",
-    ]
-    for part in cell.devices:
-        words = [part.name, part.model, f"{part.w:g}", f"{part.l:g}", part.nf,
-                 part.drain, part.gate, part.source, part.bulk]
-        lines.append("    tersize::device " + " ".join(tcl_word(word) for word in words))
-    ports = " ".join(tcl_word(port) for port, _ in cell.ports)
-    lines.append(f"    tersize::finish {{{ports}}} {tcl_word(mag.resolve())} {tcl_word(gds.resolve())}")
-    lines += [
+        f"    tersize::begin {tcl_word(name)} {tcl_word(work.resolve())}",
+        *body,
         "} message]} {",
         '    puts stderr "tersize: error: $message"',
         "    puts stderr $::errorInfo",
@@ -75,10 +115,12 @@ def build_layouts(sizing: dict, build_dir: Path) -> list[Path]:
     build_dir = Path(build_dir)
     layout_dir = build_dir / "layout"
     layout_dir.mkdir(parents=True, exist_ok=True)
-    cells = design_cells(sizing, build_dir.name)
+    prefix = build_dir.name
+    array = next(cell for cell in core_cells(sizing, prefix) if cell.name == f"{prefix}_array")
+    scripts = [(cell, cell_script) for cell in design_cells(sizing, prefix)] + [(array, array_script)]
 
     written = []
-    for cell in cells:
+    for cell, script_of in scripts:
         work = layout_dir / "work" / cell.name
         shutil.rmtree(work, ignore_errors=True)
         work.mkdir(parents=True)
@@ -88,7 +130,7 @@ def build_layouts(sizing: dict, build_dir: Path) -> list[Path]:
             path.unlink(missing_ok=True)
 
         script = work / f"{cell.name}.tcl"
-        script.write_text(cell_script(cell, work, mag, gds))
+        script.write_text(script_of(cell, work, mag, gds))
         log = run_magic(script, work, work / f"{cell.name}.log")
         if f"tersize: wrote {cell.name}" not in log:
             raise LayoutError(f"magic did not finish {cell.name}, see {work / f'{cell.name}.log'}")

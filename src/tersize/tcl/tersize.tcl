@@ -532,7 +532,13 @@ proc tersize::finish {ports mag gds} {
     lassign [draw_taps] tap_centre strips
     set placed [draw_tracks]
     pins $ports $placed $strips $tap_centre
+    write_cell $mag $gds
+}
 
+# Full DRC in the log, then the .mag and the GDS
+proc tersize::write_cell {mag gds} {
+    variable top
+    variable scratch
     select top cell
     drc style drc(full)
     drc check
