@@ -6,6 +6,7 @@ import sys
 from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
+from statistics import fmean
 
 import klayout.db as db
 
@@ -93,8 +94,6 @@ def extract(layout, top):
     layers = {name: l2n.make_polygon_layer(layout.layer(*pair), name) for name, pair in LAYERS.items()}
     gate = layers["poly"] & layers["diff"]
     layers["source_drain"] = layers["diff"] - gate
-    l2n.register(gate, "gate")
-    l2n.register(layers["source_drain"], "source_drain")
 
     # the gate terminal goes on poly, so the poly contacts reach it
     l2n.extract_devices(db.DeviceExtractorMOS3Transistor("nmos"),
@@ -176,11 +175,6 @@ def spans_to_groups(spans):
     return groups
 
 
-def mean(values):
-    values = list(values)
-    return sum(values) / len(values)
-
-
 def place(devices, report):
     rows = spans_to_groups([(device.gate.bottom, device.gate.top) for device in devices])
     columns = spans_to_groups([(device.gate.left, device.gate.right) for device in devices])
@@ -195,8 +189,8 @@ def place(devices, report):
         raise LayoutError(f"{len(rows)} rows and {len(columns)} columns of devices leave no interior inside a ring")
 
     # center and pitch from the ring rows and columns, so that a moved unit does not move them
-    first_x, last_x = (mean(devices[index].x for index in columns[number]) for number in (0, -1))
-    first_y, last_y = (mean(devices[index].y for index in rows[number]) for number in (0, -1))
+    first_x, last_x = (fmean(devices[index].x for index in columns[number]) for number in (0, -1))
+    first_y, last_y = (fmean(devices[index].y for index in rows[number]) for number in (0, -1))
     report.pitch = ((last_x - first_x) / (len(columns) - 1), (last_y - first_y) / (len(rows) - 1))
     report.center = ((first_x + last_x) / 2, (first_y + last_y) / 2)
 
@@ -257,8 +251,8 @@ def unit_failures(devices, report, ground, named):
 
     (pitch_x, pitch_y), (center_x, center_y) = report.pitch, report.center
     for name, members in units.items():
-        dx = mean(device.x for device in members) - center_x
-        dy = mean(device.y for device in members) - center_y
+        dx = fmean(device.x for device in members) - center_x
+        dy = fmean(device.y for device in members) - center_y
         segment = Segment(name, len(members), dx, dy, dx / pitch_x, dy / pitch_y)
         report.segments.append(segment)
         if segment.units < LIMITED_UNITS:
