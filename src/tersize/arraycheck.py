@@ -106,6 +106,8 @@ def extract(layout, top):
     for name, pair in LABELS.items():
         l2n.connect(layers[name], l2n.make_text_layer(layout.layer(*pair), f"{name}_label"))
 
+    # a device cell with no wire to the top cell is otherwise left out of the netlist
+    l2n.include_floating_subcircuits = True
     l2n.extract_netlist()
     return l2n, layers
 
