@@ -4,7 +4,7 @@ import sys
 import klayout.db as db
 import pytest
 
-from tersize.arraycheck import check
+from tersize.arraycheck import check, extract, gather_devices, open_top
 
 # a 4 x 4 interior in a ring of 20 dummies, 8 um by 4 um slots, in dbu of 1 nm
 PITCH_X, PITCH_Y = 8000, 4000
@@ -30,7 +30,7 @@ PLAN = {
 SPARE = (3, 1)
 
 
-def draw(path, shift=None, missing=(), floating_drain=(), gap=None, ring_cuts=("licon", "mcon"),
+def draw(path, shift=None, missing=(), unwired=(), floating_drain=(), gap=None, ring_cuts=("licon", "mcon"),
          labels=("vss", "vbias", *PLAN)):
     """Draws the matrix as our generator does: one device cell placed in every slot, wiring in the top cell."""
     shift = shift or {}
@@ -47,8 +47,8 @@ def draw(path, shift=None, missing=(), floating_drain=(), gap=None, ring_cuts=("
         if text in labels:
             top.shapes(layer[name]).insert(db.Text(text, db.Trans(x, y)))
 
-    # device cell: a 4 um by 1 um gate, source left, drain right, gate contact above
-    box(device, "diff", -2500, -500, 2500, 500)
+    # device cell: a 4 um by 1 um gate, a wider source left, drain right, gate contact above
+    box(device, "diff", -2900, -500, 2500, 500)
     box(device, "poly", -2000, -700, 2000, 1000)
     for x, y in ((-2250, 0), (2250, 0), (0, 865)):
         box(device, "licon", x - 85, y - 85, x + 85, y + 85)
@@ -70,6 +70,8 @@ def draw(path, shift=None, missing=(), floating_drain=(), gap=None, ring_cuts=("
             dx, dy = shift.get(name, (0, 0))
             x, y = column * PITCH_X + dx, base + dy
             top.insert(db.CellInstArray(device.cell_index(), db.Trans(x, y)))
+            if (row, column) in unwired:
+                continue
 
             # source down to the row's vss strap
             box(top, "li1", x - 2400, min(y - 150, base - 1450), x - 2100, y + 150)
@@ -132,6 +134,7 @@ def test_clean_matrix_passes(tmp_path):
     assert report.failures == []
     assert (report.rows, report.columns, report.spares) == (6, 6, 1)
     assert report.pitch == pytest.approx((8.0, 4.0))
+    assert report.center == pytest.approx((20.0, 10.0))
     assert {segment.name: segment.units for segment in report.segments} == {"s0": 4, "s1": 4, "s2": 4, "b1": 2, "b0": 1}
 
     # b0 sits in row 2 column 4, the center is at 20 um, 10 um: dx = 32 - 20, dy = 8 - 10
@@ -182,6 +185,12 @@ def test_ring_dummy_with_floating_drain_fails(tmp_path):
     assert report.failures[0].endswith(", not vss")
 
 
+def test_unwired_ring_device_is_found(tmp_path):
+    report = check(draw(tmp_path / "unwired.gds", unwired=[(0, 3)]))
+    assert len(report.failures) == 3
+    assert all(failure.startswith("ring device at row 0 column 3 has ") for failure in report.failures)
+
+
 def test_unlabelled_drain_fails(tmp_path):
     report = check(draw(tmp_path / "unlabelled.gds", labels=("vss", "vbias", "s0", "s1", "s2", "b1")))
     assert len(report.failures) == 1
@@ -207,6 +216,30 @@ def test_centroid_limit(tmp_path, shift, axis, passes):
     else:
         assert len(report.failures) == 1
         assert report.failures[0].startswith(f"segment s1 (4 units) sits {offset:+.4f} {axis}-pitch")
+
+
+# gate centers of placed, mirrored and rotated device cells against the flat gates
+
+def test_gate_centers_follow_instance_transformations(tmp_path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("top")
+    device = layout.create_cell("lopsided")
+    device.shapes(layout.layer(*PAIRS["diff"])).insert(db.Box(-1000, 0, 5000, 1000))
+    device.shapes(layout.layer(*PAIRS["poly"])).insert(db.Box(0, -200, 1000, 1200))
+    for rotation, mirror, x, y in ((0, False, 0, 0), (2, False, 20000, 0), (0, True, 0, 10000), (1, True, 30000, 20000)):
+        top.insert(db.CellInstArray(device.cell_index(), db.Trans(rotation, mirror, x, y)))
+    layout.write(str(tmp_path / "lopsided.gds"))
+
+    layout, top = open_top(tmp_path / "lopsided.gds", None)
+    l2n, layers = extract(layout, top)
+    l2n.netlist().flatten()
+    devices = gather_devices(l2n, layers, l2n.netlist().circuit_by_name("top"), layout.dbu)
+    gates = db.Region(top.begin_shapes_rec(layout.layer(*PAIRS["poly"]))) & db.Region(
+        top.begin_shapes_rec(layout.layer(*PAIRS["diff"])))
+    expected = sorted((gate.bbox().center().x, gate.bbox().center().y) for gate in gates.each())
+    assert len(expected) == 4
+    assert sorted((round(device.x * 1000), round(device.y * 1000)) for device in devices) == expected
 
 
 # inputs that must fail
