@@ -250,6 +250,13 @@ def garbled(tmp_path):
     return path
 
 
+def truncated(tmp_path):
+    whole = draw(tmp_path / "whole.gds").read_bytes()
+    path = tmp_path / "truncated.gds"
+    path.write_bytes(whole[:len(whole) // 2])
+    return path
+
+
 def two_tops(tmp_path):
     path = draw(tmp_path / "two_tops.gds")
     layout = db.Layout()
@@ -262,6 +269,7 @@ def two_tops(tmp_path):
 BAD_INPUTS = {
     "missing_file": (lambda tmp_path: tmp_path / "absent.gds", None, "no layout"),
     "garbled": (garbled, None, "cannot read"),
+    "truncated": (truncated, None, "cannot read"),
     "missing_cell": (lambda tmp_path: draw(tmp_path / "clean.gds"), "nocell", "has no cell nocell"),
     "two_top_cells": (two_tops, None, "2 top cells"),
     "no_ground_label": (lambda tmp_path: draw(tmp_path / "bare.gds", labels=()), None, "no net labelled vss"),
