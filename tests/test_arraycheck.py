@@ -19,7 +19,8 @@ PAIRS = {
     "met1 label": (68, 5), "met2 label": (69, 5), "met4 label": (71, 5),
 }
 
-# slots by (row, column) from the lower left, with the 4-unit segments four-fold symmetric
+# slots by (row, column) from the lower left, with the 4-unit segments four-fold symmetric.
+# Row 3 column 1 holds the spare dummy.
 PLAN = {
     "s0": [(1, 1), (1, 4), (4, 1), (4, 4)],
     "s1": [(4, 2), (1, 3), (3, 4), (2, 1)],
@@ -27,7 +28,6 @@ PLAN = {
     "b1": [(4, 3), (1, 2)],
     "b0": [(2, 4)],
 }
-SPARE = (3, 1)
 
 
 def draw(path, shift=None, missing=(), unwired=(), floating_drain=(), gap=None, ring_cuts=("licon", "mcon"),
