@@ -11,7 +11,7 @@ PHASES := build/phases.txt
 timed = @mkdir -p build; t0=$$(date +%s); $(2); rc=$$?; \
 	echo "phase $(1): $$(( $$(date +%s) - t0 )) s (exit $$rc)" | tee -a $(PHASES); exit $$rc
 
-.PHONY: all dac8 test venv size size-check build pytest signoff mc clean
+.PHONY: all dac8 test venv size size-check build arraycheck pytest signoff mc clean
 
 all: dac8
 
@@ -41,6 +41,10 @@ size-check: size
 build: venv
 	$(call timed,build,$(BIN)/tersize check $(DESIGN) && $(BIN)/tersize build $(DESIGN))
 
+# Guard ring, dummy ring and segment centroids of the drawn source matrix
+arraycheck: build
+	$(call timed,arraycheck,$(BIN)/python -m tersize.arraycheck build/dac8/layout/dac8_array.gds --cell dac8_array)
+
 pytest: venv
 	$(call timed,tests,$(BIN)/pytest -q -p no:cacheprovider)
 
@@ -49,7 +53,7 @@ signoff: venv
 
 dac8: build signoff
 
-test: size-check build pytest signoff
+test: size-check build arraycheck pytest signoff
 
 # More mismatch samples than CI runs, on seeds apart from signoff's
 N ?= 300

@@ -443,3 +443,15 @@ from writing the deck to writing the data file.
      - 254.969 uA (INL 0.0024307 LSB, DNL 0.0000410 LSB)
      - 16.7 s, 16.5 s
      - 16.3 s, 15.8 s
+
+Source matrix extraction
+------------------------
+
+``signoff extract signoff/dac8.toml dac8_array`` was run on the dac8_array of the working
+tree that became the source matrix commit, on 2026-12-25, one core. Magic's RC extraction of
+the 324 sources took 18.7 s wall time. The extracted netlist holds the 324 devices, 7,394
+resistors and 828 capacitors. Two earlier forms of the vss taps were extracted the same way
+on the same day: a contacted tap along every vss strap gave 214,569 resistors (213,191 of them
+on vss, 65 s for the pex check of ``signoff run --only drc,lvs,pex -j 6``), and no tap inside
+the ring gave 4,694 resistors but failed Magic's LU.2 rule in signoff's drc, with 408 places
+more than 15 um from a p-tap.

@@ -109,6 +109,25 @@ def test_array_places_the_source_cell_once_in_every_slot(built):
         assert len(ordered) == 18 and len(steps) == 1
 
 
+def test_array_check_offsets_match_the_slot_plan(built):
+    from tersize.arraycheck import check
+    from tersize.matrix import slot_segments
+
+    report = check(built / "dac8_array.gds", cell=ARRAY.name)
+    assert report.passed, report.failures
+
+    # centroid of each segment's slots, in pitches from the middle of the 16 x 16 matrix
+    plan = {}
+    for (row, column), segment in slot_segments().items():
+        plan.setdefault(segment, []).append((column - 7.5, row - 7.5))
+    for segment in report.segments:
+        slots = plan[segment.name]
+        assert segment.units == len(slots)
+        assert segment.dx_pitch == pytest.approx(sum(x for x, _ in slots) / len(slots), abs=1e-6)
+        assert segment.dy_pitch == pytest.approx(sum(y for _, y in slots) / len(slots), abs=1e-6)
+    assert {segment.name for segment in report.segments} == set(plan) - {"dummy"}
+
+
 @pytest.mark.parametrize("name, slot", [("U_3_m1", (3, -1)), ("D_m1_16", (-1, 16)), ("U_0_0", (0, 0))])
 def test_slot_of_reads_the_device_name(name, slot):
     assert slot_of(name) == slot

@@ -5,9 +5,11 @@ namespace eval tersize::array {
     variable slot_gap 0.5
     variable row_gap 0.16
 
-    # vss strap below each row
+    # vss strap and tap below each row
     variable strap_height 0.5
     variable strap_gap 0.39
+    variable row_tap_height 0.36
+    variable row_contact 0.17
 
     # drain columns on met3, one track per segment
     variable track_width 0.34
@@ -62,6 +64,8 @@ proc tersize::array::finish {name segments ports mag gds} {
     variable row_gap
     variable strap_height
     variable strap_gap
+    variable row_tap_height
+    variable row_contact
     variable track_width
     variable track_pitch
     variable ring_gap
@@ -192,11 +196,22 @@ proc tersize::array::finish {name segments ports mag gds} {
     tap $outer_x1 $outer_y1 $inner_x1 $outer_y2 $inset $ends
     tap $inner_x2 $outer_y1 $outer_x2 $outer_y2 $inset $ends
 
-    # vss straps joined to the ring at both ends. The substrate is tapped by the ring alone,
-    # because a tap under every strap put over 200,000 resistors into the RC extraction.
+    # vss straps joined to the ring at both ends, with a one-contact tap under each source
+    # column for the latch-up distance. Contacted taps along the whole strap put over
+    # 200,000 resistors into the RC extraction.
     for {set row $first_row} {$row <= $last_row} {incr row} {
         set y [expr {($row - $first_row) * $pitch_y}]
         tersize::rect metal1 [expr {$inner_x1 - $inset}] [expr {$y + $strap_bottom}] [expr {$inner_x2 + $inset}] [expr {$y + $strap_top}]
+        set middle [expr {$y + ($strap_bottom + $strap_top) / 2.0}]
+        for {set column $first_column} {$column <= $last_column} {incr column} {
+            set x [expr {($column - $first_column) * $pitch_x + $source_x}]
+            set half [expr {$row_contact / 2.0}]
+            tersize::rect psubdiff [expr {$x - $half - 0.12}] [expr {$middle - $row_tap_height / 2.0}] \
+                [expr {$x + $half + 0.12}] [expr {$middle + $row_tap_height / 2.0}]
+            tersize::rect psubdiffcont [expr {$x - $half}] [expr {$middle - 0.085}] [expr {$x + $half}] [expr {$middle + 0.085}]
+            tersize::rect viali [expr {$x - $half}] [expr {$middle - 0.085}] [expr {$x + $half}] [expr {$middle + 0.085}]
+            tersize::rect locali [expr {$x - $half - 0.08}] [expr {$middle - 0.085}] [expr {$x + $half + 0.08}] [expr {$middle + 0.085}]
+        }
     }
 
     # vbias straps on met2 over the gate pads of every unit row, spines left and right

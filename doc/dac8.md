@@ -38,9 +38,9 @@ A diode-connected copy of the unit source with its cascode takes the 1 uA that f
 | vcas | cascode gate voltage out |
 | vdd, vss | supply |
 
-### Core cells (schematic only)
+### Core cells
 
-dac8_core and the cells below it are written by `tersize build` as schematics and netlisted by xschem. None of them is drawn yet. The hand rules that size the logic are in src/tersize/rules.py, and their reasons are given under Logic sizing.
+dac8_core and the cells below it are written by `tersize build` as schematics and netlisted by xschem. Of these only dac8_array is drawn so far (Source matrix layout). The hand rules that size the logic are in src/tersize/rules.py, and their reasons are given under Logic sizing.
 
 | Cell | Contents |
 |---|---|
@@ -120,6 +120,24 @@ Every port is labelled on met1 in the top cell, in the port order of the subcirc
 | dac8_bias_nvt | 73.085 x 10.05 |
 
 The sizes are the bounding boxes of the GDS files that `tersize build designs/dac8` wrote from the committed sizing.json.
+
+### Source matrix layout
+
+dac8_array is drawn by a second generator (src/tersize/tcl/array.tcl). The unit source is drawn once by the kit's device generator into its own cell, dac8_array__MU, and that cell is placed in each of the 18 x 18 slots of the schematic, the 16 x 16 matrix and its ring of dummies. The slot of every device is read from its name in the schematic (U_row_col, D_row_col), so the layout holds exactly the slot plan of the schematic. The gate runs along x, so a slot is as wide as the 16.93 um channel plus its contacts. The pitch is 18.01 um in x and 3.815 um in y.
+
+| Layer | Use |
+|---|---|
+| met1 | the kit's contact columns and gate strip, a vss strap under every row, the guard ring |
+| met2 | a drain stub in each unit slot, a vbias strap over the gate pads of every unit row, vbias spines left and right of the ring, one channel track per segment below the ring |
+| met3 | drain tracks, one per segment in each column where the segment has units, from its highest unit down to its channel track |
+
+Each unit takes its drain on a met2 stub to its segment's met3 track, which lies over the channel of the slot at a fixed place per segment (0.8 um apart, s14 first and b0 last). The met3 tracks run down over the guard ring to a channel of 19 met2 tracks, where each segment is joined and labelled. Every source drops to the vss strap below its row, and the straps end on the guard ring at both sides. The gate pads are joined by one via each to the vbias strap of their row. A dummy has its drain and its gate strip joined to its source on met1, so every terminal is on vss.
+
+The guard ring is a p+ tap 0.6 um wide with contacts, li1 and met1 over its whole length, closed around the matrix and its dummies. Under every vss strap a small p+ tap with a single contact sits below each source column, because Magic's rules want every n-diffusion within 15 um of a p-tap (LU.2) and the middle of the matrix is 40 um from the ring. The taps are kept small because the RC extraction grows with them. A continuous contacted tap under every strap gave over 200,000 resistors on vss, and the single-contact taps give 7,394 resistors in all (`signoff extract signoff/dac8.toml dac8_array`, 19 s on one core).
+
+The array is 329.38 x 86.595 um (28,523 um²) in the GDS of `tersize build designs/dac8` from the committed sizing.json. The 324 gates take 44 % of it.
+
+Our own layout check (src/tersize/arraycheck.py, `make arraycheck`) reads the GDS through KLayout's netlist extraction. It finds the guard ring closed on tap, li1 and met1 and on vss, a dummy with every terminal on vss at each of the 68 ring positions, one device at each slot, and the centroid of every segment of four or more units within a tenth of a pitch of the matrix center. It prints the offset of every segment. On the array above, the 15 thermometer segments and b3, b2 and b1 sit at the center, and b0 at -0.5 pitch in x and +0.5 pitch in y (-9.005 um, +1.907 um), which is its central slot.
 
 ## Static testbenches
 
