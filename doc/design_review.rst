@@ -29,7 +29,9 @@ check unseen, and low where only run time is at stake.
        Static testbenches).
      - .ci/run prints the time of each phase (recorded runs, CI phase times, and Bench times
        on the schematic core). The whole 2-core run with every bench on the schematic core
-       took 1370 s. Open: the extracted core is not in CI yet.
+       took 1370 s. Open: the extracted core is not in CI yet. Magic extracts every finger
+       as its own transistor, so the drawn core simulates as 2,347 devices, and one dc run
+       on its RC extraction took minutes (recorded runs, Extracted core).
    * - R2
      - Headroom ignores the switch gate at vdd, so designs whose source or cascode leaves
        saturation at ss, -40 C, 1.08 V pass the rule.
@@ -455,3 +457,37 @@ on the same day: a contacted tap along every vss strap gave 214,569 resistors (2
 on vss, 65 s for the pex check of ``signoff run --only drc,lvs,pex -j 6``), and no tap inside
 the ring gave 4,694 resistors but failed Magic's LU.2 rule in signoff's drc, with 408 places
 more than 15 um from a p-tap.
+
+Extracted core
+--------------
+
+The core of the working tree that added its layout was extracted by signoff and its dc
+testbench run at tt_27C_1v20 on 2026-12-25. The RC extraction holds 2,347 devices, 38,506
+resistors and 15,062 capacitors, the capacitance-only one the same devices and no
+resistor. The ngspice runs below were repeated by hand on signoff's decks, one thread
+each, with other runs sharing the machine (load average 5 to 6 on 8 cores).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Netlist read
+     - Sweep
+   * - capacitance only, 256 codes
+     - 84 s
+     - 41 s
+   * - RC, 16 codes, reltol 1e-5 as in the deck
+     - 128 s
+     - not ended after 5 minutes, at code 3
+   * - RC, 16 codes, reltol 1e-4
+     - 128 s
+     - 151 s, of which codes 0 and 1 took most in gmin stepping
+   * - RC, 256 codes, under ``signoff sim``
+     - not timed apart
+     - the whole run had not ended after 20 minutes
+
+The capacitance-only run gave INL 0.0024328 LSB, DNL 0.0000392 LSB and full scale
+254.970 uA, against 0.0024307 LSB, 0.0000410 LSB and 254.969 uA on the schematic. Reading
+the netlist alone takes longer than the 20 s budget of a whole dc run, and the kit notes put
+the cost of reading 2,000 device instances at about 65 s. The device count of the
+extraction, not only its resistors, has to come down before the core can be judged in CI.

@@ -6,7 +6,7 @@ import klayout.db as db
 import pytest
 
 from tersize import layout as layout_module
-from tersize.cells import NATIVE_CASCODE, core_cells, design_cells
+from tersize.cells import NATIVE_CASCODE, core_cells, design_cells, port_names
 from tersize.layout import LayoutError, array_script, build_layouts, check_pins, port_labels, slot_of
 from tersize.pdk import PdkError
 
@@ -126,6 +126,15 @@ def test_array_check_offsets_match_the_slot_plan(built):
         assert segment.dx_pitch == pytest.approx(sum(x for x, _ in slots) / len(slots), abs=1e-6)
         assert segment.dy_pitch == pytest.approx(sum(y for _, y in slots) / len(slots), abs=1e-6)
     assert {segment.name for segment in report.segments} == set(plan) - {"dummy"}
+
+
+def test_core_places_every_block_once(built):
+    core = next(cell for cell in core_cells(SIZING, "dac8") if cell.name == "dac8_core")
+    layout = db.Layout()
+    layout.read(str(built / "dac8_core.gds"))
+    placed = sorted(layout.cell(instance.cell_index).name for instance in layout.cell(core.name).each_inst())
+    assert placed == sorted(block.cell for block in core.blocks)
+    check_pins(built / "dac8_core.gds", core.name, port_names(core))
 
 
 @pytest.mark.parametrize("name, slot", [("U_3_m1", (3, -1)), ("D_m1_16", (-1, 16)), ("U_0_0", (0, 0))])

@@ -6,7 +6,7 @@ from dataclasses import replace
 from importlib import resources
 from pathlib import Path
 
-from tersize.cells import Cell, core_cells, design_cells
+from tersize.cells import Cell, core_cells, design_cells, port_names
 from tersize.pdk import magicrc
 
 MAGIC_TIMEOUT = 300
@@ -37,10 +37,18 @@ def device_line(part) -> str:
     return "    tersize::device " + " ".join(tcl_word(word) for word in words)
 
 
-def cell_script(cell: Cell, work: Path, mag: Path, gds: Path) -> str:
+def cell_script(cell: Cell, work: Path, mag: Path, gds: Path, sides: dict[str, str] | None = None) -> str:
+    """A row cell; with sides, every port rises on met3 to the top or bottom edge."""
     body = [device_line(part) for part in cell.devices]
-    ports = " ".join(tcl_word(port) for port, _ in cell.ports)
-    body.append(f"    tersize::finish {{{ports}}} {tcl_word(mag.resolve())} {tcl_word(gds.resolve())}")
+    ports = port_names(cell)
+    words = " ".join(tcl_word(port) for port in ports)
+    line = f"    tersize::finish {{{words}}} {tcl_word(mag.resolve())} {tcl_word(gds.resolve())}"
+    if sides is not None:
+        missing = [port for port in ports if port not in sides]
+        if missing:
+            raise LayoutError(f"{cell.name}: no side for " + ", ".join(missing))
+        line += " {" + " ".join(f"{tcl_word(port)} {tcl_word(sides[port])}" for port in ports) + "}"
+    body.append(line)
     return wrapped(cell.name, work, body)
 
 
@@ -110,35 +118,69 @@ def run_magic(script: Path, work: Path, log: Path):
     return text
 
 
+def sides_of(cell: Cell, prefix: str) -> dict[str, str] | None:
+    """Edges of the met3 port risers of a cell that the core places, None for a cell with met1 labels."""
+    from tersize import floorplan
+
+    if cell.name.startswith(f"{prefix}_switch"):
+        return floorplan.SWITCH_SIDES
+    if cell.name == f"{prefix}_latch":
+        return floorplan.LATCH_SIDES
+    if cell.name.startswith(f"{prefix}_bias"):
+        return floorplan.BIAS_SIDES
+    if cell.name == f"{prefix}_decoder":
+        return {port: "top" for port in port_names(cell)}
+    return None
+
+
+def draw(cell: Cell, script_of, layout_dir: Path) -> Path:
+    work = layout_dir / "work" / cell.name
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
+    mag = layout_dir / f"{cell.name}.mag"
+    gds = layout_dir / f"{cell.name}.gds"
+    for path in (mag, gds):
+        path.unlink(missing_ok=True)
+
+    script = work / f"{cell.name}.tcl"
+    script.write_text(script_of(cell, work, mag, gds))
+    log = run_magic(script, work, work / f"{cell.name}.log")
+    if f"tersize: wrote {cell.name}" not in log:
+        raise LayoutError(f"magic did not finish {cell.name}, see {work / f'{cell.name}.log'}")
+    for path in (mag, gds):
+        if not path.is_file() or path.stat().st_size == 0:
+            raise LayoutError(f"magic wrote no {path}")
+    check_pins(gds, cell.name, port_names(cell))
+    return gds
+
+
 def build_layouts(sizing: dict, build_dir: Path) -> list[Path]:
-    """Draws every cell with Magic and writes build_dir/layout/{cell}.mag and .gds."""
+    """Draws every cell with Magic and writes build_dir/layout/{cell}.mag and .gds, the core last."""
+    from tersize import floorplan
+
     build_dir = Path(build_dir)
     layout_dir = build_dir / "layout"
     layout_dir.mkdir(parents=True, exist_ok=True)
     prefix = build_dir.name
-    array = next(cell for cell in core_cells(sizing, prefix) if cell.name == f"{prefix}_array")
-    scripts = [(cell, cell_script) for cell in design_cells(sizing, prefix)] + [(array, array_script)]
+    core_list = core_cells(sizing, prefix)
+    core = core_list[-1]
 
     written = []
-    for cell, script_of in scripts:
-        work = layout_dir / "work" / cell.name
-        shutil.rmtree(work, ignore_errors=True)
-        work.mkdir(parents=True)
-        mag = layout_dir / f"{cell.name}.mag"
-        gds = layout_dir / f"{cell.name}.gds"
-        for path in (mag, gds):
-            path.unlink(missing_ok=True)
+    for cell in design_cells(sizing, prefix) + core_list[:-1]:
+        if cell.name == f"{prefix}_array":
+            script_of = array_script
+        else:
+            sides = sides_of(cell, prefix)
+            script_of = lambda cell, work, mag, gds, sides=sides: cell_script(cell, work, mag, gds, sides)
+        written.append(draw(cell, script_of, layout_dir))
 
-        script = work / f"{cell.name}.tcl"
-        script.write_text(script_of(cell, work, mag, gds))
-        log = run_magic(script, work, work / f"{cell.name}.log")
-        if f"tersize: wrote {cell.name}" not in log:
-            raise LayoutError(f"magic did not finish {cell.name}, see {work / f'{cell.name}.log'}")
-        for path in (mag, gds):
-            if not path.is_file() or path.stat().st_size == 0:
-                raise LayoutError(f"magic wrote no {path}")
-        check_pins(gds, cell.name, [port for port, _ in cell.ports])
-        written.append(gds)
+    # the core from the drawn cells' outlines and pins
+    cells = {cell.name: cell for cell in design_cells(sizing, prefix) + core_list}
+    drawn = {name: floorplan.cell_pins(layout_dir / f"{name}.gds", name)
+             for name in {block.cell for block in core.blocks}}
+    rows, channels = floorplan.plan(core, cells, drawn)
+    written.append(draw(core, lambda cell, work, mag, gds: floorplan.core_script(
+        cell, rows, channels, work, mag, gds, layout_dir), layout_dir))
     return written
 
 

@@ -230,7 +230,8 @@ proc tersize::array::finish {name segments ports mag gds} {
 
     # channel below the ring, one met2 track per segment, met3 columns down to it
     set channel_top [expr {$outer_y1 - $channel_gap}]
-    set channel {}
+    set corner_y [expr {$outer_y1 + $ring_width / 2.0}]
+    set drops {}
     for {set index 0} {$index < $count} {incr index} {
         set segment [lindex $segments $index]
         set y2 [expr {$channel_top - $index * $channel_pitch}]
@@ -249,32 +250,41 @@ proc tersize::array::finish {name segments ports mag gds} {
         if {[llength $xs] == 0} {
             tersize::fail "segment $segment has no unit"
         }
+        # the segment's drop to the bottom edge, in a free band between two slot columns
+        set band [expr {$first_column + 3 + $index / 2}]
+        set drop_x [expr {($band - $first_column + 0.5) * $pitch_x + ($index % 2 ? 0.5 : -0.5)}]
+        lappend xs $drop_x
         set xs [lsort -real $xs]
         set start [expr {[lindex $xs 0] - 0.4}]
         set stop [expr {[lindex $xs end] + 0.4}]
         tersize::rect metal2 $start $y1 $stop $y2
-        dict set channel $segment [list $start $y1 $stop $y2]
+        via2 $drop_x $track_y
+        dict set drops $segment [list $drop_x $track_y]
+        set bottom_edge $y1
     }
 
-    # pins
+    # vbias drops from the left spine, vss from the lower left corner of the ring
+    set spine_x [expr {$spine_left + $spine_width / 2.0}]
+    via2 $spine_x [expr {$low + 0.2}]
+    dict set drops vbias [list $spine_x [expr {$low + 0.2}]]
+    set corner [expr {$outer_x1 + $ring_width / 2.0}]
+    tersize::via1 $corner $corner_y
+    via2 $corner $corner_y
+    dict set drops vss [list $corner $corner_y]
+
+    # every port drops on met3 to the bottom edge and is labelled there
     set index 0
     foreach port $ports {
         incr index
-        if {$port eq "vss"} {
-            set box [list [expr {$outer_x1 + $inset}] [expr {$inner_y1 + 1.0}] [expr {$inner_x1 - $inset}] [expr {$inner_y1 + 1.0 + $ring_metal}]]
-            set layer metal1
-        } elseif {$port eq "vbias"} {
-            set box [list $spine_left $low [expr {$spine_left + $spine_width}] [expr {$low + $spine_width}]]
-            set layer metal2
-        } elseif {[dict exists $channel $port]} {
-            lassign [dict get $channel $port] a b c d
-            set box [list $a $b [expr {$a + $d - $b}] $d]
-            set layer metal2
-        } else {
+        if {![dict exists $drops $port]} {
             tersize::fail "port $port has no place in the array"
         }
-        box values {*}[lmap value $box {string cat [tersize::on_grid $value] um}]
-        label $port c $layer
+        lassign [dict get $drops $port] x y
+        set half [expr {$track_width / 2.0}]
+        tersize::rect metal3 [expr {$x - $half}] $bottom_edge [expr {$x + $half}] [expr {max($y + 0.17, $bottom_edge + 0.75)}]
+        box values {*}[lmap value [list [expr {$x - $half}] $bottom_edge [expr {$x + $half}] [expr {$bottom_edge + $track_width}]] \
+            {string cat [tersize::on_grid $value] um}]
+        label $port c metal3
         port make $index
     }
 

@@ -24,11 +24,16 @@ namespace eval tersize {
     variable channel_gap 1.0
     variable gate_offset 0.7
 
+    # met3 pin risers
+    variable riser_width 0.34
+    variable riser_spacing 0.7
+
     # taps below the row
     variable tap_height 0.5
     variable tap_metal 0.4
     variable tap_gap 1.2
     variable well_margin 0.6
+    variable tap_step 5.0
 
     # space around a device, half of the gap to its neighbour
     variable halo
@@ -380,6 +385,7 @@ proc tersize::draw_taps {} {
     variable tap_metal
     variable tap_gap
     variable well_margin
+    variable tap_step
     variable order
     variable device
 
@@ -406,10 +412,18 @@ proc tersize::draw_taps {} {
                 [expr {$x2 + $well_margin}] [expr {$top_of_pfets + $well_margin}]
         }
         rect $diff $x1 [expr {$centre - $half}] $x2 [expr {$centre + $half}]
-        rect $contact [expr {$x1 + 0.12}] [expr {$centre - 0.085}] [expr {$x2 - 0.12}] [expr {$centre + 0.085}]
-        rect locali [expr {$x1 + 0.04}] [expr {$centre - 0.085}] [expr {$x2 - 0.04}] [expr {$centre + 0.085}]
-        rect viali [expr {$x1 + 0.12}] [expr {$centre - 0.085}] [expr {$x2 - 0.12}] [expr {$centre + 0.085}]
         rect metal1 $x1 [expr {$centre - $metal}] $x2 [expr {$centre + $metal}]
+
+        # Single contacts at most tap_step apart: a contact along the whole strip adds a
+        # resistor node per cut to the RC extraction.
+        set count [expr {max(1, int(ceil(($x2 - $x1 - 0.4) / $tap_step)))}]
+        set step [expr {($x2 - $x1 - 0.4) / double($count)}]
+        for {set index 0} {$index <= $count} {incr index} {
+            set x [on_grid [expr {$x1 + 0.2 + $index * $step}]]
+            rect $contact [expr {$x - 0.085}] [expr {$centre - 0.085}] [expr {$x + 0.085}] [expr {$centre + 0.085}]
+            rect locali [expr {$x - 0.165}] [expr {$centre - 0.085}] [expr {$x + 0.165}] [expr {$centre + 0.085}]
+            rect viali [expr {$x - 0.085}] [expr {$centre - 0.085}] [expr {$x + 0.085}] [expr {$centre + 0.085}]
+        }
         foreach strip $strips {
             if {[lindex $strip 0] eq $net} {
                 fail "two tap strips on $net would be joined only through the substrate"
@@ -524,14 +538,124 @@ proc tersize::pins {ports placed strips tap_centre} {
     }
 }
 
-proc tersize::finish {ports mag gds} {
+# Via2 centred on (x, y) with its met2 and met3 landing
+proc tersize::via2 {x y} {
+    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# Via3 centred on (x, y) with its met3 and met4 landing
+proc tersize::via3 {x y} {
+    rect metal3 [expr {$x - 0.17}] [expr {$y - 0.2}] [expr {$x + 0.17}] [expr {$y + 0.2}]
+    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# Each port rises on met3 to the top or bottom edge of the cell, where it is labelled. A
+# riser starts on a via of its own net, at the end of one of its met2 columns or on its tap
+# strip, so it crosses no met2 of another net. Risers keep a fixed spacing whatever their height.
+proc tersize::risers {ports sides placed strips tap_centre} {
+    variable tracks
+    variable taps
+    variable riser_width
+    variable riser_spacing
+
+    box values 0 0 1um 1um
+    set per_um [lindex [box values] 2]
+    select top cell
+    lassign [box values] bx1 by1 bx2 by2
+    set low [expr {double($by1) / $per_um}]
+    set high [expr {double($by2) / $per_um}]
+
+    set chosen {}
+    set index 0
+    foreach port $ports {
+        incr index
+        if {![dict exists $sides $port]} {
+            fail "port $port has no side"
+        }
+        set side [dict get $sides $port]
+        if {$side ni {top bottom}} {
+            fail "port $port: side $side is neither top nor bottom"
+        }
+
+        # candidate places on the port's own vias
+        set stack 0
+        if {[dict exists $placed $port]} {
+            lassign [dict get $placed $port] x1 y1 x2 y2
+            set y [expr {($y1 + $y2) / 2.0}]
+            set candidates {}
+            foreach item $tracks($port) {lappend candidates [lindex $item 0]}
+        } elseif {[info exists taps($port)]} {
+            set y $tap_centre
+            set candidates {}
+            foreach item $taps($port) {lappend candidates [lindex $item 0]}
+        } else {
+            set y $tap_centre
+            set candidates {}
+            foreach strip $strips {
+                lassign $strip net x1 x2
+                if {$net ne $port} continue
+                for {set x [expr {$x1 + 0.3}]} {$x <= $x2 - 0.3} {set x [expr {$x + 0.1}]} {
+                    lappend candidates $x
+                }
+            }
+            set stack 1
+        }
+
+        set place ""
+        foreach x [lsort -real $candidates] {
+            set free 1
+            foreach other $chosen {
+                if {abs($other - $x) < $riser_spacing} {set free 0}
+            }
+            if {$free} {
+                set place $x
+                break
+            }
+        }
+        if {$place eq ""} {
+            fail "port $port has no free place for its riser"
+        }
+        set x [on_grid $place]
+        lappend chosen $x
+
+        if {$stack} {
+            via1 $x $y
+        }
+        via2 $x $y
+        set half [expr {$riser_width / 2.0}]
+        # at least 0.75 um long, for the met3 minimum area
+        if {$side eq "top"} {
+            set start [expr {min($y - 0.165, $high - 0.75)}]
+            rect metal3 [expr {$x - $half}] $start [expr {$x + $half}] $high
+            set label_y1 [expr {$high - $riser_width}]
+            set label_y2 $high
+        } else {
+            set stop [expr {max($y + 0.165, $low + 0.75)}]
+            rect metal3 [expr {$x - $half}] $low [expr {$x + $half}] $stop
+            set label_y1 $low
+            set label_y2 [expr {$low + $riser_width}]
+        }
+        box values [on_grid [expr {$x - $half}]]um [on_grid $label_y1]um [on_grid [expr {$x + $half}]]um [on_grid $label_y2]um
+        label $port c metal3
+        port make $index
+    }
+}
+
+proc tersize::finish {ports mag gds {sides {}}} {
     variable top
     variable scratch
     place
     connect
     lassign [draw_taps] tap_centre strips
     set placed [draw_tracks]
-    pins $ports $placed $strips $tap_centre
+    if {[dict size $sides]} {
+        risers $ports $sides $placed $strips $tap_centre
+    } else {
+        pins $ports $placed $strips $tap_centre
+    }
     write_cell $mag $gds
 }
 

@@ -40,7 +40,7 @@ A diode-connected copy of the unit source with its cascode takes the 1 uA that f
 
 ### Core cells
 
-dac8_core and the cells below it are written by `tersize build` as schematics and netlisted by xschem. Of these only dac8_array is drawn so far (Source matrix layout). The hand rules that size the logic are in src/tersize/rules.py, and their reasons are given under Logic sizing.
+dac8_core and the cells below it are written by `tersize build` as schematics and netlisted by xschem, and drawn by our Magic generators (Layout). signoff checks the layouts of every cell below dac8_core. The rows of dac8_core are still judged on its schematic (Core layout). The hand rules that size the logic are in src/tersize/rules.py, and their reasons are given under Logic sizing.
 
 | Cell | Contents |
 |---|---|
@@ -106,18 +106,22 @@ These are the sizes of the committed sizing.json, which the stage reached from t
 
 ## Layout
 
-The four cells are drawn by our Magic generator (src/tersize/tcl/tersize.tcl), which `tersize build designs/dac8 --only layout` runs in batch. Every transistor comes from the kit's device generator at the sizes of sizing.json, and the devices are placed in one row, nfets first and then pfets, and flattened into the cell.
+Every cell but the source matrix is drawn by our row generator (src/tersize/tcl/tersize.tcl), which `tersize build designs/dac8 --only layout` runs in batch. Every transistor comes from the kit's device generator at the sizes of sizing.json, and the devices are placed in one row, nfets first and then pfets, and flattened into the cell.
 
-Source and drain contacts rise on met2 to met1 tracks above the row, one track per net, packed into as few rows as fit. Contacts on the bulk net drop instead to a p+ tap strip on vss below the nfets, and in dac8_bias to an n+ tap strip on vdd inside the nwell of the pfets. Gate pads are joined by met1 bars that reach a met2 column left of each device.
+Source and drain contacts rise on met2 to met1 tracks above the row, one track per net, packed into as few rows as fit. Contacts on the bulk net drop instead to a p+ tap strip on vss below the nfets, and to an n+ tap strip on vdd inside the nwell of the pfets. A strip has single contacts at most 5 um apart, because a contact along its whole length adds a resistor node per cut to the RC extraction. Gate pads are joined by met1 bars that reach a met2 column left of each device.
 
-Every port is labelled on met1 in the top cell, in the port order of the subcircuit. The native cascodes of the _nvt cells carry the thick-oxide marker (hvi, GDS 75/20), and each device keeps at least 3 um to its neighbours, so the edge of the marker stays clear of thin devices. The cells are not packed for area yet. Each is a single row, and the width of dac8_unit comes mostly from its 16.93 um source.
+The ports of dac8_unit and dac8_unit_nvt are labelled on met1 in the top cell, in the port order of the subcircuit. Every cell that dac8_core places instead brings each port on met3 to its top or bottom edge, where it is labelled. The met3 riser starts on a via of the port's own net, at the end of one of its met2 columns or on its tap strip, so it crosses no met2 of another net, and risers keep 0.7 um apart. The native cascodes of the _nvt cells carry the thick-oxide marker (hvi, GDS 75/20), and each device keeps at least 3 um to its neighbours, so the edge of the marker stays clear of thin devices. The cells are not packed for area yet. Each is a single row, and the width of dac8_unit comes mostly from its 16.93 um source.
 
 | Cell | Size (um) |
 |---|---|
 | dac8_unit | 28.41 x 8.145 |
 | dac8_unit_nvt | 29.71 x 8.145 |
-| dac8_bias | 88.785 x 10.05 |
-| dac8_bias_nvt | 73.085 x 10.05 |
+| dac8_bias | 88.785 x 10.055 |
+| dac8_bias_nvt | 73.085 x 10.055 |
+| dac8_switch1, 2, 4, 8 | 8.965, 12.175, 18.595, 31.435 x 8.15 |
+| dac8_switch16 | 57.115 x 8.15 |
+| dac8_latch | 90.425 x 15.04 |
+| dac8_decoder | 468.545 x 36.23 |
 
 The sizes are the bounding boxes of the GDS files that `tersize build designs/dac8` wrote from the committed sizing.json.
 
@@ -137,7 +141,26 @@ The guard ring is a p+ tap 0.6 um wide with contacts, li1 and met1 over its whol
 
 The array is 329.38 x 86.595 um (28,523 um²) in the GDS of `tersize build designs/dac8` from the committed sizing.json. The 324 gates take 44 % of it.
 
+The segment, vbias and vss ports drop on met3 to the bottom edge of the array, where they are labelled. Each segment's drop lies in the free band between two slot columns, clear of the drain tracks, and its channel track reaches it.
+
 Our own layout check (src/tersize/arraycheck.py, `make arraycheck`) reads the GDS through KLayout's netlist extraction. It finds the guard ring closed on tap, li1 and met1 and on vss, a dummy with every terminal on vss at each of the 68 ring positions, one device at each slot, and the centroid of every segment of four or more units within a tenth of a pitch of the matrix center. It prints the offset of every segment. On the array above, the 15 thermometer segments and b3, b2 and b1 sit at the center, and b0 at -0.5 pitch in x and +0.5 pitch in y (-9.005 um, +1.907 um), which is its central slot.
+
+### Core layout
+
+dac8_core is assembled by src/tersize/floorplan.py from the drawn cells, in four rows with a routing channel between each pair.
+
+| Row, from the top | Cells | Ports on the edge facing the channel below or above |
+|---|---|---|
+| top | dac8_bias, dac8_array | every port, on the bottom edge |
+| switch | the 19 switch cells, t14 to t0 and b3 to b0 | src, vcas, outp, outn on top; dp, dn, vss below |
+| latch | the 19 latches, in the same order | dp, dn, vdd, vss on top; d, clk below |
+| decoder | dac8_decoder | every port, on the top edge |
+
+Each switch sits centred over its latch. A channel holds one met4 trunk per net, 0.4 um wide (1.2 um for outp, outn, vdd and vss), and every pin reaches its trunk on a met3 line straight up or down from the cell edge. Where a pin from above and a pin from below lie closer than 0.7 um, the net of the upper pin takes the higher track, so the two lines never meet. The trunks are packed into tracks from the top, leftmost first, in the order those constraints allow. vdd and vss have a trunk in every channel, joined by met3 straps left of the rows. Each port of the core is labelled at the left end of its trunk, on met4.
+
+The core is 1762.47 x 192.815 um (339,831 um²) from the committed sizing.json, 17 times the 20,000 um² of the core_area stretch row. Its width is set by the latch row, 19 single-row latches of 90.4 um each. A latch drawn in two rows, or a row generator that shares diffusion between devices, is where the area will come from.
+
+signoff's drc, lvs and pex pass on dac8_core and on every cell below it (`signoff run signoff/dac8.toml --only drc,lvs,pex -j 4`, with dac8_core's layout listed, on the working tree that added the core layout). The RC extraction holds 2,347 devices, because Magic extracts each finger of a multi-finger device as its own transistor, with 38,506 resistors and 15,062 capacitors. One run of the dc testbench on that netlist at tt_27C_1v20 had not ended after 10 minutes (`signoff sim signoff/dac8.toml dc --corner tt_27C_1v20 --samples 0 -j 1`), against the 20 s budget, because Newton falls back to gmin stepping on the large resistor network. The same run on a capacitance-only extraction (the configuration with parasitics = "c") took 81 s including the extraction, with INL 0.00243 LSB, DNL 0.0000392 LSB and full scale 254.970 uA, equal to the schematic's 0.00245 LSB, 0.00004 LSB and 254.968 uA. Until a run on the RC extraction fits its budget, signoff/dac8.toml does not list the core's layout, so every row of dac8_core stays judged on the schematic and pending.
 
 ## Static testbenches
 
