@@ -11,7 +11,7 @@ PHASES := build/phases.txt
 timed = @mkdir -p build; t0=$$(date +%s); $(2); rc=$$?; \
 	echo "phase $(1): $$(( $$(date +%s) - t0 )) s (exit $$rc)" | tee -a $(PHASES); exit $$rc
 
-.PHONY: all dac8 test venv size size-check build arraycheck pytest signoff mc clean
+.PHONY: all dac8 test venv size size-check build views arraycheck pytest signoff mc clean
 
 all: dac8
 
@@ -40,6 +40,10 @@ size-check: size
 
 build: venv
 	$(call timed,build,$(BIN)/tersize check $(DESIGN) && $(BIN)/tersize build $(DESIGN))
+
+# The committed LEF and symbol of the core, which signoff compares with the built ones
+views: build
+	cp build/dac8/lef/dac8_core.lef build/dac8/xschem/dac8_core.sym $(DESIGN)/views/
 
 # Guard ring, dummy ring and segment centroids of the drawn source matrix
 arraycheck: build

@@ -106,3 +106,12 @@ def test_cell_pins_refuse_a_missing_file(tmp_path):
 
     with pytest.raises(LayoutError):
         cell_pins(tmp_path / "absent.gds", "probe")
+
+
+def test_nets_starting_together_are_packed_by_name_in_either_order():
+    pins = [("b", 10.0), ("a", 12.0)]
+    first = channel(pins, [("b", 30.0), ("a", 31.0)], external=["a", "b"])
+    second = channel(list(reversed(pins)), [("a", 31.0), ("b", 30.0)], external=["b", "a"])
+    route(first)
+    route(second)
+    assert first.tracks == second.tracks == [["a"], ["b"]]

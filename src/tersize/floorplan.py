@@ -143,7 +143,7 @@ def route(channel: Channel):
     left = set(spans)
     tracks = []
     while left:
-        ready = sorted((net for net in left if not (above[net] & left)), key=lambda net: channel.spans[net][0])
+        ready = sorted((net for net in left if not (above[net] & left)), key=lambda net: (channel.spans[net][0], net))
         track, end = [], None
         for net in ready:
             start, stop = channel.spans[net]
@@ -277,4 +277,16 @@ def core_script(core: Cell, rows, channels, work: Path, mag: Path, gds: Path, li
         else:
             raise FloorplanError(f"port {port} reaches no channel")
     body.append(f"    tersize::write_cell {tcl_word(mag.resolve())} {tcl_word(gds.resolve())}")
+    body.append(f"    lef write {tcl_word((work / core.name).resolve())} -hide")
     return wrapped(core.name, work, body)
+
+
+def write_lef(work: Path, name: str, lef: Path) -> Path:
+    """Magic's abstract of the core, under a line that names its generator."""
+    written = work / f"{name}.lef"
+    if not written.is_file() or "MACRO" not in written.read_text():
+        raise FloorplanError(f"magic wrote no LEF of {name} in {work}")
+    lef.parent.mkdir(parents=True, exist_ok=True)
+    lef.write_text(f"# written by tersize build: abstract of {name} by Magic's lef write -hide\n"
+                   + written.read_text())
+    return lef

@@ -181,6 +181,7 @@ def build_layouts(sizing: dict, build_dir: Path) -> list[Path]:
     rows, channels = floorplan.plan(core, cells, drawn)
     written.append(draw(core, lambda cell, work, mag, gds: floorplan.core_script(
         cell, rows, channels, work, mag, gds, layout_dir), layout_dir))
+    floorplan.write_lef(layout_dir / "work" / core.name, core.name, build_dir / "lef" / f"{core.name}.lef")
     return written
 
 

@@ -158,6 +158,8 @@ dac8_core is assembled by src/tersize/floorplan.py from the drawn cells, in four
 
 Each switch sits centred over its latch. A channel holds one met4 trunk per net, 0.4 um wide (1.2 um for outp, outn, vdd and vss), and every pin reaches its trunk on a met3 line straight up or down from the cell edge. Where a pin from above and a pin from below lie closer than 0.7 um, the net of the upper pin takes the higher track, so the two lines never meet. The trunks are packed into tracks from the top, leftmost first, in the order those constraints allow. vdd and vss have a trunk in every channel, joined by met3 straps left of the rows. Each port of the core is labelled at the left end of its trunk, on met4.
 
+The build also writes Magic's abstract of the core (`lef write -hide`) to build/dac8/lef. That LEF and the xschem symbol of the core are committed in designs/dac8/views by `make views`, and signoff's rebuilt check fails when a build differs from them. Track order breaks ties by net name, so the same sizing.json gives the same layout whatever Python's hash seed.
+
 The core is 1762.47 x 192.815 um (339,831 um²) from the committed sizing.json, 17 times the 20,000 um² of the core_area stretch row. Its width is set by the latch row, 19 single-row latches of 90.4 um each. A latch drawn in two rows, or a row generator that shares diffusion between devices, is where the area will come from.
 
 signoff's drc, lvs and pex pass on dac8_core and on every cell below it (`signoff run signoff/dac8.toml --only drc,lvs,pex -j 4`, with dac8_core's layout listed, on the working tree that added the core layout). The RC extraction holds 2,347 devices, because Magic extracts each finger of a multi-finger device as its own transistor, with 38,506 resistors and 15,062 capacitors. One run of the dc testbench on that netlist at tt_27C_1v20 had not ended after 10 minutes (`signoff sim signoff/dac8.toml dc --corner tt_27C_1v20 --samples 0 -j 1`), against the 20 s budget, because Newton falls back to gmin stepping on the large resistor network. The same run on a capacitance-only extraction (the configuration with parasitics = "c") took 81 s including the extraction, with INL 0.00243 LSB, DNL 0.0000392 LSB and full scale 254.970 uA, equal to the schematic's 0.00245 LSB, 0.00004 LSB and 254.968 uA. Until a run on the RC extraction fits its budget, signoff/dac8.toml does not list the core's layout, so every row of dac8_core stays judged on the schematic and pending.
