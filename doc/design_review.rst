@@ -484,9 +484,11 @@ each, with other runs sharing the machine (load average 5 to 6 on 8 cores).
      - 151 s, of which codes 0 and 1 took most in gmin stepping
    * - RC, 256 codes, under ``signoff sim``
      - not timed apart
-     - the whole run had not ended after 20 minutes
+     - 29 minutes for the whole run, with a false operating point at codes 156 and 172
 
-The capacitance-only run gave INL 0.0024328 LSB, DNL 0.0000392 LSB and full scale
+The whole RC run read outp and outn at about 922 uA each at codes 156 and 172, so INL and DNL
+came out at 782 LSB on outp and 851 LSB on outn, and its full scale was 250.71 uA against 254.97 uA on
+the schematic. The capacitance-only run gave INL 0.0024328 LSB, DNL 0.0000392 LSB and full scale
 254.970 uA, against 0.0024307 LSB, 0.0000410 LSB and 254.969 uA on the schematic. Reading
 the netlist alone takes longer than the 20 s budget of a whole dc run, and the kit notes put
 the cost of reading 2,000 device instances at about 65 s. The device count of the
