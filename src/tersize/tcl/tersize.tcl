@@ -35,9 +35,10 @@ namespace eval tersize {
     variable well_margin 0.6
     variable tap_step 5.0
 
-    # space around a device, half of the gap to its neighbour
+    # space around a device, half of the gap to its neighbour; the thick native cascode and
+    # the long bias mirror keep wider margins
     variable halo
-    array set halo {nfet_01v8_lvt 0.6 nfet_01v8 0.6 nfet_03v3_nvt 1.5 pfet_01v8_lvt 1.5 pfet_01v8 1.5}
+    array set halo {nfet_01v8_lvt 0.6 nfet_01v8 0.6 nfet_03v3_nvt 1.5 pfet_01v8_lvt 1.5 pfet_01v8 0.6}
 }
 
 proc tersize::on_grid {value} {

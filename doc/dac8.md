@@ -120,8 +120,8 @@ The ports of dac8_unit and dac8_unit_nvt are labelled on met1 in the top cell, i
 | dac8_bias_nvt | 73.085 x 10.055 |
 | dac8_switch1, 2, 4, 8 | 8.965, 12.175, 18.595, 31.435 x 8.15 |
 | dac8_switch16 | 57.115 x 8.15 |
-| dac8_latch | 90.425 x 15.04 |
-| dac8_decoder | 468.545 x 36.23 |
+| dac8_latch | 69.725 x 15.04 |
+| dac8_decoder | 354.245 x 36.23 |
 
 The sizes are the bounding boxes of the GDS files that `tersize build designs/dac8` wrote from the committed sizing.json.
 
@@ -160,7 +160,7 @@ Each switch sits centred over its latch. A channel holds one met4 trunk per net,
 
 The build also writes Magic's abstract of the core (`lef write -hide`) to build/dac8/lef. That LEF and the xschem symbol of the core are committed in designs/dac8/views by `make views`, and signoff's rebuilt check fails when a build differs from them. Track order breaks ties by net name, so the same sizing.json gives the same layout whatever Python's hash seed.
 
-The core is 1762.47 x 192.815 um (339,831 um²) from the committed sizing.json, 17 times the 20,000 um² of the core_area stretch row. Its width is set by the latch row, 19 single-row latches of 90.4 um each. A latch drawn in two rows, or a row generator that shares diffusion between devices, is where the area will come from.
+The core is 1369.17 x 192.015 um (262,901 um²) from the committed sizing.json, 13 times the 20,000 um² of the core_area stretch row. Its width is set by the latch row, 19 single-row latches of 69.7 um each. A latch drawn in two rows, or a row generator that shares diffusion between devices, is where the area will come from.
 
 signoff's drc, lvs and pex pass on dac8_core and on every cell below it (`signoff run signoff/dac8.toml --only drc,lvs,pex -j 4`, with dac8_core's layout listed, on the working tree that added the core layout). The RC extraction holds 2,347 devices, because Magic extracts each finger of a multi-finger device as its own transistor, with 38,506 resistors and 15,062 capacitors. One run of the dc testbench on that netlist at tt_27C_1v20 took 29 minutes (`signoff sim signoff/dac8.toml dc --corner tt_27C_1v20 --samples 0 -j 1`), against the 20 s budget, because Newton falls back to gmin stepping on the large resistor network. It also read about 922 uA on both outputs at codes 156 and 172, a false operating point, so its INL and DNL came out near 800 LSB. The same run on a capacitance-only extraction (the configuration with parasitics = "c") took 81 s including the extraction, with INL 0.00243 LSB, DNL 0.0000392 LSB and full scale 254.970 uA, equal to the schematic's 0.00245 LSB, 0.00004 LSB and 254.968 uA. Until a run on the RC extraction fits its budget, signoff/dac8.toml does not list the core's layout, so every row of dac8_core stays judged on the schematic and pending.
 
