@@ -31,7 +31,9 @@ check unseen, and low where only run time is at stake.
        on the schematic core). The whole 2-core run with every bench on the schematic core
        took 1370 s. Open: the extracted core is not in CI yet. Magic extracts every finger
        as its own transistor, so the drawn core simulates as 2,347 devices, and one dc run
-       on its RC extraction took minutes (recorded runs, Extracted core).
+       on its RC extraction took 29 minutes. Open: the extracted core needs a smaller RC
+       netlist and stiffer supply rails (recorded runs, Where the time goes on the extracted
+       core).
    * - R2
      - Headroom ignores the switch gate at vdd, so designs whose source or cascode leaves
        saturation at ss, -40 C, 1.08 V pass the rule.
@@ -492,4 +494,48 @@ the schematic. The capacitance-only run gave INL 0.0024328 LSB, DNL 0.0000392 LS
 254.970 uA, against 0.0024307 LSB, 0.0000410 LSB and 254.969 uA on the schematic. Reading
 the netlist alone takes longer than the 20 s budget of a whole dc run, and the kit notes put
 the cost of reading 2,000 device instances at about 65 s. The device count of the
-extraction, not only its resistors, has to come down before the core can be judged in CI.
+extraction, not only its resistors, has to come down before the core can be judged in CI
+(next section).
+
+Where the time goes on the extracted core
+-----------------------------------------
+
+These runs were made by hand on copies of signoff's decks on 2026-12-25, one thread each, on
+the netlist above (rc2347), on a variant with switch fingers of at most 10 um and logic
+fingers of at most 12 um (1,427 transistors, 25,108 resistors, kept on the ``fingers``
+branch) and on one with switch and cascode fingers of at most 20 um (rc1080: 1,080
+transistors, 19,352 resistors). ``rusage all`` in the deck gave the iteration counts.
+
+- A Gray step that does not restart needs about 22 Newton iterations, on the schematic too
+  (11,605 for all 256 codes, with 13 points that restart cold through gmin stepping). A bit flip passes
+  through about seven inverting stages (decoder, latch, switch driver), and device limiting
+  moves each only part of the way per iteration. On the schematic an iteration costs about
+  1 ms, so this stays hidden.
+- An iteration costs about 50 ms on the RC netlists (rc1080: 10,728 equations, 725,000
+  entries after fill-in, 47 ms to factor and 9 ms to load; rc2347: 24,061 equations, 35 ms
+  and 17 ms). 256 codes of 22 iterations are then at least 280 s, before any cold restart,
+  and each cold restart costs one to two minutes, with the matrix reordered every time.
+- From a cold start Newton finds the bias loop only through gmin or source stepping. With
+  nodesets on iref, vcas, pg and nr, an ``op`` at code 0 on rc1080 converged in 32 s (337
+  iterations), where the deck as built was still at the first point after 14 minutes.
+- The 922 uA codes are a collapsed-supply state that true gmin stepping accepts with
+  ``bypass=1``: the vdd pieces of the extraction at 0.51 to 1.08 V, the vss pieces at 0.12 to
+  0.39 V, every latch output near mid-rail and 31 mA from the supply. A cold ``op`` at the
+  same code with ``bypass=0`` found the healthy state in 42 s. Seen from its port, a piece of
+  the vdd mesh lies 129 ohm away in the median (348 ohm at most), and a piece of vss 111 ohm
+  (525 ohm), because the cells reach the channel trunks through one met3 riser and one via
+  stack each. The same rails are the likely cause of the 1.7 % loss of full scale.
+- The same kind of state appeared on the schematic of the ``fingers`` branch at
+  ff_m40C_1v32 (codes 74 and 77, about 1.29 mA on both outputs, iref near 1 mV and 114 mA
+  from the supply in a fresh ``op``), which is why that branch is not on main.
+- No option set brought a whole RC sweep within 20 minutes: reltol 1e-4, itl2 of 50 to 500,
+  bypass on and off, KLU against sparse, the nodesets and a transient start-up were tried.
+  On the 1,427-transistor netlist a supply run at tt_27C_1v20 took 8.6 minutes (251.86 uA,
+  against 258.01 uA on the schematic of main) and a settle run had not ended after 25 minutes.
+
+The extracted core therefore needs a smaller RC netlist and stiffer supply rails before its
+rows can run in CI. The first means fewer and larger resistor pieces (the extraction keeps
+2,587 to 9,511 resistors above 1 Mohm in parallel with low-ohm paths) or signoff's
+``extracted`` key with our own extraction, which must still match the schematic and keep
+half of Magic's capacitance. The second means several risers and wide straps for vdd and vss
+in every cell.

@@ -162,7 +162,7 @@ The build also writes Magic's abstract of the core (`lef write -hide`) to build/
 
 The core is 1369.17 x 192.015 um (262,901 um²) from the committed sizing.json, 13 times the 20,000 um² of the core_area stretch row. Its width is set by the latch row, 19 single-row latches of 69.7 um each. A latch drawn in two rows, or a row generator that shares diffusion between devices, is where the area will come from.
 
-signoff's drc, lvs and pex pass on dac8_core and on every cell below it (`signoff run signoff/dac8.toml --only drc,lvs,pex -j 4`, with dac8_core's layout listed, on the working tree that added the core layout). The RC extraction holds 2,347 devices, because Magic extracts each finger of a multi-finger device as its own transistor, with 38,506 resistors and 15,062 capacitors. One run of the dc testbench on that netlist at tt_27C_1v20 took 29 minutes (`signoff sim signoff/dac8.toml dc --corner tt_27C_1v20 --samples 0 -j 1`), against the 20 s budget, because Newton falls back to gmin stepping on the large resistor network. It also read about 922 uA on both outputs at codes 156 and 172, a false operating point, so its INL and DNL came out near 800 LSB. The same run on a capacitance-only extraction (the configuration with parasitics = "c") took 81 s including the extraction, with INL 0.00243 LSB, DNL 0.0000392 LSB and full scale 254.970 uA, equal to the schematic's 0.00245 LSB, 0.00004 LSB and 254.968 uA. Until a run on the RC extraction fits its budget, signoff/dac8.toml does not list the core's layout, so every row of dac8_core stays judged on the schematic and pending.
+signoff's drc, lvs and pex pass on dac8_core and on every cell below it (`signoff run signoff/dac8.toml --only drc,lvs,pex -j 4`, with dac8_core's layout listed, on the working tree that added the core layout). The RC extraction holds 2,347 devices, because Magic extracts each finger of a multi-finger device as its own transistor, with 38,506 resistors and 15,062 capacitors. One run of the dc testbench on that netlist at tt_27C_1v20 took 29 minutes (`signoff sim signoff/dac8.toml dc --corner tt_27C_1v20 --samples 0 -j 1`), against the 20 s budget, because Newton falls back to gmin stepping on the large resistor network. It also read about 922 uA on both outputs at codes 156 and 172, a false operating point, so its INL and DNL came out near 800 LSB. The same run on a capacitance-only extraction (the configuration with parasitics = "c") took 81 s including the extraction, with INL 0.00243 LSB, DNL 0.0000392 LSB and full scale 254.970 uA, equal to the schematic's 0.00245 LSB, 0.00004 LSB and 254.968 uA. A study of these runs (design review, Where the time goes on the extracted core) found about 22 Newton iterations per code step, on the schematic too, at about 50 ms each on the RC netlist, and traced the false operating point to a collapsed-supply state: the cells reach the vdd and vss trunks through one met3 riser each, so a piece of either mesh lies over 100 ohm from its port. Until a smaller RC netlist and stiffer supply rails bring a run within its budget, signoff/dac8.toml does not list the core's layout, so every row of dac8_core stays judged on the schematic and pending.
 
 ## Static testbenches
 
