@@ -537,5 +537,8 @@ The extracted core therefore needs a smaller RC netlist and stiffer supply rails
 rows can run in CI. The first means fewer and larger resistor pieces (the extraction keeps
 2,587 to 9,511 resistors above 1 Mohm in parallel with low-ohm paths) or signoff's
 ``extracted`` key with our own extraction, which must still match the schematic and keep
-half of Magic's capacitance. The second means several risers and wide straps for vdd and vss
-in every cell.
+half of Magic's capacitance. For the second, vdd and vss now rise every 8 um in every cell, the
+array has seven vss drops and the supply trunks are 4 um wide. Computed by a scratch script (not kept)
+from the RC netlists, with the port held and every device terminal on the rail in turn, the median resistance moved
+from 168 to 114 ohm on vdd and from 123 to 120 ohm on vss (90th percentile 251 ohm on both),
+so most of it is local to the devices' contacts and li1.

@@ -115,3 +115,10 @@ def test_nets_starting_together_are_packed_by_name_in_either_order():
     route(first)
     route(second)
     assert first.tracks == second.tracks == [["a"], ["b"]]
+
+
+def test_supply_trunks_are_the_widest():
+    from tersize.floorplan import SUPPLY_TRUNK, TRUNK, WIDE_TRUNK, trunk_width
+
+    assert trunk_width("vss") == trunk_width("vdd") == SUPPLY_TRUNK > WIDE_TRUNK == trunk_width("outp") > TRUNK
+    assert trunk_width("src_t3") == TRUNK

@@ -3,7 +3,7 @@
 Rows from the top: dac8_bias and dac8_array, the switch row, the latch row and the decoder.
 Every port of a row cell rises on met3 to the cell's top or bottom edge. A channel between two
 rows holds one met4 trunk per net, and each pin reaches its trunk on a met3 line straight
-down or up. vdd and vss have a trunk in every channel, joined by met3 straps left of the rows.
+down or up. vdd and vss have a 4 um trunk in every channel, joined by met3 straps left of the rows.
 """
 
 from dataclasses import dataclass, field
@@ -25,7 +25,8 @@ LINE = 0.34
 LINE_SPACING = 0.7
 TRUNK = 0.4
 WIDE_TRUNK = 1.2
-WIDE = {"outp", "outn", "vdd", "vss"}
+WIDE = {"outp", "outn"}
+SUPPLY_TRUNK = 4.0
 TRUNK_SPACE = 0.4
 CHANNEL_MARGIN = 1.2
 OVERLAP = 0.3
@@ -35,6 +36,12 @@ PIN_LABEL = (70, 5)
 
 class FloorplanError(RuntimeError):
     pass
+
+
+def trunk_width(net: str) -> float:
+    if net in STRAPS:
+        return SUPPLY_TRUNK
+    return WIDE_TRUNK if net in WIDE else TRUNK
 
 
 @dataclass
@@ -147,7 +154,7 @@ def route(channel: Channel):
         track, end = [], None
         for net in ready:
             start, stop = channel.spans[net]
-            if end is None or start > end + TRUNK_SPACE + WIDE_TRUNK:
+            if end is None or start > end + TRUNK_SPACE + SUPPLY_TRUNK:
                 track.append(net)
                 end = stop
         if not track:
@@ -155,7 +162,7 @@ def route(channel: Channel):
         tracks.append(track)
         left -= set(track)
     channel.tracks = tracks
-    channel.heights = [max(WIDE_TRUNK if net in WIDE else TRUNK for net in track) for track in tracks]
+    channel.heights = [max(trunk_width(net) for net in track) for track in tracks]
 
 
 def row(blocks: list[tuple[str, Cell, list[str], tuple]], start: float, centres: list[float] | None = None):
@@ -221,7 +228,7 @@ def drawing(rows, channels) -> tuple[list[tuple], list[tuple]]:
         trunks = channel.trunk_y()
         for net, (start, stop) in channel.spans.items():
             y = trunks[net]
-            half = (WIDE_TRUNK if net in WIDE else TRUNK) / 2
+            half = trunk_width(net) / 2
             shapes.append(("metal4", start, y - half, stop, y + half))
             if net in STRAPS:
                 straps.setdefault(net, []).append(y)
@@ -269,7 +276,7 @@ def core_script(core: Cell, rows, channels, work: Path, mag: Path, gds: Path, li
             if port in channel.spans:
                 start, _ = channel.spans[port]
                 y = channel.trunk_y()[port]
-                half = (WIDE_TRUNK if port in WIDE else TRUNK) / 2
+                half = trunk_width(port) / 2
                 body.append(f"    box values {start:.3f}um {y - half:.3f}um {start + 2 * half:.3f}um {y + half:.3f}um")
                 body.append(f"    label {{{port}}} c metal4")
                 body.append(f"    port make {index}")

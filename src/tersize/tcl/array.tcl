@@ -259,18 +259,25 @@ proc tersize::array::finish {name segments ports mag gds} {
         set stop [expr {[lindex $xs end] + 0.4}]
         tersize::rect metal2 $start $y1 $stop $y2
         via2 $drop_x $track_y
-        dict set drops $segment [list $drop_x $track_y]
+        dict lappend drops $segment [list $drop_x $track_y]
         set bottom_edge $y1
     }
 
-    # vbias drops from the left spine, vss from the lower left corner of the ring
+    # vbias drops from the left spine. vss drops from both lower corners of the ring and from
+    # the bands between slot columns that no segment uses, so the array current reaches the
+    # channel below through several via stacks.
     set spine_x [expr {$spine_left + $spine_width / 2.0}]
     via2 $spine_x [expr {$low + 0.2}]
-    dict set drops vbias [list $spine_x [expr {$low + 0.2}]]
-    set corner [expr {$outer_x1 + $ring_width / 2.0}]
-    tersize::via1 $corner $corner_y
-    via2 $corner $corner_y
-    dict set drops vss [list $corner $corner_y]
+    dict lappend drops vbias [list $spine_x [expr {$low + 0.2}]]
+    set places [list [expr {$outer_x1 + $ring_width / 2.0}] [expr {$outer_x2 - $ring_width / 2.0}]]
+    foreach column {0 1 12 13 14} {
+        lappend places [expr {($column - $first_column + 0.5) * $pitch_x}]
+    }
+    foreach x $places {
+        tersize::via1 $x $corner_y
+        via2 $x $corner_y
+        dict lappend drops vss [list $x $corner_y]
+    }
 
     # every port drops on met3 to the bottom edge and is labelled there
     set index 0
@@ -279,13 +286,15 @@ proc tersize::array::finish {name segments ports mag gds} {
         if {![dict exists $drops $port]} {
             tersize::fail "port $port has no place in the array"
         }
-        lassign [dict get $drops $port] x y
-        set half [expr {$track_width / 2.0}]
-        tersize::rect metal3 [expr {$x - $half}] $bottom_edge [expr {$x + $half}] [expr {max($y + 0.17, $bottom_edge + 0.75)}]
-        box values {*}[lmap value [list [expr {$x - $half}] $bottom_edge [expr {$x + $half}] [expr {$bottom_edge + $track_width}]] \
-            {string cat [tersize::on_grid $value] um}]
-        label $port c metal3
-        port make $index
+        foreach place [dict get $drops $port] {
+            lassign $place x y
+            set half [expr {$track_width / 2.0}]
+            tersize::rect metal3 [expr {$x - $half}] $bottom_edge [expr {$x + $half}] [expr {max($y + 0.17, $bottom_edge + 0.75)}]
+            box values {*}[lmap value [list [expr {$x - $half}] $bottom_edge [expr {$x + $half}] [expr {$bottom_edge + $track_width}]] \
+                {string cat [tersize::on_grid $value] um}]
+            label $port c metal3
+            port make $index
+        }
     }
 
     # the source cell beside the .mag that uses it

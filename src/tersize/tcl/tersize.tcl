@@ -27,6 +27,7 @@ namespace eval tersize {
     # met3 pin risers
     variable riser_width 0.34
     variable riser_spacing 0.7
+    variable supply_step 8.0
 
     # taps below the row
     variable tap_height 0.5
@@ -561,6 +562,7 @@ proc tersize::risers {ports sides placed strips tap_centre} {
     variable taps
     variable riser_width
     variable riser_spacing
+    variable supply_step
 
     box values 0 0 1um 1um
     set per_um [lindex [box values] 2]
@@ -605,44 +607,125 @@ proc tersize::risers {ports sides placed strips tap_centre} {
             set stack 1
         }
 
+        # then any place on the track clear of every met2 column that crosses it
+        set extra {}
+        if {!$stack && [dict exists $placed $port]} {
+            for {set x [expr {$x1 + 0.3}]} {$x <= $x2 - 0.3} {set x [expr {$x + 0.1}]} {
+                if {[clear_of_columns $x $y $placed]} {lappend extra $x}
+            }
+        }
+
+        # the riser's span, at least 0.75 um long for the met3 minimum area
+        if {$side eq "top"} {
+            set span [list [expr {min($y - 0.165, $high - 0.75)}] $high]
+        } else {
+            set span [list $low [expr {max($y + 0.165, $low + 0.75)}]]
+        }
+        lassign $span span_low span_high
+
         set place ""
-        foreach x [lsort -real $candidates] {
-            set free 1
-            foreach other $chosen {
-                if {abs($other - $x) < $riser_spacing} {set free 0}
+        set on_column 1
+        foreach group [list [lsort -real $candidates] $extra] {
+            foreach x $group {
+                set free 1
+                foreach other $chosen {
+                    lassign $other other_x other_low other_high
+                    if {abs($other_x - $x) < $riser_spacing && $span_low < $other_high + 0.3 && $span_high > $other_low - 0.3} {
+                        set free 0
+                    }
+                }
+                if {$free} {
+                    set place $x
+                    break
+                }
             }
-            if {$free} {
-                set place $x
-                break
-            }
+            if {$place ne ""} break
+            set on_column 0
         }
         if {$place eq ""} {
             fail "port $port has no free place for its riser"
         }
         set x [on_grid $place]
-        lappend chosen $x
+        lappend chosen [list $x $span_low $span_high]
+        riser $port $index $x $y $side $span_low $span_high [expr {$stack || !$on_column}]
 
-        if {$stack} {
-            via1 $x $y
+        # A supply strip gets a riser at least every supply_step, so that no device sits
+        # behind a long met1 strip and a single via stack.
+        set placed_here [list $x]
+        foreach strip $strips {
+            lassign $strip net x1 x2
+            if {$net ne $port} continue
+            for {set x [expr {$x1 + 0.3}]} {$x <= $x2 - 0.3} {set x [expr {$x + 0.1}]} {
+                set free 1
+                foreach other $placed_here {
+                    if {abs($other - $x) < $supply_step} {set free 0}
+                }
+                foreach net [array names taps] {
+                    foreach item $taps($net) {
+                        if {abs([lindex $item 0] - $x) < 0.5} {set free 0}
+                    }
+                }
+                foreach other $chosen {
+                    lassign $other other_x other_low other_high
+                    if {abs($other_x - $x) < $riser_spacing && $span_low < $other_high + 0.3 && $span_high > $other_low - 0.3} {
+                        set free 0
+                    }
+                }
+                if {!$free} continue
+                set x [on_grid $x]
+                lappend placed_here $x
+                lappend chosen [list $x $span_low $span_high]
+                riser $port $index $x $tap_centre $side $span_low $span_high 1
+            }
         }
-        via2 $x $y
-        set half [expr {$riser_width / 2.0}]
-        # at least 0.75 um long, for the met3 minimum area
-        if {$side eq "top"} {
-            set start [expr {min($y - 0.165, $high - 0.75)}]
-            rect metal3 [expr {$x - $half}] $start [expr {$x + $half}] $high
-            set label_y1 [expr {$high - $riser_width}]
-            set label_y2 $high
-        } else {
-            set stop [expr {max($y + 0.165, $low + 0.75)}]
-            rect metal3 [expr {$x - $half}] $low [expr {$x + $half}] $stop
-            set label_y1 $low
-            set label_y2 [expr {$low + $riser_width}]
-        }
-        box values [on_grid [expr {$x - $half}]]um [on_grid $label_y1]um [on_grid [expr {$x + $half}]]um [on_grid $label_y2]um
-        label $port c metal3
-        port make $index
     }
+}
+
+# One met3 riser from a via stack at (x, y) to the cell edge, labelled there as port index
+proc tersize::riser {port index x y side span_low span_high with_via1} {
+    variable riser_width
+    if {$with_via1} {
+        via1 $x $y
+    }
+    via2 $x $y
+    set half [expr {$riser_width / 2.0}]
+    rect metal3 [expr {$x - $half}] $span_low [expr {$x + $half}] $span_high
+    if {$side eq "top"} {
+        set label_y1 [expr {$span_high - $riser_width}]
+        set label_y2 $span_high
+    } else {
+        set label_y1 $span_low
+        set label_y2 [expr {$span_low + $riser_width}]
+    }
+    box values [on_grid [expr {$x - $half}]]um [on_grid $label_y1]um [on_grid [expr {$x + $half}]]um [on_grid $label_y2]um
+    label $port c metal3
+    port make $index
+}
+
+# True where a via stack at (x, y) keeps met2 spacing to every column of the cell
+proc tersize::clear_of_columns {x y placed} {
+    variable tracks
+    variable taps
+    variable tap_centre_y
+    foreach net [array names tracks] {
+        lassign [dict get $placed $net] a b c d
+        set centre [expr {($b + $d) / 2.0}]
+        foreach item $tracks($net) {
+            lassign $item cx cy
+            if {abs($cx - $x) < 0.5 && $y >= min($cy, $centre) - 0.4 && $y <= max($cy, $centre) + 0.4} {
+                return 0
+            }
+        }
+    }
+    foreach net [array names taps] {
+        foreach item $taps($net) {
+            lassign $item cx cy
+            if {abs($cx - $x) < 0.5 && $y >= $tap_centre_y - 0.4 && $y <= $cy + 0.4} {
+                return 0
+            }
+        }
+    }
+    return 1
 }
 
 proc tersize::finish {ports mag gds {sides {}}} {
@@ -651,6 +734,7 @@ proc tersize::finish {ports mag gds {sides {}}} {
     place
     connect
     lassign [draw_taps] tap_centre strips
+    variable tap_centre_y $tap_centre
     set placed [draw_tracks]
     if {[dict size $sides]} {
         risers $ports $sides $placed $strips $tap_centre

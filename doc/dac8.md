@@ -110,7 +110,7 @@ Every cell but the source matrix is drawn by our row generator (src/tersize/tcl/
 
 Source and drain contacts rise on met2 to met1 tracks above the row, one track per net, packed into as few rows as fit. Contacts on the bulk net drop instead to a p+ tap strip on vss below the nfets, and to an n+ tap strip on vdd inside the nwell of the pfets. A strip has single contacts at most 5 um apart, because a contact along its whole length adds a resistor node per cut to the RC extraction. Gate pads are joined by met1 bars that reach a met2 column left of each device.
 
-The ports of dac8_unit and dac8_unit_nvt are labelled on met1 in the top cell, in the port order of the subcircuit. Every cell that dac8_core places instead brings each port on met3 to its top or bottom edge, where it is labelled. The met3 riser starts on a via of the port's own net, at the end of one of its met2 columns or on its tap strip, so it crosses no met2 of another net, and risers keep 0.7 um apart. The native cascodes of the _nvt cells carry the thick-oxide marker (hvi, GDS 75/20), and each device keeps at least 3 um to its neighbours, so the edge of the marker stays clear of thin devices. The cells are not packed for area yet. Each is a single row, and the width of dac8_unit comes mostly from its 16.93 um source.
+The ports of dac8_unit and dac8_unit_nvt are labelled on met1 in the top cell, in the port order of the subcircuit. Every cell that dac8_core places instead brings each port on met3 to its top or bottom edge, where it is labelled. The met3 riser starts on a via of the port's own net, at the end of one of its met2 columns, on its met1 track clear of other met2, or on its tap strip, so it crosses no met2 of another net. Risers keep 0.7 um apart where their spans overlap. vdd and vss rise from their tap strips at least every 8 um, each riser labelled with the port's name. The native cascodes of the _nvt cells carry the thick-oxide marker (hvi, GDS 75/20), and each device keeps at least 3 um to its neighbours, so the edge of the marker stays clear of thin devices. The cells are not packed for area yet. Each is a single row, and the width of dac8_unit comes mostly from its 16.93 um source.
 
 | Cell | Size (um) |
 |---|---|
@@ -141,7 +141,7 @@ The guard ring is a p+ tap 0.6 um wide with contacts, li1 and met1 over its whol
 
 The array is 329.38 x 86.595 um (28,523 um²) in the GDS of `tersize build designs/dac8` from the committed sizing.json. The 324 gates take 44 % of it.
 
-The segment, vbias and vss ports drop on met3 to the bottom edge of the array, where they are labelled. Each segment's drop lies in the free band between two slot columns, clear of the drain tracks, and its channel track reaches it.
+The segment, vbias and vss ports drop on met3 to the bottom edge of the array, where they are labelled. vss drops from both lower corners of the ring and from five bands between slot columns that no segment uses. Each segment's drop lies in the free band between two slot columns, clear of the drain tracks, and its channel track reaches it.
 
 Our own layout check (src/tersize/arraycheck.py, `make arraycheck`) reads the GDS through KLayout's netlist extraction. It finds the guard ring closed on tap, li1 and met1 and on vss, a dummy with every terminal on vss at each of the 68 ring positions, one device at each slot, and the centroid of every segment of four or more units within a tenth of a pitch of the matrix center. It prints the offset of every segment. On the array above, the 15 thermometer segments and b3, b2 and b1 sit at the center, and b0 at -0.5 pitch in x and +0.5 pitch in y (-9.005 um, +1.907 um), which is its central slot.
 
@@ -160,9 +160,9 @@ Each switch sits centred over its latch. A channel holds one met4 trunk per net,
 
 The build also writes Magic's abstract of the core (`lef write -hide`) to build/dac8/lef. That LEF and the xschem symbol of the core are committed in designs/dac8/views by `make views`, and signoff's rebuilt check fails when a build differs from them. Track order breaks ties by net name, so the same sizing.json gives the same layout whatever Python's hash seed.
 
-The core is 1369.17 x 192.015 um (262,901 um²) from the committed sizing.json, 13 times the 20,000 um² of the core_area stretch row. Its width is set by the latch row, 19 single-row latches of 69.7 um each. A latch drawn in two rows, or a row generator that shares diffusion between devices, is where the area will come from.
+The core is 1369.17 x 210.415 um (288,094 um²) from the committed sizing.json, 14 times the 20,000 um² of the core_area stretch row. Its width is set by the latch row, 19 single-row latches of 69.7 um each. A latch drawn in two rows, or a row generator that shares diffusion between devices, is where the area will come from.
 
-signoff's drc, lvs and pex pass on dac8_core and on every cell below it (`signoff run signoff/dac8.toml --only drc,lvs,pex -j 4`, with dac8_core's layout listed, on the working tree that added the core layout). The RC extraction holds 2,347 devices, because Magic extracts each finger of a multi-finger device as its own transistor, with 38,506 resistors and 15,062 capacitors. One run of the dc testbench on that netlist at tt_27C_1v20 took 29 minutes (`signoff sim signoff/dac8.toml dc --corner tt_27C_1v20 --samples 0 -j 1`), against the 20 s budget, because Newton falls back to gmin stepping on the large resistor network. It also read about 922 uA on both outputs at codes 156 and 172, a false operating point, so its INL and DNL came out near 800 LSB. The same run on a capacitance-only extraction (the configuration with parasitics = "c") took 81 s including the extraction, with INL 0.00243 LSB, DNL 0.0000392 LSB and full scale 254.970 uA, equal to the schematic's 0.00245 LSB, 0.00004 LSB and 254.968 uA. A study of these runs (design review, Where the time goes on the extracted core) found about 22 Newton iterations per code step, on the schematic too, at about 50 ms each on the RC netlist, and traced the false operating point to a collapsed-supply state: the cells reach the vdd and vss trunks through one met3 riser each, so a piece of either mesh lies over 100 ohm from its port. Until a smaller RC netlist and stiffer supply rails bring a run within its budget, signoff/dac8.toml does not list the core's layout, so every row of dac8_core stays judged on the schematic and pending.
+signoff's drc, lvs and pex pass on dac8_core and on every cell below it (`signoff run signoff/dac8.toml --only drc,lvs,pex -j 4`, with dac8_core's layout listed, on the working tree that added the core layout). The RC extraction holds 2,347 devices, because Magic extracts each finger of a multi-finger device as its own transistor, with 38,506 resistors and 15,062 capacitors. One run of the dc testbench on that netlist at tt_27C_1v20 took 29 minutes (`signoff sim signoff/dac8.toml dc --corner tt_27C_1v20 --samples 0 -j 1`), against the 20 s budget, because Newton falls back to gmin stepping on the large resistor network. It also read about 922 uA on both outputs at codes 156 and 172, a false operating point, so its INL and DNL came out near 800 LSB. The same run on a capacitance-only extraction (the configuration with parasitics = "c") took 81 s including the extraction, with INL 0.00243 LSB, DNL 0.0000392 LSB and full scale 254.970 uA, equal to the schematic's 0.00245 LSB, 0.00004 LSB and 254.968 uA. A study of these runs (design review, Where the time goes on the extracted core) found about 22 Newton iterations per code step, on the schematic too, at about 50 ms each on the RC netlist, and traced the false operating point to a collapsed-supply state, in which the vdd and vss pieces of the extraction sit far from their ports. Seen from its port, the median device terminal on vdd lay 168 ohm away and on vss 123 ohm. Supply risers every 8 um, seven vss drops from the array and 4 um supply trunks brought this to 114 and 120 ohm, so most of it lies in the cells' own contacts and li1, which has not been traced further. Until a smaller RC netlist and stiffer supply rails bring a run within its budget, signoff/dac8.toml does not list the core's layout, so every row of dac8_core stays judged on the schematic and pending.
 
 ## Static testbenches
 
