@@ -133,6 +133,26 @@ def test_dc_deck_with_a_stuck_bit_leaves_codes_unwritten(bench_deck, tmp_path):
         dc_figures(run_stand_in(tmp_path, lines))
 
 
+def test_dc_deck_solves_a_point_off_full_scale_again(bench_deck, tmp_path):
+    from tersize.measure import read_table
+    from tersize.spice import run_deck
+
+    # the stand-in sinks 1 mA more on outp at sweep point 100, so that point misses full scale
+    lines = stand_in_deck(bench_deck)
+    lines.insert(lines.index(".ends"), "bfalse outp vss i = abs(v(code) - 100) < 0.5 ? 1m : 0")
+    lines = [line.replace("dac8_core vdd vss", "dac8_core vdd vss code") if line.startswith(".subckt") else line
+             for line in lines]
+    lines = [re.sub(r"^(xdac vdd 0)", r"\1 code", line) for line in lines]
+    output = run_deck("\n".join(lines) + "\n", tmp_path, timeout=60)
+
+    # solved again from a cold start, the point keeps the extra 1 mA at the code it applied
+    assert "points solved again 1" in output
+    table = read_table(tmp_path / "dc_0.data", ["code", "ioutp", "ioutn"])
+    code = 100 ^ 50
+    assert table["ioutp"][code] == pytest.approx(1e-3 + expected_units(code) * 1e-6, rel=1e-6)
+    assert table["ioutp"][code + 1] == pytest.approx(expected_units(code + 1) * 1e-6, rel=1e-6)
+
+
 def test_core_templates_include_the_cell_under_test():
     # CACE netlists the cell apart from the testbench and includes it by this line
     templates = sorted((ROOT / "designs/dac8/cace/templates").glob("*.sch"))

@@ -105,6 +105,29 @@ let applied = applied + 16 * (v(bit4) gt half) + 32 * (v(bit5) gt half) + 64 * (
 * back to code order; each load current flows from vdd through its 0 V source into the output
 let gray_ioutp = i(vmeasp)
 let gray_ioutn = i(vmeasn)
+
+* A point whose load currents miss full scale by more than 20 % is a false operating point
+* that gmin stepping accepted with bypass on (both outputs near a milliampere), so it is
+* solved again from a cold start without bypass. The log counts these points.
+let expected = 255e-6 * CACE\{iref\}
+let total = gray_ioutp + gray_ioutn
+let point = 0
+let solved = 0
+repeat 256
+  if abs(total[point] - expected) > 0.2 * expected
+    option bypass=0
+    alter vcode dc = $&point
+    op
+    set fixed = $curplot
+    setplot dc1
+    let gray_ioutp[point] = \{$fixed\}.vmeasp#branch
+    let gray_ioutn[point] = \{$fixed\}.vmeasn#branch
+    let solved = solved + 1
+  end
+  let point = point + 1
+end
+echo points solved again $&solved
+
 let code = vector(256) * 0 - 1
 let ioutp = vector(256) * 0
 let ioutn = vector(256) * 0

@@ -170,9 +170,11 @@ The dc and supply testbenches are xschem templates in designs/dac8/cace/template
 
 The dc testbench sweeps one code source from 0 to 255 in a single .dc run, and eight behavioural sources put the bits of a code on d[7:0]. The codes are applied in Gray order: point n of the sweep applies code n XOR (n >> 1), so exactly one bit, and with it one segment or one binary group, changes from one point to the next, and Newton starts each point from a solution that differs from it in one segment only. Bit k is floor((n + 2^k + 0.5) / 2^(k+1)) mod 2, and the half-code offset keeps every bit level clear of a step. After the sweep the control block reads the applied code back from the bit nodes and writes each point at its code, so the data file is in code order. A code that no point applied is written as -1 and fails the measure.
 
+Where Newton fails at a point, ngspice falls back to gmin stepping, and with bypass on that can settle on a false operating point in which the supply mesh collapses and both outputs sink about a milliampere. Before writing, the control block therefore solves every point whose two load currents miss 255 units by more than 20 % again, by an `op` from a cold start with bypass off, and prints how many it solved (`points solved again N` in the run log). A point that is still off full scale keeps its value and fails the rows. On main's schematic no point has needed it. With switch fingers of at most 10 um (the `fingers` branch), four points at ff_m40C_1v32 did, and the run then gave INL 0.00498 LSB and DNL 0.00112 LSB, where it had read 1219 LSB.
+
 The kit's ngspice init selects the HSPICE compatible mode (ngbehavior=hsa), which the kit's model files need while they are read. In that mode ngspice solves every point of a .dc sweep from a cold start, and from a cold start this core needs gmin stepping, because the cascode drain of each segment is fed by a near-ideal current and set only by the exponential characteristic of its conducting switch. The control block therefore leaves the mode once the deck and its mismatch draw are read. `unset ngbehavior` alone changed nothing in the probes, while sourcing a script after it left the mode, so the deck writes a script file whose only line is `*ng_script` and sources it. The sweep also saves only the two load currents and the bit nodes and uses bypass and the KLU solver. A step of one LSB moves a load node by only 1 mV, so the run uses reltol = 1e-5.
 
-Under CACE each template includes the cell under test by `.include CACE{DUT_path}` and takes its seed from the sample number, and `tersize build` drops both lines from the decks for signoff, which supplies the cells and the seed itself. The deck writes the code and both load currents to a data file, and tersize.measure computes the figures from it, both as signoff's post script (`.venv/bin/python -m tersize.measure dc`) and in CACE's postprocess script (designs/dac8/cace/scripts). tests/test_bench.py runs the built deck on a behavioural stand-in for the core, checks the Gray order and the place of every code, and checks that a bit stuck at 0 fails the measure.
+Under CACE each template includes the cell under test by `.include CACE{DUT_path}` and takes its seed from the sample number, and `tersize build` drops both lines from the decks for signoff, which supplies the cells and the seed itself. The deck writes the code and both load currents to a data file, and tersize.measure computes the figures from it, both as signoff's post script (`.venv/bin/python -m tersize.measure dc`) and in CACE's postprocess script (designs/dac8/cace/scripts). tests/test_bench.py runs the built deck on a behavioural stand-in for the core, checks the Gray order and the place of every code, checks that a bit stuck at 0 fails the measure, and checks that a point with 1 mA too much is solved again and keeps its value.
 
 | Figure | Definition |
 |---|---|
