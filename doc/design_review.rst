@@ -85,7 +85,7 @@ check unseen, and low where only run time is at stake.
        one that stops at 85 %, end offsets of 0.45 and 0.55 LSB, a latch that lets the code
        through before its edge, and a first-order step against tau ln 256),
        test_deck_on_a_stand_in_against_hand (5.545 ns against 1 ns x ln 256), and the
-       settling row at every corner (12.06 ns at sf_m40C_1v08 on the schematic).
+       settling row at every corner (12.65 ns at sf_m40C_1v08 on the schematic).
    * - R8
      - A native cascode at L = 1 um stops ngspice, because the kit models nfet_03v3_nvt only
        from 0.5 to 0.908 um.
@@ -139,7 +139,7 @@ check unseen, and low where only run time is at stake.
      - medium
      - An own row at every corner that the held level stays within 0.5 LSB while every d bit
        is inverted (dac8 description, Latch hold row).
-     - Own row latch_hold at every corner from the settle testbench, 0.111 LSB at
+     - Own row latch_hold at every corner from the settle testbench, 0.106 LSB at
        ff_m40C_1v08 on the schematic. tests/test_settle.py
        test_hold_excursion_on_each_output (0.49 and 0.51 LSB on each output) and
        test_deck_on_a_stand_in_with_transparent_lower_latches (both steps pass, and the hold
@@ -502,8 +502,7 @@ Where the time goes on the extracted core
 
 These runs were made by hand on copies of signoff's decks on 2026-12-25, one thread each, on
 the netlist above (rc2347), on a variant with switch fingers of at most 10 um and logic
-fingers of at most 12 um (1,427 transistors, 25,108 resistors, kept on the ``fingers``
-branch) and on one with switch and cascode fingers of at most 20 um (rc1080: 1,080
+fingers of at most 12 um (1,427 transistors, 25,108 resistors, as on main now) and on one with switch and cascode fingers of at most 20 um (rc1080: 1,080
 transistors, 19,352 resistors). ``rusage all`` in the deck gave the iteration counts.
 
 - A Gray step that does not restart needs about 22 Newton iterations, on the schematic too
@@ -523,11 +522,12 @@ transistors, 19,352 resistors). ``rusage all`` in the deck gave the iteration co
   0.39 V, every latch output near mid-rail and 31 mA from the supply. A cold ``op`` at the
   same code with ``bypass=0`` found the healthy state in 42 s. Seen from its port, a piece of
   the vdd mesh lies 129 ohm away in the median (348 ohm at most), and a piece of vss 111 ohm
-  (525 ohm), because the cells reach the channel trunks through one met3 riser and one via
-  stack each. The same rails are the likely cause of the 1.7 % loss of full scale.
-- The same kind of state appeared on the schematic of the ``fingers`` branch at
-  ff_m40C_1v32 (codes 74 and 77, about 1.29 mA on both outputs, iref near 1 mV and 114 mA
-  from the supply in a fresh ``op``), which is why that branch is not on main.
+  (525 ohm), in that first layout, where every cell reached the channel trunks through one met3
+  riser and one via stack. The same rails are the likely cause of the 1.7 % loss of full scale.
+- The same kind of state appeared on the schematic with the wider fingers at ff_m40C_1v32
+  (codes 74 and 77, about 1.29 mA on both outputs, iref near 1 mV and 114 mA from the supply
+  in a fresh ``op``). The dc testbench now solves such points again (dac8 description,
+  Static testbenches), which gave INL 0.00498 LSB and DNL 0.00112 LSB there.
 - No option set brought a whole RC sweep within 20 minutes: reltol 1e-4, itl2 of 50 to 500,
   bypass on and off, KLU against sparse, the nodesets and a transient start-up were tried.
   On the 1,427-transistor netlist a supply run at tt_27C_1v20 took 8.6 minutes (251.86 uA,

@@ -1,4 +1,5 @@
 import json
+import math
 import re
 import time
 from pathlib import Path
@@ -6,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from tersize import rules
-from tersize.cells import core_cells, design_cells, device_count, expand, size_of
+from tersize.cells import SEGMENT_FINGER, core_cells, design_cells, device_count, expand, segment_size, size_of
 from tersize.spice import model_lines, read_subckts, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -147,10 +148,23 @@ def test_switch_sizes_scale_with_weight(netlist, weight):
         params = cell.instances[name].params
         return float(params["w"]), float(params["l"]), int(params["nf"])
 
+    # the unit's width times the weight, in fingers of at most SEGMENT_FINGER
+    def fingers(width):
+        return math.ceil(weight * width / SEGMENT_FINGER - 1e-9)
+
     assert size("XMC") == pytest.approx((weight * cascode["w"], cascode["l"], weight * cascode["nf"]))
     for name in ("XMP", "XMN"):
-        assert size(name) == pytest.approx((weight * switch["w"], switch["l"], weight * switch["nf"]))
+        assert size(name) == pytest.approx((weight * switch["w"], switch["l"], fingers(switch["w"])))
     assert cell.instances["XMC"].model == f"sky130_fd_pr__{SIZING['cascode']}"
+
+
+@pytest.mark.parametrize("weight, width, expected", [(16, 5.0, 8), (16, 2.07, 4), (2, 5.0, 1), (5, 2.0, 1),
+                                                     (6, 2.0, 2)])
+def test_segment_fingers_stay_within_the_widest_finger(weight, width, expected):
+    size = segment_size({"model": "nfet_01v8_lvt", "w": width, "l": 0.15, "nf": 2}, weight)
+    assert size["nf"] == expected
+    assert size["w"] == pytest.approx(weight * width)
+    assert size["w"] / size["nf"] <= SEGMENT_FINGER
 
 
 def test_logic_uses_plain_devices_at_the_short_length():

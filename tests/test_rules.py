@@ -4,8 +4,8 @@ from tersize import rules
 
 
 def test_logic_rules():
-    assert rules.logic(rules.PFET, 9.0) == {"model": "pfet_01v8", "w": 9.0, "l": 0.15, "nf": 3}
-    assert rules.logic(rules.NFET, 4.0)["nf"] == 1 and rules.logic(rules.NFET, 4.01)["nf"] == 2
+    assert rules.logic(rules.PFET, 27.0) == {"model": "pfet_01v8", "w": 27.0, "l": 0.15, "nf": 3}
+    assert rules.logic(rules.NFET, 12.0)["nf"] == 1 and rules.logic(rules.NFET, 12.01)["nf"] == 2
     assert rules.logic(rules.NFET, 0.1)["w"] == rules.N_BASE
     with pytest.raises(ValueError):
         rules.logic("nfet_01v8_lvt", 1.0)

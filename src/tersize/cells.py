@@ -1,5 +1,6 @@
 """Device-level topology of the dac8 cells."""
 
+import math
 import re
 from dataclasses import dataclass, field
 
@@ -172,10 +173,22 @@ def design_cells(sizing: dict, prefix: str) -> list[Cell]:
 
 # Segment switches
 
+# Widest finger of a segment's switches. The unit's fingers times the weight would give the
+# weight-16 segment 64 switch fingers, and Magic extracts each as its own transistor. The
+# cascode keeps the unit's fingers, which set the output impedance.
+SEGMENT_FINGER = 10.0
+
+
+def segment_size(size: dict, weight: int) -> dict:
+    """The unit's device times the weight, in as few fingers as SEGMENT_FINGER allows."""
+    w = round(size["w"] * weight, 6)
+    return dict(size, w=w, nf=max(1, math.ceil(w / SEGMENT_FINGER - 1e-9)))
+
+
 def switch_cell(name: str, sizing: dict, weight: int) -> Cell:
     cascode = sizing.get("cascode")
     unit_cascode = size_of(sizing, f"unit.cascode.{cascode}")
-    switch = scaled(size_of(sizing, "unit.switch"), weight)
+    switch = segment_size(size_of(sizing, "unit.switch"), weight)
     devices = [
         device("MC", "nc", "vcas", "src", "vss", scaled(unit_cascode, weight), cascode),
         device("MP", "outp", "dp", "nc", "vss", switch, "nfet_01v8_lvt"),

@@ -8,8 +8,9 @@ PFET = "pfet_01v8"
 # shortest channel, since the logic only switches
 LENGTH = 0.15
 
-# widest finger, which keeps the latch row low
-FINGER = 4.0
+# Widest finger. Every latch and decoder device is then a single finger, because Magic extracts
+# each finger as its own transistor and ngspice reads a netlist of many kit devices slowly.
+FINGER = 12.0
 
 # Pull-ups are three times as wide as the pull-downs they oppose. That balances them at tt, and no
 # gate is ratioed, so the slow pfet corners cost speed, not levels.

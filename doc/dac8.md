@@ -44,7 +44,7 @@ dac8_core and the cells below it are written by `tersize build` as schematics an
 
 | Cell | Contents |
 |---|---|
-| dac8_switch1, 2, 4, 8, 16 | the cascode and the switch pair of one segment, each one multi-finger device with the width and fingers of the unit times the weight, so the width per uA and with it the cascode drain voltage stay those of the unit |
+| dac8_switch1, 2, 4, 8, 16 | the cascode and the switch pair of one segment, each one multi-finger device with the width of the unit times the weight, so the width per uA and with it the cascode drain voltage stay those of the unit. The cascode also keeps the unit's fingers, which set the output impedance. The switches use fingers of at most 10 um (8 fingers at weight 16 instead of 32), because Magic extracts every finger as its own transistor |
 | dac8_latch | dual-rail latch of nfet_01v8 and pfet_01v8 with its own clk inverter. Clocked inverters write both storage nodes from d and from its inverse while clk is high, and a cross-coupled pair of clocked inverters holds them while clk is low. The output inverters drive dp and dn, sized for the gates of the weight-16 switches |
 | dac8_decoder | 4-to-15 thermometer decoder, one compound CMOS gate and an inverter per output, each t_k high when d[7:4] exceeds k |
 | dac8_array | the 16 x 16 source matrix with 255 unit sources, one spare dummy and a ring of 68 dummies, every dummy terminal on vss. Devices are named by slot (XU_row_col, XD_row_col) |
@@ -56,7 +56,7 @@ Within a quarter-turn orbit the linear part of a gradient cancels, and so do its
 
 ### Logic sizing
 
-The latch, the switch drivers and the decoder use nfet_01v8 and pfet_01v8 at the shortest length of 0.15 um, because they only switch. The smallest nfet is 0.42 um wide, the narrowest model bin, and no finger is wider than 4 um, which keeps the latch row low.
+The latch, the switch drivers and the decoder use nfet_01v8 and pfet_01v8 at the shortest length of 0.15 um, because they only switch. The smallest nfet is 0.42 um wide, the narrowest model bin, and no finger is wider than 12 um, so every latch and decoder device is a single finger. A 4 um limit kept the latch row 7.8 um lower, but gave each latch 32 extracted transistors instead of 24.
 
 Every pull-up is three times as wide as the pull-down it opposes, which balances the two at tt. At ss, -40 C and 1.08 V the threshold of pfet_01v8 rises to about 0.8 V, and a 1 um pfet then gives about 7 uA at full gate drive, against about 60 uA from a 1 um nfet_01v8. We do not widen the pfets for that corner. No gate is ratioed, so its levels hold at any ratio, and the slow corners are met by speed margin instead.
 
@@ -118,10 +118,12 @@ The ports of dac8_unit and dac8_unit_nvt are labelled on met1 in the top cell, i
 | dac8_unit_nvt | 29.71 x 8.145 |
 | dac8_bias | 88.785 x 10.055 |
 | dac8_bias_nvt | 73.085 x 10.055 |
-| dac8_switch1, 2, 4, 8 | 8.965, 12.175, 18.595, 31.435 x 8.15 |
-| dac8_switch16 | 57.115 x 8.15 |
-| dac8_latch | 69.725 x 15.04 |
-| dac8_decoder | 354.245 x 36.23 |
+| dac8_switch1 | 7.925 x 10.34 |
+| dac8_switch2 | 9.215 x 15.34 |
+| dac8_switch4, 8 | 12.835, 19.915 x 15.65 |
+| dac8_switch16 | 34.075 x 15.65 |
+| dac8_latch | 65.645 x 22.85 |
+| dac8_decoder | 352.165 x 37.49 |
 
 The sizes are the bounding boxes of the GDS files that `tersize build designs/dac8` wrote from the committed sizing.json.
 
@@ -160,9 +162,9 @@ Each switch sits centred over its latch. A channel holds one met4 trunk per net,
 
 The build also writes Magic's abstract of the core (`lef write -hide`) to build/dac8/lef. That LEF and the xschem symbol of the core are committed in designs/dac8/views by `make views`, and signoff's rebuilt check fails when a build differs from them. Track order breaks ties by net name, so the same sizing.json gives the same layout whatever Python's hash seed.
 
-The core is 1369.17 x 210.415 um (288,094 um²) from the committed sizing.json, 14 times the 20,000 um² of the core_area stretch row. Its width is set by the latch row, 19 single-row latches of 69.7 um each. A latch drawn in two rows, or a row generator that shares diffusion between devices, is where the area will come from.
+The core is 1291.65 x 226.985 um (293,185 um²) from the committed sizing.json, 15 times the 20,000 um² of the core_area stretch row. Its width is set by the latch row, 19 single-row latches of 65.6 um each. A latch drawn in two rows, or a row generator that shares diffusion between devices, is where the area will come from.
 
-signoff's drc, lvs and pex pass on dac8_core and on every cell below it (`signoff run signoff/dac8.toml --only drc,lvs,pex -j 4`, with dac8_core's layout listed, on the working tree that added the core layout). The RC extraction holds 2,347 devices, because Magic extracts each finger of a multi-finger device as its own transistor, with 38,506 resistors and 15,062 capacitors. One run of the dc testbench on that netlist at tt_27C_1v20 took 29 minutes (`signoff sim signoff/dac8.toml dc --corner tt_27C_1v20 --samples 0 -j 1`), against the 20 s budget, because Newton falls back to gmin stepping on the large resistor network. It also read about 922 uA on both outputs at codes 156 and 172, a false operating point, so its INL and DNL came out near 800 LSB. The same run on a capacitance-only extraction (the configuration with parasitics = "c") took 81 s including the extraction, with INL 0.00243 LSB, DNL 0.0000392 LSB and full scale 254.970 uA, equal to the schematic's 0.00245 LSB, 0.00004 LSB and 254.968 uA. A study of these runs (design review, Where the time goes on the extracted core) found about 22 Newton iterations per code step, on the schematic too, at about 50 ms each on the RC netlist, and traced the false operating point to a collapsed-supply state, in which the vdd and vss pieces of the extraction sit far from their ports. Seen from its port, the median device terminal on vdd lay 168 ohm away and on vss 123 ohm. Supply risers every 8 um, seven vss drops from the array and 4 um supply trunks brought this to 114 and 120 ohm, so most of it lies in the cells' own contacts and li1, which has not been traced further. Until a smaller RC netlist and stiffer supply rails bring a run within its budget, signoff/dac8.toml does not list the core's layout, so every row of dac8_core stays judged on the schematic and pending.
+signoff's drc, lvs and pex pass on dac8_core and on every cell below it (`signoff run signoff/dac8.toml --only drc,lvs,pex -j 4`, with dac8_core's layout listed, on the working tree that added the core layout). Magic extracts each finger of a multi-finger device as its own transistor, so with the unit's fingers in every segment the RC extraction held 2,347 transistors, 38,506 resistors and 15,062 capacitors, and ngspice took about 2 minutes to read it. With the wider switch and logic fingers above, it holds 1,427 transistors and is read in 5 s (25,108 resistors on the layout of the working tree that made the change). One run of the dc testbench on that netlist at tt_27C_1v20 took 29 minutes (`signoff sim signoff/dac8.toml dc --corner tt_27C_1v20 --samples 0 -j 1`), against the 20 s budget, because Newton falls back to gmin stepping on the large resistor network. It also read about 922 uA on both outputs at codes 156 and 172, a false operating point, so its INL and DNL came out near 800 LSB. The same run on a capacitance-only extraction (the configuration with parasitics = "c") took 81 s including the extraction, with INL 0.00243 LSB, DNL 0.0000392 LSB and full scale 254.970 uA, equal to the schematic's 0.00245 LSB, 0.00004 LSB and 254.968 uA. A study of these runs (design review, Where the time goes on the extracted core) found about 22 Newton iterations per code step, on the schematic too, at about 50 ms each on the RC netlist, and traced the false operating point to a collapsed-supply state, in which the vdd and vss pieces of the extraction sit far from their ports. Seen from its port, the median device terminal on vdd lay 168 ohm away and on vss 123 ohm. Supply risers every 8 um, seven vss drops from the array and 4 um supply trunks brought this to 114 and 120 ohm, so most of it lies in the cells' own contacts and li1, which has not been traced further. Until a smaller RC netlist and stiffer supply rails bring a run within its budget, signoff/dac8.toml does not list the core's layout, so every row of dac8_core stays judged on the schematic and pending.
 
 ## Static testbenches
 
@@ -170,7 +172,7 @@ The dc and supply testbenches are xschem templates in designs/dac8/cace/template
 
 The dc testbench sweeps one code source from 0 to 255 in a single .dc run, and eight behavioural sources put the bits of a code on d[7:0]. The codes are applied in Gray order: point n of the sweep applies code n XOR (n >> 1), so exactly one bit, and with it one segment or one binary group, changes from one point to the next, and Newton starts each point from a solution that differs from it in one segment only. Bit k is floor((n + 2^k + 0.5) / 2^(k+1)) mod 2, and the half-code offset keeps every bit level clear of a step. After the sweep the control block reads the applied code back from the bit nodes and writes each point at its code, so the data file is in code order. A code that no point applied is written as -1 and fails the measure.
 
-Where Newton fails at a point, ngspice falls back to gmin stepping, and with bypass on that can settle on a false operating point in which the supply mesh collapses and both outputs sink about a milliampere. Before writing, the control block therefore solves every point whose two load currents miss 255 units by more than 20 % again, by an `op` from a cold start with bypass off, and prints how many it solved (`points solved again N` in the run log). A point that is still off full scale keeps its value and fails the rows. On main's schematic no point has needed it. With switch fingers of at most 10 um (the `fingers` branch), four points at ff_m40C_1v32 did, and the run then gave INL 0.00498 LSB and DNL 0.00112 LSB, where it had read 1219 LSB.
+Where Newton fails at a point, ngspice falls back to gmin stepping, and with bypass on that can settle on a false operating point in which the supply mesh collapses and both outputs sink about a milliampere. Before writing, the control block therefore solves every point whose two load currents miss 255 units by more than 20 % again, by an `op` from a cold start with bypass off, and prints how many it solved (`points solved again N` in the run log). A point that is still off full scale keeps its value and fails the rows. With the unit's fingers in every segment no point of the 85 dc runs needed it. With the switch fingers of at most 10 um, four points at ff_m40C_1v32 did (the run then gave INL 0.00498 LSB and DNL 0.00112 LSB, where it had read 1219 LSB).
 
 The kit's ngspice init selects the HSPICE compatible mode (ngbehavior=hsa), which the kit's model files need while they are read. In that mode ngspice solves every point of a .dc sweep from a cold start, and from a cold start this core needs gmin stepping, because the cascode drain of each segment is fed by a near-ideal current and set only by the exponential characteristic of its conducting switch. The control block therefore leaves the mode once the deck and its mismatch draw are read. `unset ngbehavior` alone changed nothing in the probes, while sourcing a script after it left the mode, so the deck writes a script file whose only line is `*ng_script` and sources it. The sweep also saves only the two load currents and the bit nodes and uses bypass and the KLU solver. A step of one LSB moves a load node by only 1 mV, so the run uses reltol = 1e-5.
 
@@ -237,6 +239,8 @@ All 45 corners were run at commit d5e4af7 with the settle bench and the latch_ho
 
 The settling time is worst at sf_m40C_1v08 (12.06 ns, 128 to 0) and the hold error at ff_m40C_1v08 (0.111 LSB, on outn). Settling ranges from 9.88 to 12.06 ns over the 45 corners and the hold error from 0.025 to 0.111 LSB. The 45 runs took 196 s on 2 cores. Alone on one core (`-j 1` under taskset), ngspice took 8.6 s at tt_27C_1v20 and 7.7 s at ss_m40C_1v08.
 
+With the switch fingers of at most 10 um (Core cells), the full signoff run of the working tree that made that change gives a worst settling time of 12.65 ns at sf_m40C_1v08 (9.93 ns least) and a worst hold error of 0.106 LSB at ff_m40C_1v08.
+
 ## Glitch testbench
 
 The glitch testbench measures the major-carry glitch, the step from code 127 to 128 at outp, in which the four binary segments (15 units) leave outp and the eighth thermometer segment (16 units) arrives. Supply, reference and loads are those of the static testbenches. One source (Vphase) carries the code through three phases, 127, 128 and 129, and the bit sources turn each phase into levels on d[7:0], so a move of Vphase is a code change with edges of 80 ps.
@@ -262,6 +266,8 @@ The measure gives no value when clk does not rise exactly twice, when the run do
 
 The figures are from `signoff sim` of the glitch bench on the schematic core at commit 4213d3e, with a copy of signoff/dac8.toml that holds the glitch and zout benches (`--schematic -j 1`, one corner a command, pinned to one core). The run time is the wall time of each command on a machine shared with other work, and two earlier runs of the same deck took 21.6, 19.0 and 18.9 s and 28.5, 22.6 and 20.4 s. All three exceed the stretch limit of 2 pV*s. In a run of the same deck that also wrote the switch gates, dp of the arriving thermometer segment crossed vdd/2 0.26 ns after the clk edge at tt_27C_1v20, and dp of the 8-unit segment 0.24 ns later. No segment left outp early, and yet outp rose 13.4 mV above its level at code 127 0.35 ns after the edge, while the load current fell from 127 to 113.6 uA. The bump is therefore charge that the rising gate of the 80 um switch couples into outp before the falling gates of the lower segments take it back. outp then fell 0.56 mV below its final level. At ss_m40C_1v08 the two gates crossed 0.87 ns apart, and outp rose 12.3 mV and then fell 4.4 mV below its final level. The deck of the tt_27C_1v20 run, run again by ngspice with reltol = 1e-6 or with the time step held to 10 ps, gave 6.24872 and 6.24809 pV*s against 6.24825 pV*s.
 
+Since the switches use fingers of at most 10 um (Core cells), the full signoff run of the working tree that made that change reads 6.352, 31.473 and 4.104 pV*s at the same three corners.
+
 tests/test_glitch.py holds the measure to hand integrals (rectangles, triangles and a doublet of both signs), shows that a clean step reads 0 and would read 1.9 pV*s without the subtraction, and shows that a reference 0.5 ns late or early reads 1 mV x 0.5 ns and adds to a glitch instead of cancelling it. It also runs the built deck on a stand-in core whose units follow their bits with one time constant. With equal time constants the major carry is a clean 1-unit step and reads 0, and with the 128-unit bit 20 ps slower it reads 128 mV x 20 ps = 2.56 pV*s.
 
 ## Output impedance testbench
@@ -279,6 +285,8 @@ cell_zout_mohm (`python -m tersize.measure zout`) is 255 times the impedance at 
 | ff_125C_1v32 | 5963.3 | 0.00093169 % | 5363.8 MOhm | 1.112 | 3.0 s |
 
 The zout figures come from the runs of the glitch table, and the droop and unit current (iout) from `signoff sim signoff/dac8.toml unit --schematic --corner tt_27C_1v20,ss_m40C_1v08,ff_125C_1v32 --samples 0` at the same commit. The droop of the unit testbench is a large-signal figure over 50 mV, and it gives the unit output resistance as 50 mV / (iout x droop), which the AC figure matches within 12 % at the three corners. tests/test_zout.py runs both benches at tt_27C_1v20 and holds the ratio within 20 %. Its other cases hold the measure to hand values, to the band and code checks just inside and past their limits, and run the built deck on a stand-in core whose outp has 20 MOhm beside its current source (255 x 20 MOhm = 5100 MOhm).
+
+With the switch fingers of at most 10 um, the full signoff run of the working tree that made that change reads 6814.1, 4367.5 and 5963.6 MOhm, 1.078, 1.168 and 1.112 times the unit figures above, and tests/test_zout.py still holds.
 
 Both templates take the single pvt condition, a corner name. `tersize build` writes build/dac8/corners/NAME.spice for each corner that a parameter of the datasheet runs at, with the .lib line of that section of the kit's combined library, .temp and .param vdd, and the templates include it as CACE{root}/../../build/dac8/corners/CACE{pvt}.spice, where CACE gives CACE{root} as the absolute path of designs/dac8. The decks for signoff drop that line, because signoff supplies models, temperature and supply. CACE 2.13 ran both parameters on the schematic with the same templates and scripts (`cace designs/dac8/cace/dac8.yaml -s schematic -p cell_zout` and `-p glitch_area`, absolute path of the datasheet, `-j 2`), and its summary, written by the postprocess scripts in designs/dac8/cace/scripts, agreed with both tables to its four digits (6.248, 27.970 and 4.215 pV*s, 6.464e9, 3.933e9 and 5.963e9 Ohm). The data of its glitch runs, read by `python -m tersize.measure glitch`, gave 6.248248, 27.970126 and 4.214917 pV*s. `tersize characterize designs/dac8 --parameter cell_zout --jobs 1` gave 3933.41 MOhm as the least of the three corners under either driver.
 
