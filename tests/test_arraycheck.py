@@ -4,7 +4,8 @@ import sys
 import klayout.db as db
 import pytest
 
-from tersize.arraycheck import check, extract, gather_devices, open_top
+from tersize.arraycheck import check, extract, gather_devices
+from tersize.layout import read_top
 
 # a 4 x 4 interior in a ring of 20 dummies, 8 um by 4 um slots, in dbu of 1 nm
 PITCH_X, PITCH_Y = 8000, 4000
@@ -231,7 +232,7 @@ def test_gate_centers_follow_instance_transformations(tmp_path):
         top.insert(db.CellInstArray(device.cell_index(), db.Trans(rotation, mirror, x, y)))
     layout.write(str(tmp_path / "lopsided.gds"))
 
-    layout, top = open_top(tmp_path / "lopsided.gds", None)
+    layout, top = read_top(tmp_path / "lopsided.gds", None)
     l2n, layers = extract(layout, top)
     l2n.netlist().flatten()
     devices = gather_devices(l2n, layers, l2n.netlist().circuit_by_name("top"), layout.dbu)

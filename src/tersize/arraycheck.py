@@ -71,24 +71,6 @@ class Report:
         return not self.failures
 
 
-def open_top(gds_path, cell):
-    if cell is not None:
-        return read_top(gds_path, cell)
-    gds_path = Path(gds_path)
-    if not gds_path.is_file():
-        raise LayoutError(f"no layout {gds_path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds_path))
-    except RuntimeError as error:
-        raise LayoutError(f"cannot read {gds_path}: {error}") from error
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        names = ", ".join(top.name for top in tops) or "none"
-        raise LayoutError(f"{gds_path} has {len(tops)} top cells ({names}), give one with --cell")
-    return layout, tops[0]
-
-
 def extract(layout, top):
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     layers = {name: l2n.make_polygon_layer(layout.layer(*pair), name) for name, pair in LAYERS.items()}
@@ -288,7 +270,7 @@ def label_failures(circuit):
 def check(gds_path, cell=None, ground="vss") -> Report:
     report = Report(cell=cell or "")
     try:
-        layout, top = open_top(gds_path, cell)
+        layout, top = read_top(gds_path, cell)
         report.cell = top.name
         l2n, layers = extract(layout, top)
         netlist = l2n.netlist()

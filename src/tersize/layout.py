@@ -185,7 +185,8 @@ def build_layouts(sizing: dict, build_dir: Path) -> list[Path]:
     return written
 
 
-def read_top(gds_path: Path, cell: str):
+def read_top(gds_path: Path, cell: str | None):
+    """The layout and its cell named cell, or its single top cell when cell is None."""
     import klayout.db as db
 
     gds_path = Path(gds_path)
@@ -196,6 +197,12 @@ def read_top(gds_path: Path, cell: str):
         layout.read(str(gds_path))
     except RuntimeError as error:
         raise LayoutError(f"cannot read {gds_path}: {error}") from error
+    if cell is None:
+        tops = layout.top_cells()
+        if len(tops) != 1:
+            names = ", ".join(top.name for top in tops) or "none"
+            raise LayoutError(f"{gds_path} has {len(tops)} top cells ({names}), give one with --cell")
+        return layout, tops[0]
     top = layout.cell(cell)
     if top is None:
         raise LayoutError(f"{gds_path} has no cell {cell}")
