@@ -27,13 +27,6 @@ namespace eval tersize::array {
     variable slots {}
 }
 
-# Via2 centred on (x, y) with its met2 and met3 landing
-proc tersize::array::via2 {x y} {
-    tersize::rect metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
-    tersize::rect metal3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
-    tersize::rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
 # A p+ tap strip with contacts, li and met1 over its whole length
 proc tersize::array::tap {x1 y1 x2 y2 metal_inset {ends 0.12}} {
     tersize::rect psubdiff $x1 $y1 $x2 $y2
@@ -162,7 +155,7 @@ proc tersize::array::finish {name segments ports mag gds} {
         # drain stub on met2 to the segment's track, gate up to the strap
         tersize::via1 [expr {$x + $drain_x}] [expr {$y + $drain_y}]
         tersize::rect metal2 [expr {$x + $drain_x}] [expr {$y + $drain_y - 0.18}] [expr {$track_x + 0.185}] [expr {$y + $drain_y + 0.18}]
-        via2 $track_x [expr {$y + $drain_y}]
+        tersize::via2 $track_x [expr {$y + $drain_y}] x
         tersize::via1 $x [expr {$y + $gate_y}]
 
         # highest unit of each segment in each column
@@ -245,7 +238,7 @@ proc tersize::array::finish {name segments ports mag gds} {
             lappend xs $track_x
             tersize::rect metal3 [expr {$track_x - $track_width / 2.0}] [expr {$track_y - 0.17}] \
                 [expr {$track_x + $track_width / 2.0}] [expr {$level + 0.17}]
-            via2 $track_x $track_y
+            tersize::via2 $track_x $track_y x
         }
         if {[llength $xs] == 0} {
             tersize::fail "segment $segment has no unit"
@@ -258,7 +251,7 @@ proc tersize::array::finish {name segments ports mag gds} {
         set start [expr {[lindex $xs 0] - 0.4}]
         set stop [expr {[lindex $xs end] + 0.4}]
         tersize::rect metal2 $start $y1 $stop $y2
-        via2 $drop_x $track_y
+        tersize::via2 $drop_x $track_y x
         dict lappend drops $segment [list $drop_x $track_y]
         set bottom_edge $y1
     }
@@ -267,7 +260,7 @@ proc tersize::array::finish {name segments ports mag gds} {
     # the bands between slot columns that no segment uses, so the array current reaches the
     # channel below through several via stacks.
     set spine_x [expr {$spine_left + $spine_width / 2.0}]
-    via2 $spine_x [expr {$low + 0.2}]
+    tersize::via2 $spine_x [expr {$low + 0.2}] x
     dict lappend drops vbias [list $spine_x [expr {$low + 0.2}]]
     set places [list [expr {$outer_x1 + $ring_width / 2.0}] [expr {$outer_x2 - $ring_width / 2.0}]]
     foreach column {0 1 12 13 14} {
@@ -275,7 +268,7 @@ proc tersize::array::finish {name segments ports mag gds} {
     }
     foreach x $places {
         tersize::via1 $x $corner_y
-        via2 $x $corner_y
+        tersize::via2 $x $corner_y x
         dict lappend drops vss [list $x $corner_y]
     }
 

@@ -541,9 +541,17 @@ proc tersize::pins {ports placed strips tap_centre} {
 }
 
 # Via2 centred on (x, y) with its met2 and met3 landing
-proc tersize::via2 {x y} {
-    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
-    rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+# The met2 landing reaches past the cut along x or y, the direction of the met2 under it.
+# Along x the met3 landing is as wide as the array's 0.34 um drain tracks.
+proc tersize::via2 {x y {along y}} {
+    if {$along eq "y"} {
+        rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+        set half 0.165
+    } else {
+        rect metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
+        set half 0.17
+    }
+    rect metal3 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
