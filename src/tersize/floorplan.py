@@ -87,8 +87,6 @@ class Channel:
 
 def cell_pins(gds: Path, name: str) -> tuple[float, float, list[tuple[str, float, str]]]:
     """Width, height and the met3 edge pins (port, x, side) of a drawn cell, from the cell's origin at lower left."""
-    import klayout.db as db
-
     from tersize.layout import read_top
 
     layout, top = read_top(gds, name)
@@ -97,8 +95,7 @@ def cell_pins(gds: Path, name: str) -> tuple[float, float, list[tuple[str, float
     for shape in top.shapes(layout.layer(*PIN_LABEL)).each():
         if not shape.is_text():
             continue
-        point = shape.text_dpos if hasattr(shape, "text_dpos") else db.DPoint(shape.text.x * layout.dbu,
-                                                                              shape.text.y * layout.dbu)
+        point = shape.text_dpos
         side = "top" if box.top - point.y < point.y - box.bottom else "bottom"
         pins.append((shape.text_string, point.x - box.left, side))
     return box.width(), box.height(), pins
@@ -133,11 +130,9 @@ def route(channel: Channel):
     spans: dict[str, list[float]] = {}
     for pin in upper + lower:
         spans.setdefault(pin.net, []).append(pin.x)
-    for net in channel.external:
+    # external nets reach the left edge, and vdd and vss their straps beside it
+    for net in channel.external | (set(STRAPS) & set(spans)):
         spans.setdefault(net, []).append(0.0)
-    for net, x in STRAPS.items():
-        if net in spans:
-            spans[net].append(0.0)
     channel.spans = {net: (min(xs) - TRUNK, max(xs) + TRUNK) for net, xs in spans.items()}
 
     # an upper pin's line must end above a lower pin's line at nearly the same x
