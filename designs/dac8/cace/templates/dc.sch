@@ -106,9 +106,10 @@ let applied = applied + 16 * (v(bit4) gt half) + 32 * (v(bit5) gt half) + 64 * (
 let gray_ioutp = i(vmeasp)
 let gray_ioutn = i(vmeasn)
 
-* A point whose load currents miss full scale by more than 20 % is a false operating point
-* that gmin stepping accepted with bypass on (both outputs near a milliampere), so it is
-* solved again from a cold start without bypass. The log counts these points.
+* A point whose load currents miss full scale by more than 20 % is solved again from a cold
+* start without bypass, because gmin stepping with bypass on has accepted false operating
+* points here (both outputs near a milliampere). A point still off keeps its value and fails
+* the rows. The log counts these points.
 let expected = 255e-6 * CACE\{iref\}
 let total = gray_ioutp + gray_ioutn
 let point = 0
