@@ -171,6 +171,26 @@ def test_excursion_before_the_edge(centre, height, fails):
         assert figures(outp=bump(centre, height))["settling_ns"] == pytest.approx(10, abs=0.005)
 
 
+@pytest.mark.parametrize("start, fails", [(4.977e-9, False), (4.960e-9, True), (4.950e-9, True)])
+def test_kick_of_the_rising_clk_belongs_to_the_step(start, fails):
+    # clk rises from 4.96 ns to 5.04 ns and passes 10 % of its swing at 4.968 ns
+    def kick(time):
+        return np.where(time >= start, -1.5 * LSB * np.exp(-np.maximum(time - start, 0) / 0.1e-9), 0.0)
+
+    if fails:
+        with pytest.raises(MeasureError, match=r"step 0 to 128: hold before the clk edge fails, outp leaves the old level"):
+            figures(outp=kick)
+    else:
+        assert figures(outp=kick)["settling_ns"] == pytest.approx(10, abs=0.005)
+
+
+def test_clk_edge_from_mid_level_fails():
+    clk = [(0, VDD), (0.96, VDD), (1.04, 0.3), (4.96, 0.3), (5.04, VDD), (9.96, VDD), (10.04, 0), (37.46, 0),
+           (37.54, VDD), (42.46, VDD), (42.54, 0)]
+    with pytest.raises(MeasureError, match=r"clk: the edge at [0-9.]+ ns does not rise from below 10%"):
+        figures(clk=clk)
+
+
 @pytest.mark.parametrize("outp, outn, worst", [
     (0.49, 0.2, 0.49),
     (0.51, 0.2, 0.51),

@@ -11,6 +11,10 @@ HEIGHT = 0.9
 CODES = (0, 128, 0, 255)
 STEP_CODE = 128
 CODE_TOLERANCE = 1e-6
+
+# The rising clk couples a kick into the outputs that belongs to the step it starts, so the hold
+# before an edge is judged only until clk passes this fraction of its swing.
+EDGE_START = 0.1
 TIME_TOLERANCE = 1e-12
 
 LEVELS = ("ioutp_0", "ioutn_0", "ioutp_128", "ioutn_128")
@@ -60,16 +64,17 @@ def transient_figures(time, columns) -> dict[str, float]:
 
     changes = code_changes(time, data["code"])
     edges = clock_edges(time, data["clk"], changes)
+    starts = edge_starts(time, data["clk"], edges)
 
     # step 0 to 128, then 128 to 0, each judged on outp
     ioutp = data["ioutp"]
     steps = [
-        ("0 to 128", changes[0], edges[0], levels["ioutp_0"], levels["ioutp_128"]),
-        ("128 to 0", changes[1], edges[1], levels["ioutp_128"], levels["ioutp_0"]),
+        ("0 to 128", changes[0], starts[0], edges[0], levels["ioutp_0"], levels["ioutp_128"]),
+        ("128 to 0", changes[1], starts[1], edges[1], levels["ioutp_128"], levels["ioutp_0"]),
     ]
     settling = []
-    for name, change, edge, old, new in steps:
-        held_before_edge(time, ioutp, change, edge, old, lsb, name)
+    for name, change, start, edge, old, new in steps:
+        held_before_edge(time, ioutp, change, start, old, lsb, name)
         settling.append(step_settling(time, ioutp, edge, old, new, lsb, name))
 
     # every d bit inverted with code 0 held
@@ -119,6 +124,18 @@ def clock_edges(time, clk, changes) -> list[float]:
             raise MeasureError(f"step {name}: the next code change comes {(following - edge) * 1e9:.4g} ns after "
                                f"its clk edge, inside its {WINDOW * 1e9:g} ns window")
     return edges
+
+
+def edge_starts(time, clk, edges) -> list[float]:
+    """For each 50 % point, the time at which that rising edge of clk passed EDGE_START of its swing."""
+    level = EDGE_START * clk.max()
+    starts = []
+    for edge in edges:
+        before = [start for start in rising_crossings(time, clk, level) if start <= edge]
+        if not before:
+            raise MeasureError(f"clk: the edge at {edge * 1e9:.4g} ns does not rise from below {EDGE_START:.0%} of its swing")
+        starts.append(float(before[-1]))
+    return starts
 
 
 def crossing(time, values, place, level) -> float:
