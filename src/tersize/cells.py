@@ -219,9 +219,9 @@ def clocked_inverter(name: str, output: str, gate: str, on: str, off: str, sizes
     ]
 
 
-def compound_gate(name: str, output: str, tree) -> list[Device]:
+def compound_gate(name: str, output: str, tree, strength: int = 1) -> list[Device]:
     """output = not tree, with the dual network of pfets in the pull-up."""
-    n, p = rules.gate_sizes(series_depth(tree, "n"), series_depth(tree, "p"))
+    n, p = rules.gate_sizes(series_depth(tree, "n"), series_depth(tree, "p"), strength)
     devices = []
     for kind, top, bottom, size, model in (("n", output, "vss", n, rules.NFET), ("p", "vdd", output, p, rules.PFET)):
         count = 0
@@ -280,10 +280,10 @@ def decoder_cell(name: str, bits: int) -> Cell:
     for k in range(2**bits - 1):
         tree = greater_than(k, inputs)
         if isinstance(tree, str):
-            devices += inverter(f"M{k}B", f"tb{k}", tree, rules.inverter_sizes())
+            devices += inverter(f"M{k}B", f"tb{k}", tree, rules.gate_sizes(1, 1, rules.DECODER_STRENGTH))
         else:
-            devices += compound_gate(f"M{k}G", f"tb{k}", tree)
-        devices += inverter(f"M{k}O", f"t{k}", f"tb{k}", rules.inverter_sizes())
+            devices += compound_gate(f"M{k}G", f"tb{k}", tree, rules.DECODER_STRENGTH)
+        devices += inverter(f"M{k}O", f"t{k}", f"tb{k}", rules.line_sizes())
     return Cell(name, ports, devices)
 
 

@@ -24,6 +24,13 @@ P_BASE = P_RATIO * N_BASE
 LATCH_N = 1.0
 LATCH_P = P_RATIO * LATCH_N
 
+# The decoder's outputs run along the latch row, about 130 fF each in the extraction. At sf, -40 C
+# and 1.08 V a minimum pfet_01v8 gives about 6 uA, which took 20 ns to pull such a line up, so each
+# output has a line driver and its gate pulls like two base inverters.
+LINE_N = 4.0
+LINE_P = P_RATIO * LINE_N
+DECODER_STRENGTH = 2
+
 # switch drivers, pfet per um of weight-16 switch gate
 DRIVER_P_PER_SWITCH = 0.15
 
@@ -40,17 +47,23 @@ def logic(model: str, w: float) -> dict:
     return {"model": model, "w": w, "l": LENGTH, "nf": fingers}
 
 
-def gate_sizes(n_depth: int, p_depth: int) -> tuple[dict, dict]:
+def gate_sizes(n_depth: int, p_depth: int, strength: int = 1) -> tuple[dict, dict]:
     """Sizes of a compound gate whose longest series chains are n_depth nfets and p_depth pfets."""
     if n_depth < 1 or p_depth < 1:
         raise ValueError(f"series depths must be at least 1, not {n_depth} and {p_depth}")
+    if strength < 1:
+        raise ValueError(f"strength must be at least 1, not {strength}")
 
-    # k times the width for a stack of k, so every gate pulls like one base inverter
-    return logic(NFET, N_BASE * n_depth), logic(PFET, P_BASE * p_depth)
+    # k times the width for a stack of k, so every gate pulls like strength base inverters
+    return logic(NFET, N_BASE * n_depth * strength), logic(PFET, P_BASE * p_depth * strength)
 
 
 def inverter_sizes() -> tuple[dict, dict]:
     return gate_sizes(1, 1)
+
+
+def line_sizes() -> tuple[dict, dict]:
+    return logic(NFET, LINE_N), logic(PFET, LINE_P)
 
 
 def latch_sizes() -> dict[str, tuple[dict, dict]]:
