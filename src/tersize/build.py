@@ -10,7 +10,7 @@ def build_design(design: Path, out: Path, parts=None):
     design = Path(design)
     sizing = load_sizing(design)
     build_dir = Path(out) / design.name
-    parts = parts or ["schematic", "bench", "layout"]
+    parts = parts or ["schematic", "bench", "layout", "extract"]
 
     if "schematic" in parts:
         from tersize.xschem import build_schematics
@@ -23,3 +23,7 @@ def build_design(design: Path, out: Path, parts=None):
     if "layout" in parts:
         from tersize.layout import build_layouts
         build_layouts(sizing, build_dir)
+
+    if "extract" in parts:
+        from tersize.extraction import extract_core
+        extract_core(sizing, build_dir)

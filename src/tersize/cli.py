@@ -7,9 +7,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="tersize", description="Sizes current-steering DACs on SKY130.")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    build = commands.add_parser("build", help="make schematics, netlists, decks and layouts from sizing.json")
+    build = commands.add_parser("build", help="make schematics, netlists, decks, layouts and the core's extraction from sizing.json")
     build.add_argument("design", type=Path)
-    build.add_argument("--only", choices=["schematic", "layout", "bench"], action="append")
+    build.add_argument("--only", choices=["schematic", "layout", "bench", "extract"], action="append")
     build.add_argument("--out", type=Path, default=Path("build"))
 
     size = commands.add_parser("size", help="size the design from its datasheet and tersize.toml, reusing every "

@@ -1,0 +1,321 @@
+"""RC extraction of the core for simulation: Magic's resistor networks of the signal nets, reduced."""
+
+import heapq
+import itertools
+import re
+import shutil
+from collections import Counter, defaultdict
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from tersize.cells import core_cells, port_names
+from tersize.layout import LayoutError, generator_tcl, read_top, run_magic, tcl_word
+
+# The supplies keep their capacitance only, as power nets do in most sign-off extraction. Their
+# resistance is judged by a run on Magic's whole RC network instead (dac8 description, Extraction).
+SUPPLIES = ("vdd", "vss")
+
+# Pieces joined by less than this are one node. The core's signal nets carry at most the full-scale
+# current of 255 uA, so a merged resistor moves a node by 8 mV at most, and only on outp and outn,
+# whose current is set by the cascodes above them.
+MERGE_OHMS = 30.0
+
+# Inner nodes of a net with at most this many resistors are removed exactly (series and star to mesh).
+# More would trade nodes for denser rows in ngspice's matrix.
+STAR_DEGREE = 3
+
+# Each coupling capacitor is shared among this many pieces of each of its nets.
+PIECES = 4
+
+SCALE = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[afpnumk]?)", re.IGNORECASE)
+PIECE = re.compile(r"(.+)\.([nt]\d+)")
+
+
+class ExtractionError(RuntimeError):
+    pass
+
+
+@dataclass
+class Netlist:
+    name: str
+    ports: list[str]
+    devices: list[list[str]] = field(default_factory=list)
+    resistors: list[tuple[str, str, float]] = field(default_factory=list)
+    capacitors: list[tuple[str, str, float]] = field(default_factory=list)
+
+
+def value(text: str, where: str) -> float:
+    match = NUMBER.fullmatch(text)
+    if not match:
+        raise ExtractionError(f"{where}: {text!r} is not a value")
+    return float(match[1]) * SCALE[match[2].lower()]
+
+
+def read_netlist(path: Path) -> Netlist:
+    """The single subcircuit of a flat Magic netlist."""
+    path = Path(path)
+    if not path.is_file():
+        raise ExtractionError(f"no netlist {path}")
+    lines = []
+    for raw in path.read_text().splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+
+    netlist, ended = None, False
+    for number, line in enumerate(lines, 1):
+        words = line.split("$", 1)[0].split()
+        where = f"{path}:{number}"
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            if netlist is not None:
+                raise ExtractionError(f"{where}: a second subcircuit")
+            netlist = Netlist(words[1], words[2:])
+        elif head == ".ends":
+            ended = True
+        elif head == ".end":
+            continue
+        elif netlist is None or ended:
+            raise ExtractionError(f"{where}: an element outside the subcircuit")
+        elif head[0] == "x":
+            model = [index for index, word in enumerate(words) if "=" not in word][-1]
+            if model < 3:
+                raise ExtractionError(f"{where}: a device with fewer than two terminals")
+            netlist.devices.append(words)
+        elif head[0] in "rc":
+            if len(words) != 4:
+                raise ExtractionError(f"{where}: expected name, two nodes and a value")
+            element = (words[1], words[2], value(words[3], where))
+            (netlist.resistors if head[0] == "r" else netlist.capacitors).append(element)
+        else:
+            raise ExtractionError(f"{where}: unknown element {words[0]}")
+    if netlist is None or not ended:
+        raise ExtractionError(f"{path}: no complete subcircuit")
+    return netlist
+
+
+def terminals(device: list[str]) -> list[str]:
+    model = [index for index, word in enumerate(device) if "=" not in word][-1]
+    return device[1:model]
+
+
+def kind(device: list[str]) -> list[str]:
+    """Model and parameters."""
+    return device[len(terminals(device)) + 1:]
+
+
+def net_of(node: str) -> str:
+    match = PIECE.fullmatch(node)
+    return (match[1] if match else node).rstrip("#")
+
+
+class Nodes:
+    """Union of pieces, with ports as the names that win."""
+
+    def __init__(self, ports):
+        self.parent, self.ports = {}, set(ports)
+
+    def find(self, node):
+        root = node
+        while self.parent.get(root, root) != root:
+            root = self.parent[root]
+        while node != root:
+            self.parent[node], node = root, self.parent.get(node, node)
+        return root
+
+    def join(self, a, b):
+        a, b = self.find(a), self.find(b)
+        if a == b:
+            return
+        if b in self.ports or (a not in self.ports and b < a):
+            a, b = b, a
+        self.parent[b] = a
+
+
+def reduce(resist: Netlist, plain: Netlist, merge_ohms=MERGE_OHMS, star_degree=STAR_DEGREE, pieces=PIECES) -> Netlist:
+    """resist's devices and resistors, reduced, with plain's capacitors spread over the pieces of each net."""
+    if [kind(device) for device in resist.devices] != [kind(device) for device in plain.devices]:
+        raise ExtractionError("the two extractions hold different devices")
+    if [net_of(port) for port in resist.ports] != plain.ports:
+        raise ExtractionError("the two extractions have different ports")
+    for first, second in zip(resist.devices, plain.devices):
+        if [net_of(node) for node in terminals(first)] != [node.rstrip("#") for node in terminals(second)]:
+            raise ExtractionError(f"device {first[0]} sits on other nets in the two extractions")
+    nets = {node.rstrip("#") for device in plain.devices for node in terminals(device)} | set(plain.ports)
+    for a, b, ohms in resist.resistors:
+        for node in (a, b):
+            if net_of(node) not in nets:
+                raise ExtractionError(f"resistor piece {node} belongs to no net of the devices")
+        if net_of(a) != net_of(b):
+            raise ExtractionError(f"a resistor joins two nets, {a} and {b}")
+        if not ohms > 0:
+            raise ExtractionError(f"a resistor of {ohms} ohm between {a} and {b}")
+
+    # merge the low-ohm pieces
+    nodes = Nodes(plain.ports)
+    for a, b, ohms in resist.resistors:
+        if ohms < merge_ohms:
+            nodes.join(a, b)
+    devices = [[device[0], *(nodes.find(node) for node in terminals(device)),
+                *device[len(terminals(device)) + 1:]] for device in resist.devices]
+    kept = set(plain.ports) | {node for device in devices for node in terminals(device)}
+
+    links = defaultdict(dict)
+    for a, b, ohms in resist.resistors:
+        a, b = nodes.find(a), nodes.find(b)
+        if a != b and ohms >= merge_ohms:
+            links[a][b] = links[b][a] = links[a].get(b, 0.0) + 1.0 / ohms
+
+    # inner nodes out, exactly
+    moved = {}
+    queue = [(len(around), node) for node, around in links.items() if node not in kept]
+    heapq.heapify(queue)
+    while queue:
+        degree, node = heapq.heappop(queue)
+        if node not in links or len(links[node]) != degree or degree > star_degree:
+            continue
+        around = links.pop(node)
+        total = sum(around.values())
+        for a, b in itertools.combinations(around, 2):
+            links[a][b] = links[b][a] = links[a].get(b, 0.0) + around[a] * around[b] / total
+        for other in around:
+            del links[other][node]
+            if other not in kept:
+                heapq.heappush(queue, (len(links[other]), other))
+        moved[node] = max(around, key=lambda other: (around[other], other))
+
+    def home(node):
+        node = nodes.find(node)
+        while node in moved:
+            node = moved[node]
+        return node
+
+    # every piece's share of its net's capacitance, from resist's capacitors to other nets
+    weights = defaultdict(Counter)
+    for device in devices:
+        for node in terminals(device):
+            weights[net_of(node)][node] += 0.0
+    for a, b, farads in resist.capacitors:
+        for node in (a, b):
+            weights[net_of(node)][home(node)] += abs(farads)
+
+    def spread(net):
+        """pieces nodes of net, drawn by their share of its capacitance, or evenly where it has none."""
+        found = weights.get(net) or {net: 1.0}
+        total = sum(found.values())
+        if total <= 0:
+            found, total = {node: 1.0 for node in found}, float(len(found))
+        chosen, so_far = [], 0.0
+        for node, weight in sorted(found.items()):
+            so_far += weight
+            chosen += [node] * (round(pieces * so_far / total) - len(chosen))
+        return chosen + [chosen[-1]] * (pieces - len(chosen))
+
+    shares = Counter()
+    spreads = {}
+    for a, b, farads in plain.capacitors:
+        a, b = a.rstrip("#"), b.rstrip("#")
+        if a == b or farads == 0:
+            continue
+        for net in (a, b):
+            if net not in nets:
+                raise ExtractionError(f"a capacitor on {net}, which no device or port holds")
+            if net not in spreads:
+                spreads[net] = spread(net)
+        for pair in zip(spreads[a], spreads[b]):
+            if pair[0] != pair[1]:
+                shares[tuple(sorted(pair))] += farads / pieces
+
+    resistors = [(a, b, 1.0 / siemens) for a, around in links.items() for b, siemens in around.items() if a < b]
+    capacitors = [(a, b, farads) for (a, b), farads in shares.items()]
+    return Netlist(plain.name, list(plain.ports), devices, sorted(resistors), sorted(capacitors))
+
+
+def node_names(netlist: Netlist) -> dict[str, str]:
+    """Names that ngspice reads: ports as they are, pieces as NET__PIECE with word characters only."""
+    names, taken = {}, set(netlist.ports)
+    for port in netlist.ports:
+        names[port] = port
+    every = {node for device in netlist.devices for node in terminals(device)}
+    every |= {node for a, b, _ in netlist.resistors + netlist.capacitors for node in (a, b)}
+    for node in sorted(every - set(netlist.ports)):
+        match = PIECE.fullmatch(node)
+        base = re.sub(r"\W", "_", (match[1] if match else node).rstrip("#"))
+        name = f"{base}__{match[2]}" if match else base
+        while name in taken:
+            name += "_"
+        names[node] = name
+        taken.add(name)
+    return names
+
+
+def write_netlist(netlist: Netlist, ports: list[str], path: Path, title: str):
+    if sorted(ports) != sorted(netlist.ports):
+        raise ExtractionError(f"the layout's ports {' '.join(netlist.ports)} are not the schematic's {' '.join(ports)}")
+    names = node_names(netlist)
+    lines = [f"* {title}", f".subckt {netlist.name} {' '.join(ports)}"]
+    for device in netlist.devices:
+        count = len(terminals(device))
+        lines.append(" ".join([device[0], *(names[node] for node in device[1:count + 1]), *device[count + 1:]]))
+    lines += [f"R{index} {names[a]} {names[b]} {ohms:.6g}" for index, (a, b, ohms) in enumerate(netlist.resistors)]
+    lines += [f"C{index} {names[a]} {names[b]} {farads:.6g}" for index, (a, b, farads) in enumerate(netlist.capacitors)]
+    lines.append(".ends")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def flatten(gds: Path, cell: str, flat: Path):
+    """cell, flattened, without the labels of the cells below it, so that only its own pins name nets."""
+    layout, top = read_top(gds, cell)
+    for index in top.called_cells():
+        child = layout.cell(index)
+        for layer in layout.layer_indexes():
+            child.shapes(layer).clear(child.shapes(layer).STexts)
+    top.flatten(True)
+    layout.write(str(flat))
+
+
+def extract_cell(gds: Path, cell: str, ports: list[str], supplies: list[str], out: Path, work: Path) -> Path:
+    """Writes out, the reduced RC netlist of cell with its ports in the given order."""
+    work = Path(work)
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
+    flat = work / f"{cell}.gds"
+    flatten(gds, cell, flat)
+
+    script = work / "extract.tcl"
+    supplies_word = " ".join(tcl_word(net) for net in supplies)
+    script.write_text("\n".join([
+        f"# written by tersize build: Magic extraction of {cell}",
+        "if {[catch {",
+        f"    source {tcl_word(generator_tcl('extract.tcl'))}",
+        f"    tersize::extract::run {tcl_word(flat.resolve())} {tcl_word(cell)} {{{supplies_word}}}",
+        "} message]} {",
+        '    puts stderr "tersize: error: $message"',
+        "    exit 1",
+        "}",
+        "exit 0",
+    ]) + "\n")
+    log = run_magic(script, work, work / "extract.log")
+    if f"tersize: extracted {cell}" not in log:
+        raise LayoutError(f"magic did not finish the extraction of {cell}, see {work / 'extract.log'}")
+
+    resist, plain = read_netlist(work / "resist.spice"), read_netlist(work / "plain.spice")
+    reduced = reduce(resist, plain)
+    title = (f"{cell}, written by tersize build from Magic's extraction: resistor networks of every net but "
+             f"{', '.join(supplies)}, pieces under {MERGE_OHMS:g} ohm merged")
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    write_netlist(reduced, ports, out, title)
+    return Path(out)
+
+
+def extract_core(sizing: dict, build_dir: Path) -> Path:
+    """build_dir/extracted/{core}.spice from the drawn core."""
+    build_dir = Path(build_dir)
+    core = core_cells(sizing, build_dir.name)[-1]
+    folder = build_dir / "extracted"
+    return extract_cell(build_dir / "layout" / f"{core.name}.gds", core.name, port_names(core), list(SUPPLIES),
+                        folder / f"{core.name}.spice", folder / "work")
