@@ -178,7 +178,8 @@ def test_table_estimate_against_operating_point(cold_tables, tmp_path):
 # The search, on stand-in tables and operating points
 
 def stand_in_rules(attempts=6):
-    return unitcell.Rules(bits=8, inl_yield=0.999, current=1e-6, sigma_margin=0.8, outp_drop=0.275, margin=0.05,
+    return unitcell.Rules(bits=8, thermometer_bits=4, inl_yield=0.999, current=1e-6, sigma_margin=0.8,
+                          outp_drop=0.275, margin=0.05,
                           gm_ids=[4.0, 5.0, 6.0, 7.0, 8.0, 9.0, 10.0], switch_ua_per_um=0.2, cascode_gm_id=20.0,
                           attempts=attempts, cascode_l={}, mirror={"model": "pfet_01v8_lvt", "w": 8.0, "l": 4.0},
                           bounds={}, design=DESIGN, typical=TYPICAL, typical_process="sf", typical_temperature=85)

@@ -1,6 +1,13 @@
 """Common-centroid slot assignment of the source matrix."""
 
 
+def segment_units(thermometer_bits: int = 4, binary_bits: int = 4) -> dict[str, int]:
+    """Unit sources of each segment, thermometer segments s0 up first, then binary from the MSB."""
+    units = {f"s{k}": 2**binary_bits for k in range(2**thermometer_bits - 1)}
+    units.update({f"b{bit}": 2**bit for bit in reversed(range(binary_bits))})
+    return units
+
+
 def slot_segments(thermometer_bits: int = 4, binary_bits: int = 4) -> dict[tuple[int, int], str]:
     """Segment of each slot (row, column) of the square source matrix."""
     if binary_bits < 2 or thermometer_bits < 1:

@@ -10,6 +10,7 @@ from tersize.cells import bias_cell, unit_cell
 from tersize.estimate import Tables, estimate, source_size, width_for
 from tersize.headroom import (Headroom, SizingError, corner_conditions, extreme, headroom_failures, passes_margin,
                               point_at, worst_point)
+from tersize.matrix import segment_units
 from tersize.report import UNITCELL_GENERATOR, plot_gm_id, unitcell_report
 from tersize.spread import pelgrom_area, pelgrom_sigma, sigma_bound, spread_failure
 
@@ -108,6 +109,7 @@ def operating_points(sizing: dict, cascode: str, corners: list[str], outp_drop: 
 @dataclass
 class Rules:
     bits: int
+    thermometer_bits: int
     inl_yield: float
     current: float
     sigma_margin: float
@@ -133,6 +135,7 @@ class Rules:
         steps = int(round((high - low) / cell.gm_id_step))
         return cls(
             bits=dac.bits,
+            thermometer_bits=dac.thermometer_bits,
             inl_yield=dac.inl_yield,
             current=1e-6 * dac.unit_current_ua,
             sigma_margin=cell.sigma_margin,
@@ -181,6 +184,9 @@ def sizing_of(rules: Rules, source: dict, cascodes: dict, switch: dict, diodes: 
             "copy": dict(source),
             "cascode_diode": diodes,
         },
+        "segments": {name: {"units": units, "source": dict(source)}
+                     for name, units in segment_units(rules.thermometer_bits,
+                                                      rules.bits - rules.thermometer_bits).items()},
     }
 
 
