@@ -7,7 +7,9 @@ from pathlib import Path
 import pytest
 
 from tersize import rules
-from tersize.cells import SEGMENT_FINGER, core_cells, design_cells, device_count, expand, segment_size, size_of
+from tersize.cells import (SEGMENT_FINGER, array_cell, core_cells, design_cells, device_count, expand, segment_size,
+                           size_of)
+from tersize.matrix import segment_units
 from tersize.spice import model_lines, read_subckts, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -136,6 +138,88 @@ def test_array_slots_and_dummies(netlist):
     drains = [cell.instances[name].nodes[0] for name in units]
     assert {net: drains.count(net) for net in ("s0", "s14", "b3", "b2", "b1", "b0")} == {
         "s0": 16, "s14": 16, "b3": 8, "b2": 4, "b1": 2, "b0": 1}
+
+
+# Segment sources
+
+def resized(segment: str, **size) -> dict:
+    changed = json.loads(json.dumps(SIZING))
+    changed["segments"][segment]["source"].update(size)
+    return changed
+
+
+def array_of(sizing: dict):
+    return array_cell("dac8_array", sizing)
+
+
+def test_segment_table_holds_the_unit_source():
+    unit = SIZING["unit"]["source"]
+    table = SIZING["segments"]
+    assert list(table) == [f"s{k}" for k in range(15)] + ["b3", "b2", "b1", "b0"]
+    assert {name: entry["units"] for name, entry in table.items()} == segment_units(4, 4)
+    assert all(entry["source"] == unit for entry in table.values())
+
+
+@pytest.mark.parametrize("segment", ["s7", "s0", "b0"])
+def test_segment_source_reaches_exactly_its_units(segment):
+    unit = SIZING["unit"]["source"]
+    array = array_of(resized(segment, w=2.0, l=15.0))
+    changed = [part for part in array.devices if (part.w, part.l) == (2.0, 15.0)]
+    assert sorted({part.drain for part in changed}) == [segment]
+    assert all(part.name.startswith("U_") for part in changed)
+    assert len(changed) == segment_units(4, 4)[segment]
+    rest = {(part.model, part.w, part.l, part.nf) for part in array.devices if part not in changed}
+    assert rest == {(unit["model"], unit["w"], unit["l"], unit["nf"])}
+
+
+def test_dummies_keep_the_unit_source():
+    unit = SIZING["unit"]["source"]
+    array = array_of(resized("s7", w=2.0))
+    dummies = [part for part in array.devices if part.name.startswith("D_")]
+    assert len(dummies) == 69 and {part.w for part in dummies} == {unit["w"]}
+
+
+@pytest.mark.parametrize("key", ["w", "l"])
+def test_segment_source_past_the_unit_is_refused(key):
+    unit = SIZING["unit"]["source"]
+    array_of(resized("s7", **{key: unit[key]}))
+    with pytest.raises(ValueError, match="s7.source .* wider or longer than unit.source"):
+        array_of(resized("s7", **{key: round(unit[key] + 0.01, 4)}))
+
+
+@pytest.mark.parametrize("size, message", [
+    ({"model": "nfet_01v8"}, "s7.source is nfet_01v8 with nf=1, unit.source is nfet_01v8_lvt"),
+    ({"nf": 2}, "s7.source is nfet_01v8_lvt with nf=2"),
+    ({"w": "2.0"}, "segments.s7.source has a bad size"),
+    ({"w": -2.0}, "bad size"),
+    ({"l": float("nan")}, "bad size"),
+    ({"nf": True}, "bad size"),
+])
+def test_garbled_segment_source_is_refused(size, message):
+    with pytest.raises(ValueError, match=message):
+        array_of(resized("s7", **size))
+
+
+def test_missing_or_garbled_segment_entry_is_refused():
+    broken = json.loads(json.dumps(SIZING))
+    del broken["segments"]
+    with pytest.raises(ValueError, match="no segments table"):
+        array_of(broken)
+
+    cases = [
+        (lambda table: table.pop("s3"), "no entry segments.s3"),
+        (lambda table: table.update(s3=[16]), "no entry segments.s3"),
+        (lambda table: table["s3"].pop("source"), "no segments.s3.source"),
+        (lambda table: table["s3"]["source"].pop("w"), "segments.s3.source has no w"),
+        (lambda table: table["s3"].update(units=15), "segments.s3 gives 15 units, the matrix holds 16"),
+        (lambda table: table["b0"].update(units=True), "segments.b0 gives True units"),
+        (lambda table: table.update(s15=table["s14"]), "names no segment of the matrix: s15"),
+    ]
+    for change, message in cases:
+        broken = json.loads(json.dumps(SIZING))
+        change(broken["segments"])
+        with pytest.raises(ValueError, match=message):
+            array_of(broken)
 
 
 @pytest.mark.parametrize("weight", [1, 2, 4, 8, 16])

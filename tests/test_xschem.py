@@ -6,7 +6,7 @@ import pytest
 
 from tersize.cells import Block, Cell, core_cells, design_cells, unit_cell
 from tersize.spice import read_subckts
-from tersize.xschem import check_netlist, kit_xschem, schematic_text, symbol_text
+from tersize.xschem import check_netlist, kit_xschem, run_xschem, schematic_text, symbol_text, xschem_home
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZING = json.loads((ROOT / "designs/dac8/sizing.json").read_text())
@@ -125,6 +125,22 @@ def test_bus_ports_out_of_order_fail(netlist):
     text = netlist("dac8_core").replace("d[7] d[6]", "d[6] d[7]", 1)
     with pytest.raises(RuntimeError, match="ports"):
         check_netlist(CELLS["dac8_core"], text, Path("altered"), CELLS)
+
+
+def test_segment_source_reaches_the_netlist_of_its_units(tmp_path):
+    sizing = json.loads(json.dumps(SIZING))
+    sizing["segments"]["s7"]["source"]["w"] = 2.0
+    array = next(cell for cell in core_cells(sizing, "dac8") if cell.name == "dac8_array")
+    schematic = tmp_path / f"{array.name}.sch"
+    schematic.write_text(schematic_text(array, kit_xschem(), "test", {array.name: array}))
+    text = run_xschem(schematic, tmp_path / f"{array.name}.spice", [tmp_path], xschem_home(tmp_path), subckt=True)
+    check_netlist(array, text, tmp_path / f"{array.name}.spice")
+
+    widths = {}
+    for name, instance in read_subckts(text)[array.name].instances.items():
+        owner = instance.nodes[0] if name.startswith("XU_") else "dummy"
+        widths.setdefault(float(instance.params["w"]), set()).add(owner)
+    assert widths == {2.0: {"s7"}, SIZING["unit"]["source"]["w"]: set(SIZING["segments"]) - {"s7"} | {"dummy"}}
 
 
 # Schematics and symbols

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 
 from tersize import rules
 from tersize.logic import greater_than, network, series_depth
-from tersize.matrix import slot_name, slot_segments
+from tersize.matrix import segment_units, slot_name, slot_segments
 
 NATIVE_CASCODE = "nfet_03v3_nvt"
 
@@ -87,10 +87,12 @@ def size_of(sizing: dict, path: str) -> dict:
     for key in ("model", "w", "l", "nf"):
         if key not in entry:
             raise ValueError(f"sizing entry {path} has no {key}")
-    w, l, nf = float(entry["w"]), float(entry["l"]), entry["nf"]
-    if not (w > 0 and l > 0) or not isinstance(nf, int) or nf < 1:
-        raise ValueError(f"sizing entry {path} has a bad size: w={entry['w']} l={entry['l']} nf={nf}")
-    return {"model": entry["model"], "w": w, "l": l, "nf": nf}
+    w, l, nf = entry["w"], entry["l"], entry["nf"]
+    numbers = all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in (w, l))
+    if not (numbers and math.isfinite(w) and math.isfinite(l) and w > 0 and l > 0) \
+            or not isinstance(nf, int) or isinstance(nf, bool) or nf < 1:
+        raise ValueError(f"sizing entry {path} has a bad size: w={w!r} l={l!r} nf={nf!r}")
+    return {"model": entry["model"], "w": float(w), "l": float(l), "nf": nf}
 
 
 def scaled(size: dict, weight: int) -> dict:
@@ -293,9 +295,44 @@ def array_outputs(thermometer_bits: int, binary_bits: int) -> list[str]:
     return [f"s{k}" for k in reversed(range(2**thermometer_bits - 1))] + [f"b{k}" for k in reversed(range(binary_bits))]
 
 
+def segment_sources(sizing: dict, thermometer_bits: int = 4, binary_bits: int = 4) -> dict[str, dict]:
+    """Source size of each segment's units from sizing's segments table."""
+    unit = size_of(sizing, "unit.source")
+    table = sizing.get("segments")
+    if not isinstance(table, dict):
+        raise ValueError("sizing has no segments table")
+    wanted = segment_units(thermometer_bits, binary_bits)
+    strangers = sorted(set(table) - set(wanted))
+    if strangers:
+        raise ValueError(f"sizing's segments table names no segment of the matrix: {', '.join(strangers)}")
+
+    sources = {}
+    for segment, units in wanted.items():
+        entry = table.get(segment)
+        if not isinstance(entry, dict):
+            raise ValueError(f"sizing has no entry segments.{segment}")
+        count = entry.get("units")
+        if type(count) is not int or count != units:
+            raise ValueError(f"sizing entry segments.{segment} gives {count!r} units, the matrix holds {units}")
+        source = size_of(sizing, f"segments.{segment}.source")
+        if (source["model"], source["nf"]) != (unit["model"], unit["nf"]):
+            raise ValueError(f"segments.{segment}.source is {source['model']} with nf={source['nf']}, "
+                             f"unit.source is {unit['model']} with nf={unit['nf']}")
+
+        # The unit source sets the slot pitch of the matrix, so no segment may outgrow it.
+        if source["w"] > unit["w"] or source["l"] > unit["l"]:
+            raise ValueError(f"segments.{segment}.source (w={source['w']:g} l={source['l']:g}) is wider or longer "
+                             f"than unit.source (w={unit['w']:g} l={unit['l']:g}), which sets the matrix slots")
+        sources[segment] = source
+    return sources
+
+
 def array_cell(name: str, sizing: dict, thermometer_bits: int = 4, binary_bits: int = 4) -> Cell:
-    """Unit sources in their slots inside a ring of dummies one slot wide, every dummy on vss."""
+    """Unit sources in their slots inside a ring of dummies one slot wide, every dummy on vss.
+
+    Each unit takes its segment's source size, and the dummies take the unit's."""
     source = size_of(sizing, "unit.source")
+    sources = segment_sources(sizing, thermometer_bits, binary_bits)
     segments = slot_segments(thermometer_bits, binary_bits)
     side = round(len(segments) ** 0.5)
     ports = [("vbias", "in"), ("vss", "inout")] + [(net, "out") for net in array_outputs(thermometer_bits, binary_bits)]
@@ -306,7 +343,7 @@ def array_cell(name: str, sizing: dict, thermometer_bits: int = 4, binary_bits: 
             if segment == "dummy":
                 devices.append(device(slot_name("D", row, column), "vss", "vss", "vss", "vss", source, "nfet_01v8_lvt"))
             else:
-                devices.append(device(slot_name("U", row, column), segment, "vbias", "vss", "vss", source,
+                devices.append(device(slot_name("U", row, column), segment, "vbias", "vss", "vss", sources[segment],
                                       "nfet_01v8_lvt"))
     return Cell(name, ports, devices)
 
