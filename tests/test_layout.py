@@ -155,6 +155,75 @@ def test_array_script_refuses_mixed_source_sizes(tmp_path):
         array_script(replace(ARRAY, devices=devices), tmp_path, tmp_path / "a.mag", tmp_path / "a.gds")
 
 
+def resized_array(segment: str, **size):
+    sizing = json.loads(json.dumps(SIZING))
+    sizing["segments"][segment]["source"].update(size)
+    return next(cell for cell in core_cells(sizing, "dac8") if cell.name == "dac8_array")
+
+
+def test_array_script_draws_one_source_cell_for_one_size(tmp_path):
+    script = array_script(ARRAY, tmp_path, tmp_path / "a.mag", tmp_path / "a.gds")
+    assert [line.split()[1] for line in script.splitlines() if "tersize::device " in line] == ["MU"]
+    slots = [line.split() for line in script.splitlines() if "tersize::array::slot " in line]
+    assert len(slots) == 18 * 18 and {len(words) for words in slots} == {4}
+
+
+def test_array_script_draws_a_cell_for_each_source_size(tmp_path):
+    array = resized_array("s7", w=2.0)
+    script = array_script(array, tmp_path, tmp_path / "a.mag", tmp_path / "a.gds")
+    devices = [line.split() for line in script.splitlines() if "tersize::device " in line]
+    assert [(words[1], words[3]) for words in devices] == [("MU", f"{SIZING['unit']['source']['w']:g}"), ("MU2", "2")]
+    slots = [line.split() for line in script.splitlines() if "tersize::array::slot " in line]
+    assert sorted(words[3] for words in slots if len(words) == 5) == ["s7"] * 16
+    assert {words[4] for words in slots if len(words) == 5} == {"MU2"}
+
+
+def test_array_script_refuses_a_unit_past_the_dummies(tmp_path):
+    devices = list(ARRAY.devices)
+    index = next(index for index, part in enumerate(devices) if part.name.startswith("U_"))
+    devices[index] = replace(devices[index], w=round(devices[index].w + 0.01, 4))
+    with pytest.raises(LayoutError, match="does not fit the slot of the unit source"):
+        array_script(replace(ARRAY, devices=devices), tmp_path, tmp_path / "a.mag", tmp_path / "a.gds")
+
+
+@pytest.fixture(scope="module")
+def narrowed(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("narrowed")
+    array = resized_array("s7", w=2.0)
+    return array, layout_module.draw(array, array_script, folder), folder
+
+
+def test_narrowed_segment_is_drawn_clean_and_centred(narrowed):
+    from tersize.arraycheck import check
+
+    array, gds, folder = narrowed
+    log = (folder / "work" / array.name / f"{array.name}.log").read_text()
+    assert f"tersize: {array.name} drc count 0" in log
+
+    # the narrow cell sits in exactly the slots of s7, with its channel on the slot's centre line
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell(array.name)
+    diff = layout.layer(*DIFF)
+    centres = {}
+    for instance in top.each_inst():
+        child = layout.cell(instance.cell_index)
+        box = db.Region(child.begin_shapes_rec(diff)).bbox().transformed(instance.trans)
+        centres.setdefault(child.name, []).append((box.center().y * layout.dbu, box.height() * layout.dbu))
+    assert sorted(centres) == ["dac8_array__MU", "dac8_array__MU2"] and len(centres["dac8_array__MU2"]) == 16
+    rows = {round(y, 3) for y, _ in centres["dac8_array__MU"]}
+    assert {round(y, 3) for y, _ in centres["dac8_array__MU2"]} <= rows
+    assert {round(height, 3) for _, height in centres["dac8_array__MU2"]} == {2.0}
+    assert {round(height, 3) for _, height in centres["dac8_array__MU"]} == {SIZING["unit"]["source"]["w"]}
+
+    # every unit still reaches vbias and its own segment, and s7 stays on its centroid
+    report = check(gds, cell=array.name)
+    assert report.passed, report.failures
+    assert {segment.name: segment.units for segment in report.segments}["s7"] == 16
+    s7 = next(segment for segment in report.segments if segment.name == "s7")
+    assert abs(s7.dx_pitch) < 1e-6 and abs(s7.dy_pitch) < 1e-6
+
+
 # check_pins on small drawn layouts
 
 @pytest.mark.parametrize("case", [name for name, case in PROBE["cases"].items() if case["pass"]])

@@ -65,24 +65,52 @@ def slot_of(name: str) -> tuple[int, int]:
 
 
 def array_script(cell: Cell, work: Path, mag: Path, gds: Path) -> str:
-    """The source matrix: the unit source drawn once and placed in every slot of the schematic."""
+    """The source matrix: each source size drawn once and placed in the slots of the schematic.
+
+    The dummies hold the unit source, which sets the slot pitch. A segment's narrower or shorter
+    source gets a cell of its own (MU2, MU3 and so on) and sits centred in its slot."""
     units = [part for part in cell.devices if part.name.startswith("U_")]
     if not units:
         raise LayoutError(f"{cell.name} has no unit source")
-    sizes = {(part.model, part.w, part.l, part.nf) for part in cell.devices}
-    if len(sizes) != 1:
-        raise LayoutError(f"{cell.name} mixes source sizes: {sorted(sizes)}")
-    body = [f"    source {tcl_word(generator_tcl('array.tcl'))}",
-            device_line(replace(units[0], name="MU", drain="d"))]
+    dummies = [part for part in cell.devices if not part.name.startswith("U_")]
+    if not dummies:
+        raise LayoutError(f"{cell.name} has no dummy")
+    pitch_sizes = sorted({size_key(part) for part in dummies})
+    if len(pitch_sizes) != 1:
+        raise LayoutError(f"{cell.name} mixes source sizes among its dummies: {pitch_sizes}")
+
+    # one source cell per size, the dummies' first
+    unit = pitch_sizes[0]
+    names = {unit: "MU"}
+    for part in units:
+        size = size_key(part)
+        if size in names:
+            continue
+        if size[0] != unit[0] or size[3] != unit[3] or size[1] > unit[1] or size[2] > unit[2]:
+            raise LayoutError(f"{part.name} ({part.model} w={part.w:g} l={part.l:g} nf={part.nf}) does not fit "
+                              f"the slot of the unit source ({unit[0]} w={unit[1]:g} l={unit[2]:g} nf={unit[3]})")
+        names[size] = f"MU{len(names) + 1}"
+    body = [f"    source {tcl_word(generator_tcl('array.tcl'))}"]
+    for size, name in names.items():
+        template = next(part for part in units + dummies if size_key(part) == size)
+        body.append(device_line(replace(template, name=name, drain="d", gate="vbias", source="vss", bulk="vss")))
+
     for part in cell.devices:
         row, column = slot_of(part.name)
         segment = part.drain if part.name.startswith("U_") else "dummy"
-        body.append(f"    tersize::array::slot {row} {column} {tcl_word(segment)}")
+        line = f"    tersize::array::slot {row} {column} {tcl_word(segment)}"
+        if names[size_key(part)] != "MU":
+            line += f" {names[size_key(part)]}"
+        body.append(line)
     outputs = " ".join(tcl_word(port) for port, kind in cell.ports if kind == "out")
     ports = " ".join(tcl_word(port) for port, _ in cell.ports)
     body.append(f"    tersize::array::finish MU {{{outputs}}} {{{ports}}} {tcl_word(mag.resolve())} "
                 f"{tcl_word(gds.resolve())}")
     return wrapped(cell.name, work, body)
+
+
+def size_key(part) -> tuple:
+    return part.model, part.w, part.l, part.nf
 
 
 def wrapped(name: str, work: Path, body: list[str]) -> str:

@@ -43,14 +43,35 @@ proc tersize::array::tap {x1 y1 x2 y2 metal_inset {ends 0.12}} {
     tersize::rect metal1 [expr {$x1 + $metal_inset}] [expr {$y1 + $metal_inset}] [expr {$x2 - $metal_inset}] [expr {$y2 - $metal_inset}]
 }
 
-proc tersize::array::slot {row column segment} {
+# A slot holds the source cell of device name, or the finish's own when name is empty
+proc tersize::array::slot {row column segment {name ""}} {
     variable slots
-    lappend slots [list $row $column $segment]
+    lappend slots [list $row $column $segment $name]
 }
 
-# Every slot holds the source cell of device $name. Units take their drain to their
-# segment's met3 track over the slot and their gate to the vbias strap of the row; dummies
-# tie every terminal to the vss strap below them.
+# Drain and source columns, gate pad and metal reach of a one-finger source cell
+proc tersize::array::outline {name} {
+    upvar #0 tersize::device device
+    if {[llength $device($name,contacts)] != 2 || [llength $device($name,lower)]} {
+        tersize::fail "$name must be one finger with its gate pad above the channel"
+    }
+    lassign $device($name,contacts) drain source
+    lassign $drain drain_x column_y1 column_y2
+    set pad_y1 1e9; set pad_y2 -1e9; set pad_x1 1e9; set pad_x2 -1e9
+    foreach item $device($name,upper) {
+        lassign $item a b c d
+        set pad_x1 [expr {min($pad_x1, $a)}]; set pad_x2 [expr {max($pad_x2, $c)}]
+        set pad_y1 [expr {min($pad_y1, $b)}]; set pad_y2 [expr {max($pad_y2, $d)}]
+    }
+    return [dict create bbox $device($name,bbox) drain_x $drain_x source_x [lindex $source 0] \
+        drain_y [expr {($column_y1 + $column_y2) / 2.0}] gate_y [expr {($pad_y1 + $pad_y2) / 2.0}] \
+        column_bottom [expr {$column_y1 - 0.06}] column_top [expr {$column_y2 + 0.06}] \
+        strip_x1 [expr {$pad_x1 - 0.06}] strip_x2 [expr {$pad_x2 + 0.06}] strip_top [expr {$pad_y2 + 0.03}]]
+}
+
+# Every slot holds the source cell of device $name or the one that the slot names. Units
+# take their drain to their segment's met3 track over the slot and their gate to the vbias
+# strap of the row; dummies tie every terminal to the vss strap below them.
 proc tersize::array::finish {name segments ports mag gds} {
     variable slots
     variable slot_gap
@@ -71,30 +92,13 @@ proc tersize::array::finish {name segments ports mag gds} {
     upvar #0 tersize::device device
     set top $tersize::top
 
-    # device outline, drain and source columns, gate pad
-    lassign $device($name,bbox) x1 y1 x2 y2
-    lassign $device($name,contacts) drain source
-    if {[llength $device($name,contacts)] != 2 || [llength $device($name,lower)]} {
-        tersize::fail "$name must be one finger with its gate pad above the channel"
+    # the slot cell's outline, columns and gate pad set the pitches
+    set shape [outline $name]
+    foreach key {drain_x source_x drain_y gate_y column_bottom column_top strip_x1 strip_x2 strip_top} {
+        set $key [dict get $shape $key]
     }
-    lassign $drain drain_x column_y1 column_y2
-    set source_x [lindex $source 0]
-    set pad_y1 1e9; set pad_y2 -1e9; set pad_x1 1e9; set pad_x2 -1e9
-    foreach item $device($name,upper) {
-        lassign $item a b c d
-        set pad_x1 [expr {min($pad_x1, $a)}]; set pad_x2 [expr {max($pad_x2, $c)}]
-        set pad_y1 [expr {min($pad_y1, $b)}]; set pad_y2 [expr {max($pad_y2, $d)}]
-    }
-    set gate_y [expr {($pad_y1 + $pad_y2) / 2.0}]
-    set drain_y [expr {($column_y1 + $column_y2) / 2.0}]
-
-    # metal reach of the kit's columns and gate strip
+    lassign [dict get $shape bbox] x1 y1 x2 y2
     set column_half 0.115
-    set column_bottom [expr {$column_y1 - 0.06}]
-    set column_top [expr {$column_y2 + 0.06}]
-    set strip_x1 [expr {$pad_x1 - 0.06}]
-    set strip_x2 [expr {$pad_x2 + 0.06}]
-    set strip_top [expr {$pad_y2 + 0.03}]
 
     # pitches
     set pitch_x [tersize::on_grid [expr {$x2 - $x1 + $slot_gap}]]
@@ -103,18 +107,37 @@ proc tersize::array::finish {name segments ports mag gds} {
     set band_top [expr {max($y2, $gate_y + 0.18)}]
     set pitch_y [tersize::on_grid [expr {$band_top + $row_gap - $strap_bottom}]]
 
+    # A smaller source cell sits with its channel centred on that of the slot cell
+    set shapes [dict create $name [dict merge $shape {dx 0 dy 0}]]
+    foreach item $slots {
+        set cell [lindex $item 3]
+        if {$cell eq "" || [dict exists $shapes $cell]} continue
+        set own [outline $cell]
+        set dx [tersize::on_grid [expr {($drain_x + $source_x - [dict get $own drain_x] - [dict get $own source_x]) / 2.0}]]
+        set dy [tersize::on_grid [expr {$drain_y - [dict get $own drain_y]}]]
+        lassign [dict get $own bbox] a b c d
+        if {$a + $dx < $x1 || $b + $dy < $y1 || $c + $dx > $x2 || $d + $dy > $y2} {
+            tersize::fail "$cell does not fit inside the outline of $name"
+        }
+        dict set shapes $cell [dict merge $own [list dx $dx dy $dy]]
+    }
+
     # tracks must sit between the drain and source columns
     set count [llength $segments]
     set track_x0 [expr {-($count - 1) * $track_pitch / 2.0}]
-    if {$track_x0 - 0.4 < $drain_x + 0.3 || -$track_x0 + 0.4 > $source_x - 0.3} {
-        tersize::fail "$count drain tracks do not fit over a channel of [expr {$source_x - $drain_x}] um"
+    dict for {cell own} $shapes {
+        set left [expr {[dict get $own dx] + [dict get $own drain_x]}]
+        set right [expr {[dict get $own dx] + [dict get $own source_x]}]
+        if {$track_x0 - 0.4 < $left + 0.3 || -$track_x0 + 0.4 > $right - 0.3} {
+            tersize::fail "$count drain tracks do not fit over a channel of [expr {$right - $left}] um in $cell"
+        }
     }
 
     # slot grid
     set rows {}
     set columns {}
     foreach item $slots {
-        lassign $item row column segment
+        lassign $item row column
         lappend rows $row
         lappend columns $column
     }
@@ -126,23 +149,31 @@ proc tersize::array::finish {name segments ports mag gds} {
     load $top
     set units [dict create]
     foreach item $slots {
-        lassign $item row column segment
-        set x [tersize::on_grid [expr {($column - $first_column) * $pitch_x}]]
-        set y [tersize::on_grid [expr {($row - $first_row) * $pitch_y}]]
+        lassign $item row column segment cell
+        if {$cell eq ""} {
+            set cell $name
+        }
+        foreach key {dx dy drain_x source_x drain_y gate_y column_bottom column_top strip_x1 strip_x2 strip_top} {
+            set own_$key [dict get $shapes $cell $key]
+        }
+        set slot_x [tersize::on_grid [expr {($column - $first_column) * $pitch_x}]]
+        set slot_y [tersize::on_grid [expr {($row - $first_row) * $pitch_y}]]
+        set x [tersize::on_grid [expr {$slot_x + $own_dx}]]
+        set y [tersize::on_grid [expr {$slot_y + $own_dy}]]
         box values 0 0 0 0
-        getcell $tersize::device($name,cell) child 0 0 parent ${x}um ${y}um
+        getcell $tersize::device($cell,cell) child 0 0 parent ${x}um ${y}um
 
         # source down to the strap
-        set left_x [expr {$x + $source_x - $column_half}]
-        tersize::rect metal1 $left_x [expr {$y + $strap_bottom}] [expr {$left_x + 2 * $column_half}] [expr {$y + $column_bottom + 0.1}]
+        set left_x [expr {$x + $own_source_x - $column_half}]
+        tersize::rect metal1 $left_x [expr {$slot_y + $strap_bottom}] [expr {$left_x + 2 * $column_half}] [expr {$y + $own_column_bottom + 0.1}]
 
         if {$segment eq "dummy"} {
-            set left_x [expr {$x + $drain_x - $column_half}]
-            tersize::rect metal1 $left_x [expr {$y + $strap_bottom}] [expr {$left_x + 2 * $column_half}] [expr {$y + $column_bottom + 0.1}]
-            tersize::rect metal1 [expr {$x + $drain_x - $column_half}] [expr {$y + $column_top - 0.1}] \
-                [expr {$x + $strip_x1 + 0.1}] [expr {$y + $strip_top}]
-            tersize::rect metal1 [expr {$x + $strip_x2 - 0.1}] [expr {$y + $column_top - 0.1}] \
-                [expr {$x + $source_x + $column_half}] [expr {$y + $strip_top}]
+            set left_x [expr {$x + $own_drain_x - $column_half}]
+            tersize::rect metal1 $left_x [expr {$slot_y + $strap_bottom}] [expr {$left_x + 2 * $column_half}] [expr {$y + $own_column_bottom + 0.1}]
+            tersize::rect metal1 [expr {$x + $own_drain_x - $column_half}] [expr {$y + $own_column_top - 0.1}] \
+                [expr {$x + $own_strip_x1 + 0.1}] [expr {$y + $own_strip_top}]
+            tersize::rect metal1 [expr {$x + $own_strip_x2 - 0.1}] [expr {$y + $own_column_top - 0.1}] \
+                [expr {$x + $own_source_x + $column_half}] [expr {$y + $own_strip_top}]
             continue
         }
 
@@ -150,17 +181,22 @@ proc tersize::array::finish {name segments ports mag gds} {
         if {$index < 0} {
             tersize::fail "slot $row $column holds $segment, which is not a segment"
         }
-        set track_x [expr {$x + $track_x0 + $index * $track_pitch}]
+        set track_x [expr {$slot_x + $track_x0 + $index * $track_pitch}]
 
         # drain stub on met2 to the segment's track, gate up to the strap
-        tersize::via1 [expr {$x + $drain_x}] [expr {$y + $drain_y}]
-        tersize::rect metal2 [expr {$x + $drain_x}] [expr {$y + $drain_y - 0.18}] [expr {$track_x + 0.185}] [expr {$y + $drain_y + 0.18}]
-        tersize::via2 $track_x [expr {$y + $drain_y}] x
-        tersize::via1 $x [expr {$y + $gate_y}]
+        set level [expr {$y + $own_drain_y}]
+        tersize::via1 [expr {$x + $own_drain_x}] $level
+        tersize::rect metal2 [expr {$x + $own_drain_x}] [expr {$level - 0.18}] [expr {$track_x + 0.185}] [expr {$level + 0.18}]
+        tersize::via2 $track_x $level x
+        tersize::via1 $x [expr {$y + $own_gate_y}]
+
+        # The gate pad of a narrower source sits below the strap, so a met2 column joins them
+        if {$y + $own_gate_y != $slot_y + $gate_y} {
+            tersize::column $x [expr {$y + $own_gate_y}] [expr {$slot_y + $gate_y}]
+        }
 
         # highest unit of each segment in each column
         set key [list $segment $column]
-        set level [expr {$y + $drain_y}]
         if {![dict exists $units $key] || [dict get $units $key] < $level} {
             dict set units $key $level
         }
@@ -290,9 +326,11 @@ proc tersize::array::finish {name segments ports mag gds} {
         }
     }
 
-    # the source cell beside the .mag that uses it
-    set source_cell $tersize::device($name,cell)
-    file copy -force [file join $tersize::scratch $source_cell.mag] [file join [file dirname $mag] $source_cell.mag]
+    # the source cells beside the .mag that uses them
+    foreach cell [dict keys $shapes] {
+        set source_cell $tersize::device($cell,cell)
+        file copy -force [file join $tersize::scratch $source_cell.mag] [file join [file dirname $mag] $source_cell.mag]
+    }
     puts "tersize: $top pitch $pitch_x $pitch_y"
     tersize::write_cell $mag $gds
 }
