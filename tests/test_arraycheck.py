@@ -32,8 +32,10 @@ PLAN = {
 
 
 def draw(path, shift=None, missing=(), unwired=(), floating_drain=(), gap=None, ring_cuts=("licon", "mcon"),
-         labels=("vss", "vbias", *PLAN)):
-    """Draws the matrix as our generator does: one device cell placed in every slot, wiring in the top cell."""
+         labels=("vss", "vbias", *PLAN), narrow=()):
+    """Draws the matrix as our generator does: one device cell placed in every slot, wiring in the top cell.
+
+    The units of the segments in narrow get a device cell of their own, 0.6 um wide on the same centre line."""
     shift = shift or {}
     layout = db.Layout()
     layout.dbu = 0.001
@@ -48,12 +50,19 @@ def draw(path, shift=None, missing=(), unwired=(), floating_drain=(), gap=None, 
         if text in labels:
             top.shapes(layer[name]).insert(db.Text(text, db.Trans(x, y)))
 
-    # device cell: a 4 um by 1 um gate, a wider source left, drain right, gate contact above
-    box(device, "diff", -2900, -500, 2500, 500)
-    box(device, "poly", -2000, -700, 2000, 1000)
-    for x, y in ((-2250, 0), (2250, 0), (0, 865)):
-        box(device, "licon", x - 85, y - 85, x + 85, y + 85)
-        box(device, "li1", x - 150, y - 145, x + 150, y + 145)
+    # device cells: a 4 um by 1 um (or 0.6 um) gate, a wider source left, drain right, gate contact above
+    halves = [(device, 500)]
+    narrow_device = device
+    if narrow:
+        # only when used, because an unused cell would be a second top cell
+        narrow_device = layout.create_cell("nfet_narrow")
+        halves.append((narrow_device, 300))
+    for cell, half in halves:
+        box(cell, "diff", -2900, -half, 2500, half)
+        box(cell, "poly", -2000, -half - 200, 2000, 1000)
+        for x, y in ((-2250, 0), (2250, 0), (0, 865)):
+            box(cell, "licon", x - 85, y - 85, x + 85, y + 85)
+            box(cell, "li1", x - 150, y - 145, x + 150, y + 145)
 
     owner = {slot: name for name, slots in PLAN.items() for slot in slots}
     tracks = {}
@@ -70,7 +79,8 @@ def draw(path, shift=None, missing=(), unwired=(), floating_drain=(), gap=None, 
             name = owner.get((row, column))
             dx, dy = shift.get(name, (0, 0))
             x, y = column * PITCH_X + dx, base + dy
-            top.insert(db.CellInstArray(device.cell_index(), db.Trans(x, y)))
+            placed = narrow_device if name in narrow else device
+            top.insert(db.CellInstArray(placed.cell_index(), db.Trans(x, y)))
             if (row, column) in unwired:
                 continue
 
@@ -152,6 +162,24 @@ def test_clean_matrix_passes_through_cli(tmp_path):
     assert lines[-1] == "arraycheck: pass"
     assert any(line.startswith("arraycheck: b0 (1 unit") and "dx 12.000 um (1.5000 pitch)" in line for line in lines)
     assert any(line.startswith("arraycheck: b1 (2 units") for line in lines)
+
+
+@pytest.mark.parametrize("narrow", [("s1",), ("s0", "b0"), ("s2", "b1")])
+def test_narrower_units_pass_at_the_same_centroids(tmp_path, narrow):
+    clean = check(draw(tmp_path / "clean.gds"))
+    report = check(draw(tmp_path / "narrow.gds", narrow=narrow))
+    assert report.failures == []
+    assert (report.rows, report.columns, report.spares, report.pitch) == (6, 6, 1, clean.pitch)
+    assert [(segment.name, segment.units) for segment in report.segments] == \
+        [(segment.name, segment.units) for segment in clean.segments]
+    for ours, theirs in zip(report.segments, clean.segments):
+        assert (ours.dx, ours.dy) == pytest.approx((theirs.dx, theirs.dy), abs=1e-9)
+
+
+def test_narrower_units_are_held_to_the_centroid_limit(tmp_path):
+    report = check(draw(tmp_path / "narrow_shifted.gds", narrow=("s1",), shift={"s1": (0, 405)}))
+    assert len(report.failures) == 1
+    assert report.failures[0].startswith("segment s1 (4 units) sits +0.1013 y-pitch")
 
 
 # guard ring
