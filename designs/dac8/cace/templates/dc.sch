@@ -92,7 +92,10 @@ source leave_compat.sp
 * one LSB moves a load node by only 1 mV, which the default reltol can leave unresolved
 option reltol=1e-5
 option bypass=1
-option klu
+
+* KLU keeps its first pivot order, which on the extracted core sent the sweep into gmin stepping
+* dozens of times (over 10 minutes a run); Sparse pivots again and solved all 256 codes in 45 s
+option sparse
 save vmeasp#branch vmeasn#branch vdd bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7
 set wr_singlescale
 dc vcode 0 255 1
