@@ -24,8 +24,11 @@ MERGE_OHMS = 30.0
 # More would trade nodes for denser rows in ngspice's matrix.
 STAR_DEGREE = 3
 
-# Each coupling capacitor is shared among this many pieces of each of its nets.
-PIECES = 4
+# Each capacitor is shared among this many pieces of each of its nets. Every capacitor adds entries
+# to ngspice's matrix even in a dc sweep, and four pieces made a dc run of the core a third slower
+# than one, while the signal nets' resistance (hundreds of ohms against about 100 fF) moves an
+# edge by tens of picoseconds at most.
+PIECES = 1
 
 SCALE = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[afpnumk]?)", re.IGNORECASE)
