@@ -40,13 +40,13 @@ A diode-connected copy of the unit source with its cascode takes the 1 uA that f
 
 ### Core cells
 
-dac8_core and the cells below it are written by `tersize build` as schematics and netlisted by xschem, and drawn by our Magic generators (Layout). signoff checks the layouts of every cell below dac8_core. The rows of dac8_core are still judged on its schematic (Core layout). The hand rules that size the logic are in src/tersize/rules.py, and their reasons are given under Logic sizing.
+dac8_core and the cells below it are written by `tersize build` as schematics and netlisted by xschem, and drawn by our Magic generators (Layout). signoff checks the layouts of every cell, and the rows of dac8_core are simulated on its extraction (Extraction). The hand rules that size the logic are in src/tersize/rules.py, and their reasons are given under Logic sizing.
 
 | Cell | Contents |
 |---|---|
 | dac8_switch1, 2, 4, 8, 16 | the cascode and the switch pair of one segment, each one multi-finger device with the width of the unit times the weight, so the width per uA and with it the cascode drain voltage stay those of the unit. The cascode also keeps the unit's fingers, which set the output impedance. The switches use fingers of at most 10 um (8 fingers at weight 16 instead of 32), because Magic extracts every finger as its own transistor |
 | dac8_latch | dual-rail latch of nfet_01v8 and pfet_01v8 with its own clk inverter. Clocked inverters write both storage nodes from d and from its inverse while clk is high, and a cross-coupled pair of clocked inverters holds them while clk is low. The output inverters drive dp and dn, sized for the gates of the weight-16 switches |
-| dac8_decoder | 4-to-15 thermometer decoder, one compound CMOS gate and an inverter per output, each t_k high when d[7:4] exceeds k |
+| dac8_decoder | 4-to-15 thermometer decoder, one compound CMOS gate and a line driver per output, each t_k high when d[7:4] exceeds k |
 | dac8_array | the 16 x 16 source matrix with 255 unit sources, one spare dummy and a ring of 68 dummies, every dummy terminal on vss. Devices are named by slot (XU_row_col, XD_row_col) |
 | dac8_core | dac8_bias, dac8_array, dac8_decoder, 19 latches and 19 switch cells, 971 devices |
 
@@ -60,7 +60,7 @@ The latch, the switch drivers and the decoder use nfet_01v8 and pfet_01v8 at the
 
 Every pull-up is three times as wide as the pull-down it opposes, which balances the two at tt. At ss, -40 C and 1.08 V the threshold of pfet_01v8 rises to about 0.8 V, and a 1 um pfet then gives about 7 uA at full gate drive, against about 60 uA from a 1 um nfet_01v8. We do not widen the pfets for that corner. No gate is ratioed, so its levels hold at any ratio, and the slow corners are met by speed margin instead.
 
-A stack of k devices is k times as wide as a single device, so every gate of the decoder pulls like the base inverter of 0.42 um and 1.26 um.
+A stack of k devices is k times as wide as a single device, so a gate pulls like the base inverter of 0.42 um and 1.26 um. The decoder's gates are twice that, because each drives a line driver of 4 um and 12 um. The decoder's outputs run along the latch row and carry about 130 fF each in the extraction. With the base inverter, a decoder output took about 20 ns to rise at sf_m40C_1v08, where a 1.26 um pfet_01v8 gives about 6 uA, so the MSB missed the 5 ns for which clk is high and was applied one clock late.
 
 The two storage nodes of the latch are written at once by clocked inverters, one from d and one from its inverse, so dp and dn switch together when clk rises. Each writing stack is doubled (2 um nfets, 6 um pfets), so that it pulls like the 1 um and 3 um clock inverter. The keepers are at base size, because they only hold a level against leakage.
 
@@ -164,7 +164,21 @@ The build also writes Magic's abstract of the core (`lef write -hide`) to build/
 
 The core is 1291.65 x 226.985 um (293,185 um²) from the committed sizing.json, 15 times the 20,000 um² of the core_area stretch row. Its width is set by the latch row, 19 single-row latches of 65.6 um each. A latch drawn in two rows, or a row generator that shares diffusion between devices, is where the area will come from.
 
-signoff's drc, lvs and pex pass on dac8_core and on every cell below it (`signoff run signoff/dac8.toml --only drc,lvs,pex -j 4`, with dac8_core's layout listed, on the working tree that added the core layout). Magic extracts each finger of a multi-finger device as its own transistor, so with the unit's fingers in every segment the RC extraction held 2,347 transistors, 38,506 resistors and 15,062 capacitors, and ngspice took about 2 minutes to read it. With the wider switch and logic fingers above, it holds 1,427 transistors and is read in 5 s (25,108 resistors on the layout of the working tree that made the change). One run of the dc testbench on that netlist at tt_27C_1v20 took 29 minutes (`signoff sim signoff/dac8.toml dc --corner tt_27C_1v20 --samples 0 -j 1`), against the 20 s budget, because Newton falls back to gmin stepping on the large resistor network. It also read about 922 uA on both outputs at codes 156 and 172, a false operating point, so its INL and DNL came out near 800 LSB. The same run on a capacitance-only extraction (the configuration with parasitics = "c") took 81 s including the extraction, with INL 0.00243 LSB, DNL 0.0000392 LSB and full scale 254.970 uA, equal to the schematic's 0.00245 LSB, 0.00004 LSB and 254.968 uA. A study of these runs (design review, Where the time goes on the extracted core) found about 22 Newton iterations per code step, on the schematic too, at about 50 ms each on the RC netlist, and traced the false operating point to a collapsed-supply state, in which the vdd and vss pieces of the extraction sit far from their ports. Seen from its port, the median device terminal on vdd lay 168 ohm away and on vss 123 ohm. Supply risers every 8 um, seven vss drops from the array and 4 um supply trunks brought this to 114 and 120 ohm, so most of it lies in the cells' own contacts and li1, which has not been traced further. Until a smaller RC netlist and stiffer supply rails bring a run within its budget, signoff/dac8.toml does not list the core's layout, so every row of dac8_core stays judged on the schematic and pending.
+signoff's drc, lvs and pex pass on dac8_core and on every cell below it, and its rows are simulated on the extraction below.
+
+## Extraction
+
+signoff simulates the rows of dac8_core on our own extraction, which `tersize build` writes to build/dac8/extracted/dac8_core.spice (src/tersize/extraction.py and src/tersize/tcl/extract.tcl). signoff's lvs still matches it against the schematic and checks that it holds at least half of Magic's wiring capacitance. It holds all of it, 13.50 pF.
+
+Magic extracts the flattened core twice, once with the capacitance of every net and once with the resistor network of every net but vdd and vss. The resistor networks are then reduced:
+
+- pieces of a net joined by less than 30 ohm become one node. A signal net of the core carries at most the 255 uA of outp or outn, so a merged resistor moves a node by 8 mV at most, and on outp and outn that is taken up by the cascodes.
+- inner pieces with at most three resistors, which hold no device terminal and no port, are removed exactly, in series or as a star turned into a mesh.
+- each net's capacitance from the first extraction is placed on one of its pieces, the one at the middle of the net's capacitance in the second. Every capacitor adds entries to ngspice's matrix even in a dc sweep, and spreading it over four pieces made a dc run a third slower.
+
+The supplies keep only their capacitance, as power nets usually do in sign-off extraction. The reason is run time. Magic's whole RC network (signoff's parasitics = "rc") holds 30,182 resistors, 19,791 of them on vss, and one run of the dc testbench on it took 17 minutes at tt_27C_1v20, with five points solved again. On our extraction (1,427 transistors, 2,544 resistors and 4,205 capacitors) the same run takes 45 to 50 s. The price is the drop on the supplies. At tt_27C_1v20 the whole network gave full scale 252.83 uA, INL 0.0070 LSB and DNL 0.0036 LSB, and our extraction gives 254.95 uA, 0.0076 LSB and 0.0025 LSB. The two netlists differ in the supplies' resistance and in the merged pieces, and only the supplies carry the full-scale current, so we put the 0.8 % of full scale down to the drop on vss between the bias cell and the matrix. That is a tenth of the margin to either full-scale limit (234.6 and 275.4 uA).
+
+The first extractions simulated poorly for two more reasons, which the design review records (Where the time goes on the extracted core). ngspice's KLU solver keeps the pivot order of its first factorisation, and on an extracted core it fell back to gmin stepping dozens of times in one sweep, so the dc testbench uses the Sparse solver. The extraction also showed that the decoder's outputs, which run along the latch row, carry about 130 fF each, which the minimum inverters could not pull up in time at the cold pfet-slow corners (Logic sizing).
 
 ## Static testbenches
 
@@ -174,7 +188,7 @@ The dc testbench sweeps one code source from 0 to 255 in a single .dc run, and e
 
 Where Newton fails at a point, ngspice falls back to gmin stepping, and with bypass on that can settle on a false operating point in which the supply mesh collapses and both outputs sink about a milliampere. Before writing, the control block therefore solves every point whose two load currents miss 255 units by more than 20 % again, by an `op` from a cold start with bypass off, and prints how many it solved (`points solved again N` in the run log). A point that is still off full scale keeps its value and fails the rows. With the unit's fingers in every segment no point of the 85 dc runs needed it. With the switch fingers of at most 10 um, four points at ff_m40C_1v32 did (the run then gave INL 0.00498 LSB and DNL 0.00112 LSB, where it had read 1219 LSB).
 
-The kit's ngspice init selects the HSPICE compatible mode (ngbehavior=hsa), which the kit's model files need while they are read. In that mode ngspice solves every point of a .dc sweep from a cold start, and from a cold start this core needs gmin stepping, because the cascode drain of each segment is fed by a near-ideal current and set only by the exponential characteristic of its conducting switch. The control block therefore leaves the mode once the deck and its mismatch draw are read. `unset ngbehavior` alone changed nothing in the probes, while sourcing a script after it left the mode, so the deck writes a script file whose only line is `*ng_script` and sources it. The sweep also saves only the two load currents and the bit nodes and uses bypass and the KLU solver. A step of one LSB moves a load node by only 1 mV, so the run uses reltol = 1e-5.
+The kit's ngspice init selects the HSPICE compatible mode (ngbehavior=hsa), which the kit's model files need while they are read. In that mode ngspice solves every point of a .dc sweep from a cold start, and from a cold start this core needs gmin stepping, because the cascode drain of each segment is fed by a near-ideal current and set only by the exponential characteristic of its conducting switch. The control block therefore leaves the mode once the deck and its mismatch draw are read. `unset ngbehavior` alone changed nothing in the probes, while sourcing a script after it left the mode, so the deck writes a script file whose only line is `*ng_script` and sources it. The sweep also saves only the two load currents and the bit nodes and uses bypass and the Sparse solver, because KLU keeps its first pivot order and sent the sweep on the extracted core into gmin stepping dozens of times. A step of one LSB moves a load node by only 1 mV, so the run uses reltol = 1e-5.
 
 Under CACE each template includes the cell under test by `.include CACE{DUT_path}` and takes its seed from the sample number, and `tersize build` drops both lines from the decks for signoff, which supplies the cells and the seed itself. The deck writes the code and both load currents to a data file, and tersize.measure computes the figures from it, both as signoff's post script (`.venv/bin/python -m tersize.measure dc`) and in CACE's postprocess script (designs/dac8/cace/scripts). tests/test_bench.py runs the built deck on a behavioural stand-in for the core, checks the Gray order and the place of every code, checks that a bit stuck at 0 fails the measure, and checks that a point with 1 mA too much is solved again and keeps its value.
 
@@ -216,7 +230,7 @@ tersize.measure (`python -m tersize.measure settle`) checks the sequence first. 
 | settling_ns | the worse of the two steps, from the 50 % point of the clk edge to the last entry of the outp load current into +/- 0.5 LSB of its operating-point level, within 30 ns |
 | hold_error_lsb | the larger excursion of outp and outn from their code-0 levels in the 10 ns after every d bit is inverted |
 
-A step gives no value when outp leaves the old level by more than 0.5 LSB between the code change and the clk edge (a latch that lets the code through), when it has not reached 90 % of its height within its 30 ns, or when it ends outside the band. A step that never happens fails on its height. In each case the measure prints no figure and exits non-zero, so signoff counts the run as failed. tests/test_settle.py holds these cases on hand-made waveforms, and it also runs the built deck on a behavioural stand-in whose latches are ideal switches onto a hold capacitor. The stand-in's step settles in 5.545 ns, against 1 ns x ln(128 / 0.5) = 5.545 ns by hand.
+A step gives no value when outp leaves the old level by more than 0.5 LSB between the code change and the start of the clk edge, where clk passes 10 % of its swing (a latch that lets the code through), when it has not reached 90 % of its height within its 30 ns, or when it ends outside the band. A step that never happens fails on its height. The window ends where the edge starts because the rising clk kicks the outputs through the latches and switch gates. On the extracted core that kick reached 1.2 to 1.4 LSB before the edge's 50 % point, and it belongs to the step, whose settling time includes it. In each case the measure prints no figure and exits non-zero, so signoff counts the run as failed. tests/test_settle.py holds these cases on hand-made waveforms, and it also runs the built deck on a behavioural stand-in whose latches are ideal switches onto a hold capacitor. The stand-in's step settles in 5.545 ns, against 1 ns x ln(128 / 0.5) = 5.545 ns by hand.
 
 clk falls 5 ns after each rising edge, while outp is still far from its band, because the falling edge kicks both outputs by itself. In the runs below, clk falling at 1 ns with code 0 moved outn by 0.60 LSB at tt_27C_1v20 and by up to 0.80 LSB (sf_125C_1v32), and outp by up to 0.66 LSB (ff_125C_1v32). With clk high through the whole window, that kick would land at the window's end.
 
