@@ -542,3 +542,34 @@ array has seven vss drops and the supply trunks are 4 um wide. Computed by a scr
 from the RC netlists, with the port held and every device terminal on the rail in turn, the median resistance moved
 from 168 to 114 ohm on vdd and from 123 to 120 ohm on vss (90th percentile 251 ohm on both),
 so most of it is local to the devices' contacts and li1.
+
+The second study, at commit 68b191d and on the working trees that followed it, ran copies of
+signoff's dc deck with ngspice alone (``ngspice -b`` in the run folder with signoff's
+.spiceinit), first over codes 0 to 31 with ``rusage`` after the sweep, then over all 256.
+
+- On every extracted netlist the iteration count, not only the cost of an iteration, was
+  the problem, and the KLU solver caused most of it. Over op and 32 codes on signoff's
+  capacitance-only extraction, KLU took 12,899 iterations with eight falls into gmin
+  stepping, Sparse 1,026 with none, and KLU with the capacitors deleted 1,328. KLU keeps the
+  pivot order of its first factorisation, which it chose while the capacitors' entries were
+  zero. KLU with ``pivrel=0.1`` took 1,704 to 2,269 iterations with two to four falls.
+- On Magic's whole RC network (signoff's parasitics = "rc", 30,182 resistors, 19,791 of them
+  on vss) ``signoff sim build/scratch/dac8.toml dc --corner tt_27C_1v20 --samples 0 -j 1``,
+  with the core's layout listed, took 17 minutes, solved five points again and gave INL
+  0.0070 LSB, DNL 0.0036 LSB and full scale 252.83 uA.
+- Removing vdd and vss from Magic's resistance extraction (``extresist ignore``) left 6,380
+  resistors, and merging pieces under 30 ohm 2,544. With Sparse, 32 codes then took about
+  30 iterations each at about 3 ms. Networks that kept the supplies' resistance, even with
+  pieces under 100 ohm merged (10,754 resistors), fell into gmin stepping four times over
+  the same 32 codes and cost 13 ms an iteration.
+- On our extraction as committed, the whole sweep at tt_27C_1v20 took 9,300 to 11,500
+  iterations and 41 to 51 s, with no point solved again. Per iteration, loading the 1,427
+  devices took 2.35 ms, factoring 1.1 ms and solving 0.44 ms. KLU without ``pivrel`` had
+  fallen into gmin stepping 44 times when it was stopped after several minutes, KLU with
+  ``pivrel=0.1`` took 41.5 s and Sparse 45.3 s. Sparse is used, because it needed no option
+  to stay out of gmin stepping.
+- Each net's capacitance on one piece instead of four cut the capacitors from 7,436 to
+  4,205, and a dc run from 108 s to 71 s when both ran side by side with other work.
+
+The comparison of our extraction with the whole network is in the dac8 description
+(Extraction).
