@@ -116,3 +116,18 @@ def test_garbled_input_fails(tmp_path, edit, message):
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(ExtractionError, match="no netlist"):
         read_netlist(tmp_path / "none.spice")
+
+
+def test_built_core_extraction_keeps_every_device_and_all_capacitance(built_design):
+    folder = built_design / "extracted"
+    if not (folder / "dac8_core.spice").is_file():
+        pytest.fail(f"{folder / 'dac8_core.spice'} is missing: run tersize build designs/dac8 first")
+    core = read_netlist(folder / "dac8_core.spice")
+    plain = read_netlist(folder / "work" / "plain.spice")
+    assert core.ports == ["vdd", "vss", "d[7]", "d[6]", "d[5]", "d[4]", "d[3]", "d[2]", "d[1]", "d[0]", "clk",
+                          "iref", "outp", "outn"]
+    assert len(core.devices) == len(plain.devices)
+    wiring = sum(farads for a, b, farads in plain.capacitors if a != b)
+    assert sum(farads for *_, farads in core.capacitors) == pytest.approx(wiring, rel=1e-6)
+    supplies = {node for a, b, _ in core.resistors for node in (a, b) if node.split("__")[0] in ("vdd", "vss")}
+    assert not supplies and core.resistors
