@@ -236,7 +236,7 @@ def test_switch_sizes_scale_with_weight(netlist, weight):
     def fingers(width):
         return math.ceil(weight * width / SEGMENT_FINGER - 1e-9)
 
-    assert size("XMC") == pytest.approx((weight * cascode["w"], cascode["l"], weight * cascode["nf"]))
+    assert size("XMC") == pytest.approx((weight * cascode["w"], cascode["l"], fingers(cascode["w"])))
     for name in ("XMP", "XMN"):
         assert size(name) == pytest.approx((weight * switch["w"], switch["l"], fingers(switch["w"])))
     assert cell.instances["XMC"].model == f"sky130_fd_pr__{SIZING['cascode']}"
@@ -249,6 +249,13 @@ def test_segment_fingers_stay_within_the_widest_finger(weight, width, expected):
     assert size["nf"] == expected
     assert size["w"] == pytest.approx(weight * width)
     assert size["w"] / size["nf"] <= SEGMENT_FINGER
+
+
+@pytest.mark.parametrize("width, expected", [(SEGMENT_FINGER, 1), (SEGMENT_FINGER + 0.01, 2),
+                                             (2 * SEGMENT_FINGER, 2), (2 * SEGMENT_FINGER + 0.01, 3)])
+def test_segment_finger_limit_is_inclusive(width, expected):
+    size = segment_size({"model": "nfet_01v8_lvt", "w": width, "l": 1.0, "nf": 1}, 1)
+    assert size["nf"] == expected
 
 
 def test_logic_uses_plain_devices_at_the_short_length():

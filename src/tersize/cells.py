@@ -175,9 +175,10 @@ def design_cells(sizing: dict, prefix: str) -> list[Cell]:
 
 # Segment switches
 
-# Widest finger of a segment's switches. The unit's fingers times the weight would give the
-# weight-16 segment 64 switch fingers, and Magic extracts each as its own transistor. The
-# cascode keeps the unit's fingers, which set the output impedance.
+# Widest finger of a segment's switches and cascode. The unit's fingers times the weight would
+# give the weight-16 segment 64 switch and 16 cascode fingers, and Magic extracts each as its
+# own transistor. Switch fingers of 20 um left the 0 to 128 step of the settle testbench 0.63
+# LSB outside its band, so 10 um stays.
 SEGMENT_FINGER = 10.0
 
 
@@ -192,7 +193,7 @@ def switch_cell(name: str, sizing: dict, weight: int) -> Cell:
     unit_cascode = size_of(sizing, f"unit.cascode.{cascode}")
     switch = segment_size(size_of(sizing, "unit.switch"), weight)
     devices = [
-        device("MC", "nc", "vcas", "src", "vss", scaled(unit_cascode, weight), cascode),
+        device("MC", "nc", "vcas", "src", "vss", segment_size(unit_cascode, weight), cascode),
         device("MP", "outp", "dp", "nc", "vss", switch, "nfet_01v8_lvt"),
         device("MN", "outn", "dn", "nc", "vss", switch, "nfet_01v8_lvt"),
     ]
