@@ -44,11 +44,11 @@ dac8_core and the cells below it are written by `tersize build` as schematics an
 
 | Cell | Contents |
 |---|---|
-| dac8_switch1, 2, 4, 8, 16 | the cascode and the switch pair of one segment, each one multi-finger device with the width of the unit times the weight, so the width per uA and with it the cascode drain voltage stay those of the unit. The cascode also keeps the unit's fingers, which set the output impedance. The switches use fingers of at most 10 um (8 fingers at weight 16 instead of 32), because Magic extracts every finger as its own transistor |
+| dac8_switch1, 2, 4, 8, 16 | the cascode and the switch pair of one segment, each one multi-finger device with the width of the unit times the weight, so the width per uA and with it the cascode drain voltage stay those of the unit. The switches and the cascode use fingers of at most 10 um (8 switch and 4 cascode fingers at weight 16, instead of 32 and 16), because Magic extracts every finger as its own transistor. The cascode's 8.28 um fingers fall in a wider model bin than the unit's 2.07 um, which raises the core's output impedance by about a quarter |
 | dac8_latch | dual-rail latch of nfet_01v8 and pfet_01v8 with its own clk inverter. Clocked inverters write both storage nodes from d and from its inverse while clk is high, and a cross-coupled pair of clocked inverters holds them while clk is low. The output inverters drive dp and dn, sized for the gates of the weight-16 switches |
 | dac8_decoder | 4-to-15 thermometer decoder, one compound CMOS gate and a line driver per output, each t_k high when d[7:4] exceeds k |
 | dac8_array | the 16 x 16 source matrix with 255 unit sources, one spare dummy and a ring of 68 dummies, every dummy terminal on vss. Devices are named by slot (XU_row_col, XD_row_col) |
-| dac8_core | dac8_bias, dac8_array, dac8_decoder, 19 latches and 19 switch cells, 971 devices |
+| dac8_core | dac8_bias, dac8_array, dac8_decoder, 19 latches and 19 switch cells, 971 devices in the schematic and 1,237 transistors in the extraction |
 
 The segments of four or more units take whole quarter-turn orbits of slots about the matrix centre, so their centroids lie at the centre. The 2-unit segment takes one diagonal of the four central slots, and the 1-unit segment and the spare dummy take the other, which leaves the 1-unit segment 0.71 slot pitch from the centre.
 
@@ -176,7 +176,7 @@ Magic extracts the flattened core twice, once with the capacitance of every net 
 - inner pieces with at most three resistors, which hold no device terminal and no port, are removed exactly, in series or as a star turned into a mesh.
 - each net's capacitance from the first extraction is placed on one of its pieces, the one at the middle of the net's capacitance in the second. Every capacitor adds entries to ngspice's matrix even in a dc sweep, and spreading it over four pieces made a dc run a third slower.
 
-The supplies keep only their capacitance, as power nets usually do in sign-off extraction. The reason is run time. Magic's whole RC network (signoff's parasitics = "rc") holds 30,182 resistors, 19,791 of them on vss, and one run of the dc testbench on it took 17 minutes at tt_27C_1v20, with five points solved again. On our extraction (1,427 transistors, 2,544 resistors and 4,205 capacitors) the same run takes 45 to 50 s. The price is the drop on the supplies. At tt_27C_1v20 the whole network gave full scale 252.83 uA, INL 0.0070 LSB and DNL 0.0036 LSB, and our extraction gives 254.95 uA, 0.0076 LSB and 0.0025 LSB. The two netlists differ in the supplies' resistance and in the merged pieces, and only the supplies carry the full-scale current, so we put the 0.8 % of full scale down to the drop on vss between the bias cell and the matrix. That is a tenth of the margin to either full-scale limit (234.6 and 275.4 uA).
+The supplies keep only their capacitance, as power nets usually do in sign-off extraction. The reason is run time. Magic's whole RC network (signoff's parasitics = "rc") holds 30,182 resistors, 19,791 of them on vss, and one run of the dc testbench on it took 17 minutes at tt_27C_1v20, with five points solved again. On our extraction (1,237 transistors since the cascode fingers were widened, with 2,118 resistors and 4,171 capacitors) the same run takes about 40 s on one core. The price is the drop on the supplies. At tt_27C_1v20 the whole network gave full scale 252.83 uA, INL 0.0070 LSB and DNL 0.0036 LSB, and our extraction gives 254.95 uA, 0.0076 LSB and 0.0025 LSB. The two netlists differ in the supplies' resistance and in the merged pieces, and only the supplies carry the full-scale current, so we put the 0.8 % of full scale down to the drop on vss between the bias cell and the matrix. That is a tenth of the margin to either full-scale limit (234.6 and 275.4 uA).
 
 The first extractions simulated poorly for two more reasons, which the design review records (Where the time goes on the extracted core). ngspice's KLU solver keeps the pivot order of its first factorisation, and on an extracted core it fell back to gmin stepping dozens of times in one sweep, so the dc testbench uses the Sparse solver. The extraction also showed that the decoder's outputs, which run along the latch row, carry about 130 fF each, which the minimum inverters could not pull up in time at the cold pfet-slow corners (Logic sizing).
 
