@@ -93,6 +93,11 @@ source leave_compat.sp
 option reltol=1e-5
 option bypass=1
 
+* With the default gmin of 1e-12 S, Newton left up to 43 points of a sweep on the extracted core to
+* gmin stepping from a cold start. 1e-10 S across each junction left 4, and moved INL and DNL by
+* 0.0002 LSB and full scale by 14 nA at tt_m40C_1v32
+option gmin=1e-10
+
 * KLU keeps its first pivot order, which on the extracted core sent the sweep into gmin stepping
 * dozens of times (over 10 minutes a run); Sparse pivots again and solved all 256 codes in 45 s
 option sparse
