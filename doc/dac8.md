@@ -119,11 +119,11 @@ The ports of dac8_unit and dac8_unit_nvt are labelled on met1 in the top cell, i
 | dac8_bias | 88.785 x 10.055 |
 | dac8_bias_nvt | 73.085 x 10.055 |
 | dac8_switch1 | 7.925 x 10.34 |
-| dac8_switch2 | 9.215 x 15.34 |
-| dac8_switch4, 8 | 12.835, 19.915 x 15.65 |
-| dac8_switch16 | 34.075 x 15.65 |
+| dac8_switch2 | 7.925 x 15.34 |
+| dac8_switch4, 8 | 8.965, 12.175 x 15.65 |
+| dac8_switch16 | 18.595 x 15.65 |
 | dac8_latch | 65.645 x 22.85 |
-| dac8_decoder | 352.165 x 37.49 |
+| dac8_decoder | 352.165 x 44.45 |
 
 The sizes are the bounding boxes of the GDS files that `tersize build designs/dac8` wrote from the committed sizing.json.
 
@@ -162,7 +162,7 @@ Each switch sits centred over its latch. A channel holds one met4 trunk per net,
 
 The build also writes Magic's abstract of the core (`lef write -hide`) to build/dac8/lef. That LEF and the xschem symbol of the core are committed in designs/dac8/views by `make views`, and signoff's rebuilt check fails when a build differs from them. Track order breaks ties by net name, so the same sizing.json gives the same layout whatever Python's hash seed.
 
-The core is 1291.65 x 226.985 um (293,185 um²) from the committed sizing.json, 15 times the 20,000 um² of the core_area stretch row. Its width is set by the latch row, 19 single-row latches of 65.6 um each. A latch drawn in two rows, or a row generator that shares diffusion between devices, is where the area will come from.
+The core is 1291.65 x 233.82 um (302,175 um²) from the committed sizing.json, 15 times the 20,000 um² of the core_area stretch row. Its width is set by the latch row, 19 single-row latches of 65.6 um each. A latch drawn in two rows, or a row generator that shares diffusion between devices, is where the area will come from.
 
 signoff's drc, lvs and pex pass on dac8_core and on every cell below it, and its rows are simulated on the extraction below.
 
@@ -255,6 +255,19 @@ The settling time is worst at sf_m40C_1v08 (12.06 ns, 128 to 0) and the hold err
 
 With the switch fingers of at most 10 um (Core cells), the full signoff run of the working tree that made that change gives a worst settling time of 12.65 ns at sf_m40C_1v08 (9.93 ns least) and a worst hold error of 0.106 LSB at ff_m40C_1v08.
 
+### Results on the extracted core
+
+The full signoff run of commit 2a34d66 (`signoff run signoff/dac8.toml -j 4`, the core simulated on its extraction) gives a value at 27 of the 45 corners, with settling from 15.32 ns (sf_125C_1v32) to 18.55 ns (fs_m40C_1v08) and hold errors up to 0.377 LSB (sf_125C_1v32). On the schematic the same corners settled in 9.9 to 12.7 ns. The extraction adds the wiring of outp, dp and dn, so the rising switch gates kick outp harder (ioutp falls to about 90 uA below its final level 1 ns after the edge at tt_27C_1v20), and outp then settles with a time constant of about 2.7 ns.
+
+| Corners | What the measure reports |
+|---|---|
+| tt, ss, sf, ff and fs at 27 C and 1.32 V, and 8 more | step 128 to 0: outp leaves the code-128 level by 0.50 to 0.67 LSB between the fall of d[7] and the clk edge |
+| ff_m40C_1v08, 1v20 and 1v32 | step 0 to 128 ends 0.54 to 0.55 LSB from its final level, outside the band |
+| sf_m40C_1v08 | step 0 to 128 ends 3.58 LSB from its final level |
+| ss_m40C_1v08, tt_m40C_1v08 | a step reaches only 87 % and 55 % of its height within 30 ns |
+
+Probes of the settle deck at sf_m40C_1v08 showed why the cold low-supply corners fail. A latch node that rises does so through two 6 um pfet_01v8 in series, and it crossed half supply 7.5 to 14 ns after the clk edge, so dn fell 17 to 25 ns after dp rose and both switches conducted for that time. On the 128 to 0 step the decoder output fell only 4.5 ns after d[7], through the series pfets of its compound gate, and was still at 0.89 V when clk fell, so the latch did not write at all. A pfet_01v8 of 1.26 um gives about 6 uA at sf, -40 C and 1.08 V. Wider write and keeper devices in the latch brought the 0 to 128 step into its band at sf_m40C_1v08 but not the 128 to 0 step, so those sizes were not kept. Latch and decoder stages that pull up through at most one pfet are where the fix lies. The rows settling and latch_hold stay on signoff/pending until then.
+
 ## Glitch testbench
 
 The glitch testbench measures the major-carry glitch, the step from code 127 to 128 at outp, in which the four binary segments (15 units) leave outp and the eighth thermometer segment (16 units) arrives. Supply, reference and loads are those of the static testbenches. One source (Vphase) carries the code through three phases, 127, 128 and 129, and the bit sources turn each phase into levels on d[7:0], so a move of Vphase is a code change with edges of 80 ps.
@@ -282,6 +295,8 @@ The figures are from `signoff sim` of the glitch bench on the schematic core at 
 
 Since the switches use fingers of at most 10 um (Core cells), the full signoff run of the working tree that made that change reads 6.352, 31.473 and 4.104 pV*s at the same three corners.
 
+On the extracted core (full signoff run of commit 2a34d66, `signoff run signoff/dac8.toml -j 4`) the glitch reads 17.62 pV*s at tt_27C_1v20, 66.10 at ss_m40C_1v08 and 10.56 at ff_125C_1v32, about three times the schematic's. The wiring of dp and dn adds its own coupling to outp, and the slow pfet pull-ups of the latch (Results on the extracted core, under Settle testbench) leave both switch gates high for longer.
+
 tests/test_glitch.py holds the measure to hand integrals (rectangles, triangles and a doublet of both signs), shows that a clean step reads 0 and would read 1.9 pV*s without the subtraction, and shows that a reference 0.5 ns late or early reads 1 mV x 0.5 ns and adds to a glitch instead of cancelling it. It also runs the built deck on a stand-in core whose units follow their bits with one time constant. With equal time constants the major carry is a clean 1-unit step and reads 0, and with the 128-unit bit 20 ps slower it reads 128 mV x 20 ps = 2.56 pV*s.
 
 ## Output impedance testbench
@@ -301,6 +316,8 @@ cell_zout_mohm (`python -m tersize.measure zout`) is 255 times the impedance at 
 The zout figures come from the runs of the glitch table, and the droop and unit current (iout) from `signoff sim signoff/dac8.toml unit --schematic --corner tt_27C_1v20,ss_m40C_1v08,ff_125C_1v32 --samples 0` at the same commit. The droop of the unit testbench is a large-signal figure over 50 mV, and it gives the unit output resistance as 50 mV / (iout x droop), which the AC figure matches within 12 % at the three corners. tests/test_zout.py runs both benches at tt_27C_1v20 and holds the ratio within 20 %. Its other cases hold the measure to hand values, to the band and code checks just inside and past their limits, and run the built deck on a stand-in core whose outp has 20 MOhm beside its current source (255 x 20 MOhm = 5100 MOhm).
 
 With the switch fingers of at most 10 um, the full signoff run of the working tree that made that change reads 6814.1, 4367.5 and 5963.6 MOhm, 1.078, 1.168 and 1.112 times the unit figures above, and tests/test_zout.py still holds.
+
+Since the cascodes are drawn in 8.28 um fingers (Core cells), the core reads 8540.3, 5225.6 and 7342.2 MOhm on its extraction (full signoff run of commit 2a34d66), while the unit testbench keeps its single 2.07 um cascode. The wider fingers fall in another model bin with about 15 % more gm/gds, so the ratio to the unit figure rose to about 1.37 on the schematic and the test of the 20 % window in tests/test_zout.py now fails. It stays in as a listed miss (xfail), because the two benches no longer hold the same cascode. A unit testbench with the segment's cascode finger would restore the comparison.
 
 Both templates take the single pvt condition, a corner name. `tersize build` writes build/dac8/corners/NAME.spice for each corner that a parameter of the datasheet runs at, with the .lib line of that section of the kit's combined library, .temp and .param vdd, and the templates include it as CACE{root}/../../build/dac8/corners/CACE{pvt}.spice, where CACE gives CACE{root} as the absolute path of designs/dac8. The decks for signoff drop that line, because signoff supplies models, temperature and supply. CACE 2.13 ran both parameters on the schematic with the same templates and scripts (`cace designs/dac8/cace/dac8.yaml -s schematic -p cell_zout` and `-p glitch_area`, absolute path of the datasheet, `-j 2`), and its summary, written by the postprocess scripts in designs/dac8/cace/scripts, agreed with both tables to its four digits (6.248, 27.970 and 4.215 pV*s, 6.464e9, 3.933e9 and 5.963e9 Ohm). The data of its glitch runs, read by `python -m tersize.measure glitch`, gave 6.248248, 27.970126 and 4.214917 pV*s. `tersize characterize designs/dac8 --parameter cell_zout --jobs 1` gave 3933.41 MOhm as the least of the three corners under either driver.
 
