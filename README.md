@@ -11,7 +11,7 @@ The commands below run in flow order. make creates the Python 3.11 environment i
 | check | `tersize check designs/dac8` | reads the CACE datasheet and tersize.toml, and fails when the datasheet's limits differ from signoff/dac8.limits.toml or CACE does not read it |
 | characterize | `tersize characterize designs/dac8 --parameter NAME [--condition NAME=VALUE] [--driver cace\|own]` | runs parameters of the datasheet by CACE, or by the own batch driver when CACE cannot start, and compares each with its limits (exit 1 on a missed limit, 2 on an error) |
 | size | `make size` (`tersize size designs/dac8 --until unitcell`) | runs the sizing stages built so far, the gm/ID tables and the unit cell, and writes sizing.json, report.md and unitcell_gm_id.svg into designs/dac8 |
-| build | `tersize build designs/dac8` | writes the xschem schematics, their netlists, the testbench decks, a corner file of models, temperature and supply for each corner (for CACE's pvt condition) and the layouts into build/dac8 from sizing.json |
+| build | `tersize build designs/dac8` | writes the xschem schematics, their netlists, the testbench decks, a corner file of models, temperature and supply for each corner (for CACE's pvt condition), the layouts and the core's RC extraction that signoff simulates into build/dac8 from sizing.json |
 | layout check | `make arraycheck` (`python -m tersize.arraycheck build/dac8/layout/dac8_array.gds`) | reads the source matrix's GDS and fails unless its guard ring is closed on vss, every ring slot holds a dummy on vss and every segment of four or more units has its centroid within a tenth of a pitch of the center |
 | views | `make views` | copies the LEF and the xschem symbol of dac8_core from the build into designs/dac8/views, where signoff's rebuilt check compares them with each new build |
 | sign-off | `make signoff` (`signoff run signoff/dac8.toml`) | DRC, LVS, extraction and every row of the specification at every corner and mismatch sample |
@@ -42,7 +42,7 @@ The project needs these tools on the machine, with the sky130A PDK in `$PDK_ROOT
 
 | Path | Contents |
 |---|---|
-| src/tersize | the tool: the sizing stages (flow, tables, and unitcell with spread, headroom and estimate), report, the cells (cells, logic, matrix, rules), build, xschem, layout (with the Magic generators in tcl/), floorplan (the core's rows and channels), arraycheck (the own layout check of the source matrix), bench, datasheet, conditions (the datasheet as CACE reads it), driver (characterization by CACE or the own batch driver), settings (the reader of tersize.toml), pdk (where the kit and its files are found), kit, spice |
+| src/tersize | the tool: the sizing stages (flow, tables, and unitcell with spread, headroom and estimate), report, the cells (cells, logic, matrix, rules), build, xschem, layout (with the Magic generators in tcl/), floorplan (the core's rows and channels), extraction (the core's reduced RC netlist), arraycheck (the own layout check of the source matrix), bench, datasheet, conditions (the datasheet as CACE reads it), driver (characterization by CACE or the own batch driver), settings (the reader of tersize.toml), pdk (where the kit and its files are found), kit, spice |
 | designs/dac8 | tersize.toml (the tool's settings), sizing.json, report.md and unitcell_gm_id.svg (written by `tersize size`, each naming its generator first), the CACE datasheet and testbench templates (cace/), and views/ (the LEF and symbol of dac8_core, copied from the build by `make views`) |
 | signoff | dac8.toml, the specification's limits (dac8.limits.toml, a locked copy) and pending |
 | doc | the dac8 description (dac8.md) and the design review table with the recorded runs (design_review.rst) |
