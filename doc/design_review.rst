@@ -27,13 +27,14 @@ check unseen, and low where only run time is at stake.
        corners and the short-MSB fault on dnl_typical alone. The dc deck applies its codes in
        Gray order and leaves the compatible mode after the deck is read (dac8 description,
        Static testbenches).
-     - .ci/run prints the time of each phase (recorded runs, CI phase times, and Bench times
-       on the schematic core). The whole 2-core run with every bench on the schematic core
-       took 1370 s. Open: the extracted core is not in CI yet. Magic extracts every finger
-       as its own transistor, so the drawn core simulates as 2,347 devices, and one dc run
-       on its RC extraction took 29 minutes. Open: the extracted core needs a smaller RC
-       netlist and stiffer supply rails (recorded runs, Where the time goes on the extracted
-       core).
+     - .ci/run prints the time of each phase (recorded runs, CI phase times). The 2-core run
+       of commit 13000ad, with every row of dac8_core simulated on its extraction, took
+       3012 s, 2673 s of it in signoff. The dc runs on the extraction take 29 to 46 s where
+       Newton stays out of gmin stepping and up to 103 s where it falls into it at about 30
+       points, against the 20 s cap. The extraction leaves the supplies' resistance out and
+       merges pieces under 30 ohm (dac8 description, Extraction), the dc deck uses the
+       Sparse solver and a gmin of 1e-10 S, and the cascodes use 10 um fingers (1,237
+       transistors instead of 1,427).
    * - R2
      - Headroom ignores the switch gate at vdd, so designs whose source or cascode leaves
        saturation at ss, -40 C, 1.08 V pass the rule.
@@ -203,6 +204,34 @@ check as not applicable.
 The 85 dc runs took 677 s of the signoff phase, two at a time, so 15.9 s a run. The settle,
 glitch and zout benches and the extracted core are not in this run, so the total is not yet
 the figure that the 60-minute budget is judged on.
+
+The same command at commit 13000ad ran every row of dac8_core on its extraction. It ended
+SIGNOFF OPEN with exit 0 (the clone's signoff/pending still held the rows of the schematic
+core, which signoff printed as open). Cores 4 to 7 ran another CI clone and two ngspice probes
+during the first 25 minutes of its signoff phase.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Wall time (s)
+   * - apt
+     - 0
+   * - venv
+     - 35
+   * - size
+     - 171
+   * - build (with the extraction of the core)
+     - 50
+   * - tests (857 passed, 1 listed miss)
+     - 83
+   * - signoff (``-j 2``; drc 41, lvs 73, pex 121, spec 2544 and faults 128 s, partly side by
+       side)
+     - 2673
+   * - total
+     - 3012
+
+The 85 dc runs took about 31 minutes of the spec check, two at a time, so about 44 s a run.
 
 The same command at commit 65d927a, with the settle bench at 45 corners and the glitch and
 zout benches at their three corners added, all on the schematic core, ended SIGNOFF OPEN with
