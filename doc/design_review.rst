@@ -28,8 +28,8 @@ check unseen, and low where only run time is at stake.
        Gray order and leaves the compatible mode after the deck is read (dac8 description,
        Static testbenches).
      - .ci/run prints the time of each phase (recorded runs, CI phase times). The 2-core run
-       of commit 13000ad, with every row of dac8_core simulated on its extraction, took
-       3012 s, 2673 s of it in signoff. The dc runs on the extraction take 29 to 46 s where
+       of commit 7d40187, alone on the machine, with every row of dac8_core simulated on its
+       extraction, took 2821 s, 2501 s of it in signoff. The dc runs on the extraction take 29 to 46 s where
        Newton stays out of gmin stepping and up to 103 s where it falls into it at about 30
        points, against the 20 s cap. The extraction leaves the supplies' resistance out and
        merges pieces under 30 ohm (dac8 description, Extraction), the dc deck uses the
@@ -232,6 +232,11 @@ during the first 25 minutes of its signoff phase.
      - 3012
 
 The 85 dc runs took about 31 minutes of the spec check, two at a time, so about 44 s a run.
+
+The same command at commit 7d40187, with signoff/pending renewed and nothing else running on
+the machine, ended SIGNOFF OPEN with exit 0 in 2821 s: apt 0, venv 23, size 168, build 46,
+arraycheck 0, tests 83 (857 passed, 1 listed miss) and signoff 2501 s (drc 34, lvs 35, pex 72,
+spec 2378 and faults 123 s).
 
 The same command at commit 65d927a, with the settle bench at 45 corners and the glitch and
 zout benches at their three corners added, all on the schematic core, ended SIGNOFF OPEN with
