@@ -238,6 +238,13 @@ the machine, ended SIGNOFF OPEN with exit 0 in 2821 s: apt 0, venv 23, size 168,
 arraycheck 0, tests 83 (857 passed, 1 listed miss) and signoff 2501 s (drc 34, lvs 35, pex 72,
 spec 2378 and faults 123 s).
 
+A third clean run, of commit b237fb0 (documents only after 7d40187), was stopped after 50
+minutes. Its dc runs took as long as before, but its settle runs took 46 to 225 s, one over 7
+minutes, where the run of 7d40187 took about 20 s and its deck took 19 s when run again. Magic
+had written the same extraction with other piece numbers and another device order in the two
+clones, and ngspice's Newton path follows that order. Until the extraction is written in a
+canonical order the CI time is not reliable (signoff/pending, todo:budget:ci_time).
+
 The same command at commit 65d927a, with the settle bench at 45 corners and the glitch and
 zout benches at their three corners added, all on the schematic core, ended SIGNOFF OPEN with
 exit 0. Cores 2 to 7 ran another signoff run during its first twelve minutes.
