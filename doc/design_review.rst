@@ -242,8 +242,9 @@ A third clean run, of commit b237fb0 (documents only after 7d40187), was stopped
 minutes. Its dc runs took as long as before, but its settle runs took 46 to 225 s, one over 7
 minutes, where the run of 7d40187 took about 20 s and its deck took 19 s when run again. Magic
 had written the same extraction with other piece numbers and another device order in the two
-clones, and ngspice's Newton path follows that order. Until the extraction is written in a
-canonical order the CI time is not reliable (signoff/pending, todo:budget:ci_time).
+clones. Since the faster run's deck took 19 s again, the netlist order and not the machine is
+the likely cause, and the CI time is not reliable. Writing the extraction in a canonical order
+is the first thing to try (signoff/pending, todo:budget:ci_time).
 
 The same command at commit 65d927a, with the settle bench at 45 corners and the glitch and
 zout benches at their three corners added, all on the schematic core, ended SIGNOFF OPEN with
