@@ -1,9 +1,14 @@
+import random
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from tersize.extraction import ExtractionError, read_netlist, reduce, write_netlist
+from tersize.build import load_sizing
+from tersize.cells import core_cells, port_names
+from tersize.extraction import (ExtractionError, canonical, extract_cell, read_netlist, read_places, reduce,
+                                write_netlist)
 
 CASES = Path(__file__).resolve().parent / "cases" / "extraction"
 PORTS = ["a", "y", "vdd", "vss"]
@@ -111,6 +116,141 @@ def test_garbled_input_fails(tmp_path, edit, message):
     with pytest.raises(ExtractionError, match=message):
         resist, plain = netlists(tmp_path, edit=edit)
         reduce(resist, plain)
+
+
+# Another Magic run: other piece numbers, other device numbers, every list in another order
+
+PIECE_WORD = re.compile(r'(?<![^\s"])([^\s"]+)\.([nt])(\d+)(?=[\s"]|$)')
+
+
+def another_run(resist, plain, places, seed):
+    chance = random.Random(seed)
+    pieces = sorted({match.groups() for text in (resist, places) for match in PIECE_WORD.finditer(text)})
+    numbers = list(range(len(pieces)))
+    chance.shuffle(numbers)
+    numbers = {piece: f"{piece[0]}.{piece[1]}{number}" for piece, number in zip(pieces, numbers)}
+
+    def renumber(match):
+        return numbers[match.groups()]
+
+    resist, places = PIECE_WORD.sub(renumber, resist), PIECE_WORD.sub(renumber, places)
+
+    def split(text):
+        lines = text.splitlines()
+        head = [line for line in lines if not line[:1] in ("X", "R", "C", ".")]
+        return head, [line for line in lines if line[:1] == "X"], [line for line in lines if line[:1] in "RC"], \
+            [line for line in lines if line.startswith(".subckt")]
+
+    resist_head, resist_devices, resist_rest, resist_top = split(resist)
+    plain_head, plain_devices, plain_rest, plain_top = split(plain)
+    order = list(range(len(resist_devices)))
+    chance.shuffle(order)
+    chance.shuffle(resist_rest)
+    chance.shuffle(plain_rest)
+
+    def devices(lines):
+        return [f"X{index} {lines[place].split(None, 1)[1]}" for index, place in enumerate(order)]
+
+    resist = "\n".join(resist_head + resist_top + devices(resist_devices) + resist_rest + [".ends"]) + "\n"
+    plain = "\n".join(plain_head + plain_top + devices(plain_devices) + plain_rest + [".ends"]) + "\n"
+    place_lines = places.splitlines()
+    chance.shuffle(place_lines)
+    return resist, plain, "\n".join(place_lines) + "\n"
+
+
+def reduced_text(folder, resist, plain, places, ports, name):
+    for file, text in (("resist.spice", resist), ("plain.spice", plain), ("top.res.ext", places)):
+        (folder / file).write_text(text)
+    ordered = canonical(read_netlist(folder / "resist.spice"), read_netlist(folder / "plain.spice"),
+                        read_places(folder / "top.res.ext"))
+    write_netlist(reduce(*ordered), ports, folder / name, "test")
+    return (folder / name).read_text()
+
+
+def core_cell(root):
+    return core_cells(load_sizing(root / "designs" / "dac8"), "dac8")[-1]
+
+
+def case_texts(merge="60"):
+    return ((CASES / "resist.spice").read_text().replace("MERGE", merge), (CASES / "plain.spice").read_text(),
+            (CASES / "top.res.ext").read_text().replace("MERGE", merge))
+
+
+@pytest.mark.parametrize("seed", [1, 2, 3, 4])
+def test_shuffled_case_gives_the_same_netlist(tmp_path, seed):
+    resist, plain, places = case_texts()
+    first = reduced_text(tmp_path, resist, plain, places, PORTS, "first.spice")
+    again = reduced_text(tmp_path, *another_run(resist, plain, places, seed), PORTS, "again.spice")
+    assert again == first
+    # a.t0 and a.t1 share a place and are told apart by their devices
+    assert "a__p300_m60_0" in first and "a__p300_m60_1" in first
+
+
+@pytest.mark.parametrize("seed", [11, 12])
+def test_shuffled_core_extraction_gives_the_built_netlist(tmp_path, root, built_design, seed):
+    work = built_design / "extracted" / "work"
+    built = built_design / "extracted" / "dac8_core.spice"
+    for path in (work / "resist.spice", work / "plain.spice", work / "dac8_core.res.ext", built):
+        if not path.is_file():
+            pytest.fail(f"{path} is missing: run tersize build designs/dac8 first")
+    texts = [(work / name).read_text() for name in ("resist.spice", "plain.spice", "dac8_core.res.ext")]
+    resist, plain, places = another_run(*texts, seed)
+    assert resist != texts[0]
+    core = core_cell(root)
+    for file, text in (("resist.spice", resist), ("plain.spice", plain), ("dac8_core.res.ext", places)):
+        (tmp_path / file).write_text(text)
+    ordered = canonical(read_netlist(tmp_path / "resist.spice"), read_netlist(tmp_path / "plain.spice"),
+                        read_places(tmp_path / "dac8_core.res.ext"))
+    write_netlist(reduce(*ordered), port_names(core), tmp_path / "again.spice", built.read_text().splitlines()[0][2:])
+    assert (tmp_path / "again.spice").read_text() == built.read_text()
+
+
+def test_a_second_extraction_of_the_core_is_byte_equal(tmp_path, root, built_design):
+    built = built_design / "extracted" / "dac8_core.spice"
+    gds = built_design / "layout" / "dac8_core.gds"
+    for path in (built, gds):
+        if not path.is_file():
+            pytest.fail(f"{path} is missing: run tersize build designs/dac8 first")
+    core = core_cell(root)
+    again = extract_cell(gds, core.name, port_names(core), ["vdd", "vss"], tmp_path / "again.spice", tmp_path / "work")
+    assert again.read_bytes() == built.read_bytes()
+
+
+def test_pieces_of_a_shared_place_keep_their_values(tmp_path):
+    resist, plain, places = case_texts()
+    reduced_text(tmp_path, resist, plain, places, PORTS, "first.spice")
+    ordered, _ = canonical(read_netlist(tmp_path / "resist.spice"), read_netlist(tmp_path / "plain.spice"),
+                           read_places(tmp_path / "top.res.ext"))
+    values = {b: ohms for a, b, ohms in ordered.resistors if a == "a.p300_40"}
+    assert sorted(values) == ["a.p300_m60_0", "a.p300_m60_1"]
+    by_model = {device[5]: values[device[2]] for device in ordered.devices}
+    assert by_model == {"sky130_fd_pr__nfet_01v8": 200, "sky130_fd_pr__pfet_01v8": 300}
+
+
+def test_values_are_rounded_to_four_digits(tmp_path):
+    resist, plain, places = case_texts()
+    resist = resist.replace("R3 a.n1 a.t1 300", "R3 a.n1 a.t1 474.855")
+    low = reduced_text(tmp_path, resist, plain, places, PORTS, "low.spice")
+    high = reduced_text(tmp_path, resist.replace("474.855", "474.856"), plain, places, PORTS, "high.spice")
+    assert low == high
+    other = reduced_text(tmp_path, resist.replace("474.855", "475.5"), plain, places, PORTS, "other.spice")
+    assert other != low
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace('rnode "y.t1" 0 22.5 500 260 0\n', ""), "piece y.t1 has no place"),
+    (lambda text: text.replace('rnode "y.t1" 0 22.5 500 260 0', 'rnode "y.t1" 0 22.5 five 260 0'), "garbled rnode"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("rnode")), "no pieces"),
+])
+def test_garbled_places_fail(tmp_path, edit, message):
+    resist, plain, places = case_texts()
+    with pytest.raises(ExtractionError, match=message):
+        reduced_text(tmp_path, resist, plain, edit(places), PORTS, "top.spice")
+
+
+def test_missing_places_fail(tmp_path):
+    with pytest.raises(ExtractionError, match="no resistance extraction"):
+        read_places(tmp_path / "none.res.ext")
 
 
 def test_missing_netlist_fails(tmp_path):

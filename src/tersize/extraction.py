@@ -1,5 +1,6 @@
 """RC extraction of the core for simulation: Magic's resistor networks of the signal nets, reduced."""
 
+import hashlib
 import heapq
 import itertools
 import re
@@ -30,9 +31,16 @@ STAR_DEGREE = 3
 # edge by tens of picoseconds at most.
 PIECES = 1
 
+# Magic prints six digits, and a value that sits on a rounding edge (474.8555 ohm in every latch) comes
+# out with either last digit from one run to the next. Four digits are far inside the extraction's
+# own accuracy and leave one value for one layout.
+DIGITS = 4
+
 SCALE = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[afpnumk]?)", re.IGNORECASE)
 PIECE = re.compile(r"(.+)\.([nt]\d+)")
+PLACED = re.compile(r"(.+)\.(p\w+)")
+RNODE = re.compile(r'rnode\s+"([^"]+)"\s+\S+\s+\S+\s+(-?\d+)\s+(-?\d+)')
 
 
 class ExtractionError(RuntimeError):
@@ -112,8 +120,123 @@ def kind(device: list[str]) -> list[str]:
 
 
 def net_of(node: str) -> str:
-    match = PIECE.fullmatch(node)
+    match = PIECE.fullmatch(node) or PLACED.fullmatch(node)
     return (match[1] if match else node).rstrip("#")
+
+
+# Canonical order
+
+def read_places(path: Path) -> dict[str, tuple[int, int]]:
+    """The place of every piece of Magic's resistance extraction (its .res.ext file)."""
+    path = Path(path)
+    if not path.is_file():
+        raise ExtractionError(f"no resistance extraction {path}")
+    places = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if line.startswith("rnode"):
+            match = RNODE.match(line)
+            if not match:
+                raise ExtractionError(f"{path}:{number}: garbled rnode line")
+            places[match[1]] = (int(match[2]), int(match[3]))
+    if not places:
+        raise ExtractionError(f"{path}: no pieces")
+    return places
+
+
+def rounded(number: float) -> float:
+    return float(f"{number:.{DIGITS}g}")
+
+
+def digest(*parts) -> str:
+    return hashlib.sha1(repr(parts).encode()).hexdigest()[:16]
+
+
+def piece_names(resist: Netlist, places: dict[str, tuple[int, int]]) -> dict[str, str]:
+    """A name for every piece from its net and place, the same whatever order Magic wrote.
+
+    Pieces that share a net and a place (the layers of a via stack) are told apart by what they
+    join, refined until no class splits further."""
+    pieces = {node for device in resist.devices for node in terminals(device)}
+    pieces |= {node for a, b, _ in resist.resistors + resist.capacitors for node in (a, b)}
+    pieces = {node for node in pieces if PIECE.fullmatch(node)}
+    for node in pieces:
+        if node not in places:
+            raise ExtractionError(f"piece {node} has no place in the resistance extraction")
+
+    def base(node):
+        if node in pieces:
+            x, y = places[node]
+            return f"{net_of(node)}.p{x}_{y}".replace("-", "m")
+        return node.rstrip("#")
+
+    label = {node: base(node) for node in pieces}
+    links = defaultdict(list)
+    for kind_of, elements in (("r", resist.resistors), ("c", resist.capacitors)):
+        for a, b, number in elements:
+            links[a].append((kind_of, rounded(number), b))
+            links[b].append((kind_of, rounded(number), a))
+    for device in resist.devices:
+        ends = terminals(device)
+        for place, node in enumerate(ends):
+            links[node].append(("x", tuple(kind(device)), place, tuple(ends)))
+
+    def name(node):
+        return label.get(node, node.rstrip("#"))
+
+    classes = len(set(label.values()))
+    while True:
+        signature = {}
+        for node in pieces:
+            around = sorted(
+                (link[0], link[1], name(link[2])) if link[0] != "x" else
+                (link[0], link[1], link[2], tuple(name(end) for end in link[3]))
+                for link in links[node])
+            signature[node] = digest(label[node], around)
+        refined = {node: f"{label[node].split('#')[0]}#{signature[node]}" for node in pieces}
+        count = len(set(refined.values()))
+        label = refined
+        if count == classes:
+            break
+        classes = count
+
+    names, by_base = {}, defaultdict(set)
+    for node in pieces:
+        by_base[label[node].split("#")[0]].add(label[node])
+    for node in pieces:
+        stem, tied = label[node].split("#")[0], sorted(by_base[label[node].split("#")[0]])
+        names[node] = stem if len(tied) == 1 else f"{stem}_{tied.index(label[node])}"
+    return names
+
+
+def canonical(resist: Netlist, plain: Netlist, places: dict[str, tuple[int, int]]) -> tuple[Netlist, Netlist]:
+    """Both extractions with pieces named by place, values rounded and every list sorted, so that
+    one layout gives one netlist."""
+    names = piece_names(resist, places)
+
+    def rename(node):
+        return names.get(node, node)
+
+    pairs = []
+    for first, second in zip(resist.devices, plain.devices):
+        count = len(terminals(first))
+        renamed = [first[0], *(rename(node) for node in first[1:count + 1]), *first[count + 1:]]
+        pairs.append((renamed, second))
+    if len(resist.devices) != len(plain.devices):
+        raise ExtractionError("the two extractions hold different devices")
+    pairs.sort(key=lambda pair: (terminals(pair[0]), kind(pair[0]), terminals(pair[1])))
+    devices, plain_devices = [], []
+    for index, (first, second) in enumerate(pairs):
+        devices.append([f"X{index}", *first[1:]])
+        plain_devices.append([f"X{index}", *second[1:]])
+
+    def elements(items, rename_node):
+        return sorted((*sorted((rename_node(a), rename_node(b))), rounded(number)) for a, b, number in items)
+
+    ordered = Netlist(resist.name, list(resist.ports), devices,
+                      elements(resist.resistors, rename), elements(resist.capacitors, rename))
+    plain_ordered = Netlist(plain.name, list(plain.ports), plain_devices, plain.resistors,
+                            sorted((*sorted((a, b)), number) for a, b, number in plain.capacitors))
+    return ordered, plain_ordered
 
 
 class Nodes:
@@ -246,7 +369,7 @@ def node_names(netlist: Netlist) -> dict[str, str]:
     every = {node for device in netlist.devices for node in terminals(device)}
     every |= {node for a, b, _ in netlist.resistors + netlist.capacitors for node in (a, b)}
     for node in sorted(every - set(netlist.ports)):
-        match = PIECE.fullmatch(node)
+        match = PIECE.fullmatch(node) or PLACED.fullmatch(node)
         base = re.sub(r"\W", "_", (match[1] if match else node).rstrip("#"))
         name = f"{base}__{match[2]}" if match else base
         while name in taken:
@@ -307,6 +430,7 @@ def extract_cell(gds: Path, cell: str, ports: list[str], supplies: list[str], ou
         raise LayoutError(f"magic did not finish the extraction of {cell}, see {work / 'extract.log'}")
 
     resist, plain = read_netlist(work / "resist.spice"), read_netlist(work / "plain.spice")
+    resist, plain = canonical(resist, plain, read_places(work / f"{cell}.res.ext"))
     reduced = reduce(resist, plain)
     title = (f"{cell}, written by tersize build from Magic's extraction: resistor networks of every net but "
              f"{', '.join(supplies)}, pieces under {MERGE_OHMS:g} ohm merged")
