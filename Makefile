@@ -59,10 +59,14 @@ dac8: build signoff
 
 test: size-check build arraycheck pytest signoff
 
-# More mismatch samples than CI runs, on seeds apart from signoff's
+# More mismatch samples than CI runs, at the typical corner. --seed 1 draws seeds 10001 and up,
+# apart from signoff's 1 to 40.
 N ?= 300
 mc: build
-	PATH=$(CURDIR)/$(BIN):$$PATH signoff sim signoff/dac8.toml unit --samples $(N) --seed 1 --out build/signoff/mc
+	PATH=$(CURDIR)/$(BIN):$$PATH signoff sim signoff/dac8.toml unit dc --samples $(N) --seed 1 \
+		--corner tt_27C_1v20 -j $(JOBS) --out build/signoff/mc
+	$(BIN)/python -m tersize.measure.samples --samples $(N) build/signoff/mc dc inl_lsb dnl_lsb inl_outn_lsb dnl_outn_lsb
+	$(BIN)/python -m tersize.measure.samples --samples $(N) build/signoff/mc unit mismatch_pct
 
 clean:
 	rm -rf build

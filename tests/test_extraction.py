@@ -271,3 +271,8 @@ def test_built_core_extraction_keeps_every_device_and_all_capacitance(built_desi
     assert sum(farads for *_, farads in core.capacitors) == pytest.approx(wiring, rel=1e-6)
     supplies = {node for a, b, _ in core.resistors for node in (a, b) if node.split("__")[0] in ("vdd", "vss")}
     assert not supplies and core.resistors
+
+    # thousands of coupling capacitors under 1 fF hold about 4 % of the wiring capacitance, and
+    # Magic writes them only with cthresh 0
+    small = [farads for a, b, farads in plain.capacitors if a != b and 0 < farads < 1e-15]
+    assert len(small) > 1000 and sum(small) > 0.03 * wiring

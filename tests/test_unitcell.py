@@ -78,6 +78,15 @@ def test_margin_just_past_the_rule():
     assert len(low_cascode) == 1 and "cascode" in low_cascode[0]
 
 
+def test_margin_exactly_at_the_rule_passes_both_judges():
+    # the table estimate (passes_margin) and the operating points (headroom_failures) agree at the edge
+    assert headroom.passes_margin(0.05, 0.05)
+    assert not headroom.passes_margin(0.0499, 0.05)
+    assert headroom.passes_margin(0.0501, 0.05)
+    assert not headroom.passes_margin(math.nan, 0.05)
+    assert headroom.headroom_failures([point("tt_27C_1v20", 0.05, 0.05)], 0.05) == []
+
+
 def test_margin_that_is_not_a_number_fails():
     assert headroom.headroom_failures([point("tt_27C_1v20", math.nan, 0.1)], 0.05)
     with pytest.raises(SizingError):

@@ -15,6 +15,7 @@ The commands below run in flow order. make creates the Python 3.11 environment i
 | layout check | `make arraycheck` (`python -m tersize.arraycheck build/dac8/layout/dac8_array.gds`) | reads the source matrix's GDS and fails unless its guard ring is closed on vss, every ring slot holds a dummy on vss and every segment of four or more units has its centroid within a tenth of a pitch of the center |
 | views | `make views` | copies the LEF and the xschem symbol of dac8_core from the build into designs/dac8/views, where signoff's rebuilt check compares them with each new build |
 | sign-off | `make signoff` (`signoff run signoff/dac8.toml`) | DRC, LVS, extraction and every row of the specification at every corner and mismatch sample |
+| mismatch | `make mc N=300` | runs N mismatch samples of the unit and dc testbenches at tt_27C_1v20 on seeds 10001 and up, apart from signoff's 1 to 40, and prints the worst INL and DNL of both outputs and the worst unit mismatch, each with its sample |
 | tests | `make test` | the size check, the build, the layout check, the pytest tests and the sign-off, as CI runs them |
 
 `make dac8` runs the check, the build and the sign-off. CI runs `bash .ci/run`, which installs the system packages that are missing, calls `make test`, prints the time of each phase and ends with the list of open items in signoff/pending.

@@ -176,6 +176,8 @@ Magic extracts the flattened core twice, once with the capacitance of every net 
 - inner pieces with at most three resistors, which hold no device terminal and no port, are removed exactly, in series or as a star turned into a mesh.
 - each net's capacitance from the first extraction is placed on one of its pieces, the one at the middle of the net's capacitance in the second. Every capacitor adds entries to ngspice's matrix even in a dc sweep, and spreading it over four pieces made a dc run a third slower.
 
+Magic writes its devices and pieces in an order that changes from one run to the next, even on one GDS, and ngspice's Newton path and run time follow that order. Before the reduction every piece is therefore named after its net and its place in the layout (from Magic's .res.ext file), as in `a_23929_34514__p23987_33982`, and pieces that share a net and a place, the layers of a via stack, are told apart by the resistors and devices they join. The devices are then numbered in the order of their terminals, and every list of the netlist is sorted. Magic prints six digits, and a value that sits on a rounding edge (474.8555 ohm in every latch) comes out with either last digit, so each resistor and piece capacitance is rounded to four digits as it is read. Two extractions of one layout are then byte-equal, which tests/test_extraction.py checks by a second extraction of the built core and by Magic's output with its pieces renumbered and its lines shuffled under fixed seeds.
+
 The supplies keep only their capacitance, as power nets usually do in sign-off extraction. The reason is run time. Magic's whole RC network (signoff's parasitics = "rc") holds 30,182 resistors, 19,791 of them on vss, and one run of the dc testbench on it took 17 minutes at tt_27C_1v20, with five points solved again. On our extraction (1,237 transistors since the cascode fingers were widened, with 2,118 resistors and 4,171 capacitors) the same run takes about 40 s on one core. The price is the drop on the supplies. At tt_27C_1v20 the whole network gave full scale 252.83 uA, INL 0.0070 LSB and DNL 0.0036 LSB, and our extraction gives 254.95 uA, 0.0076 LSB and 0.0025 LSB. The two netlists differ in the supplies' resistance and in the merged pieces, and only the supplies carry the full-scale current, so we put the 0.8 % of full scale down to the drop on vss between the bias cell and the matrix. That is a tenth of the margin to either full-scale limit (234.6 and 275.4 uA).
 
 The first extractions simulated poorly for two more reasons, which the design review records (Where the time goes on the extracted core). ngspice's KLU solver keeps the pivot order of its first factorisation, and on an extracted core it fell back to gmin stepping dozens of times in one sweep, so the dc testbench uses the Sparse solver. The extraction also showed that the decoder's outputs, which run along the latch row, carry about 130 fF each, which the minimum inverters could not pull up in time at the cold pfet-slow corners (Logic sizing).
