@@ -140,6 +140,31 @@ def test_step_that_ends_outside_the_band(offset_lsb, fails):
         assert 10 < figures(fall=fall)["settling_ns"] < 30
 
 
+def test_every_miss_of_a_run_is_reported():
+    # a band miss of the first step must not hide an early move before the second edge
+    rise = first_order(10e-9, final=1 + 0.54 / 128)
+    with pytest.raises(MeasureError) as caught:
+        figures(rise=rise, outp=bump(36.5e-9, 0.73))
+    message = str(caught.value)
+    assert "step 0 to 128: band missed, outp ends 0.54 LSB" in message
+    # the first step's 0.54 LSB of offset adds to the 0.73 LSB move
+    assert "step 128 to 0: hold before the clk edge fails, outp leaves the old level by 1.27 LSB" in message
+
+    # and in the other order of the two steps
+    with pytest.raises(MeasureError) as caught:
+        figures(fall=first_order(10e-9, final=1 + 0.6 / 128), outp=bump(4e-9, 0.8))
+    message = str(caught.value)
+    assert message.index("step 0 to 128: hold before") < message.index("step 128 to 0: band missed, outp ends 0.6 LSB")
+
+
+def test_step_that_never_happens_reports_both_steps():
+    with pytest.raises(MeasureError) as caught:
+        figures(rise=lambda after: 0 * after, fall=lambda after: 0 * after)
+    message = str(caught.value)
+    assert "step 0 to 128: height reached is 0.0 % of the step, below 90 %; step 0 to 128: band missed" in message
+    assert "step 128 to 0: outp is inside the band of its final level from the clk edge on" in message
+
+
 def test_slow_step_reads_its_own_time():
     # R7: a step that needs 26 ns is 2 LSB off after 20 ns and must read 26 ns, not a level taken from its end
     result = figures(rise=first_order(26e-9))

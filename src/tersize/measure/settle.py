@@ -72,16 +72,22 @@ def transient_figures(time, columns) -> dict[str, float]:
         ("0 to 128", changes[0], starts[0], edges[0], levels["ioutp_0"], levels["ioutp_128"]),
         ("128 to 0", changes[1], starts[1], edges[1], levels["ioutp_128"], levels["ioutp_0"]),
     ]
-    settling = []
+    # every miss of both steps is reported, since a miss of one can hide another
+    settling, misses = [], []
     for name, change, start, edge, old, new in steps:
-        held_before_edge(time, ioutp, change, start, old, lsb, name)
-        settling.append(step_settling(time, ioutp, edge, old, new, lsb, name))
+        misses += held_before_edge(time, ioutp, change, start, old, lsb, name)
+        try:
+            settling.append(step_settling(time, ioutp, edge, old, new, lsb, name))
+        except MeasureError as error:
+            misses.append(str(error))
 
     # every d bit inverted with code 0 held
     hold = changes[2]
     if time[-1] < hold + HOLD_WINDOW - TIME_TOLERANCE:
-        raise MeasureError(f"hold: the run ends {(time[-1] - hold) * 1e9:.3g} ns after the inversion, "
-                           f"before its {HOLD_WINDOW * 1e9:g} ns window does")
+        misses.append(f"hold: the run ends {(time[-1] - hold) * 1e9:.3g} ns after the inversion, "
+                      f"before its {HOLD_WINDOW * 1e9:g} ns window does")
+    if misses:
+        raise MeasureError("; ".join(misses))
     excursions = [
         excursion(time, data[output], hold, hold + HOLD_WINDOW, levels[f"{output}_0"]) / lsb
         for output in ("ioutp", "ioutn")
@@ -157,12 +163,13 @@ def excursion(time, values, start, end, level) -> float:
     return float(np.max(np.abs(span(time, values, start, end)[1] - level)))
 
 
-def held_before_edge(time, output, change, edge, old, lsb, name):
-    """Fails when output leaves the old level between the code change and the clk edge."""
+def held_before_edge(time, output, change, edge, old, lsb, name) -> list[str]:
+    """The miss, if output leaves the old level between the code change and the clk edge."""
     early = excursion(time, output, change, edge, old)
     if early > BAND_LSB * lsb:
-        raise MeasureError(f"step {name}: hold before the clk edge fails, outp leaves the old level by "
-                           f"{early / lsb:.3g} LSB while clk is low")
+        return [f"step {name}: hold before the clk edge fails, outp leaves the old level by "
+                f"{early / lsb:.3g} LSB while clk is low"]
+    return []
 
 
 def step_settling(time, output, edge, old, new, lsb, name) -> float:
@@ -173,15 +180,22 @@ def step_settling(time, output, edge, old, new, lsb, name) -> float:
     band = BAND_LSB * lsb
     times, values = span(time, output, edge, edge + WINDOW)
 
+    misses = []
     reached = np.max((values - old) / (new - old))
     if reached < HEIGHT:
-        raise MeasureError(f"step {name}: height reached is {reached * 100:.1f} % of the step, "
-                           f"below {HEIGHT * 100:g} %")
+        misses.append(f"step {name}: height reached is {reached * 100:.1f} % of the step, below {HEIGHT * 100:g} %")
     if abs(values[-1] - new) > band:
-        raise MeasureError(f"step {name}: band missed, outp ends {abs(values[-1] - new) / lsb:.3g} LSB from "
-                           f"its final level, outside +/- {BAND_LSB:g} LSB")
+        misses.append(f"step {name}: band missed, outp ends {abs(values[-1] - new) / lsb:.3g} LSB from "
+                      f"its final level, outside +/- {BAND_LSB:g} LSB")
+    if misses:
+        raise MeasureError("; ".join(misses))
 
-    # outp starts within the band of the old level, so it is outside the new band at the edge
-    last = np.flatnonzero(np.abs(values - new) > band)[-1]
+    # A step judged alone starts outside the new band, but the second step after a first that
+    # never happened starts inside it.
+    outside = np.flatnonzero(np.abs(values - new) > band)
+    if not outside.size:
+        raise MeasureError(f"step {name}: outp is inside the band of its final level from the clk edge on, "
+                           f"so the step did not start from the old level")
+    last = outside[-1]
     bound = new + band * np.sign(values[last] - new)
     return crossing(times, values, last, bound) - edge
