@@ -270,6 +270,24 @@ exit 0. Cores 2 to 7 ran another signoff run during its first twelve minutes.
    * - total
      - 1370
 
+Extraction order
+----------------
+
+Magic wrote the core's extraction in another order in every run, even from one GDS. Two
+extractions of the GDS of commit a62225e in two folders of one machine, run side by side with
+src/tersize/extraction.py as it then was, gave three different reduced netlists (three md5
+sums) with the same sorted resistor and capacitor values, and the plain extractions differed
+only in order. Magic's .res.ext files gave every piece the same place in both runs, while
+three resistors of the latches printed as 474.855 ohm in one run and 474.856 ohm in the other,
+and the piece capacitances of resist.spice differed in their last digit.
+
+Since commit 18571c2 the pieces are named by net and place, ties within a via stack are
+broken by what the pieces join, values are rounded to four digits and every list is sorted
+(dac8 description, Extraction). The same three extractions then gave one netlist, byte for
+byte. tests/test_extraction.py extracts the built core a second time and compares bytes, and
+feeds the reducer the build's own Magic output with its pieces renumbered and its lines
+shuffled under seeds 11 and 12.
+
 Surviving mutants
 -----------------
 
@@ -301,6 +319,24 @@ are listed below with the case that now kills each, or the reason it cannot chan
    * - MAGIC_TIMEOUT 300 made 600
      - equivalent for every Magic run that ends, because each Magic run of the build takes
        about 1 s, so the time-out only decides when a hung Magic fails the build
+
+A second seeded draw of 16 source mutants (seed 20261226) through the same steps left two
+survivors in the extraction and the headroom rule.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mutant
+     - Killed by
+   * - ``ext2spice cthresh 0`` made ``1`` in src/tersize/tcl/extract.tcl, which drops the
+       coupling capacitors under 1 fF (4.3 % of the wiring capacitance)
+     - tests/test_extraction.py::test_built_core_extraction_keeps_every_device_and_all_capacitance,
+       which wants over 1,000 capacitors under 1 fF in Magic's plain extraction, holding over
+       3 % of the wiring. The built core has 2,704 of them with 4.3 %, and Magic run with
+       cthresh 1 on the same GDS wrote none.
+   * - ``value >= margin`` made ``>`` in headroom.passes_margin
+     - tests/test_unitcell.py::test_margin_exactly_at_the_rule_passes_both_judges, a margin of
+       exactly 50 mV, which must pass both the table estimate and the operating-point rule
 
 The wiring of the core's data bits had no such case either.
 tests/test_cells.py::test_core_currents holds codes 0, 255 and every single-bit code to their
