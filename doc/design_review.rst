@@ -273,11 +273,11 @@ exit 0. Cores 2 to 7 ran another signoff run during its first twelve minutes.
 Extraction order
 ----------------
 
-Magic wrote the core's extraction in another order in every run, even from one GDS. Two
-extractions of the GDS of commit a62225e in two folders of one machine, run side by side with
-src/tersize/extraction.py as it then was, gave three different reduced netlists (three md5
-sums) with the same sorted resistor and capacitor values, and the plain extractions differed
-only in order. Magic's .res.ext files gave every piece the same place in both runs, while
+Magic wrote the core's extraction in another order in every run, even from one GDS. Three
+extractions of the GDS of commit a62225e in three folders of one machine (the build's own and
+two more run side by side), with src/tersize/extraction.py as it then was, gave three
+different reduced netlists (three md5 sums) with the same sorted resistor and capacitor
+values, and the plain extractions differed only in order. Magic's .res.ext files gave every piece the same place in both runs, while
 three resistors of the latches printed as 474.855 ohm in one run and 474.856 ohm in the other,
 and the piece capacitances of resist.spice differed in their last digit.
 
