@@ -1,4 +1,5 @@
 import importlib.util
+import re
 import shutil
 import tomllib
 from pathlib import Path
@@ -315,6 +316,13 @@ def test_built_deck_on_a_stand_in(bench_deck, tmp_path, msb_tau, area):
     run_deck(stand_in_deck(bench_deck, msb_tau), tmp_path, timeout=120)
     figure = glitch_figures(tmp_path / "glitch_0.data")["glitch_area_pvs"]
     assert figure == pytest.approx(area, abs=0.005 * max(area, 1))
+
+
+def test_deck_solves_with_sparse(bench_deck):
+    text = bench_deck("glitch")
+    control = text[text.index(".control"):text.index(".endc")]
+    assert re.search(r"^option sparse$", control, re.M)
+    assert not re.search(r"^option klu", control, re.M | re.I)
 
 
 # CACE postprocess script

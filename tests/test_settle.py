@@ -372,3 +372,10 @@ def test_deck_levels_come_from_operating_points(bench_deck):
     assert re.search(r"^op\nalter @vmsb\[dc\] = high\nop\nalter @vmsb\[dc\] = 0\n", control, re.M)
     assert control.index("op\n") < control.index("tran ")
     assert "set wr_vecnames" in control
+
+
+def test_deck_solves_with_sparse(bench_deck):
+    text = bench_deck("settle")
+    control = text[text.index(".control"):text.index(".endc")]
+    assert re.search(r"^option sparse$", control, re.M)
+    assert not re.search(r"^option klu", control, re.M | re.I)

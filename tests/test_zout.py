@@ -1,4 +1,5 @@
 import importlib.util
+import re
 import tomllib
 from pathlib import Path
 
@@ -151,6 +152,13 @@ def test_built_deck_with_a_dead_msb_fails(bench_deck, tmp_path):
     run_deck(stand_in_deck(bench_deck, bits=range(7)), tmp_path, timeout=60)
     with pytest.raises(MeasureError, match="not code 255"):
         zout_figures(tmp_path / "zout_0.data")
+
+
+def test_deck_solves_with_sparse(bench_deck):
+    text = bench_deck("zout")
+    control = text[text.index(".control"):text.index(".endc")]
+    assert re.search(r"^option sparse$", control, re.M)
+    assert not re.search(r"^option klu", control, re.M | re.I)
 
 
 # The real core against the droop of the unit testbench at tt_27C_1v20

@@ -83,6 +83,10 @@ C {code_shown.sym} 700 900 0 0 {name=CONTROL only_toplevel=false value="
 .control
 * a step of one LSB moves outp by only 1 mV
 option reltol=1e-5
+
+* Sparse, because KLU keeps the pivot order of its first factorisation. On four of five orders of the
+* extracted core's netlist it stopped on a timestep too small, ran past 10 minutes or gave an area 0.32 pV*s off.
+option sparse
 set wr_singlescale
 
 * levels of codes 127, 128 and 129

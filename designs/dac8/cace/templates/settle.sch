@@ -64,7 +64,9 @@ C {code_shown.sym} 700 700 0 0 {name=MODELS only_toplevel=false value="
 "}
 C {code_shown.sym} 700 900 0 0 {name=CONTROL only_toplevel=false value="
 .control
-option klu
+* Sparse, because KLU keeps the pivot order of its first factorisation, and on one shuffled order of the
+* extracted core its op at code 128 came out 0.78 LSB off. Sparse agreed on every order we tried.
+option sparse
 save vmeasp#branch vmeasn#branch clk msb rest vdd
 
 * final levels of both steps, with clk high as at the start of the transient

@@ -49,6 +49,9 @@ C {code_shown.sym} 700 700 0 0 {name=MODELS only_toplevel=false value="
 "}
 C {code_shown.sym} 700 900 0 0 {name=CONTROL only_toplevel=false value="
 .control
+* Sparse, as in the other decks of the core. KLU gave the same impedance on every order of the netlist
+* but saved no time on one op and three ac points.
+option sparse
 set wr_singlescale
 
 * Vhold carries the sunk current from vdd into outp
