@@ -104,13 +104,18 @@ def expected_units(code):
     return sum(weight for bit, weight in enumerate(STAND_IN_WEIGHTS) if code >> bit & 1)
 
 
+def point_code(point):
+    """d[7:4] in binary and d[3:0] in Gray order"""
+    return point & 0xF0 | (point ^ point >> 1) & 0x0F
+
+
 def test_dc_deck_writes_each_point_at_its_code(bench_deck, tmp_path):
     from tersize.measure import read_table
 
     lines = stand_in_deck(bench_deck)
     # the order in which the points were applied, written beside the deck's own file
     place = next(number for number, line in enumerate(lines) if line.startswith("wrdata"))
-    lines.insert(place, "wrdata applied.data applied")
+    lines.insert(place, "wrdata applied.data dc1.sweep_code")
     table = read_table(run_stand_in(tmp_path, lines), ["code", "ioutp", "ioutn"])
     codes = np.arange(256)
     assert np.array_equal(table["code"], codes)
@@ -118,10 +123,13 @@ def test_dc_deck_writes_each_point_at_its_code(bench_deck, tmp_path):
     assert np.allclose(table["ioutp"], wanted, rtol=0, atol=1e-10)
     assert np.allclose(table["ioutn"], sum(STAND_IN_WEIGHTS) * 1e-6 - wanted, rtol=0, atol=1e-10)
 
-    applied = read_table(tmp_path / "applied.data", ["applied"])["applied"].astype(int)
-    assert np.array_equal(applied, codes ^ (codes >> 1))
-    flips = [bin(int(a) ^ int(b)).count("1") for a, b in zip(applied[:-1], applied[1:])]
-    assert set(flips) == {1}
+    # two sweep points for each code, and each step moves one of d[3:0] or one thermometer segment
+    applied = read_table(tmp_path / "applied.data", ["dc1.sweep_code"])["dc1.sweep_code"].astype(int)
+    assert np.array_equal(applied, np.repeat([point_code(point) for point in codes], 2))
+    points = applied[::2]
+    for a, b in zip(points[:-1], points[1:]):
+        low = bin(int(a ^ b) & 0x0F).count("1")
+        assert (low, (b >> 4) - (a >> 4)) in ((1, 0), (0, 1))
 
 
 def test_dc_deck_with_a_stuck_bit_leaves_codes_unwritten(bench_deck, tmp_path):
@@ -148,7 +156,7 @@ def test_dc_deck_solves_a_point_off_full_scale_again(bench_deck, tmp_path):
     # solved again from a cold start, the point keeps the extra 1 mA at the code it applied
     assert "points solved again 1" in output
     table = read_table(tmp_path / "dc_0.data", ["code", "ioutp", "ioutn"])
-    code = 100 ^ 50
+    code = point_code(100)
     assert table["ioutp"][code] == pytest.approx(1e-3 + expected_units(code) * 1e-6, rel=1e-6)
     assert table["ioutp"][code + 1] == pytest.approx(expected_units(code + 1) * 1e-6, rel=1e-6)
 

@@ -47,30 +47,31 @@ C {lab_pin.sym} 750 330 0 0 {name=l25 lab=outn}
 C {capa.sym} 900 300 0 0 {name=Cloadn value=1p m=1}
 C {lab_pin.sym} 900 270 0 0 {name=l26 lab=vdd}
 C {lab_pin.sym} 900 330 0 0 {name=l27 lab=outn}
-T {Point n of the sweep applies code n XOR (n >> 1), so exactly one bit flips at each step.
-The half-code offset keeps every level clear of a step.} -600 450 0 0 0.3 0.3 {}
-C {bsource.sym} -600 550 0 0 {name=Bd0 VAR=V FUNC="\{vdd\} * (floor((v(code) + 1.5) / 2) - 2 * floor((v(code) + 1.5) / 4))" m=1}
+T {Vcode sweeps in steps of half a code, and sweep value x applies the code of point n = floor(x).
+Point n takes d[7:4] from n in binary and d[3:0] from n XOR (n >> 1), so each step moves one of d[3:0]
+or the thermometer by one segment. The quarter-code offset keeps every level clear of a step.} -600 450 0 0 0.3 0.3 {}
+C {bsource.sym} -600 550 0 0 {name=Bd0 VAR=V FUNC="\{vdd\} * (floor((v(code) + 1.25) / 2) - 2 * floor((v(code) + 1.25) / 4))" m=1}
 C {lab_pin.sym} -600 520 0 0 {name=l28 lab=bit0}
 C {lab_pin.sym} -600 580 0 0 {name=l29 lab=0}
-C {bsource.sym} -450 550 0 0 {name=Bd1 VAR=V FUNC="\{vdd\} * (floor((v(code) + 2.5) / 4) - 2 * floor((v(code) + 2.5) / 8))" m=1}
+C {bsource.sym} -450 550 0 0 {name=Bd1 VAR=V FUNC="\{vdd\} * (floor((v(code) + 2.25) / 4) - 2 * floor((v(code) + 2.25) / 8))" m=1}
 C {lab_pin.sym} -450 520 0 0 {name=l30 lab=bit1}
 C {lab_pin.sym} -450 580 0 0 {name=l31 lab=0}
-C {bsource.sym} -300 550 0 0 {name=Bd2 VAR=V FUNC="\{vdd\} * (floor((v(code) + 4.5) / 8) - 2 * floor((v(code) + 4.5) / 16))" m=1}
+C {bsource.sym} -300 550 0 0 {name=Bd2 VAR=V FUNC="\{vdd\} * (floor((v(code) + 4.25) / 8) - 2 * floor((v(code) + 4.25) / 16))" m=1}
 C {lab_pin.sym} -300 520 0 0 {name=l32 lab=bit2}
 C {lab_pin.sym} -300 580 0 0 {name=l33 lab=0}
-C {bsource.sym} -150 550 0 0 {name=Bd3 VAR=V FUNC="\{vdd\} * (floor((v(code) + 8.5) / 16) - 2 * floor((v(code) + 8.5) / 32))" m=1}
+C {bsource.sym} -150 550 0 0 {name=Bd3 VAR=V FUNC="\{vdd\} * (floor((v(code) + 8.25) / 16) - 2 * floor((v(code) + 8.25) / 32))" m=1}
 C {lab_pin.sym} -150 520 0 0 {name=l34 lab=bit3}
 C {lab_pin.sym} -150 580 0 0 {name=l35 lab=0}
-C {bsource.sym} 0 550 0 0 {name=Bd4 VAR=V FUNC="\{vdd\} * (floor((v(code) + 16.5) / 32) - 2 * floor((v(code) + 16.5) / 64))" m=1}
+C {bsource.sym} 0 550 0 0 {name=Bd4 VAR=V FUNC="\{vdd\} * (floor((v(code) + 0.25) / 16) - 2 * floor((v(code) + 0.25) / 32))" m=1}
 C {lab_pin.sym} 0 520 0 0 {name=l36 lab=bit4}
 C {lab_pin.sym} 0 580 0 0 {name=l37 lab=0}
-C {bsource.sym} 150 550 0 0 {name=Bd5 VAR=V FUNC="\{vdd\} * (floor((v(code) + 32.5) / 64) - 2 * floor((v(code) + 32.5) / 128))" m=1}
+C {bsource.sym} 150 550 0 0 {name=Bd5 VAR=V FUNC="\{vdd\} * (floor((v(code) + 0.25) / 32) - 2 * floor((v(code) + 0.25) / 64))" m=1}
 C {lab_pin.sym} 150 520 0 0 {name=l38 lab=bit5}
 C {lab_pin.sym} 150 580 0 0 {name=l39 lab=0}
-C {bsource.sym} 300 550 0 0 {name=Bd6 VAR=V FUNC="\{vdd\} * (floor((v(code) + 64.5) / 128) - 2 * floor((v(code) + 64.5) / 256))" m=1}
+C {bsource.sym} 300 550 0 0 {name=Bd6 VAR=V FUNC="\{vdd\} * (floor((v(code) + 0.25) / 64) - 2 * floor((v(code) + 0.25) / 128))" m=1}
 C {lab_pin.sym} 300 520 0 0 {name=l40 lab=bit6}
 C {lab_pin.sym} 300 580 0 0 {name=l41 lab=0}
-C {bsource.sym} 450 550 0 0 {name=Bd7 VAR=V FUNC="\{vdd\} * (floor((v(code) + 128.5) / 256) - 2 * floor((v(code) + 128.5) / 512))" m=1}
+C {bsource.sym} 450 550 0 0 {name=Bd7 VAR=V FUNC="\{vdd\} * (floor((v(code) + 0.25) / 128) - 2 * floor((v(code) + 0.25) / 256))" m=1}
 C {lab_pin.sym} 450 520 0 0 {name=l42 lab=bit7}
 C {lab_pin.sym} 450 580 0 0 {name=l43 lab=0}
 C {code_shown.sym} 700 700 0 0 {name=MODELS only_toplevel=false value="
@@ -98,28 +99,44 @@ option bypass=1
 * 0.0002 LSB and full scale by 14 nA at tt_m40C_1v32
 option gmin=1e-10
 
-* KLU keeps its first pivot order, which on the extracted core sent the sweep into gmin stepping
-* dozens of times (over 10 minutes a run); Sparse pivots again and solved all 256 codes in 45 s
-option sparse
+* The first point starts cold and needs about 330 iterations. A thermometer step needs up to
+* about 190, where the default of 50 sends it to gmin stepping.
+option itl1=500
+option itl2=400
+option klu
 save vmeasp#branch vmeasn#branch vdd bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7
 set wr_singlescale
-dc vcode 0 255 1
+
+* A .dc sweep starts each point from 2 v(n - 1) - v(n - 2) of every device, which puts a chain
+* that flipped at the last point 1.2 V past the rails. Each code is therefore applied twice,
+* and the code after it starts from a point that did not move.
+dc vcode 0 255.5 0.5
 
 * the code that each point applied, read back from the bit nodes
 let half = v(vdd) / 2
-let applied = (v(bit0) gt half) + 2 * (v(bit1) gt half) + 4 * (v(bit2) gt half) + 8 * (v(bit3) gt half)
-let applied = applied + 16 * (v(bit4) gt half) + 32 * (v(bit5) gt half) + 64 * (v(bit6) gt half) + 128 * (v(bit7) gt half)
+let sweep_code = (v(bit0) gt half) + 2 * (v(bit1) gt half) + 4 * (v(bit2) gt half) + 8 * (v(bit3) gt half)
+let sweep_code = sweep_code + 16 * (v(bit4) gt half) + 32 * (v(bit5) gt half) + 64 * (v(bit6) gt half) + 128 * (v(bit7) gt half)
 
-* back to code order; each load current flows from vdd through its 0 V source into the output
-let gray_ioutp = i(vmeasp)
-let gray_ioutn = i(vmeasn)
+* the first sweep point of each code; each load current flows from vdd through its 0 V source
+let sweep_ioutp = i(vmeasp)
+let sweep_ioutn = i(vmeasn)
+let applied = vector(256)
+let point_ioutp = vector(256)
+let point_ioutn = vector(256)
+let point = 0
+repeat 256
+  let applied[point] = sweep_code[2 * point]
+  let point_ioutp[point] = sweep_ioutp[2 * point]
+  let point_ioutn[point] = sweep_ioutn[2 * point]
+  let point = point + 1
+end
 
 * A point whose load currents miss full scale by more than 20 % is solved again from a cold
 * start without bypass, because gmin stepping with bypass on has accepted false operating
 * points here (both outputs near a milliampere). A point still off keeps its value and fails
 * the rows. The log counts these points.
 let expected = 255e-6 * CACE\{iref\}
-let total = gray_ioutp + gray_ioutn
+let total = point_ioutp + point_ioutn
 let point = 0
 let solved = 0
 repeat 256
@@ -129,14 +146,15 @@ repeat 256
     op
     set fixed = $curplot
     setplot dc1
-    let gray_ioutp[point] = \{$fixed\}.vmeasp#branch
-    let gray_ioutn[point] = \{$fixed\}.vmeasn#branch
+    let point_ioutp[point] = \{$fixed\}.vmeasp#branch
+    let point_ioutn[point] = \{$fixed\}.vmeasn#branch
     let solved = solved + 1
   end
   let point = point + 1
 end
 echo points solved again $&solved
 
+* back to code order, in a plot of 256 points, since wrdata wants the scale's length
 let code = vector(256) * 0 - 1
 let ioutp = vector(256) * 0
 let ioutn = vector(256) * 0
@@ -144,10 +162,14 @@ let point = 0
 repeat 256
   let place = applied[point]
   let code[place] = place
-  let ioutp[place] = gray_ioutp[point]
-  let ioutn[place] = gray_ioutn[point]
+  let ioutp[place] = point_ioutp[point]
+  let ioutn[place] = point_ioutn[point]
   let point = point + 1
 end
+setplot new
+let code = dc1.code
+let ioutp = dc1.ioutp
+let ioutn = dc1.ioutn
 wrdata CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data code ioutp ioutn
 .endc
 "}
