@@ -288,6 +288,131 @@ byte. tests/test_extraction.py extracts the built core a second time and compare
 feeds the reducer the build's own Magic output with its pieces renumbered and its lines
 shuffled under seeds 11 and 12.
 
+Netlist order of the benches
+----------------------------
+
+Each bench was run on five orders of the core's extraction, the canonical one and the element
+lines of dac8_core in cells.spice shuffled under seeds 1 to 4, by ``tools/order_study.py
+RUN --jobs 3 --limit 600 [--option ...]`` on run folders that ``signoff sim signoff/dac8.toml
+BENCH --samples 0`` left at commit 18571c2 (three runs side by side, one thread each). A run
+that had not ended after 600 s was killed and counted as failed. The orders had to agree
+within 0.01 LSB, 0.05 ns and 0.1 pV*s. settle was studied at tt_27C_1v20 and at its two
+slowest corners of a 45-corner run, fs_27C_1v08 and sf_125C_1v32, and glitch and zout at their
+three corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and solver
+     - Orders finished
+     - Wall time (s)
+     - Orders agree
+   * - settle, KLU (as it was)
+     - 14 of 15
+     - 14 to 21
+     - no: at sf_125C_1v32, seed 3, the code-128 operating point read 128.885 uA where every
+       other order read 128.108 uA, and the step failed its band
+   * - settle, Sparse
+     - 15 of 15
+     - 18 to 27
+     - yes, within 0.0001 LSB and 1 ps
+   * - settle, KLU with pivrel 0.1
+     - 15 of 15
+     - 13 to 22
+     - yes
+   * - glitch, Sparse (as it was, the default)
+     - 15 of 15
+     - 50 to 68
+     - yes, within 1e-5 pV*s
+   * - glitch, KLU, tt_27C_1v20 only
+     - 2 of 5
+     - 79 and 113
+     - no: two orders stopped on timestep too small, one ran past 600 s, and one read 17.85
+       against 17.52 pV*s
+   * - zout, Sparse and KLU
+     - 15 and 15 of 15
+     - about 4
+     - yes
+   * - dc, KLU (the deck below), tt_27C_1v20 and sf_m40C_1v08
+     - 10 of 10
+     - 30 to 51 and 38 to 70
+     - yes, within 1e-7 LSB
+   * - dc, Sparse, tt_27C_1v20
+     - 5 of 5
+     - 57 to 62
+     - yes, within 1e-7 LSB
+
+settle, glitch and zout therefore name Sparse. KLU with pivrel 0.1 was clean on settle but
+was not tried on glitch, and fifteen clean orders cannot rule out the failure that plain KLU
+showed once. The dc deck stays on KLU, whose iterations cost about a third of Sparse's there:
+with its reltol of 1e-5 every order agreed, where the settle deck runs at the default reltol,
+which accepts an output node within about 1 mV, one LSB on the 1 kohm load. In a mismatch
+sample the order changes the draw itself, because ngspice draws each device's mismatch in
+netlist order (sample 1 at tt_27C_1v20 read INL 0.050 to 0.099 LSB over the five orders), so
+the study was made without mismatch. That is one more reason for one extraction for one
+layout.
+
+The dc sweep on the extracted core
+----------------------------------
+
+These runs were made on copies of signoff's dc deck at tt_27C_1v20 (seed 1, the extraction of
+commit 18571c2), one core each, with ``rusage`` and a sweep that stops after every point. The
+deck as it was (Gray order, Sparse) took 61 s for 12,532 Newton iterations and fell into gmin
+stepping 13 times.
+
+- A bit flip costs 19 to 20 iterations whatever the bit, at reltol 1e-5 to 1e-3: the latch and
+  switch chain crossing its threshold.
+- A .dc sweep starts each point from 2 v(n - 1) - v(n - 2) of every device terminal (the BSIM4
+  predictor, with a step ratio of 1 in a sweep). A chain that flipped at the last point starts
+  1.2 V past the rails, and a fall needs that error together with a new flip. From the same
+  previous solution without the predictor (a cold op with a nodeset on every node) the failing
+  point of code 133 converged in 19 iterations.
+- A cold op with gmin and source stepping off failed after 100 iterations with 350 nodes
+  unconverged: outp and outn (swinging between -68 V and +59 V), every piece of the cascode
+  drains between cascode and switches, 279 pieces of the unit drains and the drains of the
+  binary cells. Every logic node had settled. With 500 iterations the same op converged in
+  332.
+- Junction gmin of 1e-9 S or a shunt of 1e12 ohm on every node removed the falls of a part of
+  the sweep, but both change the circuit. A shunt of 1e11 to 1e13 ohm at ff_m40C_1v32, sample 1,
+  left 16 to 21 falls, took 211 to 240 s and moved full scale by up to 0.44 uA.
+
+The deck now applies each code twice, so that the code after it starts from a point that did
+not move, and takes d[7:4] in binary and d[3:0] in Gray order, so that each step moves one
+lower bit or one thermometer segment (dac8 description, Static testbenches). On KLU with itl1
+500 and itl2 400 it gave these figures and falls (``signoff sim signoff/dac8.toml dc -j 3``,
+commit 1776896 with the extraction of 18571c2):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Falls into gmin stepping
+     - Wall time (s)
+   * - tt_27C_1v20
+     - 2
+     - 25
+   * - sf_m40C_1v08
+     - 10
+     - 48
+   * - ff_m40C_1v32
+     - 16
+     - 69
+   * - samples 1 and 2 at tt_27C_1v20
+     - 1 and 3
+     - 23 and 36
+   * - samples 1 and 2 at ss_m40C_1v08
+     - 3 and 2
+     - 25 and 25
+
+INL, DNL and full scale of both outputs agree with the deck as it was within 4e-8 LSB and
+7e-6 uA at tt_27C_1v20. A sweep stopped after every point at sf_m40C_1v08 and
+ff_m40C_1v32 (sample 1) showed where the rest fall: at sf where the 8-unit segment or a
+thermometer segment changes sides (codes 28 to 20, 60 to 52, 92 to 84, and 200 to 216, 208 to
+224, 232 to 248), and at ff at flips of every size. With itl2 raised to 3000 the same points
+still fell after 3,000 iterations, so Newton does not converge there, and is not merely slow;
+with Sparse or with KLU and pivrel 0.1 they fell 8 times of 12. The cause was not found, and no
+run is free of gmin stepping yet.
+
 Surviving mutants
 -----------------
 

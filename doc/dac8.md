@@ -180,19 +180,19 @@ Magic writes its devices and pieces in an order that changes from one run to the
 
 The supplies keep only their capacitance, as power nets usually do in sign-off extraction. The reason is run time. Magic's whole RC network (signoff's parasitics = "rc") holds 30,182 resistors, 19,791 of them on vss, and one run of the dc testbench on it took 17 minutes at tt_27C_1v20, with five points solved again. On our extraction (1,237 transistors since the cascode fingers were widened, with 2,118 resistors and 4,171 capacitors) the same run takes about 40 s on one core. The price is the drop on the supplies. At tt_27C_1v20 the whole network gave full scale 252.83 uA, INL 0.0070 LSB and DNL 0.0036 LSB, and our extraction gives 254.95 uA, 0.0076 LSB and 0.0025 LSB. The two netlists differ in the supplies' resistance and in the merged pieces, and only the supplies carry the full-scale current, so we put the 0.8 % of full scale down to the drop on vss between the bias cell and the matrix. That is a tenth of the margin to either full-scale limit (234.6 and 275.4 uA).
 
-The first extractions simulated poorly for two more reasons, which the design review records (Where the time goes on the extracted core). ngspice's KLU solver keeps the pivot order of its first factorisation, and on an extracted core it fell back to gmin stepping dozens of times in one sweep, so the dc testbench uses the Sparse solver. The extraction also showed that the decoder's outputs, which run along the latch row, carry about 130 fF each, which the minimum inverters could not pull up in time at the cold pfet-slow corners (Logic sizing).
+The first extractions simulated poorly for two more reasons, which the design review records (Where the time goes on the extracted core). ngspice's KLU solver keeps the pivot order of its first factorisation, and on an extracted core it fell back to gmin stepping dozens of times in one sweep of the Gray-order dc testbench of that time. The extraction also showed that the decoder's outputs, which run along the latch row, carry about 130 fF each, which the minimum inverters could not pull up in time at the cold pfet-slow corners (Logic sizing).
 
 ## Static testbenches
 
 The dc and supply testbenches are xschem templates in designs/dac8/cace/templates, in the form CACE 2.13 runs. `tersize build` turns each into a plain deck for signoff, with CACE's placeholders at their typical values and without the model, temperature, supply and seed lines, which signoff supplies. Both feed dac8_core from one supply with 1 uA from vdd into iref, hold clk at vdd so that every latch is transparent, and load each output with 1 kohm and 1 pF to vdd. Each load current is taken through a 0 V source in series with its resistor.
 
-The dc testbench sweeps one code source from 0 to 255 in a single .dc run, and eight behavioural sources put the bits of a code on d[7:0]. The codes are applied in Gray order: point n of the sweep applies code n XOR (n >> 1), so exactly one bit, and with it one segment or one binary group, changes from one point to the next, and Newton starts each point from a solution that differs from it in one segment only. Bit k is floor((n + 2^k + 0.5) / 2^(k+1)) mod 2, and the half-code offset keeps every bit level clear of a step. After the sweep the control block reads the applied code back from the bit nodes and writes each point at its code, so the data file is in code order. A code that no point applied is written as -1 and fails the measure.
+The dc testbench sweeps one code source in a single .dc run, and eight behavioural sources put the bits of a code on d[7:0]. The source moves in steps of half a code, and both sweep values n and n + 0.5 apply the code of point n. Point n takes d[7:4] from n in binary and d[3:0] from n XOR (n >> 1), so from one code to the next either one of d[3:0] changes or the thermometer moves by exactly one segment. Bit k of d[3:0] is floor((x + 2^k + 0.25) / 2^(k+1)) mod 2 and bit k of d[7:4] is floor((x + 0.25) / 2^k) mod 2 for sweep value x, and the quarter-code offset keeps every bit level clear of a step. Each code is applied twice because a .dc sweep starts each point from 2 v(n - 1) - v(n - 2) of every device terminal (the devices' predictor), which puts a chain that flipped at the last point 1.2 V past the rails. The code after a repeated one starts from a point that did not move. After the sweep the control block takes the first sweep value of each code, reads the applied code back from the bit nodes and writes each point at its code, so the data file is in code order. A code that no point applied is written as -1 and fails the measure.
 
 Where Newton fails at a point, ngspice falls back to gmin stepping, and with bypass on that can settle on a false operating point in which the supply mesh collapses and both outputs sink about a milliampere. Before writing, the control block therefore solves every point whose two load currents miss 255 units by more than 20 % again, by an `op` from a cold start with bypass off, and prints how many it solved (`points solved again N` in the run log). A point that is still off full scale keeps its value and fails the rows. With the unit's fingers in every segment no point of the 85 dc runs needed it. With the switch fingers of at most 10 um, four points at ff_m40C_1v32 did (the run then gave INL 0.00498 LSB and DNL 0.00112 LSB, where it had read 1219 LSB).
 
-The kit's ngspice init selects the HSPICE compatible mode (ngbehavior=hsa), which the kit's model files need while they are read. In that mode ngspice solves every point of a .dc sweep from a cold start, and from a cold start this core needs gmin stepping, because the cascode drain of each segment is fed by a near-ideal current and set only by the exponential characteristic of its conducting switch. The control block therefore leaves the mode once the deck and its mismatch draw are read. `unset ngbehavior` alone changed nothing in the probes, while sourcing a script after it left the mode, so the deck writes a script file whose only line is `*ng_script` and sources it. The sweep also saves only the two load currents and the bit nodes and uses bypass and the Sparse solver, because KLU keeps its first pivot order and sent the sweep on the extracted core into gmin stepping dozens of times. A step of one LSB moves a load node by only 1 mV, so the run uses reltol = 1e-5.
+The kit's ngspice init selects the HSPICE compatible mode (ngbehavior=hsa), which the kit's model files need while they are read. In that mode ngspice solves every point of a .dc sweep from a cold start, and from a cold start this core needs gmin stepping, because the cascode drain of each segment is fed by a near-ideal current and set only by the exponential characteristic of its conducting switch. The control block therefore leaves the mode once the deck and its mismatch draw are read. `unset ngbehavior` alone changed nothing in the probes, while sourcing a script after it left the mode, so the deck writes a script file whose only line is `*ng_script` and sources it. The sweep also saves only the two load currents and the bit nodes and uses bypass. A step of one LSB moves a load node by only 1 mV, so the run uses reltol = 1e-5. It runs on KLU, whose iteration costs about a third of Sparse's on the extracted core, and at that reltol five orders of the netlist gave the same figures within 1e-7 LSB on either solver (design review, Netlist order of the benches). The first point starts cold and needs about 330 iterations at tt_27C_1v20, and a warm thermometer step up to about 190, so itl1 is 500 and itl2 400. Newton still falls back to gmin stepping at some points of the cold corners, where a segment of 8 or 16 units changes sides, which the design review records.
 
-Under CACE each template includes the cell under test by `.include CACE{DUT_path}` and takes its seed from the sample number, and `tersize build` drops both lines from the decks for signoff, which supplies the cells and the seed itself. The deck writes the code and both load currents to a data file, and tersize.measure computes the figures from it, both as signoff's post script (`.venv/bin/python -m tersize.measure dc`) and in CACE's postprocess script (designs/dac8/cace/scripts). tests/test_bench.py runs the built deck on a behavioural stand-in for the core, checks the Gray order and the place of every code, checks that a bit stuck at 0 fails the measure, and checks that a point with 1 mA too much is solved again and keeps its value.
+Under CACE each template includes the cell under test by `.include CACE{DUT_path}` and takes its seed from the sample number, and `tersize build` drops both lines from the decks for signoff, which supplies the cells and the seed itself. The deck writes the code and both load currents to a data file, and tersize.measure computes the figures from it, both as signoff's post script (`.venv/bin/python -m tersize.measure dc`) and in CACE's postprocess script (designs/dac8/cace/scripts). tests/test_bench.py runs the built deck on a behavioural stand-in for the core, checks the order of the codes and the place of every code, checks that a bit stuck at 0 fails the measure, and checks that a point with 1 mA too much is solved again and keeps its value.
 
 | Figure | Definition |
 |---|---|
