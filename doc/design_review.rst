@@ -410,7 +410,7 @@ ff_m40C_1v32 (sample 1) showed where the rest fall: at sf where the 8-unit segme
 thermometer segment changes sides (codes 28 to 20, 60 to 52, 92 to 84, and 200 to 216, 208 to
 224, 232 to 248), and at ff at flips of every size. With itl2 raised to 3000 the same points
 still fell after 3,000 iterations, so Newton does not converge there, and is not merely slow;
-with Sparse or with KLU and pivrel 0.1 they fell 8 times of 12. The cause was not found, and no
+at sf_m40C_1v08 KLU fell 12 times, KLU with pivrel 0.1 8 times and Sparse 6 times. The cause was not found, and no
 run is free of gmin stepping yet.
 
 Surviving mutants
