@@ -92,6 +92,29 @@ def greater_than(value: int, bits: list[str]):
     return flatten(tree)
 
 
+def products(tree) -> list[tuple[str, ...]]:
+    """Smallest sum of products of a monotone tree, each product a tuple of names in first-seen order."""
+    if isinstance(tree, str):
+        return [(tree,)]
+    if tree is False:
+        return []
+    parts = [products(item) for item in tree[1:]]
+    if tree[0] == "or":
+        terms = [term for part in parts for term in part]
+    else:
+        terms = [()]
+        for part in parts:
+            terms = [left + tuple(name for name in right if name not in left) for left in terms for right in part]
+
+    # drop repeats and every product that holds another
+    kept = []
+    for term in terms:
+        if any(set(other) <= set(term) for other in kept):
+            continue
+        kept = [other for other in kept if not set(term) <= set(other)] + [term]
+    return kept
+
+
 # Switch networks
 
 def series_depth(tree, kind: str) -> int:
