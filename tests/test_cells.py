@@ -107,7 +107,7 @@ def test_counts(netlist):
     counts = {name: len(cells[name].instances) for name in NEW_CELLS}
     assert counts["dac8_array"] == 324
     assert counts["dac8_decoder"] == 128
-    assert counts["dac8_latch"] == 24
+    assert counts["dac8_latch"] == 18
     assert all(counts[f"dac8_switch{weight}"] == 3 for weight in (1, 2, 4, 8, 16))
     instances = cells["dac8_core"].instances.values()
     by_cell = {}
@@ -119,7 +119,7 @@ def test_counts(netlist):
     # the whole block, every kit device counted once per use
     total = device_count(CELLS["dac8_core"], CELLS)
     print(f"dac8_core holds {total} devices")
-    assert total == 971
+    assert total == 857
     assert total < 1000
 
 
@@ -267,15 +267,42 @@ def test_logic_uses_plain_devices_at_the_short_length():
 def test_drivers_follow_the_largest_switch():
     drivers = {part.name: part for part in CELLS["dac8_latch"].devices if part.name.startswith("MD")}
     switch_width = 16 * SIZING["unit"]["switch"]["w"]
-    assert drivers["MDPP"].w == pytest.approx(rules.DRIVER_P_PER_SWITCH * switch_width)
-    assert drivers["MDPN"].w == pytest.approx(drivers["MDPP"].w / rules.DRIVER_N_RATIO)
+    for side in ("P", "N"):
+        assert drivers[f"MD{side}P1"].w == pytest.approx(rules.DRIVER_P_PER_SWITCH * switch_width)
+        # two nfets in series, each twice the single driver nfet
+        assert drivers[f"MD{side}N1"].w == pytest.approx(2 * drivers[f"MD{side}P1"].w / rules.DRIVER_N_RATIO)
 
 
-def test_decoder_gates_are_monotone_compound_gates():
+@pytest.mark.parametrize("name", ["dac8_latch", "dac8_decoder"])
+def test_every_rising_node_has_one_pfet_above_it(name):
+    # no pfet in series: every pfet hangs from vdd, and no pfet's drain is another pfet's source
+    pfets = [part for part in CELLS[name].devices if part.model == rules.PFET]
+    assert pfets and all(part.source == "vdd" for part in pfets)
+    assert not {part.drain for part in pfets} & {part.source for part in pfets}
+
+
+def test_latch_storage_nodes_are_the_switch_gates():
+    devices = {part.name: part for part in CELLS["dac8_latch"].devices}
+    assert (devices["MDPP1"].drain, devices["MDPP1"].gate) == ("dp", "sb")
+    assert (devices["MDPP2"].drain, devices["MDPP2"].gate) == ("dp", "dn")
+    assert (devices["MDNP1"].drain, devices["MDNP1"].gate) == ("dn", "rb")
+    assert (devices["MDNP2"].drain, devices["MDNP2"].gate) == ("dn", "dp")
+
+    # the clk nfet sits next to the output of each write gate
+    assert (devices["MSN1"].drain, devices["MSN1"].gate) == ("sb", "clk")
+    assert (devices["MRN1"].drain, devices["MRN1"].gate) == ("rb", "clk")
+
+
+def test_decoder_outputs_are_nand_gates_of_their_products():
     cell = CELLS["dac8_decoder"]
-    buffer = [part.name for part in cell.devices if part.name.startswith("M7")]
-    assert sorted(buffer) == ["M7BN", "M7BP", "M7ON", "M7OP"]
-    assert {part.gate for part in cell.devices if part.name.endswith(("N1", "P1"))} <= {"b3", "b2", "b1", "b0"}
+    pull_ups = {}
+    for part in cell.devices:
+        if part.model == rules.PFET and part.drain.startswith("t"):
+            pull_ups.setdefault(part.drain, set()).add(part.gate)
+    assert pull_ups["t7"] == {"b3b"}
+    assert pull_ups["t0"] == {"b3b", "b2b", "b1b", "b0b"}
+    assert pull_ups["t8"] == {"nand32", "nand31", "nand30"}
+    assert pull_ups["t14"] == {"nand3210"}
 
 
 # Simulations

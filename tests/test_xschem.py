@@ -69,7 +69,7 @@ def test_garbled_netlist_fails():
 CASE_CELLS = {cell.name: cell for cell in core_cells(json.loads((CASES / "sizing.json").read_text()), "dac8")}
 FAULTS = {
     "switch4_wrong_cascode": ("dac8_switch4", "XMC", "sky130_fd_pr__nfet_01v8 ", f"sky130_fd_pr__{SIZING['cascode']} "),
-    "latch_crossed_driver": ("dac8_latch", "XMDPN", "XMDPN dp x ", "XMDPN dp xb "),
+    "latch_crossed_driver": ("dac8_latch", "XMDPN1", "XMDPN1 dp rb ", "XMDPN1 dp sb "),
 }
 
 
@@ -104,9 +104,9 @@ def test_wrong_instance_fails(netlist):
 
 def test_wrong_child_definition_fails(netlist):
     text = netlist("dac8_core")
-    altered = re.sub(r"^(XMDNP dn) x ", r"\1 xb ", text, flags=re.M)
+    altered = re.sub(r"^(XMDNP2 dn) dp ", r"\1 sb ", text, flags=re.M)
     assert altered != text
-    with pytest.raises(RuntimeError, match="XMDNP"):
+    with pytest.raises(RuntimeError, match="XMDNP2"):
         check_netlist(CELLS["dac8_core"], altered, Path("altered"), CELLS)
     missing = text.replace(".subckt dac8_decoder", ".subckt dac8_other")
     with pytest.raises(RuntimeError, match="no .subckt dac8_decoder"):

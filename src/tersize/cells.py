@@ -5,7 +5,7 @@ import re
 from dataclasses import dataclass, field
 
 from tersize import rules
-from tersize.logic import greater_than, network, series_depth
+from tersize.logic import greater_than, products
 from tersize.matrix import segment_units, slot_name, slot_segments
 
 NATIVE_CASCODE = "nfet_03v3_nvt"
@@ -210,57 +210,44 @@ def inverter(name: str, output: str, gate: str, sizes: tuple[dict, dict]) -> lis
     ]
 
 
-def clocked_inverter(name: str, output: str, gate: str, on: str, off: str, sizes: tuple[dict, dict]) -> list[Device]:
-    """Drives output while on is high and off is low. The clocked pair sits next to the output."""
+def nand(name: str, output: str, inputs: list[str], sizes: tuple[dict, dict], first_pull_up: dict | None = None) \
+        -> list[Device]:
+    """output = not (all inputs), nfets in series with the first input next to the output, pfets side by side.
+
+    first_pull_up, when given, sizes the pfet of the first input instead of the common pfet size."""
     n, p = sizes
     inner = name.lower()
-    return [
-        device(f"{name}N1", f"{inner}n", gate, "vss", "vss", n, rules.NFET),
-        device(f"{name}N2", output, on, f"{inner}n", "vss", n, rules.NFET),
-        device(f"{name}P1", f"{inner}p", gate, "vdd", "vdd", p, rules.PFET),
-        device(f"{name}P2", output, off, f"{inner}p", "vdd", p, rules.PFET),
-    ]
-
-
-def compound_gate(name: str, output: str, tree, strength: int = 1) -> list[Device]:
-    """output = not tree, with the dual network of pfets in the pull-up."""
-    n, p = rules.gate_sizes(series_depth(tree, "n"), series_depth(tree, "p"), strength)
     devices = []
-    for kind, top, bottom, size, model in (("n", output, "vss", n, rules.NFET), ("p", "vdd", output, p, rules.PFET)):
-        count = 0
-
-        def node():
-            nonlocal count
-            count += 1
-            return f"{name.lower()}{kind}{count}"
-
-        for index, (gate, upper, lower) in enumerate(network(tree, top, bottom, kind, node)):
-            # nfet drains and pfet sources on the upper side
-            drain, source = (upper, lower) if kind == "n" else (lower, upper)
-            bulk = "vss" if kind == "n" else "vdd"
-            devices.append(device(f"{name}{kind.upper()}{index + 1}", drain, gate, source, bulk, size, model))
+    for index, gate in enumerate(inputs, start=1):
+        drain = output if index == 1 else f"{inner}{index - 1}"
+        source = "vss" if index == len(inputs) else f"{inner}{index}"
+        devices.append(device(f"{name}N{index}", drain, gate, source, "vss", n, rules.NFET))
+    for index, gate in enumerate(inputs, start=1):
+        size = first_pull_up if index == 1 and first_pull_up is not None else p
+        devices.append(device(f"{name}P{index}", output, gate, "vdd", "vdd", size, rules.PFET))
     return devices
 
 
 # Latch
 
 def latch_cell(name: str, sizing: dict, weight: int) -> Cell:
+    """Gated SR latch of NAND gates whose storage nodes are the switch gates dp and dn.
+
+    sb or rb falls while clk is high and pulls dp or dn up through a single pfet, and the
+    cross-coupled pair holds both while clk is low."""
     sizes = rules.latch_sizes()
-    driver = rules.driver_sizes(scaled(size_of(sizing, "unit.switch"), weight))
+    driver = rules.driver_sizes(scaled(size_of(sizing, "unit.switch"), weight), 2)
 
-    # clock and input inverters
-    devices = inverter("MK", "clkb", "clk", sizes["clock"]) + inverter("MB", "db", "d", sizes["input"])
+    # Set and reset while clk is high. The clk nfet sits next to the output, so that a change of d
+    # while clk is low cannot share the charge of sb or rb with the stack's inner node, and a wide
+    # clk pfet holds sb and rb while d moves, because both gate the driver pfets beside dp and dn.
+    devices = inverter("MB", "db", "d", sizes["input"])
+    for gate, output, data in (("MS", "sb", "d"), ("MR", "rb", "db")):
+        devices += nand(gate, output, ["clk", data], sizes["write"], sizes["hold"])
 
-    # write while clk is high
-    devices += clocked_inverter("MWB", "xb", "d", "clk", "clkb", sizes["write"])
-    devices += clocked_inverter("MWX", "x", "db", "clk", "clkb", sizes["write"])
-
-    # hold while clk is low
-    devices += clocked_inverter("MHB", "xb", "x", "clkb", "clk", sizes["keep"])
-    devices += clocked_inverter("MHX", "x", "xb", "clkb", "clk", sizes["keep"])
-
-    # switch drivers, dp = not xb and dn = not x
-    devices += inverter("MDP", "dp", "xb", driver) + inverter("MDN", "dn", "x", driver)
+    # Storage and switch drivers in one. The weak nfets let the falling gate go only once the
+    # rising one is near its pfet's turn-off, so one switch of a pair is on before the other is off.
+    devices += nand("MDP", "dp", ["sb", "dn"], driver) + nand("MDN", "dn", ["rb", "dp"], driver)
     return Cell(name, LATCH_PORTS, devices)
 
 
@@ -274,19 +261,42 @@ def decoder_inputs(bits: int) -> list[str]:
     return [f"b{k}" for k in reversed(range(bits))]
 
 
+def term_net(term: tuple[str, ...]) -> str:
+    """Net that is low while the product holds: b3b for b3 alone, nand32 for b3 and b2."""
+    if len(term) == 1:
+        return f"{term[0]}b"
+    return "nand" + "".join(bit[1:] for bit in term)
+
+
 def decoder_cell(name: str, bits: int) -> Cell:
-    """t_k is high while the word on the inputs exceeds k, each a compound gate and an inverter."""
+    """t_k is high while the word on the inputs exceeds k.
+
+    Each output is a NAND of its products' complements, single bits through an input inverter and
+    longer products through a NAND of the bits, so that every rising node has one pfet above it."""
     inputs = decoder_inputs(bits)
     ports = [(bit, "in") for bit in inputs] + [(out, "out") for out in decoder_outputs(bits)]
     ports += [("vdd", "inout"), ("vss", "inout")]
+    outputs = {k: products(greater_than(k, inputs)) for k in range(2**bits - 1)}
+
+    # gate width that each term's net drives
+    loads: dict[tuple[str, ...], float] = {}
+    for terms in outputs.values():
+        for term in terms:
+            loads[term] = loads.get(term, 0.0) + rules.line_load(len(terms))
+
     devices = []
-    for k in range(2**bits - 1):
-        tree = greater_than(k, inputs)
-        if isinstance(tree, str):
-            devices += inverter(f"M{k}B", f"tb{k}", tree, rules.gate_sizes(1, 1, rules.DECODER_STRENGTH))
+    for term in sorted(loads, key=lambda term: (len(term), term_net(term))):
+        sizes = rules.stage_sizes(loads[term], len(term))
+        if len(term) == 1:
+            devices += inverter(f"MI{term[0][1:]}", term_net(term), term[0], sizes)
         else:
-            devices += compound_gate(f"M{k}G", f"tb{k}", tree, rules.DECODER_STRENGTH)
-        devices += inverter(f"M{k}O", f"t{k}", f"tb{k}", rules.line_sizes())
+            devices += nand(f"M{term_net(term).upper()}", term_net(term), list(term), sizes)
+    for k, terms in outputs.items():
+        nets = [term_net(term) for term in terms]
+        if len(nets) == 1:
+            devices += inverter(f"M{k}L", f"t{k}", nets[0], rules.line_sizes())
+        else:
+            devices += nand(f"M{k}L", f"t{k}", nets, rules.line_sizes(len(nets)))
     return Cell(name, ports, devices)
 
 
