@@ -84,6 +84,17 @@ def test_cells_and_cascodes():
     assert {part.name: part.model for part in cells["dac8_unit"].devices}["MC"] == "nfet_01v8_lvt"
 
 
+@pytest.mark.parametrize("name", ["dac8_bias", "dac8_bias_nvt"])
+def test_bias_holds_a_gate_capacitor_on_vcas(name):
+    capacitors = [part for part in CELLS[name].devices if part.gate == "vcas" and part.drain == part.source == "vss"]
+    assert len(capacitors) == 1
+    part = capacitors[0]
+    assert (part.model, part.bulk) == ("nfet_01v8", "vss")
+
+    # about 7.3 fF per um2 at the operating point of vcas
+    assert part.w * part.l * 7.3e-3 == pytest.approx(7.3, rel=0.01)
+
+
 def test_design_cells_stay_the_four_drawn():
     assert [cell.name for cell in design_cells(SIZING, "dac8")] == [
         "dac8_unit", "dac8_bias", "dac8_unit_nvt", "dac8_bias_nvt"]
@@ -119,7 +130,7 @@ def test_counts(netlist):
     # the whole block, every kit device counted once per use
     total = device_count(CELLS["dac8_core"], CELLS)
     print(f"dac8_core holds {total} devices")
-    assert total == 857
+    assert total == 858
     assert total < 1000
 
 

@@ -139,6 +139,13 @@ def unit_cell(name: str, sizing: dict, cascode: str) -> Cell:
     return Cell(name, UNIT_PORTS, devices)
 
 
+# Gate capacitor on vcas, about 7.3 pF at every corner. The rising switch gates of a full step
+# couple charge into vcas, which only the 1 uA diode restores (about 245 ns), and vcas passes it
+# to every source gate through the sources' Cgd. Against 1.2 pF of wiring and cascode gates the
+# step kept 3.7 mV on vcas and 0.44 LSB on outp 30 ns after the clk edge (fs_m40C_1v32).
+VCAS_DECAP = {"model": "nfet_01v8", "w": 100.0, "l": 10.0, "nf": 10}
+
+
 def bias_cell(name: str, sizing: dict, cascode: str) -> Cell:
     mirror = size_of(sizing, "bias.mirror")
     devices = [
@@ -148,6 +155,7 @@ def bias_cell(name: str, sizing: dict, cascode: str) -> Cell:
         device("MP1", "pg", "pg", "vdd", "vdd", mirror, "pfet_01v8_lvt"),
         device("MP2", "vcas", "pg", "vdd", "vdd", mirror, "pfet_01v8_lvt"),
         device("MV", "vcas", "vcas", "vss", "vss", size_of(sizing, f"bias.cascode_diode.{cascode}"), cascode),
+        device("MDC", "vss", "vcas", "vss", "vss", VCAS_DECAP),
     ]
     return Cell(name, BIAS_PORTS, devices)
 
