@@ -7,7 +7,8 @@ import pytest
 
 from tersize import layout as layout_module
 from tersize.cells import NATIVE_CASCODE, core_cells, design_cells, port_names
-from tersize.layout import LayoutError, array_script, build_layouts, check_pins, port_labels, slot_of
+from tersize import floorplan
+from tersize.layout import LayoutError, array_script, build_layouts, cell_script, check_pins, port_labels, slot_of
 from tersize.pdk import PdkError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -89,6 +90,32 @@ def test_thick_oxide_marker_covers_native_cascodes_only(built, name):
 
 
 # source matrix
+
+def test_latch_script_asks_for_the_shield(tmp_path):
+    latch = next(cell for cell in core_cells(SIZING, "dac8") if cell.name == "dac8_latch")
+    script = cell_script(latch, tmp_path, tmp_path / "a.mag", tmp_path / "a.gds", floorplan.LATCH_SIDES,
+                         floorplan.LATCH_SHIELD)
+    assert script.count("{vss {dp dn mdp1 mdn1}}") == 1
+    with pytest.raises(LayoutError, match="does not have: mx"):
+        cell_script(latch, tmp_path, tmp_path / "a.mag", tmp_path / "a.gds", floorplan.LATCH_SIDES, ("vss", ["mx"]))
+    with pytest.raises(LayoutError, match="needs port sides"):
+        cell_script(latch, tmp_path, tmp_path / "a.mag", tmp_path / "a.gds", None, floorplan.LATCH_SHIELD)
+
+
+def test_built_latch_has_a_shield_track_across_its_tracks(root):
+    # the core build's latch: a met1 track above the devices that runs the width of the track rows
+    gds = root / "build" / "dac8" / "layout" / "dac8_latch.gds"
+    if not gds.is_file():
+        pytest.fail(f"{gds} is missing: run tersize build designs/dac8 first")
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell("dac8_latch")
+    device_top = region(layout, top, DIFF).bbox().top
+    width = top.bbox().width()
+    spans = [shape.bbox().width() for shape in region(layout, top, (68, 20)).each()
+             if shape.bbox().bottom > device_top and shape.bbox().height() < 500]
+    assert max(spans) > 0.9 * width
+
 
 def test_array_has_every_port_on_metal(built):
     check_pins(built / "dac8_array.gds", ARRAY.name, [port for port, _ in ARRAY.ports])

@@ -17,6 +17,10 @@ SWITCH_SIDES = {"src": "top", "vcas": "top", "outp": "top", "outn": "top", "dp":
 LATCH_SIDES = {"dp": "top", "dn": "top", "vdd": "top", "vss": "top", "d": "bottom", "clk": "bottom"}
 BIAS_SIDES = {"iref": "bottom", "vcas": "bottom", "vdd": "bottom", "vss": "bottom"}
 
+# The latch's storage nodes are the switch gates, and a logic net beside them kicks outp while
+# the latch holds, so their tracks lie above a vss track and away from d, db, clk, sb and rb.
+LATCH_SHIELD = ("vss", ["dp", "dn", "mdp1", "mdn1"])
+
 CELL_GAP = 2.0
 ROW_START = 8.0
 STRAPS = {"vss": 2.0, "vdd": 4.5}

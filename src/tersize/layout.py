@@ -37,8 +37,12 @@ def device_line(part) -> str:
     return "    tersize::device " + " ".join(tcl_word(word) for word in words)
 
 
-def cell_script(cell: Cell, work: Path, mag: Path, gds: Path, sides: dict[str, str] | None = None) -> str:
-    """A row cell; with sides, every port rises on met3 to the top or bottom edge."""
+def cell_script(cell: Cell, work: Path, mag: Path, gds: Path, sides: dict[str, str] | None = None,
+                shield: tuple[str, list[str]] | None = None) -> str:
+    """A row cell; with sides, every port rises on met3 to the top or bottom edge.
+
+    A shield (net, quiet nets) puts the quiet nets' tracks above a track of the shield net, which
+    joins the net's risers, so sides are needed with it."""
     body = [device_line(part) for part in cell.devices]
     ports = port_names(cell)
     words = " ".join(tcl_word(port) for port in ports)
@@ -48,6 +52,15 @@ def cell_script(cell: Cell, work: Path, mag: Path, gds: Path, sides: dict[str, s
         if missing:
             raise LayoutError(f"{cell.name}: no side for " + ", ".join(missing))
         line += " {" + " ".join(f"{tcl_word(port)} {tcl_word(sides[port])}" for port in ports) + "}"
+    if shield is not None:
+        if sides is None:
+            raise LayoutError(f"{cell.name}: a shield needs port sides")
+        net, quiet = shield
+        nets = {name for part in cell.devices for name in (part.drain, part.gate, part.source)}
+        strangers = [name for name in [net, *quiet] if name not in nets]
+        if strangers:
+            raise LayoutError(f"{cell.name}: the shield names nets the cell does not have: " + ", ".join(strangers))
+        line += f" {{{tcl_word(net)} {{{' '.join(tcl_word(name) for name in quiet)}}}}}"
     body.append(line)
     return wrapped(cell.name, work, body)
 
@@ -199,7 +212,9 @@ def build_layouts(sizing: dict, build_dir: Path) -> list[Path]:
             script_of = array_script
         else:
             sides = sides_of(cell, prefix)
-            script_of = lambda cell, work, mag, gds, sides=sides: cell_script(cell, work, mag, gds, sides)
+            shield = floorplan.LATCH_SHIELD if cell.name == f"{prefix}_latch" else None
+            script_of = lambda cell, work, mag, gds, sides=sides, shield=shield: cell_script(
+                cell, work, mag, gds, sides, shield)
         written.append(draw(cell, script_of, layout_dir))
 
     # the core from the drawn cells' outlines and pins

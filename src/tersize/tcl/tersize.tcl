@@ -453,8 +453,10 @@ proc tersize::draw_taps {} {
     return [list $centre $strips]
 }
 
-# Met1 tracks above the row, one per net, packed left to right into as few rows as fit
-proc tersize::draw_tracks {} {
+# Met1 tracks above the row, one per net, packed left to right into as few rows as fit. With a
+# shield, the quiet nets take rows of their own above a full-width track of the shield net, so
+# that no other track runs beside them.
+proc tersize::draw_tracks {{shield {}}} {
     variable tracks
     variable order
     variable device
@@ -463,11 +465,13 @@ proc tersize::draw_tracks {} {
     variable track_pitch
     variable track_overhang
     variable track_space
+    variable shield_track {}
 
     set row_top 0.0
     foreach name $order {
         set row_top [expr {max($row_top, $device($name,top))}]
     }
+    lassign $shield shield_net quiet
 
     set spans {}
     foreach net [array names tracks] {
@@ -477,25 +481,44 @@ proc tersize::draw_tracks {} {
         lappend spans [list $net [expr {[lindex $xs 0] - $track_overhang}] [expr {[lindex $xs end] + $track_overhang}]]
     }
     set spans [lsort -real -index 1 [lsort -index 0 $spans]]
-
-    set ends {}
-    set placed [dict create]
+    set loud {}
+    set calm {}
     foreach span $spans {
-        lassign $span net x1 x2
-        set row -1
-        for {set index 0} {$index < [llength $ends]} {incr index} {
-            if {$x1 >= [lindex $ends $index] + $track_space} {
-                set row $index
-                break
-            }
-        }
-        if {$row < 0} {
-            set row [llength $ends]
-            lappend ends $x2
-        } else {
-            lset ends $row $x2
-        }
+        if {[lindex $span 0] in $quiet} {lappend calm $span} else {lappend loud $span}
+    }
 
+    # rows of the other nets, then the shield, then the quiet nets
+    set ends {}
+    set rows {}
+    foreach span $loud {
+        lappend rows [list $span [pack_row ends [lindex $span 1] [lindex $span 2]]]
+    }
+    if {[llength $calm]} {
+        if {$shield_net eq ""} {
+            fail "quiet nets $quiet need a shield net"
+        }
+        set shield_row [llength $ends]
+        set x1 1e9
+        set x2 -1e9
+        foreach span $spans {
+            set x1 [expr {min($x1, [lindex $span 1])}]
+            set x2 [expr {max($x2, [lindex $span 2])}]
+        }
+        set y1 [expr {$row_top + $channel_gap + $shield_row * $track_pitch}]
+        rect metal1 $x1 $y1 $x2 [expr {$y1 + $track_height}]
+        set shield_track [list $shield_net [expr {$y1 + $track_height / 2.0}]]
+        set first [expr {$shield_row + 1}]
+        set ends {}
+        foreach span $calm {
+            set row [pack_row ends [lindex $span 1] [lindex $span 2]]
+            lappend rows [list $span [expr {$first + $row}]]
+        }
+    }
+
+    set placed [dict create]
+    foreach entry $rows {
+        lassign $entry span row
+        lassign $span net x1 x2
         set y1 [expr {$row_top + $channel_gap + $row * $track_pitch}]
         set y2 [expr {$y1 + $track_height}]
         rect metal1 $x1 $y1 $x2 $y2
@@ -508,6 +531,33 @@ proc tersize::draw_tracks {} {
         dict set placed $net [list $x1 $y1 $x2 $y2]
     }
     return $placed
+}
+
+# First row whose last track ends far enough left of x1, a new row when none does
+proc tersize::pack_row {ends_name x1 x2} {
+    variable track_space
+    upvar $ends_name ends
+    for {set index 0} {$index < [llength $ends]} {incr index} {
+        if {$x1 >= [lindex $ends $index] + $track_space} {
+            lset ends $index $x2
+            return $index
+        }
+    }
+    lappend ends $x2
+    return [expr {[llength $ends] - 1}]
+}
+
+# A via stack from a riser of the shield net down to the shield track, where no column is near
+proc tersize::shield_via {port x span_low span_high placed} {
+    variable shield_track
+    variable shield_vias
+    if {![llength $shield_track]} return
+    lassign $shield_track net y
+    if {$port ne $net || $y < $span_low || $y > $span_high} return
+    if {![clear_of_columns $x $y $placed]} return
+    via1 $x $y
+    via2 $x $y
+    incr shield_vias
 }
 
 # Port labels on met1, numbered in the subcircuit's order
@@ -656,6 +706,7 @@ proc tersize::risers {ports sides placed strips tap_centre} {
         set x [on_grid $place]
         lappend chosen [list $x $span_low $span_high]
         riser $port $index $x $y $side $span_low $span_high [expr {$stack || !$on_column}]
+        shield_via $port $x $span_low $span_high $placed
 
         # A supply strip gets a riser at least every supply_step, so that no device sits
         # behind a long met1 strip and a single via stack.
@@ -684,6 +735,7 @@ proc tersize::risers {ports sides placed strips tap_centre} {
                 lappend placed_here $x
                 lappend chosen [list $x $span_low $span_high]
                 riser $port $index $x $tap_centre $side $span_low $span_high 1
+                shield_via $port $x $span_low $span_high $placed
             }
         }
     }
@@ -736,18 +788,22 @@ proc tersize::clear_of_columns {x y placed} {
     return 1
 }
 
-proc tersize::finish {ports mag gds {sides {}}} {
+proc tersize::finish {ports mag gds {sides {}} {shield {}}} {
     variable top
     variable scratch
+    variable shield_vias 0
     place
     connect
     lassign [draw_taps] tap_centre strips
     variable tap_centre_y $tap_centre
-    set placed [draw_tracks]
+    set placed [draw_tracks $shield]
     if {[dict size $sides]} {
         risers $ports $sides $placed $strips $tap_centre
     } else {
         pins $ports $placed $strips $tap_centre
+    }
+    if {[llength $shield] && $shield_vias == 0} {
+        fail "no riser of [lindex $shield 0] reaches its shield track clear of the columns"
     }
     write_cell $mag $gds
 }
