@@ -205,6 +205,9 @@ def test_shuffled_core_extraction_gives_the_built_netlist(tmp_path, root, built_
     assert (tmp_path / "again.spice").read_text() == built.read_text()
 
 
+@pytest.mark.xfail(strict=True, reason="Magic draws the resistor networks of the inner nodes of the latch's "
+                   "driver gates and of the decoder's product gate of d[7:5] the other way round in some runs, "
+                   "and such a net's capacitance then lands on another piece (dac8 description, Extraction)")
 def test_a_second_extraction_of_the_core_is_byte_equal(tmp_path, root, built_design):
     built = built_design / "extracted" / "dac8_core.spice"
     gds = built_design / "layout" / "dac8_core.gds"
