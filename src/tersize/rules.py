@@ -27,8 +27,8 @@ LATCH_N = 1.0
 LATCH_P = P_RATIO * LATCH_N
 
 # The latch's input inverter gives db, which the reset gate waits for. On a falling d, db is the
-# second of three pfet stages between d[7] and dn, and with a 3 um pfet the 128 to 0 step at
-# sf_m40C_1v08 wrote its latches so late that one was left near its balance point as clk fell.
+# second of three pfet stages between d[7] and dn. At 1 and 3 um the worst settling time was
+# 18.44 ns (ss_m40C_1v08), at 2 and 6 um it is 17.97 ns.
 INPUT_N = 2.0
 INPUT_P = P_RATIO * INPUT_N
 
