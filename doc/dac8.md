@@ -32,7 +32,7 @@ A conducting switch has its gate at vdd, so the cascode drain sits one VGS below
 
 A diode-connected copy of the unit source with its cascode takes the 1 uA that flows into iref, and its gate line is shared by every unit source. A second copy of the source draws the same current through a pfet_01v8_lvt mirror into a long diode-connected device, which makes the cascode gate voltage vcas. The mirror uses pfet_01v8_lvt because pfet_01v8 has a threshold near 1 V at the slow corners, which leaves no room at 1.08 V. Its output device keeps only about 0.22 V at ss, -40 C, 1.08 V, so the mirror is long (8/4 um), which keeps its output within 5 % of its input there, where a 2/1 um mirror lost 14 %. dac8_bias_nvt uses the native type for both cascodes.
 
-vcas also carries a gate capacitor, an nfet_01v8 of 100/10 um in ten fingers (1,000 um²) with its source, drain and body on vss. It holds about 7.3 fF/um² at the vcas level at every process corner, so about 7.3 pF. Without it, vcas had 1.20 pF and 203 kohm at its operating point, about 245 ns, and only the 1 uA diode restored it. The rising switch gates of a full step coupled charge into vcas, the source drains followed it, and through the Cgd of the 255 sources (21.9 fF each) so did iref, whose own time constant is microseconds. In the settle deck at fs_m40C_1v32 that left vcas 3.7 mV and outp 0.44 LSB above their levels 30 ns after the 0 to 128 edge. A faster diode does not help much, because the long diode's own gate makes a time constant of about 20 ns, and a diode branch of 8 uA left 0.13 LSB where an ideal 8 pF on vcas left 0.09 LSB. A capacitor of 30 pF on iref took off only another 0.03 LSB. With the gate capacitor vcas keeps about 0.5 mV of the kick, which is what the unequal coupling of dp and dn to vcas in the layout leaves, and outp sits 0.03 to 0.05 LSB above its level 30 ns after the edge. These figures are from copies of the settle deck run by hand, listed in Results on the extracted core.
+vcas also carries a gate capacitor, an nfet_01v8 of 100/10 um in ten fingers (1,000 um²) with its source, drain and body on vss. It holds about 7.3 fF/um² at the vcas level at every process corner, so about 7.3 pF. Without it, vcas had 1.20 pF and 203 kohm at its operating point, about 245 ns, and only the 1 uA diode restored it. The rising switch gates of a full step coupled charge into vcas, the source drains followed it, and through the Cgd of the 255 sources (21.9 fF each) so did iref, whose own time constant is microseconds. In the settle deck at fs_m40C_1v32 that left vcas 3.7 mV and outp 0.44 LSB above their levels 30 ns after the 0 to 128 edge. A faster diode does not help much, because the long diode's own gate makes a time constant of about 20 ns, and a diode branch of 8 uA left 0.13 LSB where an ideal 8 pF on vcas left 0.09 LSB. A capacitor of 30 pF on iref took off only another 0.03 LSB. With 8 pF on vcas, vcas kept about 0.5 mV of the kick, which we put down to the unequal coupling of dp and dn to vcas in the layout (0.32 fF from each dp trunk, none listed from dn). Those figures are from copies of the settle deck at fs_m40C_1v32 with ideal capacitors and sources added by hand. With the drawn capacitor outp lies 0.015 to 0.066 LSB from its level 30 ns after the edge at all 45 corners (Results on the extracted core).
 
 | Port | Description |
 |---|---|
@@ -72,7 +72,7 @@ Every pull-up is three times as wide as the pull-down it opposes, which balances
 
 The decoder's gates are single fingers up to 12 um wide, because Magic extracts each finger as its own transistor. Only the input inverters of d[7:5], the product gate of d[7] and d[6] and the four nfets of the line gate of t0 take two to four.
 
-The storage nodes of the latch are the switch gates. When clk rises with d high, sb falls and pulls dp up through its 12 um pfet. dn falls only once dp has turned off the 12 um pfet above dn, and then through two 3 um nfets in series, which pull like an eighth of the pfet. So dn goes only when dp is near vdd, and dp and dn cross high: one switch of a pair is on before the other turns off, and the segment current always has a path to an output. In the settle deck on the extracted core they crossed at 84 to 87 % of vdd at ss_m40C_1v08 and ff_m40C_1v32 (the gates of four segments, both steps), where the latch of clocked inverters crossed above 94 %.
+The storage nodes of the latch are the switch gates. When clk rises with d high, sb falls and pulls dp up through its 12 um pfet. dn falls only once dp has turned off the 12 um pfet above dn, and then through two 3 um nfets in series, which pull like an eighth of the pfet. So dn goes only when dp is near vdd, and dp and dn cross high: one switch of a pair is on before the other turns off, and the segment current always has a path to an output. In the settle deck on the extracted core they crossed at 84 to 87 % of vdd at ss_m40C_1v08 and ff_m40C_1v32 (the gates of four segments, both steps, in a build with the latch input inverter of 1 and 3 um, which does not drive the gates), where the latch of clocked inverters crossed above 94 %.
 
 In each write gate the clk nfet sits next to the output. With d next to the output, a change of d while clk was low shared the charge of sb with the gate's inner node, sb dipped and opened the driver pfet above dp a little, and the hold case of the settle testbench read 0.505 LSB at ff_125C_1v32, in a build with a latch input inverter of 1 and 3 um. With the clk nfet next to the output it read 0.442 LSB, with the clk pfet widened from 3 to 12 um 0.333 LSB, and with the committed sizes it reads 0.294 LSB. d still couples into sb through the d pfet, and sb into dp through the driver pfet. The latch holds 18 devices, against 24 before.
 ### Unit testbench
