@@ -284,9 +284,24 @@ and the piece capacitances of resist.spice differed in their last digit.
 Since commit 18571c2 the pieces are named by net and place, ties within a via stack are
 broken by what the pieces join, values are rounded to four digits and every list is sorted
 (dac8 description, Extraction). The same three extractions then gave one netlist, byte for
-byte. tests/test_extraction.py extracts the built core a second time and compares bytes, and
-feeds the reducer the build's own Magic output with its pieces renumbered and its lines
-shuffled under seeds 11 and 12.
+byte.
+
+The layout with the NAND latch and decoder (merge bbcd8a1) showed that this was not enough.
+Of five extractions of its GDS, two gave one netlist and three another. Magic had drawn the
+network of the decoder net a_15408_486 with an inner node at (51577, 6012) in one run and at
+(51577, 1388) in another, with one resistor of 215.1 against 194.35 ohm, and the networks of
+the latch gates' inner nodes with their two terminals' places exchanged. The second is why the
+capacitance of each net now goes to its electrical centre and not to the middle of Magic's
+piece capacitances. The first is Magic itself: run under ``setarch x86_64 -R`` with a small
+environment, three runs in folders of one path length wrote byte-equal resist.spice, plain.spice
+and .res.ext files, a run with another HOME and one more variable did too, and a run in a folder
+with a 30-character name wrote others. Since then the extraction runs Magic that way in a
+folder /tmp/tersize-extract-XXXXXXXX, and two extractions from /tmp/exH and
+/tmp/a_very/long/path/exI gave byte-equal Magic files and netlists.
+
+tests/test_extraction.py extracts the built core a second time and compares bytes, and feeds
+the reducer the build's own Magic output with its pieces renumbered and its lines shuffled under
+seeds 11 and 12.
 
 Netlist order of the benches
 ----------------------------

@@ -7,7 +7,7 @@ import pytest
 
 from tersize.build import load_sizing
 from tersize.cells import core_cells, port_names
-from tersize.extraction import (ExtractionError, canonical, extract_cell, read_netlist, read_places, reduce,
+from tersize.extraction import (ExtractionError, canonical, centre, extract_cell, read_netlist, read_places, reduce,
                                 write_netlist)
 
 CASES = Path(__file__).resolve().parent / "cases" / "extraction"
@@ -205,9 +205,6 @@ def test_shuffled_core_extraction_gives_the_built_netlist(tmp_path, root, built_
     assert (tmp_path / "again.spice").read_text() == built.read_text()
 
 
-@pytest.mark.xfail(strict=True, reason="Magic draws the resistor networks of the inner nodes of the latch's "
-                   "driver gates and of the decoder's product gate of d[7:5] the other way round in some runs, "
-                   "and such a net's capacitance then lands on another piece (dac8 description, Extraction)")
 def test_a_second_extraction_of_the_core_is_byte_equal(tmp_path, root, built_design):
     built = built_design / "extracted" / "dac8_core.spice"
     gds = built_design / "layout" / "dac8_core.gds"
@@ -249,6 +246,53 @@ def test_garbled_places_fail(tmp_path, edit, message):
     resist, plain, places = case_texts()
     with pytest.raises(ExtractionError, match=message):
         reduced_text(tmp_path, resist, plain, edit(places), PORTS, "top.spice")
+
+
+def chain(*ohms):
+    links = {}
+    for index, value in enumerate(ohms):
+        a, b = f"n.p{index}", f"n.p{index + 1}"
+        links.setdefault(a, {})[b] = links.setdefault(b, {})[a] = 1 / value
+    return links
+
+
+@pytest.mark.parametrize("ohms, expected", [
+    ((100, 100), "n.p1"),
+    ((100, 300), "n.p1"),   # summed resistance 500, 400 and 700 ohm by hand
+    ((300, 100), "n.p1"),
+    ((300, 100, 100), "n.p1"),   # 1,200, 600, 600 and 800 ohm: p1 and p2 tie, and the first name wins
+])
+def test_centre_by_hand(ohms, expected):
+    links = chain(*ohms)
+    pieces = sorted(links)
+    assert centre(pieces, links) == expected
+    assert centre(list(reversed(pieces)), links) == expected
+
+
+def test_centre_of_a_star_is_its_hub():
+    links = {"n.hub": {}}
+    for leaf, ohms in (("n.a", 100), ("n.b", 200), ("n.c", 300)):
+        links["n.hub"][leaf] = 1 / ohms
+        links[leaf] = {"n.hub": 1 / ohms}
+    assert centre(sorted(links), links) == "n.hub"
+
+
+def test_centre_tie_goes_to_the_first_name_and_a_lone_piece_is_its_own():
+    links = chain(250)
+    assert centre(["n.p1", "n.p0"], links) == "n.p0"
+    assert centre(["n.p0", "n.p1"], links) == "n.p0"
+    assert centre(["n"], {}) == "n"
+    # the larger group wins over a piece that no resistor joins
+    links = chain(100, 100)
+    assert centre(["n.p0", "n.p1", "n.p2", "n.x"], links) == "n.p1"
+
+
+def test_capacitance_lands_on_the_same_piece_whatever_magic_puts_on_its_pieces(tmp_path):
+    resist, plain, places = case_texts()
+    first = reduced_text(tmp_path, resist, plain, places, PORTS, "first.spice")
+    moved = resist.replace("C0 a.n1 vss 1f", "C0 a.t1 vss 40f").replace("C1 y.t1 vss 2f", "C1 y.t0 vss 30f")
+    assert moved != resist
+    assert reduced_text(tmp_path, moved, plain, places, PORTS, "moved.spice") == first
 
 
 def test_missing_places_fail(tmp_path):

@@ -340,3 +340,14 @@ def test_device_outline_is_read_at_its_true_size(tmp_path, width):
     # the two contact columns of a 1 um gate lie 1.29 um apart
     first, second = (float(word) for word in lines["CONTACTS"].replace("{", "").split()[0::3])
     assert second - first == pytest.approx(1.29, abs=0.01)
+
+
+def test_repeatable_magic_run_needs_setarch(tmp_path, monkeypatch):
+    from tersize import layout
+
+    real = layout.shutil.which
+    monkeypatch.setattr(layout.shutil, "which", lambda name: None if name == "setarch" else real(name))
+    script = tmp_path / "run.tcl"
+    script.write_text("exit 0\n")
+    with pytest.raises(layout.LayoutError, match="setarch is not on PATH"):
+        layout.run_magic(script, tmp_path, tmp_path / "run.log", repeatable=True)

@@ -5,9 +5,12 @@ import heapq
 import itertools
 import re
 import shutil
+import tempfile
 from collections import Counter, defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
+
+import numpy as np
 
 from tersize.cells import core_cells, port_names
 from tersize.layout import LayoutError, generator_tcl, read_top, run_magic, tcl_word
@@ -24,12 +27,6 @@ MERGE_OHMS = 30.0
 # Inner nodes of a net with at most this many resistors are removed exactly (series and star to mesh).
 # More would trade nodes for denser rows in ngspice's matrix.
 STAR_DEGREE = 3
-
-# Each capacitor is shared among this many pieces of each of its nets. Every capacitor adds entries
-# to ngspice's matrix even in a dc sweep, and four pieces made a dc run of the core a third slower
-# than one, while the signal nets' resistance (hundreds of ohms against about 100 fF) moves an
-# edge by tens of picoseconds at most.
-PIECES = 1
 
 # Magic prints six digits, and a value that sits on a rounding edge (474.8555 ohm in every latch) comes
 # out with either last digit from one run to the next. Four digits are far inside the extraction's
@@ -154,8 +151,8 @@ def digest(*parts) -> str:
 def piece_names(resist: Netlist, places: dict[str, tuple[int, int]]) -> dict[str, str]:
     """A name for every piece from its net and place, the same whatever order Magic wrote.
 
-    Pieces that share a net and a place (the layers of a via stack) are told apart by what they
-    join, refined until no class splits further."""
+    Pieces that share a net and a place (the layers of a via stack) are told apart by the resistors
+    and devices they join, refined until no class splits further."""
     pieces = {node for device in resist.devices for node in terminals(device)}
     pieces |= {node for a, b, _ in resist.resistors + resist.capacitors for node in (a, b)}
     pieces = {node for node in pieces if PIECE.fullmatch(node)}
@@ -171,10 +168,10 @@ def piece_names(resist: Netlist, places: dict[str, tuple[int, int]]) -> dict[str
 
     label = {node: base(node) for node in pieces}
     links = defaultdict(list)
-    for kind_of, elements in (("r", resist.resistors), ("c", resist.capacitors)):
-        for a, b, number in elements:
-            links[a].append((kind_of, rounded(number), b))
-            links[b].append((kind_of, rounded(number), a))
+    # Magic's piece capacitances change with the way round it draws a network, so they take no part
+    for a, b, number in resist.resistors:
+        links[a].append(("r", rounded(number), b))
+        links[b].append(("r", rounded(number), a))
     for device in resist.devices:
         ends = terminals(device)
         for place, node in enumerate(ends):
@@ -262,8 +259,41 @@ class Nodes:
         self.parent[b] = a
 
 
-def reduce(resist: Netlist, plain: Netlist, merge_ohms=MERGE_OHMS, star_degree=STAR_DEGREE, pieces=PIECES) -> Netlist:
-    """resist's devices and resistors, reduced, with plain's capacitors spread over the pieces of each net."""
+def centre(pieces: list[str], links) -> str:
+    """The piece with the least summed resistance to the others of its connected group, the
+    largest group of the net, with ties to the first name."""
+    group, groups, seen = None, [], set()
+    for piece in pieces:
+        if piece in seen:
+            continue
+        found, queue = {piece}, [piece]
+        while queue:
+            for other in links.get(queue.pop(), {}):
+                if other not in found:
+                    found.add(other)
+                    queue.append(other)
+        seen |= found
+        groups.append(sorted(found))
+    group = max(groups, key=len)
+    if len(group) == 1:
+        return group[0]
+
+    index = {piece: place for place, piece in enumerate(group)}
+    laplacian = np.zeros((len(group), len(group)))
+    for piece in group:
+        for other, siemens in links[piece].items():
+            laplacian[index[piece], index[other]] -= siemens
+            laplacian[index[piece], index[piece]] += siemens
+    inverse = np.linalg.pinv(laplacian)
+    diagonal = np.diag(inverse)
+    sums = len(group) * diagonal + diagonal.sum() - 2 * inverse.sum(axis=1)
+
+    # six digits, so that a network built in another order picks the same piece
+    return min(group, key=lambda piece: (float(f"{sums[index[piece]]:.6g}"), piece))
+
+
+def reduce(resist: Netlist, plain: Netlist, merge_ohms=MERGE_OHMS, star_degree=STAR_DEGREE) -> Netlist:
+    """resist's devices and resistors, reduced, with plain's capacitors on the centre of each net."""
     if [kind(device) for device in resist.devices] != [kind(device) for device in plain.devices]:
         raise ExtractionError("the two extractions hold different devices")
     if [net_of(port) for port in resist.ports] != plain.ports:
@@ -297,7 +327,6 @@ def reduce(resist: Netlist, plain: Netlist, merge_ohms=MERGE_OHMS, star_degree=S
             links[a][b] = links[b][a] = links[a].get(b, 0.0) + 1.0 / ohms
 
     # inner nodes out, exactly
-    moved = {}
     queue = [(len(around), node) for node, around in links.items() if node not in kept]
     heapq.heapify(queue)
     while queue:
@@ -312,37 +341,17 @@ def reduce(resist: Netlist, plain: Netlist, merge_ohms=MERGE_OHMS, star_degree=S
             del links[other][node]
             if other not in kept:
                 heapq.heappush(queue, (len(links[other]), other))
-        moved[node] = max(around, key=lambda other: (around[other], other))
 
-    def home(node):
-        node = nodes.find(node)
-        while node in moved:
-            node = moved[node]
-        return node
-
-    # every piece's share of its net's capacitance, from resist's capacitors to other nets
-    weights = defaultdict(Counter)
+    # Each net's capacitance goes to its electrical centre, the piece with the least summed
+    # resistance to its other pieces. Magic's own piece capacitances would say where the charge
+    # sits, but Magic draws some small networks either way round from one run to the next.
+    pieces_of = defaultdict(set)
     for device in devices:
         for node in terminals(device):
-            weights[net_of(node)][node] += 0.0
-    for a, b, farads in resist.capacitors:
-        for node in (a, b):
-            weights[net_of(node)][home(node)] += abs(farads)
-
-    def spread(net):
-        """pieces nodes of net, drawn by their share of its capacitance, or evenly where it has none."""
-        found = weights.get(net) or {net: 1.0}
-        total = sum(found.values())
-        if total <= 0:
-            found, total = {node: 1.0 for node in found}, float(len(found))
-        chosen, so_far = [], 0.0
-        for node, weight in sorted(found.items()):
-            so_far += weight
-            chosen += [node] * (round(pieces * so_far / total) - len(chosen))
-        return chosen + [chosen[-1]] * (pieces - len(chosen))
-
-    shares = Counter()
-    spreads = {}
+            pieces_of[net_of(node)].add(node)
+    for node in links:
+        pieces_of[net_of(node)].add(node)
+    centres = {}
     for a, b, farads in plain.capacitors:
         a, b = a.rstrip("#"), b.rstrip("#")
         if a == b or farads == 0:
@@ -350,11 +359,13 @@ def reduce(resist: Netlist, plain: Netlist, merge_ohms=MERGE_OHMS, star_degree=S
         for net in (a, b):
             if net not in nets:
                 raise ExtractionError(f"a capacitor on {net}, which no device or port holds")
-            if net not in spreads:
-                spreads[net] = spread(net)
-        for pair in zip(spreads[a], spreads[b]):
-            if pair[0] != pair[1]:
-                shares[tuple(sorted(pair))] += farads / pieces
+            if net not in centres:
+                centres[net] = centre(sorted(pieces_of.get(net) or {net}), links)
+    shares = Counter()
+    for a, b, farads in plain.capacitors:
+        a, b = a.rstrip("#"), b.rstrip("#")
+        if a != b and farads != 0:
+            shares[tuple(sorted((centres[a], centres[b])))] += farads
 
     resistors = [(a, b, 1.0 / siemens) for a, around in links.items() for b, siemens in around.items() if a < b]
     capacitors = [(a, b, farads) for (a, b), farads in shares.items()]
@@ -412,20 +423,33 @@ def extract_cell(gds: Path, cell: str, ports: list[str], supplies: list[str], ou
     flat = work / f"{cell}.gds"
     flatten(gds, cell, flat)
 
-    script = work / "extract.tcl"
+    # Magic runs in a folder whose path has one length wherever the build is, with its inputs
+    # beside it under fixed names (run_magic says why)
     supplies_word = " ".join(tcl_word(net) for net in supplies)
-    script.write_text("\n".join([
-        f"# written by tersize build: Magic extraction of {cell}",
-        "if {[catch {",
-        f"    source {tcl_word(generator_tcl('extract.tcl'))}",
-        f"    tersize::extract::run {tcl_word(flat.resolve())} {tcl_word(cell)} {{{supplies_word}}}",
-        "} message]} {",
-        '    puts stderr "tersize: error: $message"',
-        "    exit 1",
-        "}",
-        "exit 0",
-    ]) + "\n")
-    log = run_magic(script, work, work / "extract.log")
+    scratch = Path(tempfile.mkdtemp(prefix="tersize-extract-", dir="/tmp"))
+    try:
+        shutil.copy(flat, scratch / "top.gds")
+        shutil.copy(generator_tcl("extract.tcl"), scratch / "extract.tcl")
+        script = scratch / "run.tcl"
+        script.write_text("\n".join([
+            f"# written by tersize build: Magic extraction of {cell}",
+            "if {[catch {",
+            "    source extract.tcl",
+            f"    tersize::extract::run top.gds {tcl_word(cell)} {{{supplies_word}}}",
+            "} message]} {",
+            '    puts stderr "tersize: error: $message"',
+            "    exit 1",
+            "}",
+            "exit 0",
+        ]) + "\n")
+        try:
+            log = run_magic(script, scratch, work / "extract.log", repeatable=True)
+        finally:
+            for name in ("run.tcl", "resist.spice", "plain.spice", f"{cell}.res.ext", f"{cell}.ext"):
+                if (scratch / name).is_file():
+                    shutil.copy(scratch / name, work / name)
+    finally:
+        shutil.rmtree(scratch, ignore_errors=True)
     if f"tersize: extracted {cell}" not in log:
         raise LayoutError(f"magic did not finish the extraction of {cell}, see {work / 'extract.log'}")
 

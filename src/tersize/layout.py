@@ -1,5 +1,7 @@
 """Layouts of the dac8 cells, drawn by our Magic generator, and their pin labels."""
 
+import os
+import platform
 import shutil
 import subprocess
 from dataclasses import replace
@@ -143,11 +145,27 @@ def wrapped(name: str, work: Path, body: list[str]) -> str:
     return "\n".join(lines) + "\n"
 
 
-def run_magic(script: Path, work: Path, log: Path):
+def run_magic(script: Path, work: Path, log: Path, repeatable: bool = False):
+    """Magic in batch on script, in work.
+
+    Magic keeps some of its tables in the order of their memory addresses, so a repeatable run
+    turns address randomisation off (setarch -R) and gives Magic a small environment of its own.
+    The caller must also keep the length of every path the same from run to run, because a
+    longer path moves the later allocations."""
     command = ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script.resolve())]
+    environment = None
+    if repeatable:
+        magic = shutil.which("magic")
+        if magic is None:
+            raise LayoutError("magic is not on PATH")
+        if shutil.which("setarch") is None:
+            raise LayoutError("setarch is not on PATH, and a repeatable Magic run needs it")
+        command = ["setarch", platform.machine(), "-R", magic] + command[1:]
+        environment = {"PATH": f"{Path(magic).parent}:/usr/bin:/bin", "HOME": str(work)}
+        environment |= {name: os.environ[name] for name in ("PDK_ROOT", "PDK") if name in os.environ}
     try:
         result = subprocess.run(command, cwd=work, stdin=subprocess.DEVNULL, capture_output=True,
-                                text=True, timeout=MAGIC_TIMEOUT)
+                                text=True, timeout=MAGIC_TIMEOUT, env=environment)
     except FileNotFoundError as error:
         raise LayoutError("magic is not on PATH") from error
     except subprocess.TimeoutExpired as error:

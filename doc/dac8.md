@@ -183,9 +183,9 @@ Magic extracts the flattened core twice, once with the capacitance of every net 
 
 - pieces of a net joined by less than 30 ohm become one node. A signal net of the core carries at most the 255 uA of outp or outn, so a merged resistor moves a node by 8 mV at most, and on outp and outn that is taken up by the cascodes.
 - inner pieces with at most three resistors, which hold no device terminal and no port, are removed exactly, in series or as a star turned into a mesh.
-- each net's capacitance from the first extraction is placed on one of its pieces, the one at the middle of the net's capacitance in the second. Every capacitor adds entries to ngspice's matrix even in a dc sweep, and spreading it over four pieces made a dc run a third slower.
+- each net's capacitance from the first extraction is placed on one of its pieces, its electrical centre: the piece with the least summed resistance to the net's other pieces, with ties to the first name. Every capacitor adds entries to ngspice's matrix even in a dc sweep, and spreading it over four pieces made a dc run a third slower. An earlier rule took the piece at the middle of Magic's own piece capacitances, which moved with the way round Magic drew a network.
 
-Magic writes its devices and pieces in an order that changes from one run to the next, even on one GDS, and ngspice's Newton path and run time follow that order. Before the reduction every piece is therefore named after its net and its place in the layout (from Magic's .res.ext file), as in `a_23929_34514__p23987_33982`, and pieces that share a net and a place, the layers of a via stack, are told apart by the resistors and devices they join. The devices are then numbered in the order of their terminals, and every list of the netlist is sorted. Magic prints six digits, and a value that sits on a rounding edge (474.8555 ohm in every latch) comes out with either last digit, so each resistor and piece capacitance is rounded to four digits as it is read. Two extractions of one layout were then byte-equal, which tests/test_extraction.py checks by a second extraction of the built core and by Magic's output with its pieces renumbered and its lines shuffled under fixed seeds. With the NAND latch and decoder the second extraction differs again, and that case stays in as a listed miss (xfail). Magic draws the resistor network of the inner node of each latch driver gate, two device terminals and a short track, with its inner node next to one terminal or the other, and the net's capacitance then goes to the piece nearest that inner node. It also draws the network of the decoder's product gate of d[7:5] in two ways. In four extractions of the same GDS every one differed from the built netlist in those nets and in nothing else, so the extraction's order no longer fixes the run of a deck (Settle testbench).
+Magic keeps some of its tables in the order of their memory addresses, so it wrote its devices and pieces in another order in every run, even from one GDS, and it even drew the resistor network of a few nets of the latch and decoder the other way round. ngspice's Newton path and run time follow that order. The build therefore runs Magic with address randomisation turned off (`setarch -R`), with a small environment of its own, in a folder under /tmp whose path has the same length wherever the build is, because a longer path moves Magic's later allocations. Magic then writes the same files byte for byte. On top of that, every piece is named after its net and its place in the layout (from Magic's .res.ext file), as in `a_23929_34514__p23987_33982`, and pieces that share a net and a place, the layers of a via stack, are told apart by the resistors and devices they join. The devices are numbered in the order of their terminals, and every list of the netlist is sorted. Magic prints six digits, and a value that sits on a rounding edge (474.8555 ohm in every latch) came out with either last digit, so each resistor is rounded to four digits as it is read. Two extractions of one layout are byte-equal, which tests/test_extraction.py checks by a second extraction of the built core and by Magic's output with its pieces renumbered and its lines shuffled under fixed seeds.
 
 The supplies keep only their capacitance, as power nets usually do in sign-off extraction. The reason is run time. Magic's whole RC network (signoff's parasitics = "rc") holds 30,182 resistors, 19,791 of them on vss, and one run of the dc testbench on it took 17 minutes at tt_27C_1v20, with five points solved again. On our extraction (1,237 transistors since the cascode fingers were widened, with 2,118 resistors and 4,171 capacitors) the same run took about 40 s on one core. With the NAND latch and decoder the extraction holds 1,147 transistors, 1,918 resistors and 3,412 capacitors. The price is the drop on the supplies. At tt_27C_1v20 the whole network gave full scale 252.83 uA, INL 0.0070 LSB and DNL 0.0036 LSB, and our extraction gives 254.95 uA, 0.0076 LSB and 0.0025 LSB. The two netlists differ in the supplies' resistance and in the merged pieces, and only the supplies carry the full-scale current, so we put the 0.8 % of full scale down to the drop on vss between the bias cell and the matrix. That is a tenth of the margin to either full-scale limit (234.6 and 275.4 uA).
 
