@@ -161,6 +161,20 @@ def test_dc_deck_solves_a_point_off_full_scale_again(bench_deck, tmp_path):
     assert table["ioutp"][code + 1] == pytest.approx(expected_units(code + 1) * 1e-6, rel=1e-6)
 
 
+@pytest.mark.parametrize("extra, solved", [(0.30e-6, 1), (0.24e-6, 0)])
+def test_dc_deck_solves_a_point_a_quarter_lsb_off_again(bench_deck, tmp_path, extra, solved):
+    from tersize.spice import run_deck
+
+    # a quarter LSB of the stand-in is 0.268 uA, and the extra current sits on outn alone
+    lines = stand_in_deck(bench_deck)
+    lines.insert(lines.index(".ends"), f"bextra outn vss i = abs(v(code) - 100) < 0.5 ? {extra} : 0")
+    lines = [line.replace("dac8_core vdd vss", "dac8_core vdd vss code") if line.startswith(".subckt") else line
+             for line in lines]
+    lines = [re.sub(r"^(xdac vdd 0)", r"\1 code", line) for line in lines]
+    output = run_deck("\n".join(lines) + "\n", tmp_path, timeout=60)
+    assert f"points solved again {solved}" in output
+
+
 def test_core_templates_include_the_cell_under_test():
     # CACE netlists the cell apart from the testbench and includes it by this line
     templates = sorted((ROOT / "designs/dac8/cace/templates").glob("*.sch"))

@@ -131,16 +131,22 @@ repeat 256
   let point = point + 1
 end
 
-* A point whose load currents miss full scale by more than 20 % is solved again from a cold
-* start without bypass, because gmin stepping with bypass on has accepted false operating
-* points here (both outputs near a milliampere). A point still off keeps its value and fails
-* the rows. The log counts these points.
+* A point whose two load currents together miss full scale by more than 20 %, or the mean of the
+* points inside those 20 % by more than a quarter of an LSB, is solved again from a cold start without
+* bypass. gmin stepping with bypass on has accepted false operating points here, with both
+* outputs near a milliampere, and once with 3.2 uA too much on outn alone (ss_125C_1v20). A
+* point still off keeps its value and fails the rows. The log counts these points.
 let expected = 255e-6 * CACE\{iref\}
 let total = point_ioutp + point_ioutn
+let good = abs(total - expected) le 0.2 * expected
+let middle = expected
+if mean(good) > 0
+  let middle = mean(total * good) / mean(good)
+end
 let point = 0
 let solved = 0
 repeat 256
-  if abs(total[point] - expected) > 0.2 * expected
+  if abs(total[point] - expected) > 0.2 * expected or abs(total[point] - middle) > middle / 1020
     option bypass=0
     alter vcode dc = $&point
     op
