@@ -246,6 +246,19 @@ clones. Since the faster run's deck took 19 s again, the netlist order and not t
 the likely cause, and the CI time is not reliable. Writing the extraction in a canonical order
 is the first thing to try (signoff/pending, todo:budget:ci_time).
 
+A clean clone of commit 7a6c3d2 (the canonical extraction and the dc deck with two points a
+code on KLU, with the latch and decoder of that time) beside a copy of shared/ was run on
+2026-12-26 with ``env -i PATH=... PDK_ROOT=... PDK=... CI=true JOBS=2 HOME=$(mktemp -d)
+taskset -c 2,3 bash .ci/run`` while other work ran on the other cores. It took 2615 s: apt 0,
+venv 22, size 172, build 48, arraycheck 1, tests 112 and signoff 2260 s (drc 41, lvs 37, pex 62,
+spec 2163 and faults 97 s, partly side by side). The 85 dc runs took 17 to 67 s (median 26 s,
+2,487 s in all), the 45 settle runs 20 to 35 s (1,203 s) and the 45 supply runs 4 to 11 s. It
+ended SIGNOFF FAIL with exit 2: besides the 18 settle corners on the pending list, the dc run at
+ss_125C_1v20 read 4.22 uA on outn at code 254 where 1.02 uA belong, a point that gmin stepping
+had accepted with 3.2 uA too much and that the 20 % test of the deck did not catch (inl_outn and
+dnl_outn 3.19 LSB). The deck now also solves again every point more than a quarter of an LSB
+from the mean of the others (dac8 description, Static testbenches).
+
 The same command at commit 65d927a, with the settle bench at 45 corners and the glitch and
 zout benches at their three corners added, all on the schematic core, ended SIGNOFF OPEN with
 exit 0. Cores 2 to 7 ran another signoff run during its first twelve minutes.
