@@ -1,7 +1,6 @@
 import pytest
 
-from tersize.logic import (conducts, evaluate, greater_than, literals, network, parse_expression, products,
-                           series_depth)
+from tersize.logic import evaluate, greater_than, parse_expression, products
 
 
 def test_parse_expression():
@@ -10,27 +9,6 @@ def test_parse_expression():
     for garbled in ("", "a &", "(a | b", "a | b)", "a + b", "& a"):
         with pytest.raises(ValueError):
             parse_expression(garbled)
-
-
-def test_series_depth():
-    tree = parse_expression("b3 & (b2 | b1 & b0)")
-    assert series_depth(tree, "n") == 3
-    assert series_depth(tree, "p") == 2
-
-
-@pytest.mark.parametrize("text", ["a", "a & b", "a | b", "a & (b | c)", "(a | b) & (c | d & e)", "a | b & c | d"])
-def test_networks_are_duals(text):
-    tree = parse_expression(text)
-    names = sorted(set(literals(tree)))
-    counter = iter(range(1000))
-    pull_down = network(tree, "out", "vss", "n", lambda: f"n{next(counter)}")
-    pull_up = network(tree, "vdd", "out", "p", lambda: f"p{next(counter)}")
-    assert len(pull_down) == len(pull_up) == len(literals(tree))
-    for code in range(2 ** len(names)):
-        high = {name: bool(code >> index & 1) for index, name in enumerate(names)}
-        down = conducts(pull_down, "out", "vss", lambda gate: high[gate])
-        up = conducts(pull_up, "vdd", "out", lambda gate: not high[gate])
-        assert down == evaluate(tree, high) and up != down
 
 
 def test_greater_than_for_every_word():

@@ -1,4 +1,4 @@
-"""AND/OR expressions and their series-parallel switch networks."""
+"""AND/OR expressions of the thermometer decoder and their products."""
 
 import re
 
@@ -66,12 +66,6 @@ def evaluate(tree, values: dict[str, bool]) -> bool:
     return all(results) if tree[0] == "and" else any(results)
 
 
-def literals(tree) -> list[str]:
-    if isinstance(tree, str):
-        return [tree]
-    return [name for item in tree[1:] for name in literals(item)]
-
-
 def flatten(tree):
     if isinstance(tree, (str, bool)):
         return tree
@@ -113,42 +107,3 @@ def products(tree) -> list[tuple[str, ...]]:
             continue
         kept = [other for other in kept if not set(term) <= set(other)] + [term]
     return kept
-
-
-# Switch networks
-
-def series_depth(tree, kind: str) -> int:
-    """Longest series chain of the pull-down (kind n) or the pull-up (kind p)."""
-    if isinstance(tree, str):
-        return 1
-    depths = [series_depth(item, kind) for item in tree[1:]]
-    in_series = (tree[0] == "and") == (kind == "n")
-    return sum(depths) if in_series else max(depths)
-
-
-def network(tree, top: str, bottom: str, kind: str, node) -> list[tuple[str, str, str]]:
-    """Switches as (gate, top side, bottom side) between two nets, with node() naming each inner net."""
-    if isinstance(tree, str):
-        return [(tree, top, bottom)]
-    items = tree[1:]
-    if (tree[0] == "and") != (kind == "n"):
-        return [edge for item in items for edge in network(item, top, bottom, kind, node)]
-    edges = []
-    upper = top
-    for index, item in enumerate(items):
-        lower = bottom if index == len(items) - 1 else node()
-        edges += network(item, upper, lower, kind, node)
-        upper = lower
-    return edges
-
-
-def conducts(edges: list[tuple[str, str, str]], top: str, bottom: str, on) -> bool:
-    """Whether the switches whose gate on() accepts join top to bottom."""
-    reached, changed = {top}, True
-    while changed:
-        changed = False
-        for gate, a, b in edges:
-            if on(gate) and (a in reached) != (b in reached):
-                reached |= {a, b}
-                changed = True
-    return bottom in reached
