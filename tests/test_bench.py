@@ -161,11 +161,11 @@ def test_dc_deck_solves_a_point_off_full_scale_again(bench_deck, tmp_path):
     assert table["ioutp"][code + 1] == pytest.approx(expected_units(code + 1) * 1e-6, rel=1e-6)
 
 
-@pytest.mark.parametrize("extra, solved", [(0.30e-6, 1), (0.24e-6, 0)])
-def test_dc_deck_solves_a_point_a_quarter_lsb_off_again(bench_deck, tmp_path, extra, solved):
+@pytest.mark.parametrize("extra, solved", [(0.060e-6, 1), (0.045e-6, 0)])
+def test_dc_deck_solves_a_point_a_twentieth_lsb_off_again(bench_deck, tmp_path, extra, solved):
     from tersize.spice import run_deck
 
-    # a quarter LSB of the stand-in is 0.268 uA, and the extra current sits on outn alone
+    # 0.05 LSB of the stand-in is 0.0535 uA, and the extra current sits on outn alone
     lines = stand_in_deck(bench_deck)
     lines.insert(lines.index(".ends"), f"bextra outn vss i = abs(v(code) - 100) < 0.5 ? {extra} : 0")
     lines = [line.replace("dac8_core vdd vss", "dac8_core vdd vss code") if line.startswith(".subckt") else line

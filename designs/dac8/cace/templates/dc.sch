@@ -132,9 +132,10 @@ repeat 256
 end
 
 * A point whose two load currents together miss full scale by more than 20 %, or the mean of the
-* points inside those 20 % by more than a quarter of an LSB, is solved again from a cold start without
-* bypass. gmin stepping with bypass on has accepted false operating points here, with both
-* outputs near a milliampere, and once with 3.2 uA too much on outn alone (ss_125C_1v20). A
+* points inside those 20 % by more than 0.05 LSB, is solved again from a cold start without
+* bypass. The sum is the same at every code within a few nA. With bypass on, gmin stepping has
+* accepted false operating points here, with both outputs near a milliampere, and the first
+* points after the cold start can be 0.1 uA off (tt_125C_1v32), 3.2 uA once (ss_125C_1v20). A
 * point still off keeps its value and fails the rows. The log counts these points.
 let expected = 255e-6 * CACE\{iref\}
 let total = point_ioutp + point_ioutn
@@ -146,7 +147,7 @@ end
 let point = 0
 let solved = 0
 repeat 256
-  if abs(total[point] - expected) > 0.2 * expected or abs(total[point] - middle) > middle / 1020
+  if abs(total[point] - expected) > 0.2 * expected or abs(total[point] - middle) > middle / 5100
     option bypass=0
     alter vcode dc = $&point
     op
