@@ -441,6 +441,74 @@ still fell after 3,000 iterations, so Newton does not converge there, and is not
 at sf_m40C_1v08 KLU fell 12 times, KLU with pivrel 0.1 8 times and Sparse 6 times. The cause was not found, and no
 run is free of gmin stepping yet.
 
+Settling and latch hold on the extracted core
+---------------------------------------------
+
+The full signoff run of commit 654b3a7 (``signoff run signoff/dac8.toml -j 8``, all eight cores,
+on 2026-12-26) judged every row of dac8_core on the extraction of the NAND latch and decoder
+and the vcas capacitor. It ended SIGNOFF FAIL only because the pending rows of settling and
+latch_hold had nothing left under them, and they were removed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Least
+     - Worst, at
+   * - settling (45 corners)
+     - 14.768 ns
+     - 17.987 ns, ss_m40C_1v08
+   * - latch_hold (45 corners)
+     - 0.185 LSB
+     - 0.315 LSB, sf_m40C_1v08
+   * - supply_current (45 corners)
+     - 258.2 uA
+     - 309.73 uA, ff_125C_1v32
+   * - full_scale (45 corners)
+     - 255.18 uA
+     - 255.49 uA, fs_m40C_1v32
+   * - inl, dnl (40 samples)
+     - 0.051, 0.047 LSB
+     - 0.150 LSB (sample 23), 0.128 LSB (sample 39)
+   * - glitch_area (stretch)
+     - 10.73 pV*s
+     - 30.26 pV*s, ss_m40C_1v08 (66.10 before)
+   * - cell_zout (stretch)
+     - 5253.7 MOhm, ss_m40C_1v08
+     - 8578.6 MOhm, tt_27C_1v20
+
+inl_corners read 0.229 LSB at tt_125C_1v32, where every other corner read 0.003 to 0.011 LSB.
+The sum of both load currents was 0.13 uA high at code 0 and 0.10 uA low at code 1, the first
+points after the cold start, and the same within 2 nA at every other code. A copy of that deck
+that swept codes 0 to 3 up and then down read 255.413 uA at code 0 going up, 255.281 uA coming
+back down, and 255.281 uA from a cold op without bypass, so the points right after a cold start
+with bypass on had not settled. The deck now solves again every point more than 0.05 LSB from
+the mean sum (commit after 2a37a04's parent, dac8 description, Static testbenches). The three
+causes that the settle probe had found came to this, from the runs of the working tree that
+made the change (dac8 description, Settle testbench):
+
+- vcas: outp now sits 0.015 to 0.066 LSB from its level 30 ns after the 0 to 128 edge, where it
+  sat 0.44 LSB above it before the 7.3 pF gate capacitor (nfet_01v8, 100 x 10 um).
+- the fall of d[7] through the latch wiring: before the 128 to 0 edge outp moves at most
+  0.16 LSB (ff_m40C_1v32), where 13 corners moved 0.50 to 0.67 LSB. The shield of vss between
+  the latch's quiet nets and the rest was in every build of the NAND latch, so its own share
+  was not measured.
+- the weak pull-ups: ss_m40C_1v08 settles in 17.99 ns and sf_m40C_1v08 in 17.29 ns, where the
+  128 to 0 step did not happen before.
+
+The price is in the dc testbench. The latch's cross-coupled NAND pair is closed while clk is
+high, and a flip of it took 100 to 1,400 Newton iterations in a sweep stopped after every point
+at tt_27C_1v20 (57,902 iterations for the sweep), where the latch of before took 19. Two
+attempts did not bring it down: Sparse instead of KLU (2,912 iterations over codes 0 to 15
+against 6,226, but about three times the cost of an iteration) and a sweep that brings each
+code with clk low and writes it with clk high (2,231 iterations over codes 0 to 15, but 59,738
+over the whole sweep at sf_m40C_1v08, falling into gmin stepping at 36 writes). A D latch of
+NAND gates with its loop open while clk is high (dp = NAND(sb, NAND(clkb, dp))) ran the dc
+sweep of the schematic in 23 s with 3 falls, against 52 s and 20 falls, but lost its state when
+clk fell, since sb rose before clkb did, and it was not kept. In the full run the 85 dc runs
+took 25 to 202 s, 7,146 s in all (signoff/pending, todo:bench:dc_gmin_stepping and
+todo:budget:ci_time).
+
 Surviving mutants
 -----------------
 
