@@ -256,8 +256,8 @@ spec 2163 and faults 97 s, partly side by side). The 85 dc runs took 17 to 67 s 
 ended SIGNOFF FAIL with exit 2: besides the 18 settle corners on the pending list, the dc run at
 ss_125C_1v20 read 4.22 uA on outn at code 254 where 1.02 uA belong, a point that gmin stepping
 had accepted with 3.2 uA too much and that the 20 % test of the deck did not catch (inl_outn and
-dnl_outn 3.19 LSB). The deck now also solves again every point more than a quarter of an LSB
-from the mean of the others (dac8 description, Static testbenches).
+dnl_outn 3.19 LSB). The deck now also solves again every point more than 0.05 LSB from the
+mean of the others (dac8 description, Static testbenches).
 
 The same command at commit 65d927a, with the settle bench at 45 corners and the glitch and
 zout benches at their three corners added, all on the schematic core, ended SIGNOFF OPEN with
@@ -483,7 +483,7 @@ points after the cold start, and the same within 2 nA at every other code. A cop
 that swept codes 0 to 3 up and then down read 255.413 uA at code 0 going up, 255.281 uA coming
 back down, and 255.281 uA from a cold op without bypass, so the points right after a cold start
 with bypass on had not settled. The deck now solves again every point more than 0.05 LSB from
-the mean sum (commit after 2a37a04's parent, dac8 description, Static testbenches). The three
+the mean sum (commit 2a37a04, dac8 description, Static testbenches). The three
 causes that the settle probe had found came to this, from the runs of the working tree that
 made the change (dac8 description, Settle testbench):
 

@@ -197,7 +197,7 @@ The dc and supply testbenches are xschem templates in designs/dac8/cace/template
 
 The dc testbench sweeps one code source in a single .dc run, and eight behavioural sources put the bits of a code on d[7:0]. The source moves in steps of half a code, and both sweep values n and n + 0.5 apply the code of point n. Point n takes d[7:4] from n in binary and d[3:0] from n XOR (n >> 1), so from one code to the next either one of d[3:0] changes or the thermometer moves by exactly one segment. Bit k of d[3:0] is floor((x + 2^k + 0.25) / 2^(k+1)) mod 2 and bit k of d[7:4] is floor((x + 0.25) / 2^k) mod 2 for sweep value x, and the quarter-code offset keeps every bit level clear of a step. Each code is applied twice because a .dc sweep starts each point from 2 v(n - 1) - v(n - 2) of every device terminal (the devices' predictor), which puts a chain that flipped at the last point 1.2 V past the rails. The code after a repeated one starts from a point that did not move. After the sweep the control block takes the first sweep value of each code, reads the applied code back from the bit nodes and writes each point at its code, so the data file is in code order. A code that no point applied is written as -1 and fails the measure.
 
-Where Newton fails at a point, ngspice falls back to gmin stepping, and with bypass on that can settle on a false operating point in which the supply mesh collapses and both outputs sink about a milliampere. Before writing, the control block therefore solves again every point whose two load currents together miss 255 units by more than 20 %, or miss the mean of the points inside those 20 % by more than a quarter of an LSB, by an `op` from a cold start with bypass off, and prints how many it solved (`points solved again N` in the run log). The sum of the two load currents is the same at every code to a few nA, so the second test only catches a wrong point. It was added after a run at ss_125C_1v20 read 3.2 uA too much on outn at code 254 (design review, CI phase times). A point that is still off full scale keeps its value and fails the rows. With the unit's fingers in every segment no point of the 85 dc runs needed it. With the switch fingers of at most 10 um, four points at ff_m40C_1v32 did (the run then gave INL 0.00498 LSB and DNL 0.00112 LSB, where it had read 1219 LSB).
+Where Newton fails at a point, ngspice falls back to gmin stepping, and with bypass on that can settle on a false operating point in which the supply mesh collapses and both outputs sink about a milliampere. Before writing, the control block therefore solves again every point whose two load currents together miss 255 units by more than 20 %, or miss the mean of the points inside those 20 % by more than 0.05 LSB, by an `op` from a cold start with bypass off, and prints how many it solved (`points solved again N` in the run log). The sum of the two load currents is the same at every code to a few nA, so the second test only catches a wrong point. It was added after a run at ss_125C_1v20 read 3.2 uA too much on outn at code 254, and tightened from a quarter LSB after the first two points of a run at tt_125C_1v32 read 0.13 and 0.10 uA off (design review, CI phase times, and Settling and latch hold on the extracted core). A point that is still off full scale keeps its value and fails the rows. With the unit's fingers in every segment no point of the 85 dc runs needed it. With the switch fingers of at most 10 um, four points at ff_m40C_1v32 did (the run then gave INL 0.00498 LSB and DNL 0.00112 LSB, where it had read 1219 LSB).
 
 The kit's ngspice init selects the HSPICE compatible mode (ngbehavior=hsa), which the kit's model files need while they are read. In that mode ngspice solves every point of a .dc sweep from a cold start, and from a cold start this core needs gmin stepping, because the cascode drain of each segment is fed by a near-ideal current and set only by the exponential characteristic of its conducting switch. The control block therefore leaves the mode once the deck and its mismatch draw are read. `unset ngbehavior` alone changed nothing in the probes, while sourcing a script after it left the mode, so the deck writes a script file whose only line is `*ng_script` and sources it. The sweep also saves only the two load currents and the bit nodes and uses bypass. A step of one LSB moves a load node by only 1 mV, so the run uses reltol = 1e-5. It runs on KLU, whose iteration costs about a third of Sparse's on the extracted core, and at that reltol five orders of the netlist gave the same figures within 1e-7 LSB on either solver (design review, Netlist order of the benches). The first point starts cold and needs about 330 iterations at tt_27C_1v20, and a warm thermometer step up to about 190, so itl1 is 500 and itl2 400. Newton still falls back to gmin stepping at some points of the cold corners, where a segment of 8 or 16 units changes sides, which the design review records.
 
