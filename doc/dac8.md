@@ -326,7 +326,7 @@ The figures are from `signoff sim` of the glitch bench on the schematic core at 
 
 Since the switches use fingers of at most 10 um (Core cells), the full signoff run of the working tree that made that change reads 6.352, 31.473 and 4.104 pV*s at the same three corners.
 
-On the extracted core (full signoff run of commit 2a34d66, `signoff run signoff/dac8.toml -j 4`) the glitch reads 17.62 pV*s at tt_27C_1v20, 66.10 at ss_m40C_1v08 and 10.56 at ff_125C_1v32, about three times the schematic's. The wiring of dp and dn adds its own coupling to outp, and the slow pfet pull-ups of the latch of clocked inverters (Results on the extracted core, under Settle testbench) left both switch gates high for longer. The glitch bench has not been run with the NAND latch.
+On the extracted core (full signoff run of commit 2a34d66, `signoff run signoff/dac8.toml -j 4`) the glitch reads 17.62 pV*s at tt_27C_1v20, 66.10 at ss_m40C_1v08 and 10.56 at ff_125C_1v32, about three times the schematic's. The wiring of dp and dn adds its own coupling to outp, and the slow pfet pull-ups of the latch of clocked inverters (Results on the extracted core, under Settle testbench) left both switch gates high for longer. With the NAND latch, the vcas capacitor and the latch shield, the full signoff run of commit 654b3a7 reads 13.12 pV*s at tt_27C_1v20, 30.26 at ss_m40C_1v08 and 10.73 at ff_125C_1v32. The slow corner fell to less than half, since both switch gates now rise through a single pfet, and the row still misses its 2 pV*s at all three corners.
 
 tests/test_glitch.py holds the measure to hand integrals (rectangles, triangles and a doublet of both signs), shows that a clean step reads 0 and would read 1.9 pV*s without the subtraction, and shows that a reference 0.5 ns late or early reads 1 mV x 0.5 ns and adds to a glitch instead of cancelling it. It also runs the built deck on a stand-in core whose units follow their bits with one time constant. With equal time constants the major carry is a clean 1-unit step and reads 0, and with the 128-unit bit 20 ps slower it reads 128 mV x 20 ps = 2.56 pV*s.
 
@@ -348,7 +348,7 @@ The zout figures come from the runs of the glitch table, and the droop and unit 
 
 With the switch fingers of at most 10 um, the full signoff run of the working tree that made that change reads 6814.1, 4367.5 and 5963.6 MOhm, 1.078, 1.168 and 1.112 times the unit figures above, and tests/test_zout.py still holds.
 
-Since the cascodes are drawn in 8.28 um fingers (Core cells), the core reads 8540.3, 5225.6 and 7342.2 MOhm on its extraction (full signoff run of commit 2a34d66), while the unit testbench keeps its single 2.07 um cascode. The wider fingers fall in another model bin with about 15 % more gm/gds, so the ratio to the unit figure rose to about 1.37 on the schematic and the test of the 20 % window in tests/test_zout.py now fails. It stays in as a listed miss (xfail), because the two benches no longer hold the same cascode. A unit testbench with the segment's cascode finger would restore the comparison.
+Since the cascodes are drawn in 8.28 um fingers (Core cells), the core reads 8540.3, 5225.6 and 7342.2 MOhm on its extraction (full signoff run of commit 2a34d66), while the unit testbench keeps its single 2.07 um cascode. The wider fingers fall in another model bin with about 15 % more gm/gds, so the ratio to the unit figure rose to about 1.37 on the schematic and the test of the 20 % window in tests/test_zout.py now fails. It stays in as a listed miss (xfail), because the two benches no longer hold the same cascode. A unit testbench with the segment's cascode finger would restore the comparison. With the NAND latch and the vcas capacitor the core reads 8578.6, 5253.7 and 7371.1 MOhm (full signoff run of commit 654b3a7), within 0.6 % of the figures above, as a static figure should be.
 
 Both templates take the single pvt condition, a corner name. `tersize build` writes build/dac8/corners/NAME.spice for each corner that a parameter of the datasheet runs at, with the .lib line of that section of the kit's combined library, .temp and .param vdd, and the templates include it as CACE{root}/../../build/dac8/corners/CACE{pvt}.spice, where CACE gives CACE{root} as the absolute path of designs/dac8. The decks for signoff drop that line, because signoff supplies models, temperature and supply. CACE 2.13 ran both parameters on the schematic with the same templates and scripts (`cace designs/dac8/cace/dac8.yaml -s schematic -p cell_zout` and `-p glitch_area`, absolute path of the datasheet, `-j 2`), and its summary, written by the postprocess scripts in designs/dac8/cace/scripts, agreed with both tables to its four digits (6.248, 27.970 and 4.215 pV*s, 6.464e9, 3.933e9 and 5.963e9 Ohm). The data of its glitch runs, read by `python -m tersize.measure glitch`, gave 6.248248, 27.970126 and 4.214917 pV*s. `tersize characterize designs/dac8 --parameter cell_zout --jobs 1` gave 3933.41 MOhm as the least of the three corners under either driver.
 
