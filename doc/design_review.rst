@@ -166,6 +166,16 @@ check unseen, and low where only run time is at stake.
        (1.9 pV*s by hand), test_reference_late_or_early_shows_as_area and
        test_reference_off_in_time_adds_to_a_glitch (0.5 ns either way), and
        test_built_deck_on_a_stand_in (0 and 2.56 pV*s by hand).
+   * - crossing corners
+     - The specification's corners cross process, temperature and supply, but not the kit's
+       resistor and capacitor corners, so a block that holds kit resistors or capacitors could
+       miss a row there unseen.
+     - low
+     - A run, once and outside CI, of the supply and settle testbenches at tt_27C_1v20,
+       ss_m40C_1v08 and ff_125C_1v08 with res and cap low and high against the plain corner.
+     - Recorded runs, Crossing corners: every figure is the same to the printed digit, because
+       the core holds no kit resistor or capacitor and the extraction's wiring is not scaled by
+       those corners.
 
 Recorded runs
 =============
@@ -508,6 +518,39 @@ sweep of the schematic in 23 s with 3 falls, against 52 s and 20 falls, but lost
 clk fell, since sb rose before clkb did, and it was not kept. In the full run the 85 dc runs
 took 25 to 202 s, 7,146 s in all (signoff/pending, todo:bench:dc_gmin_stepping and
 todo:budget:ci_time).
+
+Crossing corners
+----------------
+
+``signoff sim doc/studies/crossing.toml supply settle -j 2 --out build/probe/crossing`` ran at
+commit 2a37a04 on 2026-12-26 (the extraction of 654b3a7's layout). doc/studies/crossing.toml
+holds tt_27C_1v20, ss_m40C_1v08 and ff_125C_1v08, each plain and with res and cap low and high,
+and the run decks included the kit's rescap files of each (res_low__cap_low.spice,
+res_high__cap_high.spice and their __lin files).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - idd_ua, plain / low / high
+     - settling_ns, plain / low / high
+     - hold_error_lsb, plain / low / high
+   * - tt_27C_1v20
+     - 258.32 / 258.32 / 258.32
+     - 15.369 / 15.369 / 15.369
+     - 0.23077 / 0.23077 / 0.23077
+   * - ss_m40C_1v08
+     - 258.36 / 258.36 / 258.36
+     - 17.987 / 17.987 / 17.987
+     - 0.27142 / 0.27142 / 0.27142
+   * - ff_125C_1v08
+     - 289.65 / 289.65 / 289.65
+     - 15.359 / 15.359 / 15.359
+     - 0.20915 / 0.20915 / 0.20915
+
+Nothing moves, because dac8_core holds no kit resistor or capacitor: the vcas capacitor is an
+nfet_01v8 gate, and the wiring comes from Magic's extraction, which those corners do not scale.
+A block that adds a kit resistor or MIM capacitor must run this again.
 
 Surviving mutants
 -----------------
