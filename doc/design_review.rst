@@ -24,17 +24,19 @@ check unseen, and low where only run time is at stake.
      - high
      - A 2-core budget per phase, caps of 20 s (dc), 45 s (settle) and 10 s (supply, zout) a
        run on the extracted core, multi-finger switch cells, the stretch rows at three
-       corners and the short-MSB fault on dnl_typical alone. The dc deck applies its codes in
-       Gray order and leaves the compatible mode after the deck is read (dac8 description,
+       corners and the short-MSB fault on dnl_typical alone. The extraction is written in one
+       order for one layout, so every clone simulates the same netlist (dac8 description,
+       Extraction). The dc deck leaves the compatible mode after the deck is read and applies
+       each code twice in an order that moves one bit or one segment a step (dac8 description,
        Static testbenches).
      - .ci/run prints the time of each phase (recorded runs, CI phase times). The 2-core run
-       of commit 7d40187, alone on the machine, with every row of dac8_core simulated on its
-       extraction, took 2821 s, 2501 s of it in signoff. The dc runs on the extraction take 29 to 46 s where
-       Newton stays out of gmin stepping and up to 103 s where it falls into it at about 30
-       points, against the 20 s cap. The extraction leaves the supplies' resistance out and
-       merges pieces under 30 ohm (dac8 description, Extraction), the dc deck uses the
-       Sparse solver and a gmin of 1e-10 S, and the cascodes use 10 um fingers (1,237
-       transistors instead of 1,427).
+       of commit 7d40187 took 2821 s, and that of 7a6c3d2, with the canonical extraction and
+       the dc deck of two points a code, 2615 s (dc runs 17 to 67 s, median 26 s). With the
+       NAND latch that settling needed, a dc run takes 25 to 202 s (median 73 s with eight
+       side by side, full signoff run of 654b3a7), because the latch's closed loop costs
+       Newton 100 to 1,400 iterations a flip, so CI on 2 cores no longer fits and R1 is open
+       again (signoff/pending, todo:budget:ci_time; recorded runs, Settling and latch hold on
+       the extracted core).
    * - R2
      - Headroom ignores the switch gate at vdd, so designs whose source or cascode leaves
        saturation at ss, -40 C, 1.08 V pass the rule.
