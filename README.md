@@ -35,6 +35,7 @@ The project needs these tools on the machine, with the sky130A PDK in `$PDK_ROOT
 | signoff | the project's sign-off: DRC, LVS, extraction and every row of the specification at every corner |
 | xschem | netlists of the generated schematics and testbench templates |
 | Magic | layouts from the Tcl generator, extraction |
+| setarch (util-linux) | runs Magic's extraction without address randomisation, so that one layout gives one netlist |
 | Netgen | LVS, through signoff |
 | ngspice | all simulations |
 | Python 3.11 with tkinter | tersize and CACE 2.13, which imports tkinter. Debian's python3.11 has no tkinter and Debian 13 has no package that adds it, so `make venv` refuses it: give a Python 3.11 built with Tk as `make PYTHON=/path/to/python3.11` |
