@@ -521,6 +521,16 @@ clk fell, since sb rose before clkb did, and it was not kept. In the full run th
 took 25 to 202 s, 7,146 s in all (signoff/pending, todo:bench:dc_gmin_stepping and
 todo:budget:ci_time).
 
+Two probes point at where to look next. One latch and one weight-16 switch cell alone, fed by an
+ideal 16 uA source, flipped in 20 to 22 iterations a code in the same kind of sweep, so the
+latch by itself is not hard for Newton. On copies of the schematic core's dc deck over codes 0
+to 15 at tt_27C_1v20 (32 sweep points), the deck as built took 4,819 iterations with two falls,
+with vcas held by an ideal source at its operating point 4,833 with one, and with iref held at
+its operating point of 0.6798 V 2,121 with none. The source gate line, which carries the gates
+of all 255 units and is set only by the 1 uA diode, therefore moves during Newton's iterations
+and drags every unit with it. These were probes on copies, not a change of the testbench, which
+must keep its 1 uA into iref.
+
 Crossing corners
 ----------------
 
