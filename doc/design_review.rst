@@ -271,6 +271,15 @@ had accepted with 3.2 uA too much and that the 20 % test of the deck did not cat
 dnl_outn 3.19 LSB). The deck now also solves again every point more than 0.05 LSB from the
 mean of the others (dac8 description, Static testbenches).
 
+The same command with JOBS=6 on cores 2 to 7, on a clean clone of commit 2a37a04 (the NAND
+latch, the vcas capacitor and the dc deck that solves again every point 0.05 LSB off), ran on
+2026-12-26 beside a 2-core run of the same commit on cores 0 and 1. It ended SIGNOFF PASS with
+exit 0 in 1798 s: apt 0, venv 21, size 131, build 55, arraycheck 0, tests 126 and signoff 1465 s
+(drc 45, lvs 17, pex 23, spec 1314 and faults 150 s). Its 85 dc runs took 21 to 194 s (median
+65 s, 6,334 s in all), the 45 settle runs 15 to 24 s (918 s) and the 45 supply runs 3 to 9 s
+(258 s). Five dc runs solved one or two points again, and inl_corners read 0.032 LSB at worst
+(sf_125C_1v08).
+
 The same command at commit 65d927a, with the settle bench at 45 corners and the glitch and
 zout benches at their three corners added, all on the schematic core, ended SIGNOFF OPEN with
 exit 0. Cores 2 to 7 ran another signoff run during its first twelve minutes.
