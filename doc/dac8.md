@@ -296,9 +296,12 @@ The dc corners were tt_27C_1v20, ss_m40C_1v08, sf_m40C_1v08, ff_125C_1v32 and fs
 
 The cold 1.08 V corners are the slowest because a falling d[7] passes three pfet stages before dn rises: the decoder's input inverter, the latch's input inverter and the pfet of the reset side. With a latch input inverter of 1 and 3 um, and the layout otherwise the same, the 45 corners settled in at most 18.44 ns (ss_m40C_1v08) and 17.82 ns at sf_m40C_1v08. With 2 and 6 um they settle in 17.97 and 17.29 ns. In a build whose decoder split its widest gates into single-finger copies, the 1 and 3 um inverter wrote one latch so late at sf_m40C_1v08 that it was left near its balance point as clk fell, settled 17 ns later, and the step read 22.75 ns. The hold case is a kick of about 0.2 ns as the decoder's outputs and d[3:0] rise, which lifts the off switch gates by 2 to 3 mV (5 to 7 mV in the binary segments) and reaches outp through the switches' Cgd. The shield was in every build of the NAND latch, so its own share of the hold figures was not measured.
 
-The levels 30 ns after the 0 to 128 edge and before the second edge were read from that run's data files by hand, outside tersize.measure. The rows settling and latch_hold are met at every corner and still stand on signoff/pending, which this change does not edit.
+The levels 30 ns after the 0 to 128 edge and before the second edge were read from that run's data files by a scratch script, outside tersize.measure.
 
-signoff runs the settle deck with ngspice's KLU solver, and on these extractions KLU is fragile. With the first build of the NAND decoder and latch, before the vcas capacitor and the shield, 7 of 12 settle runs stopped at the start of the transient with "Timestep too small". Copies of those decks ran with the Sparse solver, or with KLU once a 1 fF capacitor was added on outp. The committed layout ran at all 45 corners on two of its extractions, the one of the run above and a second one made by a later build of the same code. The second gave the same worst figures (17.965 ns and 0.311 LSB) and hold errors within 0.01 LSB of the first at every corner. Any change of the extraction can still bring the failures back.
+The extraction then changed in how it places each net's capacitance (Extraction), and the full signoff run of commit 654b3a7 (`signoff run signoff/dac8.toml -j 8`) gives settling from 14.768 to 17.987 ns (ss_m40C_1v08) and hold errors from 0.185 to 0.315 LSB (sf_m40C_1v08) at the 45 corners, so the rows settling and latch_hold left signoff/pending. The clean CI run of commit 2a37a04 on six cores gave the same figures (design review, CI phase times).
+
+With the first build of the NAND decoder and latch, before the vcas capacitor and the shield, 7 of 12 settle runs on KLU stopped at the start of the transient with "Timestep too small". Copies of those decks ran with the Sparse solver, or with KLU once a 1 fF capacitor was added on outp. The settle deck now runs on Sparse, which the study of netlist orders chose for its own reasons (design review, Netlist order of the benches).
+
 ## Glitch testbench
 
 The glitch testbench measures the major-carry glitch, the step from code 127 to 128 at outp, in which the four binary segments (15 units) leave outp and the eighth thermometer segment (16 units) arrives. Supply, reference and loads are those of the static testbenches. One source (Vphase) carries the code through three phases, 127, 128 and 129, and the bit sources turn each phase into levels on d[7:0], so a move of Vphase is a code change with edges of 80 ps.
