@@ -540,6 +540,12 @@ of all 255 units and is set only by the 1 uA diode, therefore moves during Newto
 and drags every unit with it. These were probes on copies, not a change of the testbench, which
 must keep its 1 uA into iref.
 
+Options alone did not help. On the extracted core at tt_27C_1v20 (one run each, commit
+2a37a04, four side by side, ``tools/order_study.py ... --seeds`` with the options replaced), the
+deck as built took about 102 s with 13 falls, KLU with pivrel 0.1 91 s with 15, itl2 of 150
+135 s with 28, bypass off 192 s with 16 and reltol 1e-4 115 s with 18, all with the same figures
+within 1e-6 LSB.
+
 Crossing corners
 ----------------
 
