@@ -5,7 +5,7 @@ import klayout.db as db
 import pytest
 
 from tersize.arraycheck import check, extract, gather_devices
-from tersize.layout import read_top
+from tersize.magic import read_top
 
 # a 4 x 4 interior in a ring of 20 dummies, 8 um by 4 um slots, in dbu of 1 nm
 PITCH_X, PITCH_Y = 8000, 4000

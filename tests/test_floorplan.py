@@ -122,3 +122,17 @@ def test_supply_trunks_are_the_widest():
 
     assert trunk_width("vss") == trunk_width("vdd") == SUPPLY_TRUNK > WIDE_TRUNK == trunk_width("outp") > TRUNK
     assert trunk_width("src_t3") == TRUNK
+
+
+def test_floorplan_and_layout_import_in_one_direction():
+    import ast
+    from pathlib import Path
+
+    import tersize.floorplan
+
+    tree = ast.parse(Path(tersize.floorplan.__file__).read_text())
+    names = {node.module for node in ast.walk(tree) if isinstance(node, ast.ImportFrom)}
+    names |= {alias.name for node in ast.walk(tree) if isinstance(node, ast.Import) for alias in node.names}
+    names |= {f"{node.module}.{alias.name}" for node in ast.walk(tree) if isinstance(node, ast.ImportFrom)
+              for alias in node.names}
+    assert not any(name and name.startswith("tersize.layout") for name in names)

@@ -9,7 +9,7 @@ from tersize import layout as layout_module
 from tersize.cells import NATIVE_CASCODE, core_cells, design_cells, port_names
 from tersize import floorplan
 from tersize.layout import LayoutError, array_script, build_layouts, cell_script, check_pins, port_labels, slot_of
-from tersize.pdk import PdkError
+from tersize.pdk import PdkError, magicrc
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "layout"
@@ -299,7 +299,10 @@ def test_check_pins_refuses_truncated_stream(tmp_path):
 # build failures
 
 def test_build_fails_when_the_generator_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(layout_module, "generator_tcl", lambda name="tersize.tcl": CASES / "broken.tcl")
+    from tersize import magic
+
+    for module in (layout_module, magic):
+        monkeypatch.setattr(module, "generator_tcl", lambda name="tersize.tcl": CASES / "broken.tcl")
     with pytest.raises(LayoutError, match="exited with 1"):
         build_layouts(SIZING, tmp_path / "dac8")
 
@@ -331,7 +334,7 @@ def test_device_outline_is_read_at_its_true_size(tmp_path, width):
         'puts "CONTACTS $tersize::device(MC,contacts)"\n'
         "quit -noprompt\n")
     (tmp_path / "cells").mkdir()
-    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(layout_module.magicrc()), str(script)],
+    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)],
                          capture_output=True, text=True, timeout=120)
     lines = dict(line.split(" ", 1) for line in run.stdout.splitlines() if line.startswith(("BBOX ", "CONTACTS ")))
     x1, y1, x2, y2 = (float(value) for value in lines["BBOX"].split())
@@ -343,11 +346,11 @@ def test_device_outline_is_read_at_its_true_size(tmp_path, width):
 
 
 def test_repeatable_magic_run_needs_setarch(tmp_path, monkeypatch):
-    from tersize import layout
+    from tersize import magic
 
-    real = layout.shutil.which
-    monkeypatch.setattr(layout.shutil, "which", lambda name: None if name == "setarch" else real(name))
+    real = magic.shutil.which
+    monkeypatch.setattr(magic.shutil, "which", lambda name: None if name == "setarch" else real(name))
     script = tmp_path / "run.tcl"
     script.write_text("exit 0\n")
-    with pytest.raises(layout.LayoutError, match="setarch is not on PATH"):
-        layout.run_magic(script, tmp_path, tmp_path / "run.log", repeatable=True)
+    with pytest.raises(magic.LayoutError, match="setarch is not on PATH"):
+        magic.run_magic(script, tmp_path, tmp_path / "run.log", repeatable=True)

@@ -10,7 +10,7 @@ from statistics import fmean
 
 import klayout.db as db
 
-from tersize.layout import LayoutError, read_top
+from tersize.magic import LayoutError, read_top
 
 LAYERS = {
     "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),

@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from tersize.cells import core_cells, port_names
-from tersize.layout import LayoutError, generator_tcl, read_top, run_magic, tcl_word
+from tersize.magic import LayoutError, generator_tcl, read_top, run_magic, tcl_word
 
 # The supplies keep their capacitance only, as power nets do in most sign-off extraction. Their
 # resistance is judged by a run on Magic's whole RC network instead (dac8 description, Extraction).

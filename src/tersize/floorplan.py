@@ -10,6 +10,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from tersize.cells import Cell, port_names
+from tersize.magic import read_top, tcl_word, wrapped
 
 # edge of each port's riser, by cell
 SWITCH_SIDES = {"src": "top", "vcas": "top", "outp": "top", "outn": "top", "dp": "bottom", "dn": "bottom",
@@ -91,7 +92,6 @@ class Channel:
 
 def cell_pins(gds: Path, name: str) -> tuple[float, float, list[tuple[str, float, str]]]:
     """Width, height and the met3 edge pins (port, x, side) of a drawn cell, from the cell's origin at lower left."""
-    from tersize.layout import read_top
 
     layout, top = read_top(gds, name)
     box = top.dbbox()
@@ -252,7 +252,6 @@ def drawing(rows, channels) -> tuple[list[tuple], list[tuple]]:
 
 
 def core_script(core: Cell, rows, channels, work: Path, mag: Path, gds: Path, library: Path) -> str:
-    from tersize.layout import tcl_word, wrapped
 
     places, shapes = drawing(rows, channels)
     body = [f"    addpath {tcl_word(library.resolve())}"]

@@ -1,36 +1,14 @@
 """Layouts of the dac8 cells, drawn by our Magic generator, and their pin labels."""
 
-import os
-import platform
 import shutil
-import subprocess
 from dataclasses import replace
-from importlib import resources
 from pathlib import Path
 
+from tersize import floorplan
 from tersize.cells import Cell, core_cells, design_cells, port_names
-from tersize.pdk import magicrc
+from tersize.magic import LayoutError, generator_tcl, read_top, run_magic, tcl_word, wrapped
 
-MAGIC_TIMEOUT = 300
 METAL_LAYERS = {68: "met1", 69: "met2", 70: "met3", 71: "met4", 72: "met5"}
-
-
-class LayoutError(RuntimeError):
-    pass
-
-
-def generator_tcl(name: str = "tersize.tcl") -> Path:
-    path = Path(str(resources.files("tersize") / "tcl" / name))
-    if not path.is_file():
-        raise LayoutError(f"the generator {path} is missing from the package")
-    return path
-
-
-def tcl_word(value) -> str:
-    text = str(value)
-    if not text or any(char in text for char in ' \t\n{}[]$"\\;'):
-        raise LayoutError(f"{text!r} cannot stand as a plain Tcl word")
-    return text
 
 
 def device_line(part) -> str:
@@ -128,58 +106,8 @@ def size_key(part) -> tuple:
     return part.model, part.w, part.l, part.nf
 
 
-def wrapped(name: str, work: Path, body: list[str]) -> str:
-    lines = [
-        f"# written by tersize build: Magic script of {name}",
-        "if {[catch {",
-        f"    source {tcl_word(generator_tcl())}",
-        f"    tersize::begin {tcl_word(name)} {tcl_word(work.resolve())}",
-        *body,
-        "} message]} {",
-        '    puts stderr "tersize: error: $message"',
-        "    puts stderr $::errorInfo",
-        "    exit 1",
-        "}",
-        "exit 0",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def run_magic(script: Path, work: Path, log: Path, repeatable: bool = False):
-    """Magic in batch on script, in work.
-
-    Magic keeps some of its tables in the order of their memory addresses, so a repeatable run
-    turns address randomisation off (setarch -R) and gives Magic a small environment of its own.
-    The caller must also keep the length of every path the same from run to run, because a
-    longer path moves the later allocations."""
-    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script.resolve())]
-    environment = None
-    if repeatable:
-        magic = shutil.which("magic")
-        if magic is None:
-            raise LayoutError("magic is not on PATH")
-        if shutil.which("setarch") is None:
-            raise LayoutError("setarch is not on PATH, and a repeatable Magic run needs it")
-        command = ["setarch", platform.machine(), "-R", magic] + command[1:]
-        environment = {"PATH": f"{Path(magic).parent}:/usr/bin:/bin", "HOME": str(work)}
-        environment |= {name: os.environ[name] for name in ("PDK_ROOT", "PDK") if name in os.environ}
-    try:
-        result = subprocess.run(command, cwd=work, stdin=subprocess.DEVNULL, capture_output=True,
-                                text=True, timeout=MAGIC_TIMEOUT, env=environment)
-    except FileNotFoundError as error:
-        raise LayoutError("magic is not on PATH") from error
-    except subprocess.TimeoutExpired as error:
-        raise LayoutError(f"magic took more than {MAGIC_TIMEOUT} s on {script}") from error
-    text = f"{result.stdout}\n{result.stderr}"
-    log.write_text(text)
-    if result.returncode != 0:
-        raise LayoutError(f"magic exited with {result.returncode} on {script}, see {log}")
-    return text
-
-
 def sides_of(cell: Cell, prefix: str) -> dict[str, str] | None:
     """Edges of the met3 port risers of a cell that the core places, None for a cell with met1 labels."""
-    from tersize import floorplan
 
     if cell.name.startswith(f"{prefix}_switch"):
         return floorplan.SWITCH_SIDES
@@ -215,7 +143,6 @@ def draw(cell: Cell, script_of, layout_dir: Path) -> Path:
 
 def build_layouts(sizing: dict, build_dir: Path) -> list[Path]:
     """Draws every cell with Magic and writes build_dir/layout/{cell}.mag and .gds, the core last."""
-    from tersize import floorplan
 
     build_dir = Path(build_dir)
     layout_dir = build_dir / "layout"
@@ -244,30 +171,6 @@ def build_layouts(sizing: dict, build_dir: Path) -> list[Path]:
         cell, rows, channels, work, mag, gds, layout_dir), layout_dir))
     floorplan.write_lef(layout_dir / "work" / core.name, core.name, build_dir / "lef" / f"{core.name}.lef")
     return written
-
-
-def read_top(gds_path: Path, cell: str | None):
-    """The layout and its cell named cell, or its single top cell when cell is None."""
-    import klayout.db as db
-
-    gds_path = Path(gds_path)
-    if not gds_path.is_file():
-        raise LayoutError(f"no layout {gds_path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds_path))
-    except RuntimeError as error:
-        raise LayoutError(f"cannot read {gds_path}: {error}") from error
-    if cell is None:
-        tops = layout.top_cells()
-        if len(tops) != 1:
-            names = ", ".join(top.name for top in tops) or "none"
-            raise LayoutError(f"{gds_path} has {len(tops)} top cells ({names}), give one with --cell")
-        return layout, tops[0]
-    top = layout.cell(cell)
-    if top is None:
-        raise LayoutError(f"{gds_path} has no cell {cell}")
-    return layout, top
 
 
 def port_labels(gds_path: Path, cell: str) -> dict[str, str]:

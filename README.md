@@ -44,7 +44,7 @@ The project needs these tools on the machine, with the sky130A PDK in `$PDK_ROOT
 
 | Path | Contents |
 |---|---|
-| src/tersize | the tool: the sizing stages (flow, tables, and unitcell with spread, headroom and estimate), report, the cells (cells, logic, matrix, rules), build, xschem, layout (with the Magic generators in tcl/), floorplan (the core's rows and channels), extraction (the core's reduced RC netlist), arraycheck (the own layout check of the source matrix), bench, datasheet, conditions (the datasheet as CACE reads it), driver (characterization by CACE or the own batch driver), settings (the reader of tersize.toml), pdk (where the kit and its files are found), kit, spice |
+| src/tersize | the tool: the sizing stages (flow, tables, and unitcell with spread, headroom and estimate), report, the cells (cells, logic, matrix, rules), build, xschem, layout (with the Magic generators in tcl/), magic (Magic in batch and the reading of its GDS files), floorplan (the core's rows and channels), extraction (the core's reduced RC netlist), arraycheck (the own layout check of the source matrix), bench, datasheet, conditions (the datasheet as CACE reads it), driver (characterization by CACE or the own batch driver), settings (the reader of tersize.toml), pdk (where the kit and its files are found), kit, spice |
 | designs/dac8 | tersize.toml (the tool's settings), sizing.json, report.md and unitcell_gm_id.svg (written by `tersize size`, each naming its generator first), the CACE datasheet and testbench templates (cace/), and views/ (the LEF and symbol of dac8_core, copied from the build by `make views`) |
 | signoff | dac8.toml, the specification's limits (dac8.limits.toml, a locked copy) and pending |
 | doc | the dac8 description (dac8.md) and the design review table with the recorded runs (design_review.rst) |
