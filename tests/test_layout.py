@@ -354,3 +354,27 @@ def test_repeatable_magic_run_needs_setarch(tmp_path, monkeypatch):
     script.write_text("exit 0\n")
     with pytest.raises(magic.LayoutError, match="setarch is not on PATH"):
         magic.run_magic(script, tmp_path, tmp_path / "run.log", repeatable=True)
+
+
+def test_two_nets_that_do_not_overlap_share_a_track_row(tmp_path):
+    from tersize.cells import Cell, device
+
+    # n1 joins the first two drains and n2 the last two, so their tracks can lie in one row
+    size = {"model": "nfet_01v8", "w": 1.0, "l": 0.15, "nf": 1}
+    devices = [device(f"M{index}", net, "g", "vss", "vss", size) for index, net in
+               enumerate(["n1", "n1", "n2", "n2"], start=1)]
+    cell = Cell("packing", [("n1", "inout"), ("n2", "inout"), ("g", "in"), ("vss", "inout")], devices)
+    gds = layout_module.draw(cell, cell_script, tmp_path)
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell("packing")
+    device_top = region(layout, top, DIFF).bbox().top
+    rows = {}
+    for shape in region(layout, top, (68, 20)).each():
+        box = shape.bbox()
+        if box.bottom > device_top and box.height() < 500:
+            rows.setdefault(box.bottom, []).append(box)
+
+    # the lowest row holds the gate bars, the rows above it the tracks
+    tracks = [rows[bottom] for bottom in sorted(rows)[1:]]
+    assert len(tracks) == 2 and sorted(len(row) for row in tracks) == [1, 2], rows
