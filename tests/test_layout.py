@@ -378,3 +378,23 @@ def test_two_nets_that_do_not_overlap_share_a_track_row(tmp_path):
     # the lowest row holds the gate bars, the rows above it the tracks
     tracks = [rows[bottom] for bottom in sorted(rows)[1:]]
     assert len(tracks) == 2 and sorted(len(row) for row in tracks) == [1, 2], rows
+
+
+@pytest.mark.parametrize("name", ["dac8_latch", "dac8_decoder", "dac8_switch16"])
+def test_tap_strips_have_a_contact_every_tap_step(root, name):
+    # the generator's tap_step of 5 um, with 10 nm for the grid
+    gds = root / "build" / "dac8" / "layout" / f"{name}.gds"
+    if not gds.is_file():
+        pytest.fail(f"{gds} is missing: run tersize build designs/dac8 first")
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell(name)
+    contacts = db.Region(top.begin_shapes_rec(layout.layer(66, 44)))
+    strips = [strip for strip in region(layout, top, (65, 44)).each() if strip.bbox().width() > 2000]
+    assert strips
+    for strip in strips:
+        box = strip.bbox()
+        xs = sorted(contact.bbox().center().x for contact in (contacts & db.Region(strip)).each())
+        assert len(xs) >= 2
+        assert xs[0] - box.left <= 300 and box.right - xs[-1] <= 300
+        assert max(b - a for a, b in zip(xs, xs[1:])) <= 5010
