@@ -136,6 +136,25 @@ def test_array_places_the_source_cell_once_in_every_slot(built):
         assert len(ordered) == 18 and len(steps) == 1
 
 
+def test_array_vss_links_are_one_width_for_units_and_dummies(built):
+    # Every slot joins its source column to the vss strap below it, and a dummy its drain column
+    # as well, each by a met1 link of the column's width, drawn in the array's own cell.
+    layout = db.Layout()
+    layout.read(str(built / "dac8_array.gds"))
+    top = layout.cell(ARRAY.name)
+    boxes = [shape.bbox() for shape in top.shapes(layout.layer(68, 20)).each()]
+    # Magic writes the paint as maximal rectangles, so a link starts at the top of its strap
+    straps = [box for box in boxes if box.width() > 100000]
+    tops, left, right = {box.top for box in straps}, min(box.left for box in straps), max(box.right for box in straps)
+
+    # the ring's sides, where the straps end, are not links
+    links = [box for box in boxes if box.bottom in tops and box.height() > box.width() and box.width() < 1000
+             and box.left > left + 2000 and box.right < right - 2000]
+    # one row's links do not start on a strap top and fall outside the filter above
+    assert {box.width() for box in links} == {230}
+    assert len(links) >= len(ARRAY.devices)
+
+
 def test_array_check_offsets_match_the_slot_plan(built):
     from tersize.arraycheck import check
     from tersize.matrix import slot_segments
