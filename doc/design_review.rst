@@ -612,7 +612,9 @@ are listed below with the case that now kills each, or the reason it cannot chan
        about 1 s, so the time-out only decides when a hung Magic fails the build
 
 A second seeded draw of 16 source mutants (seed 20261226) through the same steps left two
-survivors in the extraction and the headroom rule.
+survivors in the extraction and the headroom rule, and three more in the layout generators.
+Each mutant was put into the source for one run of its case below, which then failed, and taken
+out again (the cthresh mutant by a Magic run of its own on the core's GDS).
 
 .. list-table::
    :header-rows: 1
@@ -628,6 +630,18 @@ survivors in the extraction and the headroom rule.
    * - ``value >= margin`` made ``>`` in headroom.passes_margin
      - tests/test_unitcell.py::test_margin_exactly_at_the_rule_passes_both_judges, a margin of
        exactly 50 mV, which must pass both the table estimate and the operating-point rule
+   * - the track-packing loop of the row generator turned off, so that every net takes a row of
+       its own (every cell grows, the core by 15 %)
+     - tests/test_layout.py::test_two_nets_that_do_not_overlap_share_a_track_row, a cell of
+       four devices whose two drain nets can share a row; with the loop turned off it fails
+   * - one tap contact fewer in a strip than the tap step of 5 um asks for
+     - tests/test_layout.py::test_tap_strips_have_a_contact_every_tap_step, on the latch, the
+       decoder and the weight-16 switch cell; with one contact fewer the largest gaps were 6.0,
+       5.1 and 6.0 um
+   * - the vss link of each unit of the array drawn twice as wide as the dummies'
+     - tests/test_layout.py::test_array_vss_links_are_one_width_for_units_and_dummies, which wants
+       every link from a source or dummy column to its strap 0.23 um wide; with the units' links
+       doubled it fails
 
 The wiring of the core's data bits had no such case either.
 tests/test_cells.py::test_core_currents holds codes 0, 255 and every single-bit code to their
