@@ -99,10 +99,14 @@ option bypass=1
 * 0.0002 LSB and full scale by 14 nA at tt_m40C_1v32
 option gmin=1e-10
 
-* The first point starts cold and needs about 330 iterations. A thermometer step needs up to
-* about 190, where the default of 50 sends it to gmin stepping.
+* A point that Newton has not solved in 100 iterations goes straight to gmin stepping: noopiter
+* leaves out the cold Newton run of up to itl1 iterations that would come first. Most flips take
+* 13 to 22 iterations, and the points that fall did not converge in 400 or 3,000 either. On the
+* extracted core at tt_27C_1v20, sample 1, this gave the currents of itl2 400 with the cold run
+* within 3 pA in half the time (design review, The dc sweep on the extracted core).
 option itl1=500
-option itl2=400
+option itl2=100
+option noopiter
 option klu
 save vmeasp#branch vmeasn#branch vdd bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7
 set wr_singlescale
