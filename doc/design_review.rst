@@ -546,6 +546,139 @@ deck as built took about 102 s with 13 falls, KLU with pivrel 0.1 91 s with 15, 
 135 s with 28, bypass off 192 s with 16 and reltol 1e-4 115 s with 18, all with the same figures
 within 1e-6 LSB.
 
+Where the iterations of a dc run go (2026-12-26, commit 9f5c31a): copies of signoff's dc deck,
+with signoff's ngspice init, one core each, stopped after every point with ngspice's ``step``
+and counted with ``rusage totiter``. On the extracted core at tt_27C_1v20, sample 1, the run
+took 29,702 iterations with 12 falls: 19 to 22 for each flip, 19 for the repeated point after it
+(which starts from the predictor's 2 v(n - 1) - v(n - 2)), 1,723 for the first two points, and
+300 to 1,700 at each of about 30 flips, mostly where the weight-8 segment or a thermometer
+segment changes sides. Those few flips cost half of the run. Parsing the deck took 3.7 s of it.
+
+The schematic core at tt_27C_1v20 (``signoff sim ... dc --schematic --samples 0``) shows the
+same pattern and was used to find the cause, with the latch changed in copies of its netlist:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Latch in the copy
+     - Iterations (512 points)
+     - Falls
+     - A flip, the point after it
+   * - as built
+     - 65,738
+     - 22
+     - 21, 19
+   * - two inverters, no storage
+     - 8,421
+     - 2
+     - 13, 3
+   * - as built, 1 Gohm from each inner node of the four nfet stacks to vss
+     - 17,247
+     - 4
+     - 20, 6
+   * - the same, and 1 Gohm on each switch cell's nc and src
+     - 17,869
+     - 4
+     - 20, 6
+   * - a pfet (0.42/0.15 um) on the inner node of each storage NAND, gated by the other output
+     - 15,257
+     - 4
+     - 21, 19
+   * - the clk nfet of the two write NANDs next to vss
+     - 46,475
+     - 12
+     - 16, 7
+   * - both of the last two
+     - 34,888
+     - 12
+     - 13, 3
+   * - both, iref held at its operating point
+     - 32,091
+     - 13
+     - 13, 3
+   * - both, vcas held at its operating point
+     - 30,694
+     - 8
+     - 13, 3
+   * - both, each code brought with clk low and written with clk high (four points a code)
+     - 17,121
+     - 3
+     - 19, 13
+
+Two causes stand out. The inner node of a two-nfet stack that sits at vdd minus a threshold, or
+between two nfets that are both off, is set only by leakage, and Newton takes many iterations
+over it after every flip: a path to vss on those nodes, or the clk nfet next to vss so that the
+node is held while clk is high, brought the point after a flip from 19 iterations to 3 to 7. And
+the hard flips are flips of the closed pair: in the copies, the flips where d falls were the
+hard ones, where sb rises (a release) one gate before rb falls (the force), so that for some
+iterations the pair holds with both outputs in mid-rail. With the clk nfet moved on the
+extracted core (a rebuilt extraction of that change), the point after a flip took 7 iterations
+but the run took 49,744 with 18 falls. Holding iref or vcas did not change the hard flips of the
+schematic, unlike the 32-point probe above. None of these latches was kept: the two that help
+most add devices or a path of leakage to every latch, and none brought a whole run free of
+gmin stepping.
+
+Options, on the extracted core at tt_27C_1v20, sample 1 (the whole sweep, one run each, three
+or four side by side):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options
+     - Iterations
+     - Falls
+     - Wall time (s)
+   * - as built (itl2 400, a cold Newton run before gmin stepping)
+     - 30,772
+     - 13
+     - about 61
+   * - itl2 100 and noopiter (no cold run first)
+     - 19,236
+     - 29
+     - 31.7
+   * - itl2 50 and noopiter
+     - 19,188
+     - 28
+     - 30.5
+   * - itl2 100, noopiter, one point a code
+     - 16,271
+     - 34
+     - 32.1
+   * - itl2 100, noopiter, gminfactor 3
+     - 17,752
+     - 28
+     - 30.1
+   * - itl2 100, noopiter, gminfactor 100
+     - 54,881
+     - 40
+     - 75.0
+   * - itl2 100, noopiter, gmin 1e-12
+     - 22,964
+     - 47
+     - 59.5 (loaded)
+   * - itl2 100, noopiter, Sparse
+     - 18,998
+     - 27
+     - 89.9 (loaded)
+
+Every option set gave the load currents of the deck as built within 3 pA at every point. The
+deck now uses itl2 100 and noopiter (commit ba89e5d). ``signoff sim signoff/dac8.toml dc -j 8
+--out /tmp/dcnew`` then ran the 85 dc runs eight side by side in 24 to 151 s (median 52 s,
+4,960 s in all), against 19 to 196 s (median 62 s, 6,292 s, four side by side) in the 4-core
+CI run of 9f5c31a. Every run fell into gmin stepping, 3,073 times in all (1,046 before), and no
+point had to be solved again (7 in five runs before). The typical corner and the 40 samples gave
+INL, DNL and full scale within 2e-6 LSB and 3 nA of that CI run. Three corners did not, all at
+125 C: at sf_125C_1v08 inl_corners and dnl_corners read 0.0037 and 0.0015 LSB where that run
+read 0.032 and 0.036 LSB, at tt_125C_1v20 0.0033 and 0.0015 LSB where it read 0.015 and 0.026
+LSB (and inl_outn and dnl_outn 0.0051 and 0.0015 against 0.013 and 0.013), and at fs_125C_1v32
+inl_outn and dnl_outn read 0.0045 and 0.0015 LSB where it read 0.047 and 0.046 LSB. The CI's
+runs at sf_125C_1v08 and fs_125C_1v32 had solved points again and that at tt_125C_1v20 had
+not, and every other corner read 0.003 to 0.013 LSB in both, so these were points that gmin
+stepping with bypass on had left up to 0.04 LSB off, inside the deck's 0.05 LSB test. A copy of
+the new run at tt_125C_1v20 with bypass off read INL 0.0033018 and DNL 0.0015297 LSB on outp and
+0.0050664 and 0.0015383 LSB on outn, within 3e-8 LSB of the new deck. The test cannot catch an error that small (signoff/pending,
+todo:bench:dc_gmin_stepping).
+
 Crossing corners
 ----------------
 
