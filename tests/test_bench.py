@@ -104,6 +104,10 @@ def expected_units(code):
     return sum(weight for bit, weight in enumerate(STAND_IN_WEIGHTS) if code >> bit & 1)
 
 
+# steps of the sweep before point 0, from point 16 down
+WARMUP = 16
+
+
 def point_code(point):
     """d[7:4] in binary and d[3:0] in Gray order"""
     return point & 0xF0 | (point ^ point >> 1) & 0x0F
@@ -123,13 +127,31 @@ def test_dc_deck_writes_each_point_at_its_code(bench_deck, tmp_path):
     assert np.allclose(table["ioutp"], wanted, rtol=0, atol=1e-10)
     assert np.allclose(table["ioutn"], sum(STAND_IN_WEIGHTS) * 1e-6 - wanted, rtol=0, atol=1e-10)
 
-    # two sweep points for each code, and each step moves one of d[3:0] or one thermometer segment
+    # two sweep values for each step: points 16 down to 1 as a warm-up, then points 0 to 255, and
+    # each step moves one of d[3:0] or one thermometer segment
     applied = read_table(tmp_path / "applied.data", ["dc1.sweep_code"])["dc1.sweep_code"].astype(int)
-    assert np.array_equal(applied, np.repeat([point_code(point) for point in codes], 2))
+    assert np.array_equal(applied, np.repeat([point_code(abs(step - WARMUP)) for step in range(256 + WARMUP)], 2))
     points = applied[::2]
     for a, b in zip(points[:-1], points[1:]):
         low = bin(int(a ^ b) & 0x0F).count("1")
-        assert (low, (b >> 4) - (a >> 4)) in ((1, 0), (0, 1))
+        assert (low, abs((b >> 4) - (a >> 4))) in ((1, 0), (0, 1))
+
+
+def test_dc_deck_writes_the_value_without_the_clamps(bench_deck, tmp_path):
+    from tersize.measure import read_table
+
+    # At the first value of each step the clamps hold outp near its nominal level, and the
+    # stand-in's weights sit up to 2.7 % off theirs, so those values carry clamp current.
+    lines = stand_in_deck(bench_deck)
+    place = next(number for number, line in enumerate(lines) if line.startswith("wrdata"))
+    lines.insert(place, "wrdata sweep.data dc1.sweep_ioutp")
+    table = read_table(run_stand_in(tmp_path, lines), ["code", "ioutp", "ioutn"])
+    sweep = read_table(tmp_path / "sweep.data", ["dc1.sweep_ioutp"])["dc1.sweep_ioutp"]
+    assert len(sweep) == 2 * (256 + WARMUP)
+    written = sweep[2 * WARMUP + 1::2]
+    held = sweep[2 * WARMUP::2]
+    assert np.array_equal(written, table["ioutp"][[point_code(point) for point in range(256)]])
+    assert np.max(np.abs(held - written)) > 10e-6
 
 
 def test_dc_deck_with_a_stuck_bit_leaves_codes_unwritten(bench_deck, tmp_path):
@@ -145,9 +167,10 @@ def test_dc_deck_solves_a_point_off_full_scale_again(bench_deck, tmp_path):
     from tersize.measure import read_table
     from tersize.spice import run_deck
 
-    # the stand-in sinks 1 mA more on outp at sweep point 100, so that point misses full scale
+    # the stand-in sinks 1 mA more on outp at sweep value 100.5, the written value of point 84,
+    # so that point misses full scale
     lines = stand_in_deck(bench_deck)
-    lines.insert(lines.index(".ends"), "bfalse outp vss i = abs(v(code) - 100) < 0.5 ? 1m : 0")
+    lines.insert(lines.index(".ends"), "bfalse outp vss i = abs(v(code) - 100.5) < 0.25 ? 1m : 0")
     lines = [line.replace("dac8_core vdd vss", "dac8_core vdd vss code") if line.startswith(".subckt") else line
              for line in lines]
     lines = [re.sub(r"^(xdac vdd 0)", r"\1 code", line) for line in lines]
@@ -156,18 +179,18 @@ def test_dc_deck_solves_a_point_off_full_scale_again(bench_deck, tmp_path):
     # solved again from a cold start, the point keeps the extra 1 mA at the code it applied
     assert "points solved again 1" in output
     table = read_table(tmp_path / "dc_0.data", ["code", "ioutp", "ioutn"])
-    code = point_code(100)
+    code = point_code(100 - WARMUP)
     assert table["ioutp"][code] == pytest.approx(1e-3 + expected_units(code) * 1e-6, rel=1e-6)
     assert table["ioutp"][code + 1] == pytest.approx(expected_units(code + 1) * 1e-6, rel=1e-6)
 
 
-@pytest.mark.parametrize("extra, solved", [(0.060e-6, 1), (0.045e-6, 0)])
-def test_dc_deck_solves_a_point_a_twentieth_lsb_off_again(bench_deck, tmp_path, extra, solved):
+@pytest.mark.parametrize("extra, solved", [(0.0118e-6, 1), (0.0096e-6, 0)])
+def test_dc_deck_solves_a_point_a_hundredth_lsb_off_again(bench_deck, tmp_path, extra, solved):
     from tersize.spice import run_deck
 
-    # 0.05 LSB of the stand-in is 0.0535 uA, and the extra current sits on outn alone
+    # 0.01 LSB of the stand-in is 0.0107 uA, and the extra current sits on outn alone
     lines = stand_in_deck(bench_deck)
-    lines.insert(lines.index(".ends"), f"bextra outn vss i = abs(v(code) - 100) < 0.5 ? {extra} : 0")
+    lines.insert(lines.index(".ends"), f"bextra outn vss i = abs(v(code) - 100.5) < 0.25 ? {extra} : 0")
     lines = [line.replace("dac8_core vdd vss", "dac8_core vdd vss code") if line.startswith(".subckt") else line
              for line in lines]
     lines = [re.sub(r"^(xdac vdd 0)", r"\1 code", line) for line in lines]

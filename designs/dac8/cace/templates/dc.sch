@@ -47,33 +47,47 @@ C {lab_pin.sym} 750 330 0 0 {name=l25 lab=outn}
 C {capa.sym} 900 300 0 0 {name=Cloadn value=1p m=1}
 C {lab_pin.sym} 900 270 0 0 {name=l26 lab=vdd}
 C {lab_pin.sym} 900 330 0 0 {name=l27 lab=outn}
-T {Vcode sweeps in steps of half a code, and sweep value x applies the code of point n = floor(x).
+T {Vcode sweeps in steps of half a code, 544 values from 0 to 271.5. Sweep value x belongs to step s = floor(x + 0.25),
+and step s applies the code of point n = |s - 16|: points 16 down to 1 first, as a warm-up from the cold start, then points 0 to 255.
 Point n takes d[7:4] from n in binary and d[3:0] from n XOR (n >> 1), so each step moves one of d[3:0]
-or the thermometer by one segment. The quarter-code offset keeps every level clear of a step.} -600 450 0 0 0.3 0.3 {}
-C {bsource.sym} -600 550 0 0 {name=Bd0 VAR=V FUNC="\{vdd\} * (floor((v(code) + 1.25) / 2) - 2 * floor((v(code) + 1.25) / 4))" m=1}
+or the thermometer by one segment. At the first value of a step (hold = 1) Bclampp and Bclampn hold outp and outn
+near their nominal levels through 10 ohm; at the second (hold = 0) they carry nothing, and that value is the one written.} -600 450 0 0 0.3 0.3 {}
+C {bsource.sym} -600 550 0 0 {name=Bd0 VAR=V FUNC="\{vdd\} * (floor((v(point) + 1.5) / 2) - 2 * floor((v(point) + 1.5) / 4))" m=1}
 C {lab_pin.sym} -600 520 0 0 {name=l28 lab=bit0}
 C {lab_pin.sym} -600 580 0 0 {name=l29 lab=0}
-C {bsource.sym} -450 550 0 0 {name=Bd1 VAR=V FUNC="\{vdd\} * (floor((v(code) + 2.25) / 4) - 2 * floor((v(code) + 2.25) / 8))" m=1}
+C {bsource.sym} -450 550 0 0 {name=Bd1 VAR=V FUNC="\{vdd\} * (floor((v(point) + 2.5) / 4) - 2 * floor((v(point) + 2.5) / 8))" m=1}
 C {lab_pin.sym} -450 520 0 0 {name=l30 lab=bit1}
 C {lab_pin.sym} -450 580 0 0 {name=l31 lab=0}
-C {bsource.sym} -300 550 0 0 {name=Bd2 VAR=V FUNC="\{vdd\} * (floor((v(code) + 4.25) / 8) - 2 * floor((v(code) + 4.25) / 16))" m=1}
+C {bsource.sym} -300 550 0 0 {name=Bd2 VAR=V FUNC="\{vdd\} * (floor((v(point) + 4.5) / 8) - 2 * floor((v(point) + 4.5) / 16))" m=1}
 C {lab_pin.sym} -300 520 0 0 {name=l32 lab=bit2}
 C {lab_pin.sym} -300 580 0 0 {name=l33 lab=0}
-C {bsource.sym} -150 550 0 0 {name=Bd3 VAR=V FUNC="\{vdd\} * (floor((v(code) + 8.25) / 16) - 2 * floor((v(code) + 8.25) / 32))" m=1}
+C {bsource.sym} -150 550 0 0 {name=Bd3 VAR=V FUNC="\{vdd\} * (floor((v(point) + 8.5) / 16) - 2 * floor((v(point) + 8.5) / 32))" m=1}
 C {lab_pin.sym} -150 520 0 0 {name=l34 lab=bit3}
 C {lab_pin.sym} -150 580 0 0 {name=l35 lab=0}
-C {bsource.sym} 0 550 0 0 {name=Bd4 VAR=V FUNC="\{vdd\} * (floor((v(code) + 0.25) / 16) - 2 * floor((v(code) + 0.25) / 32))" m=1}
+C {bsource.sym} 0 550 0 0 {name=Bd4 VAR=V FUNC="\{vdd\} * (floor((v(point) + 0.5) / 16) - 2 * floor((v(point) + 0.5) / 32))" m=1}
 C {lab_pin.sym} 0 520 0 0 {name=l36 lab=bit4}
 C {lab_pin.sym} 0 580 0 0 {name=l37 lab=0}
-C {bsource.sym} 150 550 0 0 {name=Bd5 VAR=V FUNC="\{vdd\} * (floor((v(code) + 0.25) / 32) - 2 * floor((v(code) + 0.25) / 64))" m=1}
+C {bsource.sym} 150 550 0 0 {name=Bd5 VAR=V FUNC="\{vdd\} * (floor((v(point) + 0.5) / 32) - 2 * floor((v(point) + 0.5) / 64))" m=1}
 C {lab_pin.sym} 150 520 0 0 {name=l38 lab=bit5}
 C {lab_pin.sym} 150 580 0 0 {name=l39 lab=0}
-C {bsource.sym} 300 550 0 0 {name=Bd6 VAR=V FUNC="\{vdd\} * (floor((v(code) + 0.25) / 64) - 2 * floor((v(code) + 0.25) / 128))" m=1}
+C {bsource.sym} 300 550 0 0 {name=Bd6 VAR=V FUNC="\{vdd\} * (floor((v(point) + 0.5) / 64) - 2 * floor((v(point) + 0.5) / 128))" m=1}
 C {lab_pin.sym} 300 520 0 0 {name=l40 lab=bit6}
 C {lab_pin.sym} 300 580 0 0 {name=l41 lab=0}
-C {bsource.sym} 450 550 0 0 {name=Bd7 VAR=V FUNC="\{vdd\} * (floor((v(code) + 0.25) / 128) - 2 * floor((v(code) + 0.25) / 256))" m=1}
+C {bsource.sym} 450 550 0 0 {name=Bd7 VAR=V FUNC="\{vdd\} * (floor((v(point) + 0.5) / 128) - 2 * floor((v(point) + 0.5) / 256))" m=1}
 C {lab_pin.sym} 450 520 0 0 {name=l42 lab=bit7}
 C {lab_pin.sym} 450 580 0 0 {name=l43 lab=0}
+C {bsource.sym} -600 800 0 0 {name=Bpoint VAR=V FUNC="abs(floor(v(code) + 0.25) - 16)" m=1}
+C {lab_pin.sym} -600 770 0 0 {name=l44 lab=point}
+C {lab_pin.sym} -600 830 0 0 {name=l45 lab=0}
+C {bsource.sym} -450 800 0 0 {name=Bhold VAR=V FUNC="(v(code) - floor(v(code) + 0.25)) < 0.25" m=1}
+C {lab_pin.sym} -450 770 0 0 {name=l46 lab=hold}
+C {lab_pin.sym} -450 830 0 0 {name=l47 lab=0}
+C {bsource.sym} -300 800 0 0 {name=Bclampp VAR=I FUNC="v(hold) * 0.1 * (v(outp) - v(vdd) + 1k * CACE\{iref\}u * v(point))" m=1}
+C {lab_pin.sym} -300 770 0 0 {name=l48 lab=outp}
+C {lab_pin.sym} -300 830 0 0 {name=l49 lab=0}
+C {bsource.sym} -150 800 0 0 {name=Bclampn VAR=I FUNC="v(hold) * 0.1 * (v(outn) - v(vdd) + 1k * CACE\{iref\}u * (255 - v(point)))" m=1}
+C {lab_pin.sym} -150 770 0 0 {name=l50 lab=outn}
+C {lab_pin.sym} -150 830 0 0 {name=l51 lab=0}
 C {code_shown.sym} 700 700 0 0 {name=MODELS only_toplevel=false value="
 .lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}
 .temp CACE\{temperature\}
@@ -111,17 +125,24 @@ option klu
 save vmeasp#branch vmeasn#branch vdd bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7
 set wr_singlescale
 
-* A .dc sweep starts each point from 2 v(n - 1) - v(n - 2) of every device, which puts a chain
-* that flipped at the last point 1.2 V past the rails. Each code is therefore applied twice,
-* and the code after it starts from a point that did not move.
-dc vcode 0 255.5 0.5
+* Each code takes two sweep values. At the first, Bclampp and Bclampn hold outp and outn through
+* 10 ohm of their nominal levels while the latch and switch of the code flip: with
+* the outputs free, a flip could take Newton hundreds of iterations, because a half-flipped switch
+* pair pulls the output that 18 other switches drain into (design review, The dc sweep on the
+* extracted core). At the second the clamps carry nothing, and that value alone is written. A
+* .dc sweep starts each point from 2 v(n - 1) - v(n - 2) of every device, so the second value
+* also takes the predictor's overshoot of the flip. The sweep starts from point 16 and walks
+* down to point 0 by single flips before the written points 0 to 255: with bypass on, the points
+* of the first 14 codes after a cold start kept up to 11 nA of error at fs_125C_1v20, and the
+* first flip after the cold start falls into gmin stepping at most corners.
+dc vcode 0 271.5 0.5
 
 * the code that each point applied, read back from the bit nodes
 let half = v(vdd) / 2
 let sweep_code = (v(bit0) gt half) + 2 * (v(bit1) gt half) + 4 * (v(bit2) gt half) + 8 * (v(bit3) gt half)
 let sweep_code = sweep_code + 16 * (v(bit4) gt half) + 32 * (v(bit5) gt half) + 64 * (v(bit6) gt half) + 128 * (v(bit7) gt half)
 
-* the first sweep point of each code; each load current flows from vdd through its 0 V source
+* the second sweep value of each code, where the clamps carry nothing; each load current flows from vdd through its 0 V source
 let sweep_ioutp = i(vmeasp)
 let sweep_ioutn = i(vmeasn)
 let applied = vector(256)
@@ -129,17 +150,18 @@ let point_ioutp = vector(256)
 let point_ioutn = vector(256)
 let point = 0
 repeat 256
-  let applied[point] = sweep_code[2 * point]
-  let point_ioutp[point] = sweep_ioutp[2 * point]
-  let point_ioutn[point] = sweep_ioutn[2 * point]
+  let applied[point] = sweep_code[2 * point + 33]
+  let point_ioutp[point] = sweep_ioutp[2 * point + 33]
+  let point_ioutn[point] = sweep_ioutn[2 * point + 33]
   let point = point + 1
 end
 
 * A point whose two load currents together miss full scale by more than 20 %, or the mean of the
-* points inside those 20 % by more than 0.05 LSB, is solved again from a cold start without
-* bypass. The sum is the same at every code within a few nA. With bypass on, gmin stepping has
-* accepted false operating points here, with both outputs near a milliampere, and the first
-* points after the cold start can be 0.1 uA off (tt_125C_1v32), 3.2 uA once (ss_125C_1v20). A
+* points inside those 20 % by more than 0.01 LSB, is solved again from a cold start without
+* bypass. The sum is the same at every code within 7 nA in the 85 runs of a full set, about
+* what reltol leaves. With bypass on, gmin stepping has accepted false operating points here,
+* with both outputs near a milliampere, and the first points after the cold start can be 0.1 uA
+* off (tt_125C_1v32), 3.2 uA once (ss_125C_1v20) and 17 to 23 nA at five codes (fs_125C_1v20). A
 * point still off keeps its value and fails the rows. The log counts these points.
 let expected = 255e-6 * CACE\{iref\}
 let total = point_ioutp + point_ioutn
@@ -151,9 +173,10 @@ end
 let point = 0
 let solved = 0
 repeat 256
-  if abs(total[point] - expected) > 0.2 * expected or abs(total[point] - middle) > middle / 5100
+  if abs(total[point] - expected) > 0.2 * expected or abs(total[point] - middle) > middle / 25500
     option bypass=0
-    alter vcode dc = $&point
+    let at = point + 16.5
+    alter vcode dc = $&at
     op
     set fixed = $curplot
     setplot dc1
