@@ -280,6 +280,14 @@ exit 0 in 1798 s: apt 0, venv 21, size 131, build 55, arraycheck 0, tests 126 an
 (258 s). Five dc runs solved one or two points again, and inl_corners read 0.032 LSB at worst
 (sf_125C_1v08).
 
+Two clean clones of commit ba89e5d (the dc deck with itl2 100 and noopiter, before the clamps)
+ran the same command with JOBS=2 on 2026-12-26, one on cores 0 and 1 and one on cores 2 and 3,
+side by side, while ngspice probes ran on cores 4 to 7. Both ended SIGNOFF PASS with exit 0,
+in 3494 s (apt 1, venv 27, size 222, build 73, arraycheck 0, tests 146 and signoff 3025 s: spec
+2869 and faults 155 s) and in 3470 s (venv 28, size 213, build 77, tests 145, signoff 3006 s).
+Their 85 dc runs took about 36 minutes of the spec check, so about 50 s a run, over the
+45-minute total that the plan allows.
+
 The same command at commit 65d927a, with the settle bench at 45 corners and the glitch and
 zout benches at their three corners added, all on the schematic core, ended SIGNOFF OPEN with
 exit 0. Cores 2 to 7 ran another signoff run during its first twelve minutes.
@@ -676,7 +684,72 @@ runs at sf_125C_1v08 and fs_125C_1v32 had solved points again and that at tt_125
 not, and every other corner read 0.003 to 0.013 LSB in both, so these were points that gmin
 stepping with bypass on had left up to 0.04 LSB off, inside the deck's 0.05 LSB test. A copy of
 the new run at tt_125C_1v20 with bypass off read INL 0.0033018 and DNL 0.0015297 LSB on outp and
-0.0050664 and 0.0015383 LSB on outn, within 3e-8 LSB of the new deck. The test cannot catch an error that small (signoff/pending,
+0.0050664 and 0.0015383 LSB on outn, within 3e-8 LSB of the new deck.
+
+The clamped sweep
+~~~~~~~~~~~~~~~~~
+
+A copy of the schematic core's deck with the latch of the last table row (both changes, four
+points a code) was cut down to codes 55 to 56, whose write took 574 iterations, and run again
+with one thing held or changed each time (2026-12-26, one core each):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Iterations of the write of code 56
+   * - none
+     - 574
+   * - outn held by a source at its level at code 56
+     - 13
+   * - outp held
+     - 696
+   * - outp, outn, iref and vcas held
+     - 13
+   * - iref held
+     - 985 (a fall)
+   * - vcas held
+     - 466
+   * - both loads 100 ohm instead of 1 kohm
+     - 13
+   * - both loads 10 kohm
+     - 41
+   * - Sparse, or KLU with pivrel 0.5
+     - 1,442 and 1,424 (falls)
+   * - reltol 1e-4 or 1e-3
+     - 692 and 786
+   * - bypass off
+     - 1,392 (a fall)
+
+At code 56 the weight-8 segment moves from outp to outn, and outn already carries 199 uA. The
+flip is hard only while outn is free: while Newton has the switch pair half flipped, the pair
+pulls outn, which 18 other switches drain into, and they follow. The load is the datasheet's
+1 kohm and stays. The testbench now gives each code two sweep values: at the first a
+behavioural source on each output holds it through 10 ohm at its nominal level, vdd - 1 kohm x n
+x iref and vdd - 1 kohm x (255 - n) x iref, while the code flips, and at the second the sources
+carry nothing and the value is written (dac8 description, Static testbenches). On the extracted core at tt_27C_1v20, sample 1, with itl2 100 and noopiter, that
+took 11,587 iterations and 18.4 s with one fall, against 19,236 and 31.7 s with 29 falls. Two
+more faults showed up in the full sets and were mended. The first flip after the cold start
+fell into gmin stepping in most runs (292 iterations at sample 1), and with bypass on the
+points of the first 14 codes after the cold start kept up to 11 nA of error at fs_125C_1v20
+(INL 0.0102 against 0.0035 LSB with bypass off); the sweep therefore walks from point 16 down
+to point 0 by single flips before the written points, and that run then read INL 0.0035170 and
+DNL 0.0018042 LSB, the figures of the run with bypass off within 2e-8 LSB. A set with itl2 1000
+instead of 100 took 2,719 s with 218 falls, and at ss_125C_1v20 41 points were solved again,
+so itl2 stays at 100. A deck that also brought each code with clk low first (three values a
+step) did not finish the whole sweep at ff_m40C_1v32 in 5 minutes, since a write into the held
+NAND pair is itself hard for Newton.
+
+``signoff sim signoff/dac8.toml dc -j 8 --out /tmp/dcclamp3`` ran the 85 dc runs of this deck
+eight side by side on 2026-12-26 in 18 to 37 s (median 24 s, 2,050 s in all), against 24 to
+151 s (median 52 s, 4,960 s) for the deck before the clamps. Every run still fell into gmin
+stepping, 1 to 11 times (225 in all): in a set before the warm-up, the falls at ff_m40C_1v32
+were the held flips of the thermometer at codes 32, 64, 80, 96, 128, 144, 160, 192 and 224,
+about 310 iterations each. No point was solved again. INL, DNL and full scale agreed with the
+set before the clamps within 2e-7 LSB and 3 nA at the typical corner and in the 40 samples, and
+within 3e-4 LSB at the corners. The largest difference, inl_corners at sf_125C_1v08 (0.0039611
+against 0.0036593 LSB), was the older deck's: that run with bypass off read 0.0039611 LSB.
+ The test cannot catch an error that small (signoff/pending,
 todo:bench:dc_gmin_stepping).
 
 Crossing corners
