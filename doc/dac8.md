@@ -171,7 +171,31 @@ Each switch sits centred over its latch. A channel holds one met4 trunk per net,
 
 The build also writes Magic's abstract of the core (`lef write -hide`) to build/dac8/lef. That LEF and the xschem symbol of the core are committed in designs/dac8/views by `make views`, and signoff's rebuilt check fails when a build differs from them. Track order breaks ties by net name, so the same sizing.json gives the same layout whatever Python's hash seed.
 
-The core is 977.58 x 230.145 um (224,985 um²) from the committed sizing.json, 11 times the 20,000 um² of the core_area stretch row. Its width is set by the latch row, 19 single-row latches of 49.1 um each. A latch drawn in two rows, or a row generator that shares diffusion between devices, is where the area will come from.
+The core is 977.58 x 230.145 um (224,985 um²) from the committed sizing.json, 11 times the 20,000 um² of the core_area stretch row, with an aspect of 4.25 to 1. Its width is set by the latch row, 19 single-row latches of 49.1 um each. The picture below and the tables are written by `python -m tersize.coreview build/dac8/layout/dac8_core.gds --png doc/dac8_core.png`, which renders the GDS with KLayout and the kit's layer colours and reads the box and placements of every cell from it (run at commit 5be0eb1's layout). Routing is the box less the cells' boxes: two thirds of the core are channels and the gaps between cells of unequal width.
+
+![dac8_core rendered from its GDS by tersize.coreview](dac8_core.png)
+
+| cell | width (um) | height (um) | placed | area (um2) |
+|---|---|---|---|---|
+| dac8_array | 329.38 | 86.60 | 1 | 28,523 |
+| dac8_bias | 193.91 | 15.82 | 1 | 3,067 |
+| dac8_decoder | 359.37 | 43.04 | 1 | 15,469 |
+| dac8_latch | 49.12 | 23.66 | 19 | 22,074 |
+| dac8_switch1 | 7.93 | 10.34 | 1 | 82 |
+| dac8_switch16 | 18.59 | 15.65 | 15 | 4,365 |
+| dac8_switch2 | 7.93 | 15.34 | 1 | 122 |
+| dac8_switch4 | 8.96 | 15.65 | 1 | 140 |
+| dac8_switch8 | 12.18 | 15.65 | 1 | 191 |
+
+| function | area (um2) | share |
+|---|---|---|
+| matrix | 28,523 | 12.7 % |
+| slices | 26,974 | 12.0 % |
+| decoder | 15,469 | 6.9 % |
+| bias | 3,067 | 1.4 % |
+| routing | 150,953 | 67.1 % |
+
+The latch and decoder rows hold 37,500 um² of cells, more than the source matrix. A floorplan of one slice per segment under the matrix, with the latch drawn narrower and the decoder in more than one row, is the next step (signoff/pending, todo:stretch:core_area).
 
 signoff's drc, lvs and pex pass on dac8_core and on every cell below it, and its rows are simulated on the extraction below.
 
