@@ -749,6 +749,43 @@ about 310 iterations each. No point was solved again. INL, DNL and full scale ag
 set before the clamps within 2e-7 LSB and 3 nA at the typical corner and in the 40 samples, and
 within 3e-4 LSB at the corners. The largest difference, inl_corners at sf_125C_1v08 (0.0039611
 against 0.0036593 LSB), was the older deck's: that run with bypass off read 0.0039611 LSB.
+
+What the remaining falls come from was probed on the schematic core at ff_m40C_1v32 (``signoff
+sim ... dc --schematic --corner ff_m40C_1v32 --samples 0`` at commit 5be0eb1, then copies of its
+cells, each sweep stopped after every point):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy
+     - Iterations
+     - Falls
+     - Where the held flips took more than 60 iterations
+   * - as built
+     - 21,028
+     - 34
+     - the first flip, 9 thermometer steps (codes 32, 64, 80, 96, 128, 144, 160, 192 and
+       224), 19 flips where d[0] falls (codes 35 to 215) and four others
+   * - latch with the clk nfet next to vss and a 0.42/0.15 um pfet on the inner node of each
+       storage NAND
+     - 8,855
+     - 13
+     - the first flip, the same 9 thermometer steps, and codes 79 and 184
+   * - that latch, and a 0.42/0.15 um pfet on each of the decoder's 34 inner stack nodes
+     - 8,379
+     - 11
+     - the first flip, 7 of those thermometer steps (not 80 and 144), and codes 79 and 184
+   * - that latch, and the decoder replaced by behavioural thermometer outputs
+     - 6,129
+     - 3
+     - codes 79 and 184
+
+So the flips where d[0] falls are the latch's (the release of the pair one gate before the
+force, which the clk nfet next to vss mends), and the thermometer steps are the decoder's:
+not its inner stack nodes but its gates, whose outputs can move the wrong way for some of
+Newton's iterations while d[7:4] changes, and every latch is transparent. Neither change is in
+the design yet: both add devices to every latch and move the latch's timing, which the settle
+and glitch rows at 45 corners would have to judge again.
  The test cannot catch an error that small (signoff/pending,
 todo:bench:dc_gmin_stepping).
 
