@@ -785,7 +785,7 @@ force, which the clk nfet next to vss mends), and the thermometer steps are the 
 not its inner stack nodes but its gates, whose outputs can move the wrong way for some of
 Newton's iterations while d[7:4] changes, and every latch is transparent. On the extracted core
 (a rebuilt extraction of the latch of the second row, with the clamped deck as committed), the
-run at tt_27C_1v20, sample 1, took 6,808 iterations with 3 falls, against about 11,600 with 1,
+run at tt_27C_1v20, sample 1, took 6,808 iterations with 3 falls, against 12,349 with 1,
 and the run at ff_m40C_1v32 8,846 with 11, against 10,146 with 11. Neither change is in the
 design yet: both add devices to every latch and move the latch's timing, which the settle and
 glitch rows at 45 corners would have to judge again, and neither removes the falls at the
