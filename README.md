@@ -13,6 +13,7 @@ The commands below run in flow order. make creates the Python 3.11 environment i
 | size | `make size` (`tersize size designs/dac8 --until unitcell`) | runs the sizing stages built so far, the gm/ID tables and the unit cell, and writes sizing.json, report.md and unitcell_gm_id.svg into designs/dac8 |
 | build | `tersize build designs/dac8` | writes the xschem schematics, their netlists, the testbench decks, a corner file of models, temperature and supply for each corner (for CACE's pvt condition), the layouts and the core's RC extraction that signoff simulates into build/dac8 from sizing.json |
 | layout check | `make arraycheck` (`python -m tersize.arraycheck build/dac8/layout/dac8_array.gds`) | reads the source matrix's GDS and fails unless its guard ring is closed on vss, every ring slot holds a dummy on vss and every segment of four or more units has its centroid within a tenth of a pitch of the center |
+| core picture | `python -m tersize.coreview build/dac8/layout/dac8_core.gds --png doc/dac8_core.png` | renders the core from its GDS with KLayout and the kit's layer colours, and prints the size of every placed cell and the core's area by function (matrix, slices, decoder, bias, routing) |
 | views | `make views` | copies the LEF and the xschem symbol of dac8_core from the build into designs/dac8/views, where signoff's rebuilt check compares them with each new build |
 | sign-off | `make signoff` (`signoff run signoff/dac8.toml`) | DRC, LVS, extraction and every row of the specification at every corner and mismatch sample |
 | mismatch | `make mc N=300` | runs N mismatch samples of the unit and dc testbenches at tt_27C_1v20 on seeds 10001 and up, apart from signoff's 1 to 40, and prints the worst INL and DNL of both outputs and the worst unit mismatch, each with its sample |
@@ -44,10 +45,10 @@ The project needs these tools on the machine, with the sky130A PDK in `$PDK_ROOT
 
 | Path | Contents |
 |---|---|
-| src/tersize | the tool: the sizing stages (flow, tables, and unitcell with spread, headroom and estimate), report, the cells (cells, logic, matrix, rules), build, xschem, layout (with the Magic generators in tcl/), magic (Magic in batch and the reading of its GDS files), floorplan (the core's rows and channels), extraction (the core's reduced RC netlist), arraycheck (the own layout check of the source matrix), bench, datasheet, conditions (the datasheet as CACE reads it), driver (characterization by CACE or the own batch driver), settings (the reader of tersize.toml), pdk (where the kit and its files are found), kit, spice |
+| src/tersize | the tool: the sizing stages (flow, tables, and unitcell with spread, headroom and estimate), report, the cells (cells, logic, matrix, rules), build, xschem, layout (with the Magic generators in tcl/), magic (Magic in batch and the reading of its GDS files), floorplan (the core's rows and channels), extraction (the core's reduced RC netlist), arraycheck (the own layout check of the source matrix), coreview (the core's picture and area by function), bench, datasheet, conditions (the datasheet as CACE reads it), driver (characterization by CACE or the own batch driver), settings (the reader of tersize.toml), pdk (where the kit and its files are found), kit, spice |
 | designs/dac8 | tersize.toml (the tool's settings), sizing.json, report.md and unitcell_gm_id.svg (written by `tersize size`, each naming its generator first), the CACE datasheet and testbench templates (cace/), and views/ (the LEF and symbol of dac8_core, copied from the build by `make views`) |
 | signoff | dac8.toml, the specification's limits (dac8.limits.toml, a locked copy) and pending |
-| doc | the dac8 description (dac8.md) and the design review table with the recorded runs (design_review.rst) |
+| doc | the dac8 description (dac8.md) with the core's picture (dac8_core.png, written by tersize.coreview), and the design review table with the recorded runs (design_review.rst) |
 | tests | pytest tests, cases/ (inputs we write) and fixtures/ (files from elsewhere, none yet) |
 | build | everything generated, ignored by git |
 
