@@ -27,16 +27,17 @@ check unseen, and low where only run time is at stake.
        corners and the short-MSB fault on dnl_typical alone. The extraction is written in one
        order for one layout, so every clone simulates the same netlist (dac8 description,
        Extraction). The dc deck leaves the compatible mode after the deck is read and applies
-       each code twice in an order that moves one bit or one segment a step (dac8 description,
-       Static testbenches).
+       each code twice, held and then free, in an order that moves one bit or one segment a
+       step (dac8 description, Static testbenches).
      - .ci/run prints the time of each phase (recorded runs, CI phase times). The 2-core run
        of commit 7d40187 took 2821 s, and that of 7a6c3d2, with the canonical extraction and
        the dc deck of two points a code, 2615 s (dc runs 17 to 67 s, median 26 s). With the
-       NAND latch that settling needed, a dc run takes 25 to 202 s (median 73 s with eight
-       side by side, full signoff run of 654b3a7), because the latch's closed loop costs
-       Newton 100 to 1,400 iterations a flip, so CI on 2 cores no longer fits and R1 is open
-       again (signoff/pending, todo:budget:ci_time; recorded runs, Settling and latch hold on
-       the extracted core).
+       NAND latch that settling needed, a dc run took 25 to 202 s (median 73 s with eight
+       side by side, full signoff run of 654b3a7). The dc deck now holds both outputs while
+       each code flips and writes a second value without the hold, and the two 2-core runs of
+       5be0eb1 took 2339 and 2300 s (dc runs 14 to 51 s, median 21 s; recorded runs, CI
+       phase times, and The dc sweep on the extracted core). Every dc run still falls into
+       gmin stepping 1 to 11 times (signoff/pending, todo:bench:dc_gmin_stepping).
    * - R2
      - Headroom ignores the switch gate at vdd, so designs whose source or cascode leaves
        saturation at ss, -40 C, 1.08 V pass the rule.
@@ -256,7 +257,8 @@ minutes, where the run of 7d40187 took about 20 s and its deck took 19 s when ru
 had written the same extraction with other piece numbers and another device order in the two
 clones. Since the faster run's deck took 19 s again, the netlist order and not the machine is
 the likely cause, and the CI time is not reliable. Writing the extraction in a canonical order
-is the first thing to try (signoff/pending, todo:budget:ci_time).
+is the first thing to try (then signoff/pending, todo:budget:ci_time, which the runs of 5be0eb1
+below closed).
 
 A clean clone of commit 7a6c3d2 (the canonical extraction and the dc deck with two points a
 code on KLU, with the latch and decoder of that time) beside a copy of shared/ was run on
@@ -287,6 +289,50 @@ in 3494 s (apt 1, venv 27, size 222, build 73, arraycheck 0, tests 146 and signo
 2869 and faults 155 s) and in 3470 s (venv 28, size 213, build 77, tests 145, signoff 3006 s).
 Their 85 dc runs took about 36 minutes of the spec check, so about 50 s a run, over the
 45-minute total that the plan allows.
+
+Two clean clones of commit 5be0eb1 (the clamped dc sweep) ran the same command with JOBS=2 on
+2026-12-26, one on cores 0 and 1 and one on cores 2 and 3, side by side, with light probes on
+cores 6 and 7 during part of them. Both ended SIGNOFF PASS with exit 0, and both clones built
+byte-equal extractions (md5 11e421b8f37bfa9111ea281c73e44f4e, the same as the build of
+9f5c31a).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Cores 0 and 1 (s)
+     - Cores 2 and 3 (s)
+   * - apt
+     - 0
+     - 0
+   * - venv
+     - 24
+     - 25
+   * - size
+     - 188
+     - 190
+   * - build
+     - 56
+     - 56
+   * - arraycheck
+     - 1
+     - 1
+   * - tests (918 passed, 1 listed miss)
+     - 142
+     - 137
+   * - signoff (drc 45 and 44, lvs 50 and 47, pex 87 and 76, spec 1830 and 1787, faults 97
+       and 103, partly side by side)
+     - 1928
+     - 1891
+   * - total
+     - 2339
+     - 2300
+
+The 85 dc runs took 14 to 51 s (median 21 s, 1,837 and 1,793 s in all), the 45 settle runs 17
+to 43 s (1,216 and 1,172 s), the 45 supply runs 3 to 11 s and the three glitch runs 44 to 58 s.
+Each dc set fell into gmin stepping 225 times, at most 11 times a run, and solved no point
+again. Both totals are inside the plan's 45 minutes, with no corner and no sample dropped, so
+todo:budget:ci_time left signoff/pending; todo:bench:dc_gmin_stepping stays.
 
 The same command at commit 65d927a, with the settle bench at 45 corners and the glitch and
 zout benches at their three corners added, all on the schematic core, ended SIGNOFF OPEN with
@@ -535,8 +581,8 @@ over the whole sweep at sf_m40C_1v08, falling into gmin stepping at 36 writes). 
 NAND gates with its loop open while clk is high (dp = NAND(sb, NAND(clkb, dp))) ran the dc
 sweep of the schematic in 23 s with 3 falls, against 52 s and 20 falls, but lost its state when
 clk fell, since sb rose before clkb did, and it was not kept. In the full run the 85 dc runs
-took 25 to 202 s, 7,146 s in all (signoff/pending, todo:bench:dc_gmin_stepping and
-todo:budget:ci_time).
+took 25 to 202 s, 7,146 s in all (signoff/pending, todo:bench:dc_gmin_stepping, and then
+todo:budget:ci_time, which the clamped sweep closed).
 
 Two probes point at where to look next. One latch and one weight-16 switch cell alone, fed by an
 ideal 16 uA source, flipped in 20 to 22 iterations a code in the same kind of sweep, so the
