@@ -125,16 +125,16 @@ option klu
 save vmeasp#branch vmeasn#branch vdd bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7
 set wr_singlescale
 
-* Each code takes two sweep values. At the first, Bclampp and Bclampn hold outp and outn through
-* 10 ohm of their nominal levels while the latch and switch of the code flip: with
-* the outputs free, a flip could take Newton hundreds of iterations, because a half-flipped switch
-* pair pulls the output that 18 other switches drain into (design review, The dc sweep on the
-* extracted core). At the second the clamps carry nothing, and that value alone is written. A
-* .dc sweep starts each point from 2 v(n - 1) - v(n - 2) of every device, so the second value
-* also takes the predictor's overshoot of the flip. The sweep starts from point 16 and walks
-* down to point 0 by single flips before the written points 0 to 255: with bypass on, the points
-* of the first 14 codes after a cold start kept up to 11 nA of error at fs_125C_1v20, and the
-* first flip after the cold start falls into gmin stepping at most corners.
+* Each code takes two sweep values. At the first, Bclampp and Bclampn hold outp and outn at their
+* nominal levels through 10 ohm while the latch and switch of the code flip: with the outputs
+* free, such a flip took Newton hundreds of iterations at some codes, and with outn held 13
+* (design review, The clamped sweep). At the second the clamps carry nothing, and only that
+* value is written. The second value also takes the overshoot of the sweep's predictor, which
+* starts each point from 2 v(n - 1) - v(n - 2) of every device.
+*
+* We start from point 16 and walk down to point 0 by single flips before the written points. With
+* bypass on, the first 14 codes after a cold start kept up to 11 nA of error at fs_125C_1v20, and
+* the first flip after a cold start falls into gmin stepping at most corners.
 dc vcode 0 271.5 0.5
 
 * the code that each point applied, read back from the bit nodes
@@ -142,7 +142,8 @@ let half = v(vdd) / 2
 let sweep_code = (v(bit0) gt half) + 2 * (v(bit1) gt half) + 4 * (v(bit2) gt half) + 8 * (v(bit3) gt half)
 let sweep_code = sweep_code + 16 * (v(bit4) gt half) + 32 * (v(bit5) gt half) + 64 * (v(bit6) gt half) + 128 * (v(bit7) gt half)
 
-* the second sweep value of each code, where the clamps carry nothing; each load current flows from vdd through its 0 V source
+* the second sweep value of each code, where the clamps carry nothing; each load current flows
+* from vdd through its 0 V source
 let sweep_ioutp = i(vmeasp)
 let sweep_ioutn = i(vmeasn)
 let applied = vector(256)
