@@ -141,7 +141,7 @@ def test_dc_deck_writes_the_value_without_the_clamps(bench_deck, tmp_path):
     from tersize.measure import read_table
 
     # At the first value of each step the clamps hold outp near its nominal level, and the
-    # stand-in's weights sit up to 2.7 % off theirs, so those values carry clamp current.
+    # stand-in's weights sit 1 to 8 % off theirs, so those values carry clamp current.
     lines = stand_in_deck(bench_deck)
     place = next(number for number, line in enumerate(lines) if line.startswith("wrdata"))
     lines.insert(place, "wrdata sweep.data dc1.sweep_ioutp")
