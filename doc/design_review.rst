@@ -609,7 +609,9 @@ took 29,702 iterations with 12 falls: 19 to 22 for each flip, 19 for the repeate
 segment changes sides. Those few flips cost half of the run. Parsing the deck took 3.7 s of it.
 
 The schematic core at tt_27C_1v20 (``signoff sim ... dc --schematic --samples 0``) shows the
-same pattern and was used to find the cause, with the latch changed in copies of its netlist:
+same pattern and was used to find the cause, with the latch changed in copies of its netlist.
+These copies ran without signoff's ngspice init, so ngspice read them in its own mode before
+the deck left it, and their counts compare with each other, not with the runs above:
 
 .. list-table::
    :header-rows: 1
@@ -768,9 +770,9 @@ with one thing held or changed each time (2026-12-26, one core each):
      - 1,392 (a fall)
 
 At code 56 the weight-8 segment moves from outp to outn, and outn already carries 199 uA. The
-flip is hard only while outn is free: while Newton has the switch pair half flipped, the pair
-pulls outn, which 18 other switches drain into, and they follow. The load is the datasheet's
-1 kohm and stays. The testbench now gives each code two sweep values: at the first a
+flip was hard only while outn was free. Our reading, not tested further, is that while Newton
+has the switch pair half flipped the pair pulls outn, which 18 other switches drain into, and
+they follow. The load is the datasheet's 1 kohm and stays. The testbench now gives each code two sweep values: at the first a
 behavioural source on each output holds it through 10 ohm at its nominal level, vdd - 1 kohm x n
 x iref and vdd - 1 kohm x (255 - n) x iref, while the code flips, and at the second the sources
 carry nothing and the value is written (dac8 description, Static testbenches). On the extracted core at tt_27C_1v20, sample 1, with itl2 100 and noopiter, that
