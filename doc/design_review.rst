@@ -798,6 +798,30 @@ set before the clamps within 2e-7 LSB and 3 nA at the typical corner and in the 
 within 3e-4 LSB at the corners. The largest difference, inl_corners at sf_125C_1v08 (0.0039611
 against 0.0036593 LSB), was the older deck's: that run with bypass off read 0.0039611 LSB.
 
+The clamped deck was then run on five orders of the extraction (``tools/order_study.py
+RUN --jobs 2 --limit 600`` on run folders of ``signoff sim ... dc --corner
+tt_27C_1v20,sf_m40C_1v08 --samples 0`` at commit 863d7df, two runs side by side). At
+tt_27C_1v20 all five finished in 25 to 53 s and agreed within 4e-8 LSB. At sf_m40C_1v08 four
+finished in 18 to 24 s and agreed, and the fifth (seed 4) had not ended after 600 s: it fell
+into gmin stepping 50 times and then into true gmin stepping, source stepping and the transient
+operating point. With ``option pivrel=0.1`` added to KLU, the same ten orders all finished, in
+18 to 29 s, and agreed within 5e-8 LSB, and the deck now sets it. A full set with pivrel 0.1
+(``signoff sim signoff/dac8.toml dc -j 8 --out /tmp/dcpiv``) took 15 to 31 s a run (median
+21 s, 1,856 s in all) with 200 falls, and three runs fell into gmin stepping not at all.
+
+That set also showed that the deck's test of the sum still let small errors through. At
+ss_125C_1v08 it read INL 0.0107 and DNL 0.0141 LSB, where a copy with bypass off read 0.0051
+and 0.0026 LSB: points of codes 14 to 27 sat 5 to 10 nA off on outp, under the 0.01 LSB test,
+and the sum of the load currents showed it (up to 10 nA from its mean, against at most 3.6 nA
+in four runs with bypass off). The test is now 0.005 LSB. The set with it
+(``--out /tmp/dcpiv2``) solved 36 points again in four runs (16 at ff_m40C_1v08), took 19 to
+43 s a run (median 25 s, 2,226 s in all) and fell 235 times, the operating points solved again
+included. Its figures agree with the set before pivrel within 7e-8 LSB at the typical corner
+and in the samples and within 7e-5 LSB at every corner but ss_125C_1v08, whose DNL of 0.0062
+LSB still holds a point about 5 nA off (0.0026 LSB with bypass off). A run with bypass off is
+exact and fell into gmin stepping not at all at tt_27C_1v20, sample 1, but took 43.9 s against
+20.4 s, which the 2-core budget does not leave room for.
+
 What the remaining falls come from was probed on the schematic core at ff_m40C_1v32 (``signoff
 sim ... dc --schematic --corner ff_m40C_1v32 --samples 0`` at commit 5be0eb1, then copies of its
 cells, each sweep stopped after every point):

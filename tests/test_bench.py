@@ -184,11 +184,11 @@ def test_dc_deck_solves_a_point_off_full_scale_again(bench_deck, tmp_path):
     assert table["ioutp"][code + 1] == pytest.approx(expected_units(code + 1) * 1e-6, rel=1e-6)
 
 
-@pytest.mark.parametrize("extra, solved", [(0.0118e-6, 1), (0.0096e-6, 0)])
-def test_dc_deck_solves_a_point_a_hundredth_lsb_off_again(bench_deck, tmp_path, extra, solved):
+@pytest.mark.parametrize("extra, solved", [(5.9e-9, 1), (4.8e-9, 0)])
+def test_dc_deck_solves_a_point_a_two_hundredth_lsb_off_again(bench_deck, tmp_path, extra, solved):
     from tersize.spice import run_deck
 
-    # 0.01 LSB of the stand-in is 0.0107 uA, and the extra current sits on outn alone
+    # 0.005 LSB of the stand-in is 5.35 nA, and the extra current sits on outn alone
     lines = stand_in_deck(bench_deck)
     lines.insert(lines.index(".ends"), f"bextra outn vss i = abs(v(code) - 100.5) < 0.25 ? {extra} : 0")
     lines = [line.replace("dac8_core vdd vss", "dac8_core vdd vss code") if line.startswith(".subckt") else line

@@ -121,7 +121,12 @@ option gmin=1e-10
 option itl1=500
 option itl2=100
 option noopiter
+
+* With KLU's default pivrel of 1e-3, one shuffled order of the extracted core hung at
+* sf_m40C_1v08 in the fallbacks after gmin stepping. With 0.1 all five orders finished and
+* agreed there and at tt_27C_1v20 (design review, The clamped sweep).
 option klu
+option pivrel=0.1
 save vmeasp#branch vmeasn#branch vdd bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7
 set wr_singlescale
 
@@ -158,12 +163,12 @@ repeat 256
 end
 
 * A point whose two load currents together miss full scale by more than 20 %, or the mean of the
-* points inside those 20 % by more than 0.01 LSB, is solved again from a cold start without
-* bypass. The sum is the same at every code within 7 nA in the 85 runs of a full set, about
-* what reltol leaves. With bypass on, gmin stepping has accepted false operating points here,
-* with both outputs near a milliampere, and the first points after the cold start can be 0.1 uA
-* off (tt_125C_1v32), 3.2 uA once (ss_125C_1v20) and 17 to 23 nA at five codes (fs_125C_1v20). A
-* point still off keeps its value and fails the rows. The log counts these points.
+* points inside those 20 % by more than 0.005 LSB, is solved again from a cold start without
+* bypass. Without bypass the sum is the same at every code within 4 nA. With bypass on, gmin
+* stepping has accepted false operating points here, with both outputs near a milliampere, and
+* points after a cold start can be 0.1 uA off (tt_125C_1v32), 3.2 uA once (ss_125C_1v20), 17 to
+* 23 nA (fs_125C_1v20) and 5 to 10 nA up to code 27 (ss_125C_1v08). A point still off keeps its
+* value and fails the rows. The log counts these points.
 let expected = 255e-6 * CACE\{iref\}
 let total = point_ioutp + point_ioutn
 let good = abs(total - expected) le 0.2 * expected
@@ -174,7 +179,7 @@ end
 let point = 0
 let solved = 0
 repeat 256
-  if abs(total[point] - expected) > 0.2 * expected or abs(total[point] - middle) > middle / 25500
+  if abs(total[point] - expected) > 0.2 * expected or abs(total[point] - middle) > middle / 51000
     option bypass=0
     let at = point + 16.5
     alter vcode dc = $&at

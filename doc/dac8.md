@@ -221,9 +221,9 @@ The dc and supply testbenches are xschem templates in designs/dac8/cace/template
 
 The dc testbench sweeps one code source in a single .dc run, and eight behavioural sources put the bits of a code on d[7:0]. The source moves in steps of half a code over 544 values from 0 to 271.5. Value x belongs to step s = floor(x + 0.25), and step s applies the code of point n = |s - 16|: points 16 down to 1 first, as a warm-up from the cold start, then points 0 to 255, so that every written point is reached by one flip. With bypass on, the points of the first 14 codes after a cold start kept up to 11 nA of error at fs_125C_1v20, and the first flip after a cold start fell into gmin stepping at most corners; both now fall in the warm-up. Point n takes d[7:4] from n in binary and d[3:0] from n XOR (n >> 1), so from one step to the next either one of d[3:0] changes or the thermometer moves by exactly one segment. Bit k of d[3:0] is floor((n + 2^k + 0.5) / 2^(k+1)) mod 2 and bit k of d[7:4] is floor((n + 0.5) / 2^k) mod 2. At the first value of each step two behavioural sources (Bclampp, Bclampn) hold outp and outn through 10 ohm at their nominal levels, vdd - 1 kohm x n x iref and vdd - 1 kohm x (255 - n) x iref, while the code's latch and switch flip; at the second value they carry no current, and only that value is written. With the outputs free, a flip of the cross-coupled latch took Newton hundreds of iterations at some codes, because a half-flipped switch pair pulls the output node that 18 other switches drain into; with an output held, the same flip took 13 (design review, The dc sweep on the extracted core). The second value also absorbs the predictor of the sweep, which starts each point from 2 v(n - 1) - v(n - 2) of every device terminal and so puts a chain that flipped at the last point 1.2 V past the rails. After the sweep the control block takes the second value of each step, reads the applied code back from the bit nodes and writes each point at its code, so the data file is in code order. A code that no point applied is written as -1 and fails the measure. tests/test_bench.py checks on a behavioural stand-in that every written value is one where the clamps carry nothing, and that the held values differ from it.
 
-Where Newton fails at a point, ngspice falls back to gmin stepping, and with bypass on that can settle on a false operating point in which the supply mesh collapses and both outputs sink about a milliampere. Before writing, the control block therefore solves again every point whose two load currents together miss 255 units by more than 20 %, or miss the mean of the points inside those 20 % by more than 0.01 LSB, by an `op` from a cold start with bypass off, and prints how many it solved (`points solved again N` in the run log). The sum of the two load currents is the same at every code to a few nA, so the second test only catches a wrong point. It was added after a run at ss_125C_1v20 read 3.2 uA too much on outn at code 254, tightened from a quarter LSB to 0.05 LSB after the first two points of a run at tt_125C_1v32 read 0.13 and 0.10 uA off (design review, CI phase times, and Settling and latch hold on the extracted core), and to 0.01 LSB after runs at sf_125C_1v08, tt_125C_1v20, fs_125C_1v32 and fs_125C_1v20 kept points 17 to 40 nA off, which moved INL or DNL by up to 0.04 LSB; in the 85 runs of a full set the sum of the good points stayed within 7 nA of its mean (design review, The dc sweep on the extracted core). A point that is still off full scale keeps its value and fails the rows. With the unit's fingers in every segment no point of the 85 dc runs needed it. With the switch fingers of at most 10 um, four points at ff_m40C_1v32 did (the run then gave INL 0.00498 LSB and DNL 0.00112 LSB, where it had read 1219 LSB).
+Where Newton fails at a point, ngspice falls back to gmin stepping, and with bypass on that can settle on a false operating point in which the supply mesh collapses and both outputs sink about a milliampere. Before writing, the control block therefore solves again every point whose two load currents together miss 255 units by more than 20 %, or miss the mean of the points inside those 20 % by more than 0.005 LSB, by an `op` from a cold start with bypass off, and prints how many it solved (`points solved again N` in the run log). The sum of the two load currents is the same at every code to a few nA, so the second test only catches a wrong point. It was added after a run at ss_125C_1v20 read 3.2 uA too much on outn at code 254, tightened from a quarter LSB to 0.05 LSB after the first two points of a run at tt_125C_1v32 read 0.13 and 0.10 uA off (design review, CI phase times, and Settling and latch hold on the extracted core), and to 0.005 LSB after runs at sf_125C_1v08, tt_125C_1v20, fs_125C_1v32 and fs_125C_1v20 kept points 17 to 40 nA off, which moved INL or DNL by up to 0.04 LSB, and a run at ss_125C_1v08 kept points 5 to 10 nA off up to code 27. With bypass off the sum stays within 4 nA of its mean in every run checked (design review, The dc sweep on the extracted core, and The clamped sweep). A point that is still off full scale keeps its value and fails the rows. With the unit's fingers in every segment no point of the 85 dc runs needed it. With the switch fingers of at most 10 um, four points at ff_m40C_1v32 did (the run then gave INL 0.00498 LSB and DNL 0.00112 LSB, where it had read 1219 LSB).
 
-The kit's ngspice init selects the HSPICE compatible mode (ngbehavior=hsa), which the kit's model files need while they are read. In that mode ngspice solves every point of a .dc sweep from a cold start, and from a cold start this core needs gmin stepping, because the cascode drain of each segment is fed by a near-ideal current and set only by the exponential characteristic of its conducting switch. The control block therefore leaves the mode once the deck and its mismatch draw are read. `unset ngbehavior` alone changed nothing in the probes, while sourcing a script after it left the mode, so the deck writes a script file whose only line is `*ng_script` and sources it. The sweep also saves only the two load currents and the bit nodes and uses bypass. A step of one LSB moves a load node by only 1 mV, so the run uses reltol = 1e-5. It runs on KLU, whose iteration costs about a third of Sparse's on the extracted core, and at that reltol five orders of the netlist gave the same figures within 1e-7 LSB on either solver (design review, Netlist order of the benches). A point that Newton has not solved in 100 iterations (itl2) goes straight to gmin stepping, since `option noopiter` leaves out the cold Newton run of up to 500 iterations (itl1) that would otherwise come first: most flips take 13 to 22 iterations, and the points that fall did not converge in 400 or 3,000 either. The first point, which starts cold and needs about 330 iterations, now also reaches its solution through gmin stepping. On the full set of 85 dc runs before the clamps this gave every INL, DNL and full-scale figure of the typical corner and the 40 samples within 2e-6 LSB and 3 nA of the deck with itl2 400 and the cold run (design review, The dc sweep on the extracted core). Newton still falls back to gmin stepping in every run. With the latch of before it did so at some points of the cold corners, where a segment of 8 or 16 units changed sides. With the NAND latch and free outputs it did so up to 93 times a run (3,073 times in a full set), and with the clamps 1 to 11 times a run (225 in a full set), at the first flip after the cold start and at held flips of thermometer segments, which the design review traces to the decoder's gates (The dc sweep on the extracted core, and The clamped sweep).
+The kit's ngspice init selects the HSPICE compatible mode (ngbehavior=hsa), which the kit's model files need while they are read. In that mode ngspice solves every point of a .dc sweep from a cold start, and from a cold start this core needs gmin stepping, because the cascode drain of each segment is fed by a near-ideal current and set only by the exponential characteristic of its conducting switch. The control block therefore leaves the mode once the deck and its mismatch draw are read. `unset ngbehavior` alone changed nothing in the probes, while sourcing a script after it left the mode, so the deck writes a script file whose only line is `*ng_script` and sources it. The sweep also saves only the two load currents and the bit nodes and uses bypass. A step of one LSB moves a load node by only 1 mV, so the run uses reltol = 1e-5. It runs on KLU with pivrel 0.1, whose iteration costs about a third of Sparse's on the extracted core, and at that reltol five orders of the netlist gave the same figures within 1e-7 LSB on either solver (design review, Netlist order of the benches). A point that Newton has not solved in 100 iterations (itl2) goes straight to gmin stepping, since `option noopiter` leaves out the cold Newton run of up to 500 iterations (itl1) that would otherwise come first: most flips take 13 to 22 iterations, and the points that fall did not converge in 400 or 3,000 either. The first point, which starts cold and needs about 330 iterations, now also reaches its solution through gmin stepping. On the full set of 85 dc runs before the clamps this gave every INL, DNL and full-scale figure of the typical corner and the 40 samples within 2e-6 LSB and 3 nA of the deck with itl2 400 and the cold run (design review, The dc sweep on the extracted core). Newton still falls back to gmin stepping in every run. With the latch of before it did so at some points of the cold corners, where a segment of 8 or 16 units changed sides. With the NAND latch and free outputs it did so up to 93 times a run (3,073 times in a full set), and with the clamps 1 to 11 times a run (225 in a full set), at the first flip after the cold start and at held flips of thermometer segments, which the design review traces to the decoder's gates (The dc sweep on the extracted core, and The clamped sweep).
 
 Under CACE each template includes the cell under test by `.include CACE{DUT_path}` and takes its seed from the sample number, and `tersize build` drops both lines from the decks for signoff, which supplies the cells and the seed itself. The deck writes the code and both load currents to a data file, and tersize.measure computes the figures from it, both as signoff's post script (`.venv/bin/python -m tersize.measure dc`) and in CACE's postprocess script (designs/dac8/cace/scripts). tests/test_bench.py runs the built deck on a behavioural stand-in for the core, checks the order of the codes and the place of every code, checks that a bit stuck at 0 fails the measure, and checks that a point with 1 mA too much is solved again and keeps its value.
 
