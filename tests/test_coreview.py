@@ -55,7 +55,7 @@ def test_aspect_is_long_over_short_in_both_orders():
 
 
 def test_missing_or_garbled_gds_fails(tmp_path):
-    with pytest.raises(CoreViewError, match="missing"):
+    with pytest.raises(CoreViewError, match="no layout"):
         read_core(tmp_path / "none.gds")
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(b"\x00\x06\x00\x02garbage" * 10)

@@ -10,6 +10,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from tersize.magic import LayoutError, read_top
+
 # the function of each cell of the core, by the start of its name after the design's prefix
 FUNCTIONS = (("array", "matrix"), ("switch", "slices"), ("latch", "slices"), ("decoder", "decoder"),
              ("bias", "bias"))
@@ -59,19 +61,10 @@ def area_by_function(placed: list[Placed], core_width: float, core_height: float
 
 def read_core(gds: Path):
     """Top cell's name and box (um), and each child cell with its box and instance count."""
-    import klayout.db as kdb
-
-    if not gds.is_file():
-        raise CoreViewError(f"{gds} is missing: run tersize build first")
-    layout = kdb.Layout()
     try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise CoreViewError(f"{gds} is not a layout KLayout can read: {error}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise CoreViewError(f"{gds} has {len(tops)} top cells, not one")
-    top = tops[0]
+        layout, top = read_top(gds, None)
+    except LayoutError as error:
+        raise CoreViewError(str(error)) from None
     counts: dict[int, int] = {}
     for instance in top.each_inst():
         counts[instance.cell_index] = counts.get(instance.cell_index, 0) + instance.size()
