@@ -334,6 +334,14 @@ Each dc set fell into gmin stepping 225 times, at most 11 times a run, and solve
 again. Both totals are inside the plan's 45 minutes, with no corner and no sample dropped, so
 todo:budget:ci_time left signoff/pending; todo:bench:dc_gmin_stepping stays.
 
+A clean clone of commit 6be9fb0 (the dc deck with pivrel 0.1 and the 0.005 LSB test) ran the
+same command with JOBS=2 on cores 0 and 1 on 2026-12-26, with the rest of the machine idle. It
+ended SIGNOFF PASS with exit 0 in 2322 s: apt 0, venv 24, size 196, build 61, arraycheck 0,
+tests 135 (930 passed, 1 listed miss) and signoff 1906 s (drc 50, lvs 50, pex 86, spec 1815
+and faults 90 s). The 85 dc runs took 16 to 36 s (median 21 s, 1,874 s in all), fell into gmin
+stepping 235 times in 82 runs and solved 36 points again. The extraction was again byte-equal
+to the others (md5 11e421b8f37bfa9111ea281c73e44f4e).
+
 The same command at commit 65d927a, with the settle bench at 45 corners and the glitch and
 zout benches at their three corners added, all on the schematic core, ended SIGNOFF OPEN with
 exit 0. Cores 2 to 7 ran another signoff run during its first twelve minutes.
