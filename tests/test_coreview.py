@@ -80,3 +80,10 @@ def test_render_of_the_built_core_stays_small(built_design, tmp_path):
     size = render(built_design / "layout" / "dac8_core.gds", tmp_path / "core.png", 1600)
     assert 1000 < size <= 200_000
     assert (tmp_path / "core.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_render_without_the_kit_fails(built_design, tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK", "nokit")
+    with pytest.raises(CoreViewError, match="nokit"):
+        render(built_design / "layout" / "dac8_core.gds", tmp_path / "core.png")
+    assert not (tmp_path / "core.png").exists()

@@ -5,11 +5,11 @@ colours, the size of every cell placed in it, and its area by function.
 """
 
 import argparse
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from tersize import pdk
 from tersize.magic import LayoutError, read_top
 
 # the function of each cell of the core, by the start of its name after the design's prefix
@@ -80,10 +80,10 @@ def render(gds: Path, png: Path, width: int = 1600) -> int:
     """The GDS drawn with the kit's layer colours on white, every level shown; bytes written."""
     import klayout.lay as klay
 
-    lyp = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / "libs.tech/klayout/tech" \
-        / f"{os.environ.get('PDK', 'sky130A')}.lyp"
-    if not lyp.is_file():
-        raise CoreViewError(f"the kit's layer properties {lyp} are missing")
+    try:
+        lyp = pdk.klayout_layers()
+    except pdk.PdkError as error:
+        raise CoreViewError(str(error)) from None
     _, core_width, core_height, _ = read_core(gds)
     view = klay.LayoutView()
     view.load_layout(str(gds), False)

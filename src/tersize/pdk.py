@@ -67,6 +67,10 @@ def magicrc() -> Path:
     return file("libs.tech", "magic", f"{name()}.magicrc")
 
 
+def klayout_layers() -> Path:
+    return file("libs.tech", "klayout", "tech", f"{name()}.lyp")
+
+
 def xschem_folder() -> Path:
     file("libs.tech", "xschem", "xschemrc")
     return folder("libs.tech", "xschem")
