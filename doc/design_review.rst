@@ -179,6 +179,11 @@ check unseen, and low where only run time is at stake.
      - Recorded runs, Crossing corners: every figure is the same to the printed digit, because
        the core holds no kit resistor or capacitor and the extraction's wiring is not scaled by
        those corners.
+   * - LEF pins
+     - The core's LEF gave vdd and vss as signal pins and no pin a direction.
+     - low
+     - Each port's use and class are set where the floorplan makes it.
+     - tests/test_views.py, against the datasheet's pin table.
 
 Recorded runs
 =============

@@ -9,7 +9,7 @@ down or up. vdd and vss have a 4 um trunk in every channel, joined by met3 strap
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from tersize.cells import Cell, port_names
+from tersize.cells import Cell, expand, port_names
 from tersize.magic import read_top, tcl_word, wrapped
 
 # edge of each port's riser, by cell
@@ -25,6 +25,8 @@ LATCH_SHIELD = ("vss", ["dp", "dn", "mdp1", "mdn1"])
 CELL_GAP = 2.0
 ROW_START = 8.0
 STRAPS = {"vss": 2.0, "vdd": 4.5}
+SUPPLY_USE = {"vdd": "power", "vss": "ground"}
+PORT_CLASS = {"in": "input", "out": "output", "inout": "inout"}
 STRAP_WIDTH = 1.0
 LINE = 0.34
 LINE_SPACING = 0.7
@@ -267,6 +269,7 @@ def core_script(core: Cell, rows, channels, work: Path, mag: Path, gds: Path, li
             body.append(f"    tersize::rect {layer} {x1:.3f} {y1:.3f} {x2:.3f} {y2:.3f}")
 
     # ports at the left end of their trunk in the lowest channel that holds it
+    directions = {bit: direction for port, direction in core.ports for bit in expand(port)}
     ports = port_names(core)
     for index, port in enumerate(ports, start=1):
         for key in "CBA":
@@ -278,6 +281,9 @@ def core_script(core: Cell, rows, channels, work: Path, mag: Path, gds: Path, li
                 body.append(f"    box values {start:.3f}um {y - half:.3f}um {start + 2 * half:.3f}um {y + half:.3f}um")
                 body.append(f"    label {{{port}}} c metal4")
                 body.append(f"    port make {index}")
+                body.append(f"    port class {PORT_CLASS[directions[port]]}")
+                if port in SUPPLY_USE:
+                    body.append(f"    port use {SUPPLY_USE[port]}")
                 break
         else:
             raise FloorplanError(f"port {port} reaches no channel")

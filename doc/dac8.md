@@ -169,7 +169,7 @@ dac8_core is assembled by src/tersize/floorplan.py from the drawn cells, in four
 
 Each switch sits centred over its latch. A channel holds one met4 trunk per net, 0.4 um wide (1.2 um for outp, outn, vdd and vss), and every pin reaches its trunk on a met3 line straight up or down from the cell edge. Where a pin from above and a pin from below lie closer than 0.7 um, the net of the upper pin takes the higher track, so the two lines never meet. The trunks are packed into tracks from the top, leftmost first, in the order those constraints allow. vdd and vss have a trunk in every channel, joined by met3 straps left of the rows. Each port of the core is labelled at the left end of its trunk, on met4.
 
-The build also writes Magic's abstract of the core (`lef write -hide`) to build/dac8/lef. That LEF and the xschem symbol of the core are committed in designs/dac8/views by `make views`, and signoff's rebuilt check fails when a build differs from them. Track order breaks ties by net name, so the same sizing.json gives the same layout whatever Python's hash seed.
+The build also writes Magic's abstract of the core (`lef write -hide`) to build/dac8/lef. Its pins carry the directions of the datasheet's pin table, and vdd and vss are marked as power and ground. That LEF and the xschem symbol of the core are committed in designs/dac8/views by `make views`, and signoff's rebuilt check fails when a build differs from them. Track order breaks ties by net name, so the same sizing.json gives the same layout whatever Python's hash seed.
 
 The core is 977.58 x 230.145 um (224,985 um²) from the committed sizing.json, 11 times the 20,000 um² of the core_area stretch row, with an aspect of 4.25 to 1. Its width is set by the latch row, 19 single-row latches of 49.1 um each. The picture below and the tables are written by `python -m tersize.coreview build/dac8/layout/dac8_core.gds --png doc/dac8_core.png`, which renders the GDS with KLayout and the kit's layer colours and reads the box and placements of every cell from it (run at commit 5be0eb1's layout). Routing is the box less the cells' boxes: two thirds of the core are channels and the gaps between cells of unequal width.
 
