@@ -184,6 +184,12 @@ check unseen, and low where only run time is at stake.
      - low
      - Each port's use and class are set where the floorplan makes it.
      - tests/test_views.py, against the datasheet's pin table.
+   * - input timing
+     - The documents gave no clocking for the settling figure, kick figures of an older latch
+       and no start-up time.
+     - low
+     - The clk row and settling description give the testbench's clocking, dac8_bias the start-up.
+     - Documents only, with the named runs.
 
 Recorded runs
 =============

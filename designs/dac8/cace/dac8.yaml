@@ -222,7 +222,11 @@ parameters:
     description: >-
       Worse of the 0 to 128 and 128 to 0 steps, from the 50 % point of the clk
       edge to the last entry into 0.5 LSB of the level that an operating point
-      at the same corner and code gives, at each of the 45 corners.
+      at the same corner and code gives, at each of the 45 corners. d changes
+      at least 2 ns before the rising clk edge and stays until clk falls, clk
+      falls 5 ns after it rises, and every edge takes 80 ps. The falling clk
+      edge kicks both outputs out of the band, so with clk held high past the
+      end of the step the last entry into the band follows the falling edge.
     spec:
       settling:
         display: Settling time

@@ -7,7 +7,7 @@ dac8_core is an 8-bit segmented current-steering DAC for a 1.2 V supply. The fou
 | vdd | supply | 1.2 V nominal, 1.08 V to 1.32 V |
 | vss | ground | |
 | d[7:0] | input | code, d[7] is the MSB |
-| clk | input | latch enable, transparent while high |
+| clk | input | latch enable, transparent while high. The settling time is measured with d set at least 2 ns before clk rises and held until clk falls, clk falling 5 ns after it rises, and edges of 80 ps |
 | iref | input | 1 uA reference current into the block |
 | outp | output | sinks code x 1 uA |
 | outn | output | sinks (255 - code) x 1 uA |
@@ -33,6 +33,8 @@ A conducting switch has its gate at vdd, so the cascode drain sits one VGS below
 A diode-connected copy of the unit source with its cascode takes the 1 uA that flows into iref, and its gate line is shared by every unit source. A second copy of the source draws the same current through a pfet_01v8_lvt mirror into a long diode-connected device, which makes the cascode gate voltage vcas. The mirror uses pfet_01v8_lvt because pfet_01v8 has a threshold near 1 V at the slow corners, which leaves no room at 1.08 V. Its output device keeps only about 0.22 V at ss, -40 C, 1.08 V, so the mirror is long (8/4 um), which keeps its output within 5 % of its input there, where a 2/1 um mirror lost 14 %. dac8_bias_nvt uses the native type for both cascodes.
 
 vcas also carries a gate capacitor, an nfet_01v8 of 100/10 um in ten fingers (1,000 um²) with its source, drain and body on vss. It holds about 7.3 fF/um² at the vcas level at every process corner, so about 7.3 pF. Without it, vcas had 1.20 pF and 203 kohm at its operating point, about 245 ns, and only the 1 uA diode restored it. The rising switch gates of a full step coupled charge into vcas, the source drains followed it, and through the Cgd of the 255 sources (21.9 fF each) so did iref, whose own time constant is microseconds. In the settle deck at fs_m40C_1v32 that left vcas 3.7 mV and outp 0.44 LSB above their levels 30 ns after the 0 to 128 edge. A faster diode does not help much, because the long diode's own gate makes a time constant of about 20 ns, and a diode branch of 8 uA left 0.13 LSB where an ideal 8 pF on vcas left 0.09 LSB. A capacitor of 30 pF on iref took off only another 0.03 LSB. With 8 pF on vcas, vcas kept about 0.5 mV of the kick, which we put down to the unequal coupling of dp and dn to vcas in the layout (0.32 fF from each dp trunk, none listed from dn). Those figures are from copies of the settle deck at fs_m40C_1v32 with ideal capacitors and sources added by hand. With the drawn capacitor outp lies 0.015 to 0.066 LSB from its level 30 ns after the edge at all 45 corners (Results on the extracted core).
+
+The outputs reach their levels only once the 1 uA reference has charged the gate line of the unit sources, which is slow: with the supply and the reference ramped up together over 1 us at code 128, both outputs came within 0.5 LSB of their levels 57.3 to 61.2 us after the start (ff_125C_1v32, ss_m40C_1v08 and tt_27C_1v20), and 117.7 us after the start of a 100 us ramp at tt_27C_1v20 (copies of the settle testbench with the ramped sources, under `signoff sim` at commit 1e02343).
 
 | Port | Description |
 |---|---|
@@ -267,7 +269,7 @@ tersize.measure (`python -m tersize.measure settle`) checks the sequence first. 
 
 A step gives no value when outp leaves the old level by more than 0.5 LSB between the code change and the start of the clk edge, where clk passes 10 % of its swing (a latch that lets the code through), when it has not reached 90 % of its height within its 30 ns, or when it ends outside the band. A step that never happens fails on its height. The window ends where the edge starts because the rising clk kicks the outputs through the latches and switch gates. On the extracted core that kick reached 1.2 to 1.4 LSB before the edge's 50 % point, and it belongs to the step, whose settling time includes it. In each case the measure prints no figure and exits non-zero, so signoff counts the run as failed. tests/test_settle.py holds these cases on hand-made waveforms, and it also runs the built deck on a behavioural stand-in whose latches are ideal switches onto a hold capacitor. The stand-in's step settles in 5.545 ns, against 1 ns x ln(128 / 0.5) = 5.545 ns by hand.
 
-clk falls 5 ns after each rising edge, while outp is still far from its band, because the falling edge kicks both outputs by itself. In the runs below, clk falling at 1 ns with code 0 moved outn by 0.60 LSB at tt_27C_1v20 and by up to 0.80 LSB (sf_125C_1v32), and outp by up to 0.66 LSB (ff_125C_1v32). With clk high through the whole window, that kick would land at the window's end.
+clk falls 5 ns after each rising edge, while outp is still far from its band, because the falling edge kicks both outputs out of the band by itself. At the 45 corners of the extracted core, clk falling at 1 ns with code 0 moved outp by 1.67 to 4.12 LSB (sf_125C_1v32) and outn by 4.18 to 6.09 LSB (ss_m40C_1v08) (`signoff sim signoff/dac8.toml settle` at commit 1e02343). With clk held high past the end of a step, the last entry into the band would follow the falling edge.
 
 The outp level 20 to 30 ns after the 0 to 128 edge lay above the operating point, by 0.12 LSB at tt_27C_1v20 and by up to 0.32 LSB at ff_m40C_1v08 and fs_m40C_1v08 in the runs of the latch of clocked inverters. The slow node that held it was vcas, and through the sources' Cgd the iref line (dac8_bias). With the gate capacitor on vcas it lies 0.015 to 0.066 LSB from the operating point 30 ns after the edge.
 
