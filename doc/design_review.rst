@@ -37,7 +37,9 @@ check unseen, and low where only run time is at stake.
        each code flips and writes a second value without the hold, and the two 2-core runs of
        5be0eb1 took 2339 and 2300 s (dc runs 14 to 51 s, median 21 s; recorded runs, CI
        phase times, and The dc sweep on the extracted core). Every dc run still falls into
-       gmin stepping 1 to 11 times (signoff/pending, todo:bench:dc_gmin_stepping).
+       gmin stepping 1 to 11 times (signoff/pending, todo:bench:dc_gmin_stepping). On a
+       machine whose dc runs took a median of 39.5 s with the same deck, the 2-core run of
+       942c6b8 took 3843 s (signoff/pending, todo:budget:ci_time).
    * - R2
      - Headroom ignores the switch gate at vdd, so designs whose source or cascode leaves
        saturation at ss, -40 C, 1.08 V pass the rule.
@@ -352,6 +354,18 @@ tests 135 (930 passed, 1 listed miss) and signoff 1906 s (drc 50, lvs 50, pex 86
 and faults 90 s). The 85 dc runs took 16 to 36 s (median 21 s, 1,874 s in all), fell into gmin
 stepping 235 times in 82 runs and solved 36 points again. The extraction was again byte-equal
 to the others (md5 11e421b8f37bfa9111ea281c73e44f4e).
+
+A clean clone of commit 942c6b8 (the LEF pins and documents, with the dc deck and the
+extraction of 6be9fb0) ran the same command with JOBS=2 on cores 0 and 1 on 2026-12-26, on
+this session's machine, with the test suite on cores 2 to 7 during its first minutes and the
+rest of the machine idle after them. It ended
+SIGNOFF PASS with exit 0 in 3843 s: venv 33, size 232, build 86, arraycheck 1, tests 190 (945
+passed, 1 listed miss) and signoff 3301 s (drc 78, lvs 109, pex 113, spec 3174 and faults 126
+s). The 85 dc runs took 23 to 79 s (median 39.5 s, 3,435 s in all), against a median of 21 s
+for the same deck and netlist in the run of 6be9fb0, and the 45 settle runs 34 to 61 s (2,042
+s). The dc run at tt_27C_1v20 alone on one core took 39.4 s (``signoff sim signoff/dac8.toml
+dc --corner tt_27C_1v20 --samples 0 -j 1``). The total is over the 45 minutes of the plan and
+the 60 minutes of CI, so todo:budget:ci_time is back in signoff/pending.
 
 The same command at commit 65d927a, with the settle bench at 45 corners and the glitch and
 zout benches at their three corners added, all on the schematic core, ended SIGNOFF OPEN with
