@@ -270,8 +270,7 @@ def core_script(core: Cell, rows, channels, work: Path, mag: Path, gds: Path, li
 
     # ports at the left end of their trunk in the lowest channel that holds it
     directions = {bit: direction for port, direction in core.ports for bit in expand(port)}
-    ports = port_names(core)
-    for index, port in enumerate(ports, start=1):
+    for index, port in enumerate(directions, start=1):
         for key in "CBA":
             channel = channels[key]
             if port in channel.spans:
